@@ -1,0 +1,34 @@
+"""Post script of the bias_startup bench: prints bias_startup.current_ratio and bias_startup.kick_na.
+
+Reads bias_startup.raw (one transient, three copies of lahtik_bias: (a) supply ramp with en high,
+(b) en edge with the supply up, (c) on-state start from .ic). Each reference current is the probe
+current i(vpr*) averaged over the last 5 % of the run.
+  current_ratio: the worse of I_a/I_c and I_b/I_c (the one furthest from 1).
+  kick_na: |drain current| of the start-up device Mk (the start-up branch: Mk in series with its
+    switch Mks) over the last 5 %, largest of the three, in nA.
+R7: exits non-zero unless the on-state run (c) is alive (> 2 nA) and settled (its mean over the last
+5 % within 2 % of its mean over the 10 % before), so a dead or drifting bias is never a figure."""
+
+from biaspost import fail, load, real, settled_end, show, tail_mean
+
+data = load("bias_startup.raw", "transient")
+t = real(data, "time")
+if t[-1] < 500e-6:
+    fail(f"the run ended at {t[-1] * 1e6:.1f} us, short of the 500 us that start-up needs")
+current = {run: tail_mean(t, real(data, f"i(vpr{run})")) for run in "abc"}
+for run in "abc":
+    print(f"# run {run}: reference {current[run] * 1e9:.4f} nA, vz {tail_mean(t, real(data, f'v(vz{run})')):.4f} V, "
+          f"vbp {tail_mean(t, real(data, f'v(vbp{run})')):.4f} V")
+# (c) is the yardstick: alive, and settled against the window just before the tail
+i_c = settled_end(t, real(data, "i(vprc)"), "on-state run")
+ratios = [current["a"] / i_c, current["b"] / i_c]
+print(f"# ratios: power-up {ratios[0]:.5f}, enable {ratios[1]:.5f}")
+ratio = max(ratios, key=lambda r: abs(r - 1))
+kicks = []
+for run in "abc":
+    name = f"@m.xb{run}.xmk.msky130_fd_pr__nfet_01v8_lvt[id]"
+    name = f"i({name})" if f"i({name})" in data else name   # ngspice writes saved @ vectors as i(...)
+    kicks.append(abs(tail_mean(t, real(data, name))))
+print(f"# start-up branch current at the end: " + ", ".join(f"{k * 1e9:.4g} nA" for k in kicks))
+show("current_ratio", ratio)
+show("kick_na", max(kicks) * 1e9)
