@@ -1,0 +1,48 @@
+# Lahtik: 32.768 kHz nanowatt sleep clock on SKY130.
+#   make all                          the oscillator at typical: the trim bench at tt, 27 C, 1.8 V
+#   make test                         pytest, the pending list, then `signoff run` on each
+#                                     configuration in signoff/
+#   make sim BENCH=startup CORNER=ss_0c_1v50     one bench at one corner
+#   make blocks CORNER=tt_27c_1v80    the block benches of the design review (cap_cv, cmst_delay,
+#                                     mirrors, noise, bias_char), one after the other
+#   make knob, make cut               regenerate the knob variant (R2) and the bias loop cut
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIG ?= signoff/lahtik.toml
+BENCH ?= trim
+CORNER ?= tt_27c_1v80
+BLOCK_BENCHES := cap_cv cmst_delay mirrors noise bias_char bias_settle temp_drift_k06
+
+.PHONY: all test pytest signoff sim blocks pending knob cut clean
+
+all:
+	signoff sim $(CONFIG) trim --corner tt_27c_1v80
+
+test: pytest pending signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; signoff run $$config; \
+	done
+
+pending:
+	@echo "== signoff/pending (not met or not built yet)"; cat signoff/pending
+
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+blocks:
+	@set -e; for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER); done
+
+# generated benches (each file says so): the temperature-knob variant (R2) and the bias loop cut
+knob:
+	$(PYTHON) benches/knob_variant.py
+cut:
+	$(PYTHON) benches/loop_cut.py
+
+clean:
+	rm -rf build tests/cases/testgen_*
