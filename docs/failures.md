@@ -1,0 +1,189 @@
+# Design failures met, with cause and fix
+
+Each entry: what failed, in which run, its cause, and the fix (or that it is still open).
+
+## 1. VCCS: Ic far above its range, M16 out of triode (issue 2, scratch DC sweep of lahtik_vccs, tt)
+A wide native follower M13 (W=4 L=0.9) with a 60-segment M16 at vz = 0.5 V gave Ic = 69 nA at
+vc = 0 and only 100 nA at vc = 0.1 V: the native's V_GS at 16-32 nA is about -0.1 V, so node s sat
+0.1 V above vc, and M16 (pinch-off near 0.3 V at vz = 0.5 V) was near saturation over the swing.
+Fix: M13 a 4-segment stack (W/L = 0.42/3.6), whose V_GS is +20 to +100 mV, and M16 200 segments
+(W/L = 0.42/180): Ic = 16 nA at vc = 0.12 V and 32 nA at vc = 0.30 V at vz = 0.5 V (tt).
+
+## 2. VCCS: the diode node of M14 lagged vc by several microseconds (issue 2, scratch oscillator runs with a stand-in bias, tt)
+M14 and M15 (W=12 L=20 each, sized for sigma_I near 1 %) put about 4 pF on node d, against a
+transconductance of Ic/(n*phi_t): a time constant of about 6 us at 20 nA. Ic lagged vc, and vc
+overshot both thresholds (vc 0.04-0.39 V against 0.12-0.30 V from the DC sweep); the period at
+code 32 was 41.3 us, of which about 12 us were delays. A smaller M14/M15 cut it (W=6: 34.5 us,
+W=4: 32.2 us) but at the cost of matching (W=4: sigma of the copy ratio near 2.4 %).
+Fix: no mirror at all. M13's drain is the pin ic and sinks Ic straight from the comparator's
+input; the comparator sources its reference I2 + out*I1 from cascoded unit copies (its NMOS
+mirrors went too). This removes the lag, one mismatch term of sensitivity 1 (the Ic copy) and the
+comparator's two NMOS mirrors. Scratch run after the fix: vc 0.10-0.30 V, 29.4 us at code 32.
+
+## 3. Comparator: the cascode bias latched off (issue 2, first oscillator run with the real comparator, tt)
+vbc, the gate of the units' lvt cascodes, came from a copy of nd2, the diode fed through those
+same cascodes. With en low vbc is pulled to vdd, so at en's rise the cascodes were off, nd2 had no
+current and vbc stayed at vdd: a zero-current state of its own. The comparator's bench had not
+shown it because its operating point came from `.op`, which found the live state. vc ramped to vdd
+and clk never moved.
+Fix: vbc from a separate uncascoded copy of vbp into its own diode (ncb).
+
+## 4. Comparator: out chattered at the lower threshold with the real VCCS on ic (issue 2, scratch oscillator run, tt)
+The stage-1/follower loop (stage 1's output a, the follower back to ic) rang across the dead zone
+after the kick of the I1 switch, and out rose, fell and rose again within 0.8 us; with the bench's
+ideal input (10 fF on ic) it had not. Fix: about 8 fF of lvt gate on a (W=1 L=1), which puts the
+loop's unity gain below the follower's pole; no chatter in the scratch runs since.
+
+## 5. Steering: the K*I1 sink coupled into its own gate at every closing (issue 2, scratch oscillator run, tt)
+The sink, open during the charge phase, fell into triode with its drain at vss; at each closing
+its channel charge moved the 16 nA, 1.6 pF diode node g by about 40 mV, which took about 3 us to
+recover: the discharge ramp was curved (three times the current at its start).
+Fix: while open, the sink is fed from vdd through a small PMOS switch (xsd), so it stays
+saturated; the jump on g fell to 8 mV, recovered in about 2 us. Cost: about 40 nA of supply
+current (K*I1 during the charge phase). A cascoded sink with a dummy path near vc's level is the
+cheaper fix for the next issue.
+
+## 6. Benches: the default reltol made the period 0.8 % short (issue 2, scratch oscillator runs, tt)
+At reltol 1e-3 the period at code 32 was 29.13 us with 0.6 % spread from cycle to cycle (tmax
+0.02 us); at reltol 1e-4 it is 29.36 us for tmax 0.02, 0.05 and 0.1 us alike, spread 0.15 %.
+Fix: `.option reltol=1e-4` in the benches' fixture.
+
+## 7. trim_range: the slowest code's window was too short at ss (CI run of issue 2, ss_0c_1v50, sample 37)
+The code-63 window of 150 us held only 3 rising clk edges for a slow sample at ss (25.6 kHz mean,
+39 us a period), fewer than the 4 the reference check needs, so that sample gave no figure and the
+rows trim_covers_low/high were not measured at ss. Fix: the window runs to 420 us (200 us, five
+periods at 25 kHz). Rerun: the `signoff sim` run at ss (40 samples) and the last CI run of issue 2 gave every sample a figure (ss: slowest 27.11 kHz at mean + 3 sigma, fastest 34.37 kHz at mean - 3 sigma).
+
+## 8. Trim reach at ff falls short at 3 sigma (CI run of issue 2, trim_range, 40 samples a corner)
+The frequency's mismatch sigma is about 2.3 % at every corner (tt 0.59 kHz at 28.5 kHz), so at ff the
+slowest code's mean + 3 sigma is 33.10 kHz, above 32.768 kHz (trim_covers_low unmet at ff; the second
+review's target, 31.5 kHz, is missed at ff as well). Open: split the sigma into its terms (unit copies,
+the K*I1 sink's 4/10 NMOS copies, M13, the comparator's copies) and size the largest, or widen the
+span; listed in signoff/pending.
+
+## 9. trim_step read 0.925 % at ss (CI run of issue 2, ss_0c_1v50; again in a `signoff sim` run of this session)
+The step 2-3, not a carry, read 0.925 % between neighbours of 0.66 and 0.57 %. The reference was
+not the cause: its current, averaged over each period, held within 0.02 % through the schedule.
+Cause: the measured run stepped at most 0.1 us, and about one period in twenty came out 0.5 %
+short (its high phase 0.13-0.15 us short, at a steady threshold): at code 2 one such period in the
+180 us window lowered the window's mean by about 0.1 %, and code 1's window had one too. The same
+deck at 0.02 us (scratch runs, ss, codes 0-3, 1000 us) gave every period within 0.04 % of its
+code's mean and steps of 0.70, 0.68 and 0.72 %. Fix: the measured run of trim_step steps at most
+0.02 us. Seen on the way: the scratch runs read the kit without signoff's compatibility mode
+(`hs a`), and there vz sat 1 mV lower and the period 0.5 % longer than in signoff's run of the same
+deck; scratch figures are compared only with scratch figures.
+
+## 10. Benches: every node written to the raw files, and CI ran out of disk (CI run of issue 2, second)
+The second `.ci/run` stopped after 2190 s with "No space left on device" in the spec check. The
+measurement decks listed their vectors with a control `save`, but `alterparam` and `reset` re-read
+the deck and drop that list, so every run after the first reset wrote all 3205 vectors (device
+internals too): 135-157 MB a raw file, about 300 MB a trim_range sample, 44 GB for the first CI run's
+build folder. Shown on a three-line deck (a control `save`, `alterparam`, `reset`: 2, then 4
+vectors; a `.save` card: 2 and 2). Fix: the seven decks that reset (cap_cv, startup, supply,
+temp_drift, trim, trim_range, trim_step; temp_drift_k06 regenerated) list their vectors in a `.save`
+card; a trim_range raw file is now about 0.7 MB.
+
+# lahtik_bias (first cut; the block's own runs, docs/notes/bias.md)
+
+
+## B1. First sizing: I_u 24 nA and vz 0.60 V instead of 16 nA and 0.5 V (scratch transient, tt)
+With K0 = S4/S3 = 19 the reference ran at I_u = 24.3 nA, vz = 0.604 V, block about 60 nA.
+Cause: the hand estimate took the native as weaker than it is; a 40-segment stack (W/L 0.42/36)
+at V_G = 0.5 V already carries 207 nA saturated (tt), so the inversion level set by V_x was too high.
+Fix: V_x lowered through K0: M4 W 38 -> 21 (I_u 14.8 nA, vz 0.480 V) -> 24 (K0 = 12):
+I_u 16.8 nA, vz 0.509 V, block 43.1 nA.
+
+## B2. Start-up too weak at ss (scratch transient, ss, 0 C, 1.5 V)
+Mk as a W=0.42 L=2 (then W=2 L=1) nfet_01v8 diode from vbp into y: started in 200 us at tt but was
+still below 3 nA after 600 us at ss. Cause: the kick into y is bounded by what M2 and Mn1 take at y,
+and at vz near 0.33 V (ss, cold) the natives take only about 3 nA, which discharges the 6-7 pF of
+PMOS gates on vbp slowly. Fix: Mk an nfet_01v8_lvt W=4 L=0.5 (lower V_T, more current at the same
+drive): ss now within 1 % after about 0.55 ms; what is left in Mk is 0.02 nA at ff, 70 C.
+Open: 0.55 ms is with only the bias's own gates on vbp; the oscillator adds the steer and cmst
+copies, so start-up from the top will be slower (the startup bench will show it).
+
+## B3. Kicker from a dead-state detector made the loop relax (scratch transient, tt)
+Tried: a starved inverter on y driving an NMOS that pulls vbp to vss with about a uA. It pushed vz to
+1 V and y to vdd, then oscillated (supply current changing sign run to run). Cause: the kick turns the
+mirror on hard, vz (about 1 pF of native gates) is then discharged only by Mn2's few nA, the natives
+pull y low while vz stays high, the detector sees y low and kicks again. Fix: back to the
+self-limiting diode kicker (entry 2), whose current is bounded by what the natives take at y.
+
+## B4. The start-up current read in the series switch Mks gave 3 nA at ff (bias_startup, ff_70c_1v95)
+Run (b) (enable edge) read 3.06 nA in Mks's [id] while Mk itself carried 0.02 nA; ks sat 14 uV below
+y for the whole run, in runs (a) and (c) not. Cause: not found (Mk is the only device feeding ks).
+Fix for the bench: kick_na reads Mk's own drain current. The planted fault therefore comments out
+Mks (which opens the branch) and keeps Mk: a device that is gone cannot be saved, and the failed
+`save` voids the run (an ngspice error is no catch).
+
+## B5. Power-down current read as 10.7 nA at ff, and negative at tt (bias_char, trap integration)
+The supply current of the power-down run jumped between about +510 and -510 nA from one time point
+to the next; the mean over the tail was then -0.3 nA (tt) or -10.7 nA (ff). Cause: trapezoidal
+ringing, not the circuit. Fix: bias_char runs with method=gear. Before the cause was found I had
+moved the y and g3 clamps to vdd on a wrong diagnosis (gate-induced drain leakage of the copies);
+that stalled the enable start at ss (entry 8) and was undone.
+
+## B6. Nutmeg: loop variables (bias_char)
+`option temp=$temp` in a foreach loop fails ("bad type given for option temp"), and
+`write bias_char_v$supply.raw` reads a variable named `supply.raw`. Fix: the loops are unrolled.
+
+## B7. Supply sensitivity of I_u: 3.9 nA/V, 23 %/V (bias_char, tt)
+Cause, found by a scratch run at 1.5 and 1.95 V: the copies Mpy (into y) and Mp3 (into M3) moved
+against the diode Mp0 with vdd - y and vdd - g3 (ratios 0.958 -> 0.994 and 0.560 -> 0.573), and M4,
+whose drain was vbp, gains 5.6 % over 0.5 V of V_DS in the kit model (L=8 and L=16 alike, so not a
+short-channel effect that length cures). Fix: lvt PMOS cascodes Mcy, Mc3 with their gates at vbp,
+and an lvt NMOS cascode Mc4 on M4 with its gate at vz; K0 retrimmed (M4 W 24 -> 26). The diode's
+current then moved 0.3 % from 1.5 to 1.95 V (scratch run). What bias_char reports for I_u now is
+mostly the probe's own Early effect: the probe (the fixture's 12/20 copy into 0.9 V) is not
+cascoded, and its V_SD moves with vdd; the oscillator's copies are cascoded where they set T.
+bias_char now reads 9.2 %/V through the fixture's probe and 0.50 %/V through a probe held at
+V_SD = 0.9 V (tt); 8.8 %/V at ff, 70 C for the latter (notes/bias.md, doubt 2).
+
+## B8. Enable start stalled at ss with y clamped to vdd (bias_startup, ss_0c_1v50)
+Run (b) stayed at vbp 0.71 V, vz 0.15 V, 0.16 nA for the whole 1 ms: current_ratio 0.0117.
+Cause: the start-up diode Mk acts only while y is below vbp - V_T; with y held at vdd in power-down
+it starts the enable run switched off, and y falls only through the natives. Fix: y (and g3) are
+clamped to vss again; the cascode nodes cy and c3 are clamped to vdd, d4 to vss.
+
+## B9. Start-up device not off enough at ff after lowering y (bias_startup, ff_70c_1v95)
+With Mn1 W=8 L=1 (to give the cascode Mcy headroom) y fell to about 0.9 V and Mk kept 0.64 nA at
+ff, 70 C, 1.95 V against the 1 nA row. Fix: Mn1 W=4 L=2 (y about 50 mV higher): 0.35 nA.
+Still the thinnest margin of the block (about 3x); a standard-Vt Mk would give more, at the cost of
+a slower start at ss (entry 2).
+
+## B10. Power-down current 7.5 nA at ff, 70 C, 1.95 V (bias_char, gear)
+With y and g3 clamped to vss and the cascode nodes cy, c3 to vdd, the low-Vt cascodes Mcy and Mc3
+sat at V_GS = 0 with the whole supply across them and leaked 3.95 and 3.18 nA; the lvt NMOS cascode
+Mc4 (gate vz = 0, d4 clamped to vss, drain vbp at vdd) leaked 0.32 nA (scratch run listing each
+device's current). Fix: every lvt cascode is left at V_DS = 0 in power-down: cy and c3 clamped to
+vss (with y and g3), d4 to vdd (with vbp). The same scratch run then gave 0.056 nA for the block.
+(Entry 5's first guess, leakage of the wide copies, was wrong; the leak was in the cascodes.)
+
+# lahtik_bias: settling inside the oscillator (docs/notes/bias_settling.md)
+
+## S1. Reference overshoot of 15 % and a 55 us tail after start-up in the oscillator (bias_settle, tt)
+With the oscillator's loads the reference woke at about 150 us, overshot to 18.5 nA and was not
+within 1 % until 414 us after en. Cause: the start-up diode Mk charges vz through Mn1 to about 0.65 V
+while the loop is still dead, and nothing pulls vz down until M3 conducts; then only Mn2, at 2 nA,
+against about 1.5 pF of native gate. Fix: Mn2 W 0.5 -> 1 (4 nA), Mpy 12 -> 13.5 so that I2 stays:
+overshoot 4 %, within 1 % at 302 us; operating point unchanged within 0.3 %. Open: the dead time.
+
+## S2. Kicker gated by g3 held vbp on a slow ramp (scratch transient, stand-in loads, tt)
+Tried: a pfet_01v8 (W=1 L=1) from vbp to vss with its gate at g3, on while vbp - g3 > |V_T|. It
+pulled vbp to 0.94 V at once, but then held vbp at about g3 + |V_T| while g3 (about 2 pF of M3, M4
+and Mn2 gate) charged from Mp3's 1-2 nA: 2.8 nA for 150 us, not settled at 600 us.
+Cause: g3 is a slow node from below, and the kicker's floor followed it. Dropped.
+
+## S3. Dead-state detector and kicker approached from below, slower than before (scratch, tt)
+Tried: a 1.5/20 copy of vbp charging a node dd (clamped to vss in power-down), and a PMOS kicker with
+its gate at dd from vbp to vss or into g3; the kick ends once the copy has charged dd. vbp reached
+0.90-0.92 V within 20 us, but vz stayed at 0.23-0.3 V and the reference crept from 3-6 nA up to
+16 nA over 300-500 us. Cause: the kick came before Mk had charged vz, and from below vz is charged
+only by what Mpy has left over I2 (about 1 nA). Dropped.
+
+## S4. Kicker sequenced after vz (series lvt NMOS with its gate at vz) still came from below (scratch, tt)
+Same detector, the kicker (pfet_01v8, then pfet_01v8_lvt) in series with an lvt NMOS gated by vz so
+that it starts once vz is up: within 1 % at 341 us (std) and 321 us (lvt) against 199 us without a
+kicker. Cause: vz was only at 0.51 V when the kick started, g3 then charged slowly and the Mn2 pull
+on vz took vz to 0.42-0.44 V: the approach was again from below. At ss the stand-in with the
+first cut's start-up was still dead at 400 us (not improved here). Open.
