@@ -27,7 +27,7 @@ paper's M14/M15) is gone, which removes one term of sensitivity 1. The rows trim
 trim_covers_high are the project's test of reach; the design target for their 3-sigma figures
 (slowest at most 31.5 kHz, fastest at least 34.1 kHz, so that the oxide reserve is also covered)
 is recorded with their figures in the README. The 4 % oxide reserve is not simulated. The last CI run of
-issue 2 (commit 238cf72, 40 samples a corner) gives a frequency sigma of about 2.3 %, more than the copies' 1 %
+issue 2 (commit 5257b37, 40 samples a corner) gives a frequency sigma of about 2.3 %, more than the copies' 1 %
 promised: the slowest code's mean + 3 sigma is 33.11 kHz at ff (and 30.26 kHz at tt), so the
 reach at ff and the 31.5 kHz target are missed. Status: still open, listed
 (``lahtik:spec:trim_covers_low``); the next step is to split the sigma into its terms.

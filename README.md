@@ -30,7 +30,7 @@ datasheet yet.
 ## Results
 
 Figures of the first cut, on the schematic (no layout yet). Every row's figures come from the CI run
-of issue 2 on commit 238cf72 (`.ci/run` on a fresh clone, 2026-12-24, below): `signoff run`, each
+of issue 2 on commit 5257b37 (`.ci/run` on a fresh clone, 2026-12-24, below): `signoff run`, each
 row's bench at each corner; trim_range has 40 mismatch samples a corner. Corners: tt 27 C 1.8 V,
 ss 0 C 1.5 V, ff 70 C 1.95 V (rows with `at` run at those temperatures or supplies at the corner's
 process).
@@ -54,7 +54,12 @@ process).
 | bias_startup_disconnects (nA) | <= 1 | 1.8e-5 | 6.4e-6 | 0.21 | bias_startup | met |
 | bias_loop_stable (dB) | >= 3 | 5.77 | 5.84 | 8.10 | bias_loop | met |
 | model_agreement, cycle_jitter | | not built | | | model (next issue) | pending |
-| logic_bench, logic_reset, logic_routed, logic_setup_slack, logic_hold_slack, logic_derate | | not built | | | logic (issue 3) | pending |
+| logic_bench, logic_reset, logic_routed, logic_setup_slack, logic_hold_slack, logic_derate | | not built | | | logic (a later issue) | pending |
+
+Trim reach against the second review's design target (case 2; the 4 % oxide reserve is not
+simulated): slowest code mean + 3 sigma at most 31.5 kHz, fastest mean - 3 sigma at least
+34.1 kHz. Same CI run: slowest 30.26 tt, 27.11 ss, 33.11 ff kHz (missed at ff); fastest 38.50 tt,
+34.37 ss, 41.52 ff kHz (met).
 
 Block benches of the design review (not rows), at tt unless said:
 
@@ -84,11 +89,14 @@ stands in `signoff/pending`, with its figure and reason.
 `make sim BENCH=startup CORNER=ss_0c_1v50` runs one bench at one corner; `make blocks` the block
 benches of the design review. `.ci/run` installs what CI uses and runs `make test`.
 
-CI of issue 2, last run: `.ci/run` on a fresh clone of main at commit 238cf72 (2026-12-24,
-03:43-04:58 UTC, 8 cores): 4510 s in all (75 minutes; `signoff run`'s spec check 4484 s, the planted
-fault 19 s, pytest 49 passed). It ended in SIGNOFF OPEN: typical_frequency and supply_current met,
-every failing row on `signoff/pending`. Two runs before it failed: the first (69 minutes) ended in
-SIGNOFF FAIL (docs/failures.md, 7-9), the second ran out of disk after 2190 s (docs/failures.md, 10).
+CI of issue 2, last run: `.ci/run` on a fresh clone of main at commit 5257b37 with an empty HOME
+(2026-12-24, 07:23-08:22 UTC, 8 cores): 3526 s in all (59 minutes; `signoff run`'s spec check 3496 s,
+the planted fault 12 s, pytest 49 passed; its build folder 361 MB). It ended in SIGNOFF OPEN:
+typical_frequency and supply_current met, every failing row on `signoff/pending`. Its figures are
+the same, to the printed digit, as those of the run before it (4510 s, on the same files committed as
+238cf72 in a session whose commits did not land; fixed seeds). Two runs before those failed: the first
+(69 minutes) ended in SIGNOFF FAIL (docs/failures.md, 7-9), the second ran out of disk after 2190 s
+(docs/failures.md, 10).
 
 ## Layout of the repository
 

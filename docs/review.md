@@ -14,5 +14,5 @@ the run that made them; the README's table holds the row figures.
 | R6 supply in the current ratios | block bench `mirrors` (I_ch, I_dis, their ratio, the VCCS copy against vdd) | measured: mirrors at tt, I_dis/I_ch moves 0.20 %/V, Ic at fixed vc and vz 0.91 %/V, I_ch 9.1 %/V (the unit copies of the steering block are not cascoded); run mirrors, tt, issue 2. Open: cascode the steering copies |
 | R7 benches that start from a DC operating point pass a dead bias | every operating point is the end of a start-up transient; post scripts exit non-zero unless the reference current is alive and within 2 % of its end value; planted fault `cut_startup` must fail bias_reaches_operating_point | in place: every oscillator bench starts from the end of a start-up transient (.ic fed back) and its post script checks the reference current; the planted fault `cut_startup` fails bias_reaches_operating_point (current_ratio about 6e-5 at every corner, docs/notes/bias.md) |
 | R8 jitter budget's largest term | block bench `noise` (.noise of the VCCS and the comparator, first jitter estimate) | first estimate: noise at tt, 0.48 % rms cycle jitter (charge term 0.07 %, comparator term 0.47 %) against a 0.1 % row; run noise, tt, issue 2. The model's row stands in signoff/pending |
-| R9 clock-qualify counter: partial first period, clear racing clk | the logic is not built (issue 3); rows logic_bench and logic_reset stand in signoff/pending | not built |
-| R10 CI time; off-switch leakage | CI's whole time recorded in the README; `power_down` and `trim` rows run at ff | in place: the last CI run of issue 2 took 4510 s (README); power_down at ff 0.88 nA against 20 nA, trim at ff error 0.15 % at code 49 (same run) |
+| R9 clock-qualify counter: partial first period, clear racing clk | the logic is not built (a later issue); rows logic_bench and logic_reset stand in signoff/pending | not built |
+| R10 CI time; off-switch leakage | CI's whole time recorded in the README; `power_down` and `trim` rows run at ff | in place: the last CI run of issue 2 (commit 5257b37) took 3526 s (README); power_down at ff 0.88 nA against 20 nA, trim at ff error 0.15 % at code 49 (same run) |
