@@ -6,7 +6,7 @@ from __future__ import annotations
 
 import numpy as np
 
-from oscpost import fail, folder
+from oscpost import fail, folder, show  # noqa: F401  (show is re-exported to the bias post scripts)
 from measure import raw as _raw  # noqa: E402  (oscpost puts the project's root on the path)
 
 ALIVE = 2e-9     # a reference current below this is a dead bias (R7)
@@ -42,10 +42,6 @@ def tail_mean(t: np.ndarray, y: np.ndarray, share: float = 0.05) -> float:
     if np.count_nonzero(keep) < 3:
         fail("too few points at the end of the run")
     return float(np.mean(y[keep]))
-
-
-def show(name: str, value: float) -> None:
-    print(f"{name} = {value:.6g}")
 
 
 def settled_end(t: np.ndarray, y: np.ndarray, what: str) -> float:
