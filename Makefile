@@ -1,7 +1,7 @@
 # Lahtik: 32.768 kHz nanowatt sleep clock on SKY130.
 #   make all                          the oscillator at typical: the trim bench at tt, 27 C, 1.8 V
 #   make test                         pytest, the pending list, then `signoff run` on each
-#                                     configuration in signoff/
+#                                     configuration in signoff/, with each bench's time
 #   make sim BENCH=startup CORNER=ss_0c_1v50     one bench at one corner
 #   make blocks CORNER=tt_27c_1v80    the block benches of the design review (cap_cv, cmst_delay,
 #                                     mirrors, noise, bias_char), one after the other
@@ -26,7 +26,10 @@ pytest:
 signoff:
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; signoff run $$config; \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; status=0; signoff run $$config || status=$$?; \
+	  $(PYTHON) tools/bench_times.py build/signoff/$$name || status=1; \
+	  [ $$status -eq 0 ] || exit $$status; \
 	done
 
 pending:

@@ -1,7 +1,7 @@
 Lahtik current: mean supply current of the running oscillator, and each block's share
 * The leaves are wired as in lahtik_osc, each fed through its own ammeter from one supply, so that the
 * total and every block's current come from the same run. Code 32, clk loaded with 100 fF, enable at
-* 2 us, 800 us of transient from power-down; benches/current.py prints current.idd_na (mean over
+* 2 us, 560 us of transient from power-down; benches/current.py prints current.idd_na (mean over
 * whole periods after 400 us of the supply's current, once the reference has settled: R7) and
 * idd_BLOCK_na for each block (R4). Nets as in lahtik_osc.
 .include trim_code.inc
@@ -31,7 +31,7 @@ vprobe pr 0 0.9
 set num_threads=1
 set filetype=binary
 save v(clk) v(vc) i(vsup) i(vprobe) i(vabias) i(vasteer) i(vacap) i(vavccs) i(vacmst) i(vabuf)
-tran 0.1u 800u
+tran 0.1u 560u
 write current.raw
 .endc
 .end

@@ -29,10 +29,13 @@ ven en 0 pwl(0 {vdd*en0} {ten} {vdd*en0} {ten+tren} {vdd} {toff} {vdd} {toff+0.1
 + v(xosc.xbias.cy)={sup0*(vdd-icd_cy)} v(xosc.xbias.c3)={sup0*(vdd-icd_c3)}
 + v(xosc.xbias.d4)={sup0*ic_d4} v(xosc.xcmst.vbc)={sup0*(vdd-icd_vbc)} v(xosc.xcmst.ncb)={sup0*ic_ncb}
 + v(xosc.xsteer.g)={sup0*ic_g} v(xosc.out)={sup0*vdd*en0} v(xosc.vc)={sup0*0.12*en0}
-* the nodes that a deck saves so that it can feed them back
-* (save v(vdd) v(xosc.vbp) v(xosc.vz) v(xosc.xbias.y) v(xosc.xbias.x) v(xosc.xbias.g3)
-*  v(xosc.xbias.s) v(xosc.xbias.cy) v(xosc.xbias.c3) v(xosc.xbias.d4) v(xosc.xcmst.vbc)
-*  v(xosc.xcmst.ncb) v(xosc.xsteer.g))
+* The vectors of every oscillator bench: clk, vc, the supply and probe currents, and the slow
+* nodes that osc_settle.ctl feeds back. A .save card, not a control save: alterparam and reset
+* re-read the deck and drop a control save (docs/failures.md, "every node written to the raw
+* files"). A deck that measures more adds a .save card of its own.
+.save v(clk) v(xosc.vc) i(vsup) i(vprobe) v(vdd) v(xosc.vbp) v(xosc.vz) v(xosc.xbias.y)
++ v(xosc.xbias.x) v(xosc.xbias.g3) v(xosc.xbias.s) v(xosc.xbias.cy) v(xosc.xbias.c3)
++ v(xosc.xbias.d4) v(xosc.xcmst.vbc) v(xosc.xcmst.ncb) v(xosc.xsteer.g)
 xosc vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 clk lahtik_osc
 * output load of every bench
 cload clk 0 100f

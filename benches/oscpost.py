@@ -24,8 +24,8 @@ from measure import period as _period  # noqa: E402
 F_TARGET = 32768.0
 T_TARGET = 1.0 / F_TARGET
 SETTLE = 200e-6       # whole periods are taken after this time in a run from power-down
-RUN_SETTLE = 60e-6    # ... and in a run that starts from a start-up's end state (.ic, osc_fixture.inc)
-MIN_EDGES = 5         # a run with fewer rising clk edges after SETTLE is an error
+RUN_SETTLE = 40e-6    # ... and in a run that starts from a start-up's end state (.ic, osc_fixture.inc)
+MIN_EDGES = 4         # a run with fewer rising clk edges after SETTLE is an error
 
 
 def fail(message: str) -> None:

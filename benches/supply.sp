@@ -1,292 +1,53 @@
 Lahtik supply: frequency against supply, trim fixed at its 27 C, 1.8 V code
-* A settling run from a guessed running state (700 us, tmax 1 us: only its end state is used) at
-* 27 C and 1.8 V,
-* whose end state starts the search's run (.ic, see osc_fixture.inc); the trim code is found at
-* 27 C and 1.8 V as in the trim bench (one run at code 32 predicts it); then, at the corner's own
-* temperature, the oscillator runs at 1.8, 1.5 and 1.95 V with that code, 260 us each, each from a
-* settling run of its own at its supply and temperature. Each temperature is set after the reset that precedes
-* its run (a reset restores the netlist's temperature, which is the corner's).
-* benches/supply.py prints supply.sensitivity_pct_per_v, the largest change of frequency from its
-* 1.8 V value per volt (magnitude, %/V).
+* A settling run from a guessed running state at 27 C and 1.8 V (osc_guess.ctl, osc_settle.ctl)
+* starts the search's run (.ic, osc_fixture.inc); one run at code 32 predicts the 27 C, 1.8 V code
+* (trim_predict.ctl); then, at the corner's own temperature, the oscillator runs at 1.8, 1.5 and
+* 1.95 V with that code, each from a settling run of its own at its supply and temperature. Each
+* temperature is set after the reset that precedes its run (a reset restores the netlist's
+* temperature, which is the corner's). benches/supply.py prints supply.sensitivity_pct_per_v, the
+* largest change of frequency from its 1.8 V value per volt (magnitude, %/V).
 .include osc_fixture.inc
 .include trim_code.inc
-* .save card, not a control save: alterparam and reset re-read the deck and drop a control save
-.save v(clk) v(xosc.vc) i(vsup) i(vprobe) v(vdd) v(xosc.vbp) v(xosc.vz) v(xosc.xbias.y) v(xosc.xbias.x) v(xosc.xbias.g3) v(xosc.xbias.s) v(xosc.xbias.cy) v(xosc.xbias.c3) v(xosc.xbias.d4) v(xosc.xcmst.vbc) v(xosc.xcmst.ncb) v(xosc.xsteer.g)
 .control
 set num_threads=1
 set filetype=binary
 set tcorner = $temp
+set tsettle = 200u
+set tstop = 200u
+set tmeas = 40u
+* 27 C, 1.8 V: settle, predict the code from code 32
 alterparam vdd=1.8
-reset
-option temp=27
-* run lengths: the settling run, each later run, and the start of the search's window
-set tstart = 700u
-set tstop = 260u
-set tmeas = 60u
-* a guessed running state (the end of start-ups at the three process corners, 27 C, 1.8 V, with
-* vz and the current taken at the high end, so the loop settles from above): R7 still holds, since
-* every measured run starts from the end of this settling run and is checked
-alterparam en0 = 1
-alterparam icd_vbp = 0.97
-alterparam ic_vz = 0.58
-alterparam ic_y = 1.07
-alterparam ic_x = 0.07
-alterparam ic_g3 = 0.47
-alterparam icd_cy = 0.55
-alterparam icd_c3 = 0.57
-alterparam ic_d4 = 0.25
-alterparam icd_vbc = 0.88
-alterparam ic_ncb = 0.47
-alterparam ic_g = 0.47
-reset
-option temp=27
-* settling run from that state: its end state is every later run's .ic (R7)
-tran 0.1u $tstart 0 1u
-write supply_start.raw
-let n = length(time) - 1
-let e = v(xosc.vz)[n]
-set e = "$&e"
-alterparam ic_vz = $e
-let e = v(xosc.xbias.y)[n]
-set e = "$&e"
-alterparam ic_y = $e
-let e = v(xosc.xbias.x)[n]
-set e = "$&e"
-alterparam ic_x = $e
-let e = v(xosc.xbias.g3)[n]
-set e = "$&e"
-alterparam ic_g3 = $e
-let e = v(xosc.xbias.s)[n]
-set e = "$&e"
-alterparam ic_s = $e
-let e = v(xosc.xbias.d4)[n]
-set e = "$&e"
-alterparam ic_d4 = $e
-let e = v(xosc.xcmst.ncb)[n]
-set e = "$&e"
-alterparam ic_ncb = $e
-let e = v(xosc.xsteer.g)[n]
-set e = "$&e"
-alterparam ic_g = $e
-let e = v(vdd)[n] - v(xosc.vbp)[n]
-set e = "$&e"
-alterparam icd_vbp = $e
-let e = v(vdd)[n] - v(xosc.xbias.cy)[n]
-set e = "$&e"
-alterparam icd_cy = $e
-let e = v(vdd)[n] - v(xosc.xbias.c3)[n]
-set e = "$&e"
-alterparam icd_c3 = $e
-let e = v(vdd)[n] - v(xosc.xcmst.vbc)[n]
-set e = "$&e"
-alterparam icd_vbc = $e
-alterparam en0 = 1
-* trim search: C(code) = (127 + code)*C_cell exactly and the comparator's delays are a few % of
-* the period, so one run at code 32 predicts the code, code = 159*T_target/T(32) - 127 (rounded,
-* held inside 1..62); T(32) is the mean of three whole periods after tmeas
-alterparam code=32
-reset
-option temp=27
-tran 0.1u $tstop
-meas tran ta when v(clk)=0.9 rise=1 td=$tmeas
-meas tran tb when v(clk)=0.9 rise=4 td=$tmeas
-let p32 = (tb - ta)/3
-write supply_c32.raw
-let cc = floor(159*30.517578125e-6/p32 - 127 + 0.5)
-let cc = cc - (cc - 62)*(cc gt 62) - (cc - 1)*(cc lt 1)
-let cm = cc - 1
-let cp = cc + 1
-set p32 = "$&p32"
-set c0 = "$&cc"
-set cm = "$&cm"
-set cp = "$&cp"
-echo "trim search: period $p32 s at code 32 (27 C, 1.8 V), picked $c0"
+set tc = 27
+.include osc_guess.ctl
+set settle_raw = supply_search_start.raw
+.include osc_settle.ctl
+set cfrom = 32
+set praw = supply_c32.raw
+.include trim_predict.ctl
+set c0 = $cnext
 alterparam code = $c0
+* the corner's temperature, at 1.8, 1.5 and 1.95 V, each from its own settling run
+set tc = $tcorner
 alterparam vdd=1.8
-* a guessed running state (the end of start-ups at the three process corners, 27 C, 1.8 V, with
-* vz and the current taken at the high end, so the loop settles from above): R7 still holds, since
-* every measured run starts from the end of this settling run and is checked
-alterparam en0 = 1
-alterparam icd_vbp = 0.97
-alterparam ic_vz = 0.58
-alterparam ic_y = 1.07
-alterparam ic_x = 0.07
-alterparam ic_g3 = 0.47
-alterparam icd_cy = 0.55
-alterparam icd_c3 = 0.57
-alterparam ic_d4 = 0.25
-alterparam icd_vbc = 0.88
-alterparam ic_ncb = 0.47
-alterparam ic_g = 0.47
-reset
-option temp=$tcorner
-* settling run at 1.8 V and the corner's temperature from that state; its end state starts the measured run
-tran 0.1u $tstart 0 1u
-write supply_1v80_start.raw
-let n = length(time) - 1
-let e = v(xosc.vz)[n]
-set e = "$&e"
-alterparam ic_vz = $e
-let e = v(xosc.xbias.y)[n]
-set e = "$&e"
-alterparam ic_y = $e
-let e = v(xosc.xbias.x)[n]
-set e = "$&e"
-alterparam ic_x = $e
-let e = v(xosc.xbias.g3)[n]
-set e = "$&e"
-alterparam ic_g3 = $e
-let e = v(xosc.xbias.s)[n]
-set e = "$&e"
-alterparam ic_s = $e
-let e = v(xosc.xbias.d4)[n]
-set e = "$&e"
-alterparam ic_d4 = $e
-let e = v(xosc.xcmst.ncb)[n]
-set e = "$&e"
-alterparam ic_ncb = $e
-let e = v(xosc.xsteer.g)[n]
-set e = "$&e"
-alterparam ic_g = $e
-let e = v(vdd)[n] - v(xosc.vbp)[n]
-set e = "$&e"
-alterparam icd_vbp = $e
-let e = v(vdd)[n] - v(xosc.xbias.cy)[n]
-set e = "$&e"
-alterparam icd_cy = $e
-let e = v(vdd)[n] - v(xosc.xbias.c3)[n]
-set e = "$&e"
-alterparam icd_c3 = $e
-let e = v(vdd)[n] - v(xosc.xcmst.vbc)[n]
-set e = "$&e"
-alterparam icd_vbc = $e
-alterparam en0 = 1
+.include osc_guess.ctl
+set settle_raw = supply_1v80_start.raw
+.include osc_settle.ctl
 reset
 option temp=$tcorner
 tran 0.1u $tstop
 write supply_1v80.raw
 alterparam vdd=1.5
-* a guessed running state (the end of start-ups at the three process corners, 27 C, 1.8 V, with
-* vz and the current taken at the high end, so the loop settles from above): R7 still holds, since
-* every measured run starts from the end of this settling run and is checked
-alterparam en0 = 1
-alterparam icd_vbp = 0.97
-alterparam ic_vz = 0.58
-alterparam ic_y = 1.07
-alterparam ic_x = 0.07
-alterparam ic_g3 = 0.47
-alterparam icd_cy = 0.55
-alterparam icd_c3 = 0.57
-alterparam ic_d4 = 0.25
-alterparam icd_vbc = 0.88
-alterparam ic_ncb = 0.47
-alterparam ic_g = 0.47
-reset
-option temp=$tcorner
-* settling run at 1.5 V and the corner's temperature from that state; its end state starts the measured run
-tran 0.1u $tstart 0 1u
-write supply_1v50_start.raw
-let n = length(time) - 1
-let e = v(xosc.vz)[n]
-set e = "$&e"
-alterparam ic_vz = $e
-let e = v(xosc.xbias.y)[n]
-set e = "$&e"
-alterparam ic_y = $e
-let e = v(xosc.xbias.x)[n]
-set e = "$&e"
-alterparam ic_x = $e
-let e = v(xosc.xbias.g3)[n]
-set e = "$&e"
-alterparam ic_g3 = $e
-let e = v(xosc.xbias.s)[n]
-set e = "$&e"
-alterparam ic_s = $e
-let e = v(xosc.xbias.d4)[n]
-set e = "$&e"
-alterparam ic_d4 = $e
-let e = v(xosc.xcmst.ncb)[n]
-set e = "$&e"
-alterparam ic_ncb = $e
-let e = v(xosc.xsteer.g)[n]
-set e = "$&e"
-alterparam ic_g = $e
-let e = v(vdd)[n] - v(xosc.vbp)[n]
-set e = "$&e"
-alterparam icd_vbp = $e
-let e = v(vdd)[n] - v(xosc.xbias.cy)[n]
-set e = "$&e"
-alterparam icd_cy = $e
-let e = v(vdd)[n] - v(xosc.xbias.c3)[n]
-set e = "$&e"
-alterparam icd_c3 = $e
-let e = v(vdd)[n] - v(xosc.xcmst.vbc)[n]
-set e = "$&e"
-alterparam icd_vbc = $e
-alterparam en0 = 1
+.include osc_guess.ctl
+set settle_raw = supply_1v50_start.raw
+.include osc_settle.ctl
 reset
 option temp=$tcorner
 tran 0.1u $tstop
 write supply_1v50.raw
 alterparam vdd=1.95
-* a guessed running state (the end of start-ups at the three process corners, 27 C, 1.8 V, with
-* vz and the current taken at the high end, so the loop settles from above): R7 still holds, since
-* every measured run starts from the end of this settling run and is checked
-alterparam en0 = 1
-alterparam icd_vbp = 0.97
-alterparam ic_vz = 0.58
-alterparam ic_y = 1.07
-alterparam ic_x = 0.07
-alterparam ic_g3 = 0.47
-alterparam icd_cy = 0.55
-alterparam icd_c3 = 0.57
-alterparam ic_d4 = 0.25
-alterparam icd_vbc = 0.88
-alterparam ic_ncb = 0.47
-alterparam ic_g = 0.47
-reset
-option temp=$tcorner
-* settling run at 1.95 V and the corner's temperature from that state; its end state starts the measured run
-tran 0.1u $tstart 0 1u
-write supply_1v95_start.raw
-let n = length(time) - 1
-let e = v(xosc.vz)[n]
-set e = "$&e"
-alterparam ic_vz = $e
-let e = v(xosc.xbias.y)[n]
-set e = "$&e"
-alterparam ic_y = $e
-let e = v(xosc.xbias.x)[n]
-set e = "$&e"
-alterparam ic_x = $e
-let e = v(xosc.xbias.g3)[n]
-set e = "$&e"
-alterparam ic_g3 = $e
-let e = v(xosc.xbias.s)[n]
-set e = "$&e"
-alterparam ic_s = $e
-let e = v(xosc.xbias.d4)[n]
-set e = "$&e"
-alterparam ic_d4 = $e
-let e = v(xosc.xcmst.ncb)[n]
-set e = "$&e"
-alterparam ic_ncb = $e
-let e = v(xosc.xsteer.g)[n]
-set e = "$&e"
-alterparam ic_g = $e
-let e = v(vdd)[n] - v(xosc.vbp)[n]
-set e = "$&e"
-alterparam icd_vbp = $e
-let e = v(vdd)[n] - v(xosc.xbias.cy)[n]
-set e = "$&e"
-alterparam icd_cy = $e
-let e = v(vdd)[n] - v(xosc.xbias.c3)[n]
-set e = "$&e"
-alterparam icd_c3 = $e
-let e = v(vdd)[n] - v(xosc.xcmst.vbc)[n]
-set e = "$&e"
-alterparam icd_vbc = $e
-alterparam en0 = 1
+.include osc_guess.ctl
+set settle_raw = supply_1v95_start.raw
+.include osc_settle.ctl
 reset
 option temp=$tcorner
 tran 0.1u $tstop

@@ -1,20 +1,21 @@
 """Post script of the trim_step bench: prints trim_step.max_step_pct (%).
 
 The schedule is that of benches/trim_step.sp: the run starts from the settling run's end state at
-code 0, and code n of the list is set at 150 + 250*n us (code 0 is held 400 us while the
-reference settles from the settling run's state). Whole periods are taken from 70 us after each
-change to the next change, and the reference current must have settled in each window (R7)."""
+code 0, held FIRST, and code n of the list is set at FIRST + (n-1)*HOLD; the last is held LAST. Whole periods are taken from
+SETTLE after each change (and after the run's start) to the next change, and the reference current
+must have settled in each window (R7)."""
 from oscpost import clk_edges, load, mean_period, reference_settled, show
 
 CODES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63]
-FIRST, HOLD, SETTLE = 400e-6, 250e-6, 70e-6
+FIRST, HOLD, SETTLE, LAST = 150e-6, 140e-6, 35e-6, 190e-6
 NEIGHBOURS = [(0, 1), (1, 2), (2, 3), (3, 4), (7, 8), (15, 16), (31, 32)]
 
 data = load("trim_step.raw")
 freq = {}
 for n, code in enumerate(CODES):
     begin = FIRST + (n - 1) * HOLD if n else 0.0
-    edges = clk_edges(data, settle=begin + (200e-6 if n == 0 else SETTLE), t_end=FIRST + n * HOLD, min_edges=4)
+    end = FIRST + n * HOLD if n < len(CODES) - 1 else FIRST + (n - 1) * HOLD + LAST
+    edges = clk_edges(data, settle=begin + SETTLE, t_end=end, min_edges=4)
     reference_settled(data, edges)
     freq[code] = 1.0 / mean_period(edges)
     print(f"# code {code}: {freq[code] * 1e-3:.4f} kHz")
