@@ -5,6 +5,7 @@
 #   make sim BENCH=startup CORNER=ss_0c_1v50     one bench at one corner
 #   make blocks CORNER=tt_27c_1v80    the block benches of the design review (cap_cv, cmst_delay,
 #                                     mirrors, noise, bias_char), one after the other
+#   make layout                       draw the leaves in Magic (layout/lahtik_layout.tcl) into build/layout
 #   make knob, make cut               regenerate the knob variant (R2) and the bias loop cut
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -13,12 +14,12 @@ BENCH ?= trim
 CORNER ?= tt_27c_1v80
 BLOCK_BENCHES := cap_cv cmst_delay mirrors noise bias_char bias_settle temp_drift_k06
 
-.PHONY: all test pytest signoff sim blocks pending knob cut clean
+.PHONY: all test pytest signoff sim blocks pending knob cut clean layout
 
 all:
 	signoff sim $(CONFIG) trim --corner tt_27c_1v80
 
-test: pytest pending signoff
+test: pytest pending layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -31,6 +32,13 @@ signoff:
 	  $(PYTHON) tools/bench_times.py build/signoff/$$name || status=1; \
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
+
+# the drawn leaves, from the kit's device generators (build/layout/CELL.mag and .gds; never committed)
+layout:
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lahtik_layout.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@grep -q 'LAYOUT ERROR' build/layout.log && { grep -A8 'LAYOUT ERROR' build/layout.log; exit 1; } || true
+	@ls build/layout/*.gds
 
 pending:
 	@echo "== signoff/pending (not met or not built yet)"; cat signoff/pending
