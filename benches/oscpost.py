@@ -75,15 +75,15 @@ def mean_period(edge_times) -> float:
     return float(_period.mean_period(edge_times))
 
 
-def reference_settled(data, edge_times) -> float:
+def reference_settled(data, edge_times, least: int = 2) -> float:
     """The probe current over the measured window; exits unless it is alive and settled (R7).
 
     Both means are taken over whole periods (the probe's gate follows vbp, whose small kicks at
     each edge give displacement spikes that only cancel over whole periods): the window's, and that
-    of its last periods (a tenth of them, at least two)."""
+    of its last periods (a tenth of them, at least `least`: two, or one in a window of two periods)."""
     t, i_ref = vector(data, "time"), vector(data, "i(vprobe)")  # current into the 0.9 V source
     edge_times = np.asarray(edge_times, dtype=float)
-    last = max(2, int(np.ceil(0.1 * (edge_times.size - 1))))
+    last = max(least, int(np.ceil(0.1 * (edge_times.size - 1))))
     if edge_times.size < last + 2:
         fail(f"{edge_times.size} clk edges: too few to compare the reference current with its end")
     try:

@@ -1,10 +1,11 @@
 Lahtik trim_range: frequency at the slowest and the fastest trim code, before trim
 * At the corner's process, 27 C, 1.8 V, one mismatch sample a run. A settling run from a guessed
 * running state at code 0 (osc_guess.ctl, osc_settle.ctl) starts the measured run (.ic,
-* osc_fixture.inc): code 0 (fastest) to tchg, then code 63 (slowest) to tend: three to four whole
-* periods a code (architecture, CI budget: a mismatch run at most 1 minute on one thread).
-* benches/trim_range.py measures whole periods over 35 us to tchg (150 us) and 190 us to tend (350 us) and prints
-* trim_range.f_fastest_khz and trim_range.f_slowest_khz.
+* osc_fixture.inc): code 0 (fastest) to tchg = 135 us, then code 63 (slowest) to 320 us: two
+* whole periods a code or more, down to 30 kHz at code 0 and 20 kHz at code 63 (architecture, CI
+* budget: a mismatch run at most 1 minute on one thread). benches/trim_range.py measures whole
+* periods over 35-135 us and 170-320 us and prints trim_range.f_fastest_khz and
+* trim_range.f_slowest_khz.
 .include osc_fixture.inc
 * trim pins: code 0 until tchg, then 63 (tchg past the end in the settling run)
 .param tchg=1
@@ -17,15 +18,15 @@ vt5 trim5 0 pwl(0 0 {tchg} 0 {tchg+0.1u} {vdd})
 .control
 set num_threads=1
 set filetype=binary
-set tsettle = 150u
+set tsettle = 100u
 set tc = 27
 .include osc_guess.ctl
 set settle_raw = trim_range_start.raw
 .include osc_settle.ctl
-alterparam tchg = 150u
+alterparam tchg = 135u
 reset
 option temp=27
-tran 0.1u 350u
+tran 0.1u 320u
 write trim_range.raw
 .endc
 .end
