@@ -31,10 +31,13 @@ fault (`tests/faults/buf_limiter_bypassed.patch`, a source tied to the wrong tra
 Picture: `docs/plots/lahtik_buf_layout.png` (tools/layout_png.py from the built GDS).
 
 ## Found for the next leaves (not drawn yet)
-- A series stack of native segments (M1, M2, M16): the generator with nf = N and diffcov 0 draws
-  N gates on one diffusion with no contacts between them, and Magic extracts N devices in series
-  (scratch run, nfet_03v3_nvt W 0.42 L 0.9 nf 4: four series devices, about 1.5 um a segment).
-  With diffcov 0 the gates have no common strap and the ends no contacts; a strap and end
-  contacts must be added, or nf = N with contacts on every diffusion left unconnected.
+- A series stack of native segments (M1, M2, M16): the generator with nf = N draws N gates on one
+  diffusion; left unconnected, its inner diffusion pads make a series chain, and Magic extracts N
+  devices in series. A scratch cell of nf = 10 (nfet_03v3_nvt W 0.42 L 0.9, gate contacts on top,
+  one metal1 strap over the ten gate pads, ports on the two end pads, ring tied on metal1) passed
+  DRC (Magic and KLayout) and matched `lahtik_bias_nat10` in netgen (a scratch configuration of
+  kind analog, this session): 13.2 x 2.8 um, 37.5 um2 for ten segments, a finger pitch of 1.19 um.
+  The first cut's 690 native segments would take about 2,600 um2 this way. With diffcov 0 (no
+  inner contacts) the chain is the same but the ends lose their contacts too.
 - The capacitor array (C0, the 63 trim units and a ring of dummies, common-centroid) and the
   native stacks wait for the blocks of issue 7's section 2 to settle (their sizes change).
