@@ -44,7 +44,10 @@ cic ic 0 10f
 vhi hth 0 {fhi}
 vlo lth 0 {flo}
 
-xcm vdd_cm 0 en vbp ic out lahtik_cmst
+* vg16 (M16's gate): stand-in at vz - 0.11 V with vz at its tt value, 0.5 V (interface of issue 7);
+* not connected inside this revision of the comparator
+vvg16 vg16 0 0.39
+xcm vdd_cm 0 en vbp vg16 ic out lahtik_cmst
 xbf vdd_bf 0 en out clk lahtik_buf
 cclk clk 0 100f
 

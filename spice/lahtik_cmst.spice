@@ -9,10 +9,14 @@
 * falls below I2.
 * en low: vbp (from lahtik_bias) is at vdd, so every copy is off; a and ic are pulled to vss, the
 * follower branch is opened from vdd, b is pulled to vdd and out to vss (out held LOW).
+* vg16: the gate of M16 (the VCCS's triode native), for the tracking decision's replica of V_h
+* (a unit current into M16's own native segments, V_trip = I_u/g16; architecture, Revision 2,
+* "Comparator"). Port added in revision 2; the decision is not built yet, so vg16 is not connected
+* inside this revision (docs/notes/cmst_buf.md, "Revision 2").
 * Currents at tt, 27 C, 1.8 V: see the current bench (the I1, I2 copies are the VCCS's Ic and
 * are counted here), starve bias 14 nA, cascode bias 2.3 nA, stage 1 11 nA, stage 2 24 nA
 * while b is low, starved logic only on edges.
-.subckt lahtik_cmst vdd vss en vbp ic out
+.subckt lahtik_cmst vdd vss en vbp vg16 ic out
 
 * enable inverter (en is a full-swing CMOS input, so a plain inverter is fine)
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

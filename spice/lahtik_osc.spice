@@ -8,6 +8,9 @@ xbias  vdd vss en vz vbp lahtik_bias
 xsteer vdd vss en vbp out vc lahtik_steer
 xcap   vdd vss vc trim0 trim1 trim2 trim3 trim4 trim5 lahtik_cap
 xvccs  vdd vss en vc vz ic lahtik_vccs
-xcmst  vdd vss en vbp ic out lahtik_cmst
+* vg16: stand-in for the VCCS's new port (M16's gate, vz lowered by about 0.11 V; the interface of
+* issue 7) until lahtik_vccs makes it; never below vss (vz is at vss in power-down)
+bvg16  vg16 vss V = max(v(vz, vss) - 0.11, 0)
+xcmst  vdd vss en vbp vg16 ic out lahtik_cmst
 xbuf   vdd vss en out clk lahtik_buf
 .ends lahtik_osc

@@ -83,6 +83,39 @@ vectors; a `.save` card: 2 and 2). Fix: the seven decks that reset (cap_cv, star
 temp_drift, trim, trim_range, trim_step; temp_drift_k06 regenerated) list their vectors in a `.save`
 card; a trim_range raw file is now about 0.7 MB.
 
+## 11. Steering: a sink that stops moves its own gate (revision 2, scratch runs of lahtik_steer with an ideal Schmitt, tt, 1.5-1.95 V)
+To drop the first cut's 40 nA feed (entry 5), the K*I1 sink was stopped during the charge: by a
+source switch (five 16/4 copies, I1 never steered), then by a drain switch (four 4/10 copies, k left
+to fall). Both moved the sink's gate g at every turnaround, by -69/+21 mV (source) and +34/-19 mV
+(drain), and bent the following ramp (discharge slope -27.7 V/ms at its start against -15.4 V/ms
+later); other sizes (16/4, 4/4, 2/2) moved g by 9-27 mV. Cause: the charge the copies' gates hold
+changes with their state, and g, a 16 nA diode, gives K times that charge to vc before it recovers,
+whatever its capacitance. Fix: the sink never stops; it is steered between vc and r, the source of a
+native follower of vc, which feeds it while vc charges (K*I1 for about 0.59 of the period, about
+37 nA at tt). g then moves under 1.6 mV at tt (steer_step). The steering block stays over its 60 nA
+budget (docs/notes/steer.md, "Current").
+
+## 12. Steering: the park switch's channel charge stepped vc (revision 2, steer_step and scratch, tt, 1.95 V)
+With xsr (the sink's switch to r) at W=0.84 L=0.5, vc stepped down 0.5-1.2 mV at the top turnaround,
+more at 1.95 than at 1.5 V. Cause: as out falls, xsr's channel charge (about 4 fC) lands on k and r
+(k dipped from 225 to 144 mV), and xsk then refills k from vc. Fix: xsr W=0.42 L=0.15, xsk W=0.42
+L=0.18 (the size of xsa, so that the charges the two switches on vc move at a turnaround cancel):
+top step 0.00-0.09 mV at tt (scratch). Left: C_k*(vc - r), the follower's V_GS times about 20 fF,
+0.7-0.8 mV at ss, 0 C (the native's V_GS at 64 nA is about +100 mV there) and about 0.45 mV at ff,
+70 C (-63 mV), the same at both supplies.
+
+## 13. steer_step read the ramp's bend as a step (revision 2, first runs of the bench, tt)
+Lines fitted over 3-0.2 us before and 0.3-2.3 us after each edge gave a top step of 0.5-1.2 mV where
+the waveform showed 0.26 mV in the first 20 ns: the discharge is 7 % steeper in its first 2 us
+(docs/notes/steer.md, item 5), and the back-extrapolated line carries that. Fix: fits over 1-0.05 us
+before and 0.05-0.5 us after the edge; the bend is printed as a figure of its own.
+
+## 14. Block benches started the first cut's reference too briefly at ss (revision 2, mirrors and steer_step, ss_0c_1v50)
+mirrors read "reference dead at 1.8 V" at ss (its first level ended at 300 us), and steer_step at
+ss, 1.5 V read "reference not settled" after a 700 us run: the first cut's lahtik_bias wakes after
+about 0.55 ms at ss (entry B2). Fix: mirrors' first level runs to 800 us, steer_step settles 1200 us.
+The reference's wake-up itself is lahtik_bias's (architecture, Revision 2, "Start-up and settling").
+
 # lahtik_bias (first cut; the block's own runs, docs/notes/bias.md)
 
 
