@@ -78,6 +78,10 @@ clk duty 60.3–60.9 % high everywhere. out held at vdd and clk at 0 in power-do
   not built.** The comparator is the first cut's, so its delays, thresholds and jitter are the
   first cut's figures above. cmst_delay feeds vg16 from a 0.39 V source (vz − 0.11 V at tt);
   lahtik_osc feeds it from a stand-in, max(vz − 0.11 V, 0), until lahtik_vccs makes it.
+- Runs with the new port (schematic, tt, this revision): cmst_delay t_up 1.29 us (max of 3 1.35),
+  t_down max 1.09 us, thresholds 30.75/15.30 nA, clk 60.9 % high, ic 0.218-0.589 V, clk in
+  power-down 28 nV (the first cut's comparator, as expected); noise bench 0.456 % (charge 0.076 %,
+  comparator 0.450 %).
 - Done in this revision: the jitter sum on paper (below) and the sizing of the decision (below),
   so that the netlist can follow them. Not done: the netlist of the decision, the noise bench's
   terms at tt, the seeded transient-noise run, cmst_delay's t_d/T_ramp against vdd and temperature.

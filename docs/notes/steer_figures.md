@@ -47,3 +47,12 @@ now meets 0.2 %/V everywhere by a factor of 4 or more; the absolute currents fol
 (1.0-5.8 %/V), which is lahtik_bias's to fix (T5). The last column is the weak-inversion knee of the
 sink (docs/notes/steer.md, item 4): the model's V_DSsat is 42 mV at tt, so the sink is saturated at
 0.08 V in the model's sense, but carries 5-6 % less net discharge current there than at 0.2 V.
+
+## In the loop (first cut's bias, VCCS, comparator, buffer; vg16 stand-in in lahtik_osc)
+
+| run | figure |
+|---|---|
+| `signoff sim signoff/lahtik.toml trim --corner tt_27c_1v80` | code 30, error 0.037 % (first cut: code 28); vc 0.116-0.293 V; clk edges regular in every run (no chatter) |
+| same run, trim_pick0.raw, lines fitted at vc's extrema as in steer_step | top step -0.53 to -0.56 mV, bottom +0.01 to +0.04 mV (tt, 1.8 V; the top of the loop's swing, 0.293 V, sits higher than the block bench's 0.25 V, and the follower's V_GS with it) |
+| current bench at tt with lahtik_cmst's new port (a scratch copy of benches/current.sp: its lahtik_cmst line gains vg16 from the stand-in; the committed bench is the lead's) | total 209.0 nA (first cut 223.4): bias 42.6, steer 84.0 (first cut 97.3; budget 60), cmst 74.4, buf 7.7, cap 0.35 nA; 32.37 kHz at code 32 |
+| `signoff sim signoff/lahtik.toml noise --corner tt_27c_1v80` | charge term 0.076 % (first cut 0.07 %), comparator term 0.450 %, estimate 0.456 % (the comparator is still the first cut's) |
