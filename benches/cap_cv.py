@@ -1,11 +1,12 @@
-"""Post script of the cap_cv block bench (R1): C at the ends of the swing and its slope against V_SG."""
+"""Post script of the cap_cv block bench (R1): C at the edges of the window, its slope against V_SG, and the
+off-switch leakage into vc (code 0, vc held at 0.15 V, 1.95 V)."""
 import numpy as np
 
 from oscpost import fail, load, show, vector
 
 SLEW = 0.6 / 60e-6           # V/s, the ramp of benches/cap_cv.sp
-ENDS = {"lo": 0.05, "hi": 0.35}
-MID = 0.2
+ENDS = {"lo": 0.07, "hi": 0.22}   # the window: bottom held by lahtik_vccs, top under the knee at ss, 0 C, 1.5 V
+MID = 0.15
 cap = {}
 for name, vdd in (("1v50", 1.5), ("1v95", 1.95)):
     data = load(f"cap_cv_{name}.raw")
@@ -23,3 +24,11 @@ for name, vdd in (("1v50", 1.5), ("1v95", 1.95)):
         show(f"slope_{end}_{name}_pct_per_v", abs(slope))
     cap[vdd] = fit(MID)
 show("supply_change_pct_per_v", abs(cap[1.95] / cap[1.5] - 1) * 100 / 0.45)
+for code in (0, 63):
+    leak = load(f"cap_leak_{code}.raw")
+    t = vector(leak, "time")
+    tail = t > 40e-6
+    if np.count_nonzero(tail) < 10:
+        fail("the leakage run is too short")
+    # current from the capacitor into the source that holds vc (leakage into vc), magnitude
+    show(f"leak_code{code}_na", abs(float(np.mean(vector(leak, "i(vc)")[tail]))) * 1e9)

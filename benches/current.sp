@@ -19,7 +19,7 @@ vabuf   vdd vdd_buf   0
 xbias  vdd_bias  0 en vz vbp lahtik_bias
 xsteer vdd_steer 0 en vbp out vc lahtik_steer
 xcap   vdd_cap   0 vc trim0 trim1 trim2 trim3 trim4 trim5 lahtik_cap
-xvccs  vdd_vccs  0 en vc vz ic lahtik_vccs
+xvccs  vdd_vccs  0 en vbp vc vz ic vg16 lahtik_vccs
 xcmst  vdd_cmst  0 en vbp ic out lahtik_cmst
 xbuf   vdd_buf   0 en out clk lahtik_buf
 cload clk 0 100f

@@ -14,7 +14,7 @@ xsh vdd 0 en vbp oh vch lahtik_steer
 xsl vdd 0 en vbp ol vcl lahtik_steer
 vch vch 0 0.2
 vcl vcl 0 0.2
-xvccs vdd 0 en vcv vz ic lahtik_vccs
+xvccs vdd 0 en vbp vcv vz ic vg16 lahtik_vccs
 vcv vcv 0 0.2
 vic ic 0 0.5
 * reference probe (as in osc_fixture.inc)

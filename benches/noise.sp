@@ -26,7 +26,7 @@ vzn vzn 0 dc 0.5
 xprobe2 pr2 vbpn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 vprobe2 pr2 0 0.9
 * VCCS: vc is the noise input, Ic into 0.5 V through the sense source vsic
-xvccs vdd 0 enn vcn vzn icn lahtik_vccs
+xvccs vdd 0 enn vbpn vcn vzn icn vg16n lahtik_vccs
 vcn vcn 0 dc 0.2 ac 1
 vsic icx icn 0
 vicx icx 0 0.5

@@ -7,7 +7,9 @@
 xbias  vdd vss en vz vbp lahtik_bias
 xsteer vdd vss en vbp out vc lahtik_steer
 xcap   vdd vss vc trim0 trim1 trim2 trim3 trim4 trim5 lahtik_cap
-xvccs  vdd vss en vc vz ic lahtik_vccs
+* vg16 (gate of M16, made in lahtik_vccs) will also feed the comparator's replica of V_h; the first
+* cut's comparator does not use it yet
+xvccs  vdd vss en vbp vc vz ic vg16 lahtik_vccs
 xcmst  vdd vss en vbp ic out lahtik_cmst
 xbuf   vdd vss en out clk lahtik_buf
 .ends lahtik_osc

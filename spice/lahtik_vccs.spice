@@ -1,19 +1,29 @@
 * lahtik_vccs: turns the capacitor voltage vc into the current Ic that the Schmitt trigger compares
-* (the paper's M13 and M16). vc drives only the gate of the native follower M13 (weak inversion,
-* V_GS under 0.1 V, so vc can sit at 0.1-0.3 V with M13 saturated); M16, a native stack with its
-* gate at vz and its source at vss, is the triode resistor that sets Ic from node s. M13's drain
-* is the pin ic: Ic is sunk straight from the comparator's input, which sources the reference
-* I2 + out*I1 (the paper's M14/M15 mirror is left out: at nA its diode node lagged vc by about
-* 6 us; docs/failures.md).
-* The swing of vc between the thresholds Ic = I2 and Ic = I1 + I2 is
-*   V_h = I1/g_m16 + n*phi_t*ln((I1+I2)/I2)      (second term: M13's V_GS in weak inversion)
-* and both terms go as phi_t when I1 goes as mu*phi_t^2 and g_m16 as mu*phi_t.
-* Power-down (en low): M16's branch is opened by a standard-Vt switch and s is pulled to vss
-* (the comparator pulls ic to vss); nothing floats and no native branch conducts.
-* Natives: the kit bins nfet_03v3_nvt only to L = 0.908 um, so every long native is a series stack
-* of equal W=0.42 L=0.9 segments with one gate (ten a group below).
+* (the paper's M13 and M16), and makes vg16, the gate of M16 (Revision 2, temperature).
+*   Ic: vc drives only the gate of the native follower M13; M16, a native stack in triode from s to b,
+*   sets Ic = g16*(s - b); M13's drain is the pin ic (Ic is sunk from the comparator's input).
+*   The swing of vc between the thresholds Ic = I2 and Ic = I1 + I2 is
+*     V_h = I1/g16 + [V_GS13(I1+I2) - V_GS13(I2)]        (second term: n*phi_t*ln 2, M13 weak)
+*   Level: b is held by a flipped follower whose native Mf is a replica of M13 (same segments), gate
+*   at vss, at a fixed current I_f = I_u/2: b = -V_GS,f(I_f). So the bottom of the swing is
+*     vc_lo = I2/g16 + V_GS13(I2) - V_GS,f(I_u/2) = I2/g16 + n*phi_t*ln 2
+*   and the native's threshold (corner, temperature) cancels from the level of vc (design review,
+*   round 2, T7); what is left is PTAT and set by a current ratio.
+*   vg16: an OTA follower whose input pair is a standard NMOS (gate vz) and an lvt NMOS (gate and
+*   drain vgx), equal size and current: vgx = vz - [V_GS,std - V_GS,lvt] (about 0.10 V, falling
+*   about 0.2 mV/K: the pair's own threshold difference, not PTAT). A native follower Mg, a
+*   replica of Mf at the same current, lifts it by b: vg16 = vgx - V_GS,g = vgx + b (+ the body
+*   effect of Mg, a fixed offset), so M16's overdrive vg16 - b - V_th is vz - V_th (the reference's
+*   inversion level) minus a non-PTAT shift: M16 sits nearer the native's zero-TC point, which
+*   cancels most of mu*phi_t's fall with temperature (docs/notes/vccs_cap.md).
+* Power-down (en low): vbp is at vdd, so every copy is off; td, vgx, vg16, d, b and s are pulled to
+* vss, Mg's drain is opened by a standard switch; no native branch conducts and nothing floats.
+* Natives: the kit bins nfet_03v3_nvt only to L = 0.908 um: long natives are series stacks of equal
+* L = 0.9 segments with one gate. M16 uses the W = 0.42 segment of the reference's M1/M2, so its
+* threshold follows vz across process; M13, Mf and Mg use one wider segment (W = 6), so that
+* V_GS,f stays below zero (b above vss) at ss, 0 C.
 
-* ten native segments in series, one gate: W=0.42, L_total = 9 um
+* ten W=0.42 L=0.9 native segments in series, one gate (M16)
 .subckt lahtik_vccs_nat10 d g s b
 xs1 d g n1 b sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs2 n1 g n2 b sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -27,42 +37,80 @@ xs9 n8 g n9 b sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 p
 xs10 n9 g s b sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends lahtik_vccs_nat10
 
-* Ports: vdd vss en vc vz ic
-.subckt lahtik_vccs vdd vss en vc vz ic
-* M13: native follower, 4 segments (W/L = 0.42/3.6): weak inversion at Ic = 16-32 nA with V_GS
-* 20-100 mV (tt), so s sits that far below vc and M16 stays inside its pinch-off; its drain is ic
-* (about one NMOS V_GS, 0.4-0.65 V), so V_DS stays above 0.1 V over vc's swing
-xm13a ic vc m13a vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm13b m13a vc m13b vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm13c m13b vc m13c vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm13d m13c vc s vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* M16: 200 segments (W/L = 0.42/180), gate vz, source at vss through the switch: at vz = 0.5 V it
-* passes Ic = 16 nA at s = 0.08 V and 32 nA at s = 0.2 V (tt), inside its pinch-off (about 0.3 V)
-xm16a s vz m16a vss lahtik_vccs_nat10
-xm16b m16a vz m16b vss lahtik_vccs_nat10
-xm16c m16b vz m16c vss lahtik_vccs_nat10
-xm16d m16c vz m16d vss lahtik_vccs_nat10
-xm16e m16d vz m16e vss lahtik_vccs_nat10
-xm16f m16e vz m16f vss lahtik_vccs_nat10
-xm16g m16f vz m16g vss lahtik_vccs_nat10
-xm16h m16g vz m16h vss lahtik_vccs_nat10
-xm16i m16h vz m16i vss lahtik_vccs_nat10
-xm16j m16i vz m16j vss lahtik_vccs_nat10
-xm16k m16j vz m16k vss lahtik_vccs_nat10
-xm16l m16k vz m16l vss lahtik_vccs_nat10
-xm16m m16l vz m16m vss lahtik_vccs_nat10
-xm16n m16m vz m16n vss lahtik_vccs_nat10
-xm16o m16n vz m16o vss lahtik_vccs_nat10
-xm16p m16o vz m16p vss lahtik_vccs_nat10
-xm16q m16p vz m16q vss lahtik_vccs_nat10
-xm16r m16q vz m16r vss lahtik_vccs_nat10
-xm16s m16r vz m16s vss lahtik_vccs_nat10
-xm16t m16s vz sw vss lahtik_vccs_nat10
-* power-down switch in M16's branch: W=2 L=0.5, on-resistance < 0.1 % of M16's
-xsw sw en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* four W=6 L=0.9 native segments in series, one gate (M13 and its replicas Mf, Mg)
+.subckt lahtik_vccs_nat4 d g s b
+xs1 d g n1 b sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xs2 n1 g n2 b sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xs3 n2 g n3 b sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xs4 n3 g s b sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.ends lahtik_vccs_nat4
+
+* Ports: vdd vss en vbp vc vz ic vg16
+.subckt lahtik_vccs vdd vss en vbp vc vz ic vg16
 * en inverter (static input: leakage only)
 xip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xin enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* power-down clamp: s to vss
-xps s enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* --- Ic path
+* M13: native follower (4 segments W=6 L=0.9, W/L = 1.7): weak inversion at Ic = 16-32 nA, so its
+* V_GS term in V_h is n*phi_t*ln 2 (about 24 mV); the level term cancels against Mf
+xm13 ic vc s vss lahtik_vccs_nat4
+* M16: 11 groups of ten W=0.42 L=0.9 segments (W/L = 0.42/99), gate vg16, from s to b: g16 about
+* 240 nS at tt, so I1/g16 is about 0.065 V and V_h about 0.1 V with M13's term (g16_temp), V_DS
+* 0.06-0.13 V against a pinch-off near 0.35 V. 110 segments, 42 um^2 of gate: sigma of V_th about
+* 2 mV, about 0.6 % of g16 (vh_mismatch)
+xm16_1 s vg16 m16n1 vss lahtik_vccs_nat10
+xm16_2 m16n1 vg16 m16n2 vss lahtik_vccs_nat10
+xm16_3 m16n2 vg16 m16n3 vss lahtik_vccs_nat10
+xm16_4 m16n3 vg16 m16n4 vss lahtik_vccs_nat10
+xm16_5 m16n4 vg16 m16n5 vss lahtik_vccs_nat10
+xm16_6 m16n5 vg16 m16n6 vss lahtik_vccs_nat10
+xm16_7 m16n6 vg16 m16n7 vss lahtik_vccs_nat10
+xm16_8 m16n7 vg16 m16n8 vss lahtik_vccs_nat10
+xm16_9 m16n8 vg16 m16n9 vss lahtik_vccs_nat10
+xm16_10 m16n9 vg16 m16n10 vss lahtik_vccs_nat10
+xm16_11 m16n10 vg16 b vss lahtik_vccs_nat10
+
+* --- level of the swing: flipped follower at b
+* If: I_u/4 (3/20 copy of vbp), lvt cascode with its gate at vbp (no bias branch; V_SD of the copy
+* about 0.5 V), so I_f and with it b do not follow vdd. I_f = I2/4 sets the bottom of the swing at
+* I2/g16 + n*phi_t*ln 4 (about 0.09 V, above the sink's 0.08 V at ff)
+xif fc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xifc d vbp fc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Mf: replica of M13 (same segments), gate vss, source b: b = -V_GS,f(I_u/4), about 0.09 V (ss, 0 C)
+* to 0.2 V (ff, 70 C)
+xmf d vss b vss lahtik_vccs_nat4
+* Ms: sinks Ic + I_f at b, gate d: lvt W=4 L=8, in triode with V_DS = b; its 0.26 pF of gate is the
+* dominant pole of the loop (unity gain near 0.1 MHz, the pole at b is some 100 times higher)
+xms b d vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* --- vg16
+* tail bias: 3/20 copy of vbp (I_u/4) into the diode td (2/8); the tail and Mg's sink are copies of td
+xpt td vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtd td td vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtt p td vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* input pair, I_u/8 each, weak inversion: Ma standard (gate vz) W=16 L=4, Mb lvt (gate and drain vgx)
+* W=4 L=4: shift = dV_th(std - lvt) - n*phi_t*ln 4, about 0.06 V falling 0.4 mV/K (the pair's own
+* -0.2 mV/K and the density ratio's -0.17 mV/K), the law that balances tt, ss and ff (g16_temp);
+* sigma of the shift about 1 mV (areas 64 and 16 um^2); p sits 0.06-0.26 V above vss
+xma da vz p vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmb vgx vgx p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mirror load (2/8 PMOS): forces I_b = I_a, so the shift is that of the pair at equal current
+xla da da vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlb vgx da vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Mg: replica of Mf, follower from vgx to vg16, sunk by I_u/32 (a 0.5/16 copy of td): vg16 = vgx + b
+* + n*phi_t*ln 8 (Mg at an eighth of Mf's current) - Mg's body effect (source near 0.45 V against
+* Mf's 0.1 V): about vgx + b - 0.02 V
+xmg gd vgx vg16 vss lahtik_vccs_nat4
+xgs vg16 td vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Mg's power-down switch (the native conducts at V_GS = 0)
+xge gd en vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* --- power-down clamps (minimum size: they only hold nodes)
+xcs s enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcb b enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcd d enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xct td enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcx vgx enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcg vg16 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends lahtik_vccs
