@@ -22,7 +22,7 @@ vch vch 0 0.2
 vcl vcl 0 0.2
 xsb vdd 0 en vbp ol vcb lahtik_steer
 vcb vcb 0 0.08
-xvccs vdd 0 en vcv vz ic lahtik_vccs
+xvccs vdd 0 en vbp vcv vz ic vg16 lahtik_vccs
 vcv vcv 0 0.2
 vic ic 0 0.5
 * reference probe (as in osc_fixture.inc)
