@@ -2,8 +2,8 @@ steer_step: the step of vc at each turnaround of lahtik_steer (design review rou
 * Block bench (not a row). lahtik_bias gives vbp (enable at 2 us from a guessed running state, the
 * trim bench's, then 300 us of settling: R7, the post script checks the reference probe);
 * lahtik_steer charges and discharges lahtik_cap at code 28 (about 3.1 pF, the trimmed code at tt),
-* and an ideal Schmitt trigger with 1 ns edges turns out at vc = 0.10 and 0.25 V (a window like the
-* loop's, with the comparator's delays left out, so that a step seen is the steering block's own).
+* and an ideal Schmitt trigger with 1 ns edges turns out at vc = 0.12 and 0.29 V (the loop's window at
+* tt, trim bench: 0.116-0.293 V; the comparator's delays left out, so that a step seen is the steering block's own).
 * The Schmitt's thresholds move by 30 mV once its output starts to move, so a step cannot turn it
 * back. benches/steer_step.py fits a line to vc over 1-0.05 us before each edge of out and over
 * 0.05-0.5 us after it; the step is their difference at the edge.
@@ -12,7 +12,7 @@ steer_step: the step of vc at each turnaround of lahtik_steer (design review rou
 .include spice/lahtik_bias.spice
 .include spice/lahtik_steer.spice
 .include spice/lahtik_cap.spice
-.param vdd=1.8 vlo=0.10 vhi=0.25 code=28
+.param vdd=1.8 vlo=0.12 vhi=0.29 code=28
 .include benches/trim_code.inc
 vsup vdd 0 {vdd}
 ven en 0 pwl(0 0 2u 0 2.1u {vdd})

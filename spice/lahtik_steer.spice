@@ -7,8 +7,8 @@
 * V_SD = V_SG(unit) - V_SG(lvt), about 0.5 V, whatever vdd - vc is.
 * No device that sets a current ever changes state: I1 is steered, never stopped, between vc and
 * dm (an lvt NMOS diode near vc's level), and the sink is steered, never stopped, between vc and r,
-* the source of a native follower whose gate is vc (V_GS within +-60 mV of 0 at K*I1 over the
-* corners), so the sink's V_DS stays within tens of mV of vc through the whole period. A sink that
+* the source of a native follower whose gate is vc (V_GS within about +-80 mV of 0 at K*I1 over
+* the corners), so the sink's V_DS stays within tens of mV of vc through the whole period. A sink that
 * was stopped (drain opened, or source opened) moved its gate g by 24-69 mV at every turnaround
 * (docs/failures.md, entry 11). The follower's current, K*I1 during the charge, is the price of a
 * sink that never stops; the first cut paid it too, from a node parked at vdd (xsd).
@@ -52,12 +52,14 @@ xk4 k g vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * from vc (at W=0.84 L=0.5 it dipped k by 80 mV and stepped vc 0.5-1.2 mV: docs/failures.md, 12)
 xsk k outb vc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsr k out r vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* r: replica of vc, the source of a native follower (one W=0.42 L=0.9 segment: V_GS +10 mV at tt,
-* about +60 mV at ss and -40 mV at ff, at 64 nA); its gate is only a gate on vc (about 1 fF). While
-* the sink is on vc the follower idles and r rises by its leakage; k comes back to vc from r.
+* r: replica of vc, the source of a native follower, one W=0.5 L=0.9 segment: at 64 nA its V_GS
+* spans about +80 mV (ss, 0 C) to -70 mV (ff, 70 C), and the width centres that spread on 0, so the
+* step C_k*(vc - r) at the top turnaround is about equal and opposite at ss and ff (W=0.42: 0.72 and
+* 0.45 mV; W=0.5: 0.39 and 0.52 mV, scratch at 1.95 V). Its gate is only a gate on vc (about 1 fF).
+* While the sink is on vc the follower idles and r rises by its leakage; k comes back to vc from r.
 * xfe: standard-Vt series switch of the native branch (en high: on)
 xfe fd en vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfn fd vc r vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfn fd vc r vss sky130_fd_pr__nfet_03v3_nvt w=0.5 l=0.9 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * outb: out comes from the comparator's full-swing last stage with sharp edges, so this inverter's
 * crowbar charge per edge is small; L=0.5 keeps its peak low
 xop outb out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

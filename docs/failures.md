@@ -101,8 +101,11 @@ more at 1.95 than at 1.5 V. Cause: as out falls, xsr's channel charge (about 4 f
 (k dipped from 225 to 144 mV), and xsk then refills k from vc. Fix: xsr W=0.42 L=0.15, xsk W=0.42
 L=0.18 (the size of xsa, so that the charges the two switches on vc move at a turnaround cancel):
 top step 0.00-0.09 mV at tt (scratch). Left: C_k*(vc - r), the follower's V_GS times about 20 fF,
-0.7-0.8 mV at ss, 0 C (the native's V_GS at 64 nA is about +100 mV there) and about 0.45 mV at ff,
-70 C (-63 mV), the same at both supplies.
+0.87-0.95 mV at ss, 0 C (the native's V_GS at 64 nA is about +100 mV there) and 0.46-0.54 mV at
+ff, 70 C (-63 mV). Second fix: the follower W=0.42 -> 0.5, which centres that spread: 0.55-0.59 mV at
+ss, 0 C and 0.31-0.59 mV at ff, 70 C, 0.14-0.21 mV at tt (steer_step, window 0.12/0.29 V). Still open
+at ss and ff, 70 C by about 0.1 mV: the native's V_GS spread (about 150 mV over the corners) times
+C_k; a smaller C_k (shared drains of the sink copies in the layout) or a better replica is next.
 
 ## 13. steer_step read the ramp's bend as a step (revision 2, first runs of the bench, tt)
 Lines fitted over 3-0.2 us before and 0.3-2.3 us after each edge gave a top step of 0.5-1.2 mV where

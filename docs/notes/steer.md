@@ -33,8 +33,8 @@ V_SG at ss, 0 °C is the largest (lvt |Vt| 0.74 V); the copy keeps V_SD ≥ 0.4 
 the open sink at vdd (xsd) and I1's node at vss. Revision 2 steers I1 between vc and a dummy lvt
 NMOS diode dm (W=4 L=1 at 16 nA: 0.313 / 0.335 / 0.291 V at tt / ss / ff, 27 °C, inside vc's
 window), and the sink between vc and r, the source of a native follower whose gate is vc (one
-nfet_03v3_nvt W=0.42 L=0.9: V_GS at 64 nA is +10 mV at tt, 27 °C, about +100 mV at ss, 0 °C and
-−63 mV at ff, 70 °C). The sink's drain therefore never leaves vc's level by more than that, its
+nfet_03v3_nvt segment; at W=0.42 L=0.9 its V_GS at 64 nA was +10 mV at tt, 27 °C, about +100 mV
+at ss, 0 °C and −63 mV at ff, 70 °C; W=0.5 centres that spread on 0, item 3). The sink's drain therefore never leaves vc's level by more than that, its
 gate g sees no change of state, and the sink's current is drawn from vdd only through the follower
 while vc charges.
 
@@ -54,8 +54,11 @@ onto vc, gate outb) are the same size, so at each turnaround the charge one take
 gives back. xsr, which joins the sink to r, is W=0.42 L=0.15: its channel charge at turn-off lands
 on k and is then drawn from vc (at W=0.84 L=0.5 it dipped k by 80 mV: docs/failures.md, 12). What
 is left is C_k·(vc − r), k's capacitance (about 20 fF: four drains, overlaps, two switches) times
-the follower's V_GS: about ±0.3 mV at tt and up to 0.7–0.8 mV at ss, 0 °C (scratch, and bench
-below). It does not depend on vdd (the follower's V_GS moves a few mV over 1.5–1.95 V).
+the follower's V_GS: with W=0.42 about 0.3 mV at tt, 0.87–0.95 mV at ss, 0 °C and 0.46–0.54 mV
+at ff, 70 °C (steer_step, window 0.10–0.25 V). The follower's width sets where that spread is
+centred: W=0.5 makes ss and ff about equal and opposite (scratch at 1.95 V: −0.39 and +0.52 mV;
+bench figures in steer_figures.md). It does not depend on vdd (the follower's V_GS moves a few mV
+over 1.5–1.95 V).
 
 **4. The sink at the bottom of the swing.** Diode and sink copies: nfet_01v8 W=4 L=10 (40 µm²
 each, σ_I about 1.5 % by the NMOS rule), weak inversion at 16 nA (tt, 27 °C: V_GS 0.458 V,
