@@ -16,7 +16,7 @@ BLOCK_BENCHES := cap_cv cmst_delay mirrors noise bias_char bias_settle temp_drif
 
 .PHONY: all test pytest signoff sim blocks pending knob cut clean layout
 
-all:
+all: layout
 	signoff sim $(CONFIG) trim --corner tt_27c_1v80
 
 test: pytest pending layout signoff
@@ -43,10 +43,10 @@ layout:
 pending:
 	@echo "== signoff/pending (not met or not built yet)"; cat signoff/pending
 
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-blocks:
+blocks: layout
 	@set -e; for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER); done
 
 # generated benches (each file says so): the temperature-knob variant (R2) and the bias loop cut
