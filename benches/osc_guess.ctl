@@ -5,7 +5,7 @@
 * measured run starts from the end of a settling run and its post script checks the reference.
 * icd_* are distances below vdd (nodes that hang from vdd), ic_* node voltages.
 * Also the design's constant for the trim search: C(code) = (c0_units + code) unit cells.
-set c0_units = 127
+set c0_units = 142
 alterparam en0 = 1
 alterparam icd_vbp = 0.97
 alterparam ic_vz = 0.58
