@@ -3,7 +3,8 @@ Lahtik bias_char: block bench of lahtik_bias (no row): vz and I_u over temperatu
 * and vz near the running state, then released), 600 us, values averaged over the last 5 %
 * (benches/bias_char.py). First, at the corner's temperature: supply sweep 1.5, 1.8, 1.95 V, then en
 * low at the corner's supply (power-down current); last, at the corner's supply: temperature sweep
-* 0, 27, 70 C (option temp; the post script echoes the temperatures and currents). I_u is the probe of benches/osc_fixture.inc (ideal buffer of vbp onto a
+* 0, 27, 70 C (option temp; the post script echoes the temperatures and currents). At each point it
+* also prints M4's V_DS - V_DSsat (the kit model's vdsat; design review round 2, T8). I_u is the probe of benches/osc_fixture.inc (ideal buffer of vbp onto a
 * 12/20 pfet_01v8 gate, drain at 0.9 V) on its own supply vsp; the block current is i(vs) alone.
 .include ../spice/lahtik_bias.spice
 vs vdd 0 dc {vdd}
@@ -18,14 +19,16 @@ vsp vddp 0 dc {vdd}
 * own Early effect, to show the reference's supply sensitivity apart from that of an uncascoded copy
 xp2 pr2 vbpc vddp vddp sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 vpr2 vddp pr2 0.9
-.ic v(vbp)=0.85 v(vz)=0.5
+* dt (the start-up flag) starts high: each point is a start-up with the kick, never a trusted state
+.ic v(vbp)=0.85 v(vz)=0.5 v(xb.dt)=1.5
 * gear integration: with trap, the supply current of the power-down run rings from sample to
 * sample (about +-0.5 uA about its mean), and a mean over the tail is then meaningless
 .options method=gear
 .control
 set num_threads=1
 set filetype=binary
-save v(vz) v(vbp) i(vpr) i(vpr2) i(vs)
+save v(vz) v(vbp) i(vpr) i(vpr2) i(vs) v(xb.x) v(xb.d4)
+save @m.xb.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xb.xm4.msky130_fd_pr__nfet_01v8[vdsat]
 let vsup_corner = @vs[dc]
 set vcorner = "$&vsup_corner"
 alter vs dc = 1.5

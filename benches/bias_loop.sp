@@ -5,8 +5,8 @@ Lahtik bias_loop: loop gain of the self-biased reference at its operating point
 * the gates of the PMOS copies (benches/bias_loop_cut.inc, made from the cell by loop_cut.py; the
 * diode side keeps replicas of the gates it drove). AC 1 on vt, 1 Hz to 1 GHz:
 *   T(f) = v(vbpx)/v(vbpt),  margin_db = -max_f 20*log10|T(f)|   (benches/bias_loop.py)
-* Both references are read with the probe of benches/osc_fixture.inc (ideal buffer of vbp onto a
-* 12/20 pfet_01v8 gate, drain at 0.9 V): the cut copy's current at its operating point must be within
+* Both references are read with a probe (ideal buffer of vbp onto a 12/20 pfet_01v8 gate, drain at
+* vss: a drain held at 0.9 V forward-biases its junction while the supply ramps from 0): the cut copy's current at its operating point must be within
 * 2 % of the transient's (R7).
 .include ../spice/lahtik_bias.spice
 .include bias_loop_cut.inc
@@ -16,7 +16,7 @@ vs vdd 0 pwl(0 0 10u {vdd})
 xb vdd 0 vdd vz vbp lahtik_bias
 eb vbpc 0 vbp 0 1
 xp pr vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
-vpr pr 0 0.9
+vpr pr 0 0
 
 * the cut copy: vt drives the broken side (the copies' gates), vbpx is the diode side
 vsx vddx 0 {vdd}
@@ -24,7 +24,7 @@ xcut vddx 0 vddx vzx vbpx vbpt lahtik_bias_cut
 vt vbpt 0 dc {vdd-0.95} ac 1
 ex vbpxc 0 vbpx 0 1
 xpx prx vbpxc vddx vddx sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
-vprx prx 0 0.9
+vprx prx 0 0
 
 .control
 set num_threads=1

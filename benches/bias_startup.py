@@ -4,10 +4,13 @@ Reads bias_startup.raw (one transient, three copies of lahtik_bias: (a) supply r
 (b) en edge with the supply up, (c) on-state start from .ic). Each reference current is the probe
 current i(vpr*) averaged over the last 5 % of the run.
   current_ratio: the worse of I_a/I_c and I_b/I_c (the one furthest from 1).
-  kick_na: |drain current| of the start-up device Mk (the start-up branch: Mk in series with its
-    switch Mks) over the last 5 %, largest of the three, in nA.
+  kick_na: |drain current| of the kick device Mkh (the start-up branch: Mkh in series with its
+    switches, dt and en) over the last 5 %, largest of the three, in nA.
+  Also printed (no row): when each of runs a and b came within 1 % of its end value for good.
 R7: exits non-zero unless the on-state run (c) is alive (> 2 nA) and settled (its mean over the last
 5 % within 2 % of its mean over the 10 % before), so a dead or drifting bias is never a figure."""
+
+import numpy as np
 
 from biaspost import fail, load, real, settled_end, show, tail_mean
 
@@ -26,9 +29,19 @@ print(f"# ratios: power-up {ratios[0]:.5f}, enable {ratios[1]:.5f}")
 ratio = max(ratios, key=lambda r: abs(r - 1))
 kicks = []
 for run in "abc":
-    name = f"@m.xb{run}.xmk.msky130_fd_pr__nfet_01v8_lvt[id]"
+    name = f"@m.xb{run}.xmkh.msky130_fd_pr__nfet_01v8[id]"
     name = f"i({name})" if f"i({name})" in data else name   # ngspice writes saved @ vectors as i(...)
     kicks.append(abs(tail_mean(t, real(data, name))))
 print(f"# start-up branch current at the end: " + ", ".join(f"{k * 1e9:.4g} nA" for k in kicks))
+for run, start in (("a", 0.0), ("b", 20e-6)):
+    # on a 0.5 us grid, averaged over 10 us: the trapezoidal rule leaves a point-to-point ringing of
+    # about +-1.5 % in the probe current at tt that is not in the circuit (its mean is steady)
+    grid = np.arange(start, t[-1], 0.5e-6)
+    i = np.convolve(np.interp(grid, t, real(data, f"i(vpr{run})")), np.ones(20) / 20, mode="valid")
+    ends = grid[19:]
+    away = abs(i / current[run] - 1) > 0.01
+    last = ends[away][-1] if away.any() else start
+    print(f"# run {run}: within 1 % of its end value from {(last - start) * 1e6:.1f} us after its start")
+    show(f"settle_us_{run}", (last - start) * 1e6)
 show("current_ratio", ratio)
 show("kick_na", max(kicks) * 1e9)

@@ -2,8 +2,9 @@
 PMOS copies (the loop bench's broken copy), made from spice/lahtik_bias.spice by text rules only.
 
   - every subcircuit gets the suffix _cut, and lahtik_bias_cut one more port, vbpt;
-  - every PMOS whose gate is vbp and whose drain is not vbp (the copies; not the diode Mp0) has its
-    gate moved to vbpt, the broken side, which the bench drives;
+  - every PMOS whose gate is vbp and that is not part of the diode Mp0 (its cells are named xmp0*:
+    two strings of two, so a cell's drain may be an inner node of the string) has its gate moved to
+    vbpt, the broken side, which the bench drives;
   - for each such copy a replica with its gate at vbp, source and bulk at vdd and drain at vss is
     added, so the driving side (the diode Mp0) keeps the gate load it drove.
 Run `python3 benches/loop_cut.py` after every change of the cell; benches/bias_loop.py compares the
@@ -30,7 +31,7 @@ def cut(text: str) -> str:
         fields = line.split()
         if fields and fields[0].lower().startswith("x") and len(fields) > 5 and "pfet" in fields[5].lower():
             drain, gate = fields[1], fields[2]
-            if gate == "vbp" and drain != "vbp":
+            if gate == "vbp" and drain != "vbp" and not fields[0].lower().startswith("xmp0"):
                 copies += 1
                 out.append(" ".join([fields[0], drain, "vbpt"] + fields[3:]))
                 out.append(" ".join([fields[0] + "_r", "vss", "vbp", "vdd", "vdd"] + fields[5:]))

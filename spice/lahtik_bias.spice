@@ -6,18 +6,25 @@
 *   i_f1 = i_x*(1 + (I1/I2)*(N1/N2)), i_x = i_f2 = i_r1, so a PTAT V_x fixes i_x and the current
 *   I2 = I_SH*S2*i_x goes as mu*Cox*phi_t^2 (the native's specific current).
 *   M3 (diode) and M4 (source at x), standard NMOS in weak inversion, make
-*   V_x = phi_t*ln(J*K0) in deep weak inversion, J = I3/I4 = 1/2, K0 = S4/S3 = 13.
-*   Mn1 (standard-Vt diode, fed by Mn2, a copy of M3) sets y = vz + V_GS(Mn1), about 0.45 V above
+*   V_x = phi_t*ln(J*K0) in deep weak inversion, J = I3/I4 = 1/2, K0 = S4/S3 = 26 (about 80 mV at tt).
+*   Mn1 (standard-Vt diode, fed by Mn2, a copy of M3) sets y = vz + V_GS(Mn1), about 0.49 V above
 *   the gate, so M2 saturates (a native's plain diode connection would not ensure it).
 *   Mp0, the PMOS diode, carries I4 and gives vbp; a 12/20 copy at vbp carries the unit current I_u.
-* Start-up: Mk, an NMOS diode from vbp into y. In the zero-current state vbp is at vdd and y near
-*   vss, so Mk pulls vbp down and charges y; once the loop runs, y (about 0.95 V) sits above
-*   vbp - V_T(Mk) and Mk is off.
+*   Mc4, M4's cascode, is a native stack with its gate at vz: M4's drain d4 = vz - V_GS(Mc4) sits
+*   at a difference of two natives' overdrives, about 0.26-0.30 V at every corner, so M4 keeps
+*   V_DS >= 0.18 V and stays saturated (docs/notes/bias.md, "M4's headroom").
+* I_u knob: M4's width (K0). Nothing else is to be moved to change I_u.
+* Start-up: while the flag dt is high, Mkh pulls vbp down (a few hundred nA) and Mbo pushes a copy
+*   of the PMOS side's current into g3; dt falls, and the series switches Mkh/Msb open, once the
+*   NMOS side's copy current (Mnd, gate g3) exceeds the PMOS side's (Mpd, gate vbp) by the design
+*   ratio, i.e. once both halves of the loop carry their operating-point ratio. dt is then latched
+*   low (Mlat) until en falls; it is reset high by en low and pulled up with the supply at power-up.
 * Power-down (en low): the native branch is opened by the series switch Msw (a native at V_GS = 0
-*   conducts) and Mk's by Mks; vz, y, g3 and the cascode nodes cy, c3 are pulled to vss, vbp and
-*   d4 to vdd; x and s are held through the natives (V_GS = 0) from y, so nothing floats.
-* Natives: the kit bins nfet_03v3_nvt only to L = 0.908 um, so M1 and M2 are series stacks of the
-*   same W=0.42 L=0.9 segment as the VCCS's M16 (ten a group below), so vz tracks M16's inversion.
+*   conducts), Mc4's branch by M4 (gate g3 clamped to vss) and the kick by Mks; vz, y, g3 and the
+*   cascode nodes cy, c3 are pulled to vss, vbp and d4 to vdd; x and s are held through the natives
+*   (V_GS = 0) from y, so nothing floats.
+* Natives: the kit bins nfet_03v3_nvt only to L = 0.908 um, so M1, M2 and Mc4 are series stacks of
+*   the same W=0.42 L=0.9 segment as the VCCS's M16 (ten a group below), so vz tracks M16's inversion.
 * Ports: vdd vss en vz vbp
 
 * ten native segments in series, one gate: W=0.42, L_total = 9 um
@@ -39,14 +46,20 @@ xs10 n9 g s b sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 p
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* --- PMOS mirror, all L=20 (matching and output resistance), sources at vdd
-* Mp0: diode, 12/20 (240 um^2) like every unit copy, so a unit copy carries I4 = I_u
-xmp0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* --- PMOS mirror, L=20 (matching and output resistance), sources at vdd
+* Mp0: diode, four 12/20 cells (two strings of two in series, each cell in its own well, bulk at its
+* source, so the string is a 12/40 with no body effect): W/L of a unit copy, four times its area
+* (the J mirror's share of sigma(V_x) halves; design review round 2, T4). A unit copy carries I_u ~ I4.
+xmp0a p0a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmp0b vbp vbp p0a p0a sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmp0c p0c vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmp0d vbp vbp p0c p0c sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * Mpy: 9/8 copy (13.5/20) feeding y with I2 + the level-shift current I4/4, through the cascode Mcy
-* (was 1:1 with I4/8 in Mn2; grown by the 2 nA that Mn2 gained, so I2 and the operating point stay)
 xmpy cy vbp vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=20 ad=3.9 as=3.9 pd=27.58 ps=27.58
-* Mp3: half copy (6/20, 120 um^2) feeding the diode M3 through the cascode Mc3: I3 = I4/2, J = 1/2
-xmp3 c3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Mp3: half copy, one string of two 12/20 cells (as Mp0's): I3 = I4/2, J = 1/2, four times the first
+* cut's area
+xmp3a p3a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmp3b c3 vbp p3a p3a sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * Cascodes: low-Vt PMOS with their gates at vbp itself (no bias branch): the copy's V_SD is then
 * V_SG(std copy) - V_SG(lvt cascode), about 0.55 V at tt, so the copies' currents stop following
 * vdd - y and vdd - g3. W/L = 4 (Mcy) and 2 (Mc3) keep them in deep weak inversion (small V_SG, headroom
@@ -54,32 +67,32 @@ xmp3 c3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps
 xmcy y vbp cy vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmc3 g3 vbp c3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* --- PTAT pair, weak inversion: V_x = V_S4 - V_S3 = phi_t*ln(J*K0) = phi_t*ln(6.5), 48 mV ideal
-* at 27 C; M3 is not deep in weak inversion, so x sits higher (about 70 mV measured at tt)
-* M3: diode, W=2 L=8 (16 um^2), weak inversion at 8 nA
-xm3 g3 g3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* M4: 13x M3's W/L (K0 = 13, trimmed so that I_u = 16 nA, vz = 0.5 V at tt), source at x, drain at
-* the PMOS diode through the cascode Mc4
+* --- PTAT pair, weak inversion: V_x = V_S4 - V_S3, about 80 mV at tt
+* M3: diode, two 5/20 in series (S = 1/8, 200 um^2): sigma(V_T) about 0.25 mV against 0.84 mV for the
+* first cut's 2/8 (T4); its smaller S raises K0 to 26 and V_x by about 12 mV (M3 nears moderate
+* inversion), and the natives were re-ratioed (M2 40 -> 37 groups) to keep vz at 0.497 V (tt)
+xm3a g3 g3 m3m vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm3b m3m g3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* M4: W/L 26/8 (208 um^2, sigma 0.23 mV); source at x, drain at the PMOS diode through Mc4. I_u knob.
 xm4 d4 g3 x vss sky130_fd_pr__nfet_01v8 w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58
-* Mc4: cascode of M4, low-Vt NMOS, gate at vz (a gate: no DC load on vz), W=16 L=0.5 (deep weak
-* inversion): holds M4's drain near vz - 0.3 V while vbp follows vdd. Without it M4's current rose
-* 5.6 % over 0.5 V of V_DS (kit model, tt, L=8 and L=16 alike), and I_u with it.
-xmc4 vbp vz d4 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Mc4: M4's cascode, native, 3 groups (30 segments, W/L 0.42/27), gate vz: d4 = vz - V_GS(Mc4) =
+* 0.26-0.30 V at the four corners, so M4 has V_DS 0.18-0.23 V (>= 7 phi_t) and vbp - d4 >= 0.2 V at
+* 1.5 V, ss. The first cut's lvt Mc4 (gate vz too) left M4 58 mV at ff, 0 C and 0.3 mV in a second
+* stable state at 0.53 nA (ff, 0 C, 1.5 V: docs/failures.md, B11): an lvt V_GS does not track vz.
+xmc4_1 vbp vz c4n1 vss lahtik_bias_nat10
+xmc4_2 c4n1 vz c4n2 vss lahtik_bias_nat10
+xmc4_3 c4n2 vz d4 vss lahtik_bias_nat10
 
 * --- level shift: Mn1 diode from y to vz, fed by Mn2 (copy of M3 at 1/2: about 4 nA)
-* Mn1: W=4 L=2, weak inversion at 4 nA: y = vz + about 0.48 V, low enough for Mpy and its cascode
-* at 1.5 V (ss) and high enough that the start-up diode Mk is off at ff (W=8 L=1 left 0.64 nA in
-* Mk at ff, 70 C); M2 keeps about 0.8 V of V_DS
+* Mn1: W=4 L=2, weak inversion at 4 nA: y = vz + about 0.49 V, M2 keeps about 0.4 V of V_DS
 xmn1 y y vz vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Mn2: W=1 L=8 (M3's L, half its W). Mn2 is the only pull-down of vz (about 1.5 pF of native gate
-* with M16): the start-up diode charges vz to about 0.65 V (tt) while the loop is still dead, and
-* at W=0.5 (2 nA) vz came down so slowly that the reference overshot by 15 % and settled with a
-* 55 us tail in the oscillator (docs/failures_bias_settling.md, S1); at 4 nA it lands without overshoot
-xmn2 vz g3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Mn2: two 2.5/20 in series (M3's string at half its W): the only pull-down of vz (about 1.5 pF of
+* native gate with M16), I3/2 (docs/failures.md, S1)
+xmn2a vz g3 n2m vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.73 as=0.73 pd=6.08 ps=6.08
+xmn2b n2m g3 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.73 as=0.73 pd=6.08 ps=6.08
 
 * --- native self-cascode, gate vz
-* M2: 400 segments (W/L = 0.42/360), saturated: carries I2 (about 14 nA); with M1 below it sets the
-* ratio i_f1/i_x near 1.5 (hand estimate), so V_x of tens of mV fixes the inversion level
+* M2: 370 segments (W/L = 0.42/333), saturated: carries I2 (about 15 nA)
 xm2_1 y vz m2n1 vss lahtik_bias_nat10
 xm2_2 m2n1 vz m2n2 vss lahtik_bias_nat10
 xm2_3 m2n2 vz m2n3 vss lahtik_bias_nat10
@@ -116,11 +129,8 @@ xm2_33 m2n32 vz m2n33 vss lahtik_bias_nat10
 xm2_34 m2n33 vz m2n34 vss lahtik_bias_nat10
 xm2_35 m2n34 vz m2n35 vss lahtik_bias_nat10
 xm2_36 m2n35 vz m2n36 vss lahtik_bias_nat10
-xm2_37 m2n36 vz m2n37 vss lahtik_bias_nat10
-xm2_38 m2n37 vz m2n38 vss lahtik_bias_nat10
-xm2_39 m2n38 vz m2n39 vss lahtik_bias_nat10
-xm2_40 m2n39 vz x vss lahtik_bias_nat10
-* M1: 90 segments (W/L = 0.42/81), triode: carries I2 + I4; N1/N2 sets i_f1/i_x = 1.5 and vz about 0.5 V
+xm2_37 m2n36 vz x vss lahtik_bias_nat10
+* M1: 90 segments (W/L = 0.42/81), triode: carries I2 + I4; with M2 it sets i_f1/i_x and vz = 0.497 V (tt)
 xm1_1 x vz m1n1 vss lahtik_bias_nat10
 xm1_2 m1n1 vz m1n2 vss lahtik_bias_nat10
 xm1_3 m1n2 vz m1n3 vss lahtik_bias_nat10
@@ -133,19 +143,34 @@ xm1_9 m1n8 vz s vss lahtik_bias_nat10
 * Msw: power-down switch of the native branch, W=2 L=0.5: on-resistance drop under 0.1 mV at 30 nA
 xmsw s en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* --- start-up: an NMOS diode from vbp into y, on only while y < vbp - V_T(Mk) (dead state)
-* Mk: nfet_01v8_lvt W=4 L=0.5 (low V_T, strong): in the zero-current state (vbp at vdd, y near vss) it pulls vbp down and charges y,
-* so the mirror and the natives turn on together; the kick is bounded by what M2 and Mn1 take at
-* y, so vz cannot overshoot. Running: y (about 0.95 V) sits above vbp - V_T, with body effect
-* (source at y), and Mk is off.
-xmk vbp vbp ks vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Mks: series switch, opens Mk's branch in power-down
-xmks ks en y vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* --- start-up (T5): a kick that lasts until a copy current shows the loop at its operating point
+* Mpd: 1.5/20 copy of vbp into the flag dt, I4/8 (about 2 nA at tt): the PMOS side of the loop
+xmpd dt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* Mnd: 2.5/20 copy of M3 (about I3 = I4/2), the NMOS side: at the operating point it sinks about four
+* times Mpd's current, so dt sits at a few mV; while g3 lags the PMOS side (dead loop, or vbp just
+* kicked down) Mpd wins and dt stays high
+xmnd dt g3 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.73 as=0.73 pd=6.08 ps=6.08
+* latch: once dt has fallen, Mlat holds it (a later lag of g3 cannot restart the kick); en low clears it
+xilp dtb dt vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xiln dtb dt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmlat dt dtb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* dt high at en's rise (clamp) and at power-up: 100 um^2 of PMOS gate to vdd carries dt up with the supply
+xcdt dt en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcdc vdd dt vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Mkh: the kick, W=1 L=20 with its gate at dt: about 0.24 uA at ss, 0 C, 1.5 V, so 15 pF of copy gates
+* on vbp come down in about 30 us; L=20 bounds it at ff, 1.95 V (W=0.42 L=20 gives NaN at zero bias in
+* the kit's model, B13). Mks: series switch, opens the kick in power-down.
+xmkh vbp dt ks vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmks ks en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Mbo: short PMOS copy (W/L 2.5, about 8x Mp3) pushing the PMOS side's current into g3 through Msb
+* while dt is high: g3 (about 3 pF of M3, M4, Mn2, Mnd gate) is otherwise charged by I3 alone, which
+* took 150 us at ss (B12)
+xmbo bo vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmsb bo dt g3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* --- power-down clamps (minimum-size: they only hold nodes). y must be low when en rises, since
-* the start-up diode Mk acts only while y is below vbp - V_T (a y clamped to vdd stalled the
-* enable start at ss: docs/failures.md). Each low-Vt cascode is left with V_DS = 0 (an lvt device
-* at V_GS = 0 leaks nA at ff, 70 C): cy and c3 go to vss with y and g3, d4 to vdd with vbp.
+* --- power-down clamps (minimum-size: they only hold nodes). Each low-Vt cascode is left with
+* V_DS = 0 (an lvt device at V_GS = 0 leaks nA at ff, 70 C): cy and c3 go to vss with y and g3, d4 to
+* vdd with vbp.
 xcp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcz vz enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcy y enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -187,3 +187,44 @@ that it starts once vz is up: within 1 % at 341 us (std) and 321 us (lvt) agains
 kicker. Cause: vz was only at 0.51 V when the kick started, g3 then charged slowly and the Mn2 pull
 on vz took vz to 0.42-0.44 V: the approach was again from below. At ss the stand-in with the
 first cut's start-up was still dead at 400 us (not improved here). Open.
+
+# lahtik_bias, second cut (docs/notes/bias.md, "Second cut")
+
+## B11. Second stable state at ff, 0 C, 1.5 V: 0.53 nA instead of 15.7 nA (bias_startup, ff_0c_1v50)
+Power-up and enable both settled at 0.53 nA (current_ratio 0.034, vz 0.092 V). The stuck state's
+nodes (scratch transient of the first cut, ff_0c_1v50): vz 0.092 V, x 10.0 mV, d4 10.4 mV, so M4 had
+V_DS = 0.34 mV (deep triode) and the lvt cascode Mc4 (gate vz, V_GS 0.08 V) set the current; the
+start-up diode Mk was off (y 0.39 V above vbp - V_T). The running state there had V_DS4 = 50 mV
+(2.1 phi_t). Cause: d4 = vz - V_GS(lvt), and an lvt V_GS does not follow the natives' vz, which is
+lowest at ff and cold; once M4 leaves saturation, V_x no longer has to be phi_t ln(J K0) and a
+low-current state satisfies the loop. Fix: Mc4 is a native stack (30 segments) with its gate at vz,
+so d4 = vz - V_GS(native) is a difference of two natives' overdrives: 0.26-0.30 V at the four
+corners (V_DS4 0.18-0.23 V). bias_startup ff_0c_1v50 then gave current_ratio 1.00003 with the
+first cut's start-up (scratch copy), 1.00001 with the second cut's.
+
+## B12. Start-up with 15 pF on vbp: the first cut's diode kick took milliseconds at ss (scratch bias_startup with ten 12/20 loads, ss_0c_1v50)
+With the oscillator's copy gates modelled as ten 12/20 gates on vbp, the diode kicker Mk (into y,
+bounded by what the natives take there, 5-8 nA at ss) had moved vbp from 1.5 to 0.6 V after 1 ms;
+the enable run ended at 1.55 nA (current_ratio 0.11). Also, g3 (about 3 pF of M3, M4, Mn2 gate
+after the mismatch fix) was still at 0 V 150 us after vbp had been kicked down: it is charged by
+I3 alone. Fix: a kick Mkh of a few hundred nA from vbp to vss and a copy Mbo of the PMOS side's
+current into g3, both on while the flag dt is high; dt falls when Mnd (copy of M3) outruns Mpd (copy
+of vbp), and is latched. ss: reached and within 1 % 452 us after en (was: dead after 1 ms).
+
+## B13. W=0.42 L=20 nfet_01v8 gave NaN at zero bias (scratch bias_startup, ss_0c_1v50)
+The power-up run (all nodes at 0 V) stopped with "Transient op failed, timestep too small", every
+node voltage NaN. The kick device was nfet_01v8 W=0.42 L=20; W=1 L=20 runs. Fix: Mkh W=1 L=20.
+
+## B14. The power-up run crawled at tt (scratch bias_startup, tt_27c_1v80: 0.5 us of transient in 50 s)
+The probes' drains were held at 0.9 V while the supply ramps from 0 V, which forward-biases each
+probe's drain junction (0.45 mA from the 0.9 V source at t = 0); with the native cascode Mc4 the
+first microsecond took thousands of rejected steps. Fix: the probes of bias_startup and bias_loop
+have their drains at vss (the ratio of the runs does not depend on it); the tt run then takes about
+110 s.
+
+## B15. A one-shot flag without a power-up default killed the power-up run (scratch bias_startup, ss_0c_1v50)
+dt (high = kick) rose only to 0.35 V with the supply ramp: its only tie to vdd was a 4 um^2 PMOS gate,
+against the kick device's 20 um^2 gate to vss. Fix: 100 um^2 of PMOS gate from dt to vdd (xcdc).
+Earlier forms of the detector on the same runs: a replica of the diode kicker whose source sat at y
+(dt could not fall below y, so the inverter read about 0.55 V); a sneak path vbp - Mk - switches -
+replica - dt clamp (8 uA in power-down); an unlatched flag (the tt run did not finish).

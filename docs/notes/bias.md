@@ -1,4 +1,96 @@
-# lahtik_bias: first cut
+# lahtik_bias: second cut (Revision 2: T4, T5, T8 and the fourth corner)
+
+`spice/lahtik_bias.spice`, ports `vdd vss en vz vbp` (unchanged). Figures are from `signoff sim
+signoff/lahtik.toml BENCH --corner C` in the branch's worktree (schematic), except where a scratch run
+is named. Sections below "First cut" are the first cut's record.
+
+## Sizing
+
+**M4's headroom (T8, fourth corner).** M4 must stay saturated for any current the loop can carry,
+or V_x need not be phi_t ln(J K0) and a second state satisfies the loop. The first cut set
+d4 = vz - V_GS(Mc4) with an lvt Mc4: at ff, 0 C, 1.5 V vz is lowest (0.404 V, natives fastest) while
+the lvt V_GS is not, so V_DS4 = 50 mV (2.1 phi_t) when running and 0.34 mV in the stuck state
+(0.53 nA, vz 0.092 V; scratch transient of the first cut, failures B11). The cure is a cascode whose
+V_GS tracks vz: a native stack on vz, so d4 = (vz - V_T,nat) - (V_GS,c4 - V_T,nat), a difference of
+two overdrives of the same device. Kit numbers (scratch DC sweep of one 10-segment group, source at
+0.25 V): at the gate voltages of the running state a group carries 105 nA (tt, 0.50 V), 53 nA (ff 0 C,
+0.40 V), 60 nA (ss 0 C, 0.56 V), 170 nA (ff 70 C, 0.45 V); three groups in series at I4 put d4 at
+0.25-0.30 V. Window: d4 > x + 4 phi_t (about 0.17 V) and d4 < vbp - 0.1 V, vbp being lowest at
+1.5 V (0.48 V ss 0 C, 0.49 V ff 0 C). In weak inversion (low currents) d4 tends to
+n phi_t ln(S_c4/S_nat), positive because Mc4 (30 segments) is far wider than the self-cascode (460),
+so M4 keeps headroom as the loop starts. No current of its own.
+
+**Mismatch of V_x (T4).** Measured split (bias_mismatch, tt, 40 samples, scratch cells): first cut
+sigma(V_x) 0.916 mV on 68.6 mV (1.33 %); M3 area x6.25 alone: 0.464 mV; J mirror area x4 alone:
+0.836 mV. So M3 is about 0.86 mV, the rest (J mirror, M4, copies) about 0.3-0.4 mV. Fix: M3 two 5/20
+in series (S = 1/8, 200 um^2, about 0.25 mV): K0 = 26, V_x rises to 80 mV (M3 nears moderate
+inversion; 12 mV rather than n phi_t ln 2); Mp0 four and Mp3 two 12/20 cells in series strings,
+each cell's bulk at its source (same W/L, four times the area); Mn2 follows M3 (two 2.5/20). The
+natives were re-ratioed to keep vz: M2 40 -> 37 groups (N1 stays 9): vz 0.497 V, I_u 16.7 nA (tt).
+Kit limit: nfet_01v8 and pfet_01v8 are binned to L = 20 um, so longer devices are strings.
+
+**Start-up (T5, speed with 15 pF on vbp).** The first cut's diode kick into y is bounded by what the
+natives take at y (5-8 nA at ss), so 15 pF of copy gates need milliseconds (B12). The kick is now a
+current from vbp to vss (Mkh, W=1 L=20, gate at the flag dt: about 0.24 uA at ss, 0 C, 1.5 V), and a
+short PMOS copy Mbo pushes about 8x I3 into g3 (about 3 pF of gate, else fed by I3 alone). The flag:
+Mpd (1.5/20, I4/8) pulls dt up, Mnd (2.5/20 copy of M3, about I3 = I4/2) pulls it down; at the
+operating point Mnd sinks four times what Mpd sources and dt sits at a few mV, so the kick's series
+switches are off. dt falls only once the NMOS side (g3, behind the slow c3 and g3 nodes) carries its
+share of what the PMOS side carries: the two halves of the loop agree. Mlat latches dt low; en low
+clears it (xcdt); at power-up 100 um^2 of PMOS gate (xcdc) carries dt up with the supply (B15).
+Current at the operating point: Mpd's I4/8 (about 2 nA). Leftover of the kick: Mkh off behind two
+switches: 1e-5 nA (tt) to 2.3e-4 nA (ff 70 C, 1.95 V).
+
+What the flag does not do: it tests that the loop's halves agree, not the level of the current; a
+stable low-current state would pass it. The low state is removed at its cause (M4's headroom), not
+by the flag. Once dt has latched, a later collapse of the reference is not restarted until en falls.
+
+## Runs (second cut, schematic)
+
+| bench, figure | limit | tt_27c_1v80 | ss_0c_1v50 | ff_70c_1v95 | ff_0c_1v50 |
+|---|---|---|---|---|---|
+| bias_startup.current_ratio | 0.99-1.01 | 1.00031 | 1.00026 | 1.00001 | 1.00001 |
+| bias_startup.kick_na | max 1 | 1.26e-5 | 1.02e-6 | 2.30e-4 | 3.16e-6 |
+| bias_startup.settle_us_a (power-up, within 1 %) | (about 300) | 404 | 459 | 369 | 359 |
+| bias_startup.settle_us_b (from en, within 1 %) | (about 300) | 399 | 450 | 361 | 350 |
+| bias_loop.margin_db | min 3 | 5.83 | 5.79 | 5.96 | 5.76 |
+
+bias_startup carries ten 12/20 gates (about 15 pF) on each vbp besides the block's own; probes'
+drains at vss (B14). First cut at ff_0c_1v50: current_ratio 0.034.
+
+bias_char (on-state start with the kick, 600 us a point), tt_27c_1v80:
+
+| | 1.5 V | 1.8 V | 1.95 V |
+|---|---|---|---|
+| vz (V) | 0.4960 | 0.4973 | 0.4974 |
+| I_u, V_SD 0.9 V fixed (nA) | 16.66 | 16.68 | 16.68 |
+| M4 V_DS - V_DSsat (mV) | 160 | 162 | 162 |
+| block current (nA) | 54.2 | 54.4 | 54.4 |
+
+dI_u/dvdd at fixed V_SD: **0.32 %/V** (tt; limit 0.4; first cut 0.50). Through the uncascoded probe
+into 0.9 V: 8.99 %/V (the probe's own Early effect). Temperature (1.8 V): vz 0.4931 / 0.4973 /
+0.5077 V, I_u 16.63 / 16.68 / 17.09 nA, M4 margin 151 / 162 / 180 mV at 0 / 27 / 70 C. Power-down
+0.044 nA (tt). CHAR_OTHER
+
+bias_mismatch, tt_27c_1v80, 40 samples (`signoff sim signoff/lahtik.toml bias_mismatch --corner
+tt_27c_1v80 --samples 40`): sigma(V_x) 0.378 mV on a mean of 80.22 mV,
+**sigma(V_x)/V_x = 0.47 %** (limit 0.5 %; first cut 1.33 %); sigma(I_u)/I_u 1.85 % (mean 16.26 nA, through
+the 12/20 probe at V_SD 0.5 V, whose own mismatch is in it); sigma(vz) 4.2 mV. One transient of
+300 us a sample, about 1 s of simulation each.
+
+## Unmet or open (second cut)
+
+1. Block current 54.4 nA at tt against the 45 nA budget (first cut 42.6 nA): not split yet. Suspects:
+   Mpd (I4/8, about 2 nA) and the composite Mp0's current against a single 12/20 unit copy.
+2. Start-up: within 1 % 350-460 us after en or power-up with 15 pF on vbp, against about 300 us.
+   The wake is fast (the kick brings vbp down within about 30 us at ss); the tail is the diode
+   node's closed-loop pole, tau = C_vbp n phi_t / (I4 (1 - T0)), about 100 us with about 25 pF.
+   Levers: less loop gain T0, more current in Mp0, a kick that lands nearer the operating point.
+3. The kick overshoots at tt and ff (the probe current peaks several tens of times its end value
+   for some tens of us): Mkh is a plain long NMOS at V_GS = vdd.
+4. Node names inside lahtik_bias changed: see the hand-back list in the commit message.
+
+# lahtik_bias: first cut (record)
 
 Zero-Vt self-biased current source of Lahtik, `spice/lahtik_bias.spice`, ports `vdd vss en vz vbp`.
 Every figure below was measured with the benches in `benches/`, run through
