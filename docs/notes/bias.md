@@ -70,7 +70,20 @@ bias_char (on-state start with the kick, 600 us a point), tt_27c_1v80:
 dI_u/dvdd at fixed V_SD: **0.32 %/V** (tt; limit 0.4; first cut 0.50). Through the uncascoded probe
 into 0.9 V: 8.99 %/V (the probe's own Early effect). Temperature (1.8 V): vz 0.4931 / 0.4973 /
 0.5077 V, I_u 16.63 / 16.68 / 17.09 nA, M4 margin 151 / 162 / 180 mV at 0 / 27 / 70 C. Power-down
-0.044 nA (tt). CHAR_OTHER
+0.044 nA (tt).
+
+bias_char at the other corners (supply sweep at the corner's temperature; temperature sweep at the
+corner's supply):
+
+| corner | dI_u/dvdd, V_SD fixed | M4 V_DS - V_DSsat (mV), 1.5 / 1.8 / 1.95 V | at 0 / 27 / 70 C | vz (V) at 0 / 27 / 70 C | I_u (nA) at 0 / 27 / 70 C | block, 1.8 V | power-down |
+|---|---|---|---|---|---|---|---|
+| tt_27c_1v80 | 0.32 %/V | 160 / 162 / 162 | 151 / 162 / 180 | 0.493 / 0.497 / 0.508 | 16.63 / 16.68 / 17.09 | 54.4 nA | 0.044 nA |
+| ff_70c_1v95 | 0.23 %/V (first cut 8.8) | 179 / 181 / 181 | 153 / 163 / 181 | 0.438 / 0.442 / 0.452 | 19.64 / 19.68 / 20.14 | 65.1 nA | 0.080 nA |
+| ff_0c_1v50 | 0.37 %/V | 151 / 153 / 153 | 151 / 161 / 179 | 0.437 / 0.441 / 0.451 | 18.82 / 18.92 / 19.44 | 63.1 nA | 0.037 nA |
+| ss_0c_1v50 | **0.44 %/V** (unmet; first cut 0.45) | 148 / 150 / 150 | 148 / 159 / 178 | 0.549 / 0.555 / 0.567 | 13.69 / 13.76 / 14.15 | 45.8 nA | 0.032 nA |
+
+M4's margin is lowest at 0 C (about 150 mV, 6 phi_t above the model's V_DSsat); the first cut had
+V_DS4 = 58 mV in all at ff, 0 C, 1.8 V.
 
 bias_mismatch, tt_27c_1v80, 40 samples (`signoff sim signoff/lahtik.toml bias_mismatch --corner
 tt_27c_1v80 --samples 40`): sigma(V_x) 0.378 mV on a mean of 80.22 mV,
@@ -88,7 +101,11 @@ the 12/20 probe at V_SD 0.5 V, whose own mismatch is in it); sigma(vz) 4.2 mV. O
    Levers: less loop gain T0, more current in Mp0, a kick that lands nearer the operating point.
 3. The kick overshoots at tt and ff (the probe current peaks several tens of times its end value
    for some tens of us): Mkh is a plain long NMOS at V_GS = vdd.
-4. Node names inside lahtik_bias changed: see the hand-back list in the commit message.
+4. bias_char at ss, 0 C: I_u at fixed V_SD moves 0.44 %/V (limit 0.4 %/V), about as in the first
+   cut (0.45): the kick's leftover was not the cause at ss; I_u rises 0.42 nA from 1.5 to 1.8 V and
+   0.004 nA above. Not yet traced (candidates: Mcy/Mc3 headroom at 1.5 V, ss, where vbp is 0.48 V).
+5. Not run: bias_settle (the whole oscillator with the extra 15 pF), the fault at ss/ff, plots.
+6. Node names inside lahtik_bias changed: see the hand-back list in the commit message.
 
 # lahtik_bias: first cut (record)
 
