@@ -228,3 +228,13 @@ against the kick device's 20 um^2 gate to vss. Fix: 100 um^2 of PMOS gate from d
 Earlier forms of the detector on the same runs: a replica of the diode kicker whose source sat at y
 (dt could not fall below y, so the inverter read about 0.55 V); a sneak path vbp - Mk - switches -
 replica - dt clamp (8 uA in power-down); an unlatched flag (the tt run did not finish).
+
+## B16. bias_char's points started dead with the flag latched (bias_char, tt_27c_1v80)
+With .ic vbp 0.85 V (and dt free, then dt = 0) the 1.5 V point fell to 0.144 nA and stayed: once dt is
+low nothing restarts the kick, and the post script refused the run (R7). Fix for the bench: every
+point starts with dt high, i.e. as a start-up with the kick. The circuit keeps the limitation: a
+collapse of the reference after dt has latched is not restarted until en falls (notes/bias.md).
+
+## B17. I_u at fixed V_SD still moves 0.44 %/V at ss, 0 C (bias_char, ss_0c_1v50; limit 0.4 %/V)
+The kick is cut by two off switches (leftover 1e-6 nA at ss), so T5's suspect is not the cause
+there; the rise is between 1.5 and 1.8 V (0.42 nA), flat above. Open: not traced.
