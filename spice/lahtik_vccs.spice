@@ -37,12 +37,25 @@ xs9 n8 g n9 b sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 p
 xs10 n9 g s b sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends lahtik_vccs_nat10
 
-* four W=6 L=0.9 native segments in series, one gate (M13 and its replicas Mf, Mg)
+* two parallel strings of eight W=6 L=0.9 native segments, one gate: W/L = 12/7.2 = 6/3.6 (M13 and its
+* replicas Mf, Mg); 86 um^2 each, so Mf against Mg (the offset of vg16 - b) is about 1 mV
 .subckt lahtik_vccs_nat4 d g s b
-xs1 d g n1 b sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xs2 n1 g n2 b sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xs3 n2 g n3 b sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xs4 n3 g s b sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsa1 d g a1 b sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsa2 a1 g a2 b sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsa3 a2 g a3 b sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsa4 a3 g a4 b sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsa5 a4 g a5 b sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsa6 a5 g a6 b sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsa7 a6 g a7 b sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsa8 a7 g s b sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsb1 d g b1 b sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsb2 b1 g b2 b sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsb3 b2 g b3 b sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsb4 b3 g b4 b sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsb5 b4 g b5 b sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsb6 b5 g b6 b sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsb7 b6 g b7 b sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsb8 b7 g s b sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends lahtik_vccs_nat4
 
 * Ports: vdd vss en vbp vc vz ic vg16
@@ -52,25 +65,58 @@ xip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 xin enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * --- Ic path
-* M13: native follower (4 segments W=6 L=0.9, W/L = 1.7): weak inversion at Ic = 16-32 nA, so its
+* M13: native follower (W/L = 12/7.2 = 1.7, two strings of eight W=6 L=0.9 segments): weak inversion at Ic = 16-32 nA, so its
 * V_GS term in V_h is n*phi_t*ln 2 (about 24 mV); the level term cancels against Mf
 xm13 ic vc s vss lahtik_vccs_nat4
-* M16: 11 groups of ten W=0.42 L=0.9 segments (W/L = 0.42/99), gate vg16, from s to b: g16 about
-* 240 nS at tt, so I1/g16 is about 0.065 V and V_h about 0.1 V with M13's term (g16_temp), V_DS
-* 0.06-0.13 V against a pinch-off near 0.35 V. 110 segments, 42 um^2 of gate: sigma of V_th about
-* 2 mV, about 0.6 % of g16 (vh_mismatch)
-xm16_1 s vg16 m16n1 vss lahtik_vccs_nat10
-xm16_2 m16n1 vg16 m16n2 vss lahtik_vccs_nat10
-xm16_3 m16n2 vg16 m16n3 vss lahtik_vccs_nat10
-xm16_4 m16n3 vg16 m16n4 vss lahtik_vccs_nat10
-xm16_5 m16n4 vg16 m16n5 vss lahtik_vccs_nat10
-xm16_6 m16n5 vg16 m16n6 vss lahtik_vccs_nat10
-xm16_7 m16n6 vg16 m16n7 vss lahtik_vccs_nat10
-xm16_8 m16n7 vg16 m16n8 vss lahtik_vccs_nat10
-xm16_9 m16n8 vg16 m16n9 vss lahtik_vccs_nat10
-xm16_10 m16n9 vg16 m16n10 vss lahtik_vccs_nat10
-xm16_11 m16n10 vg16 b vss lahtik_vccs_nat10
-
+* M16: two parallel strings of 22 groups of ten W=0.42 L=0.9 segments (W/L = 0.84/198 = 0.42/99),
+* gate vg16, from s to b: g16 about 240 nS at tt, so I1/g16 is about 0.065 V and V_h about 0.106 V
+* with M13's term (g16_temp), V_DS 0.06-0.13 V against a pinch-off near 0.35 V. 440 segments,
+* 166 um^2 of gate: sigma of V_th about 1 mV; the lowered overdrive (about 0.2 V) makes g16 move
+* about 0.5 % a mV, so the stack is four times the 110 segments that set g16 (vh_mismatch)
+xm16a1 s vg16 m16a1 vss lahtik_vccs_nat10
+xm16a2 m16a1 vg16 m16a2 vss lahtik_vccs_nat10
+xm16a3 m16a2 vg16 m16a3 vss lahtik_vccs_nat10
+xm16a4 m16a3 vg16 m16a4 vss lahtik_vccs_nat10
+xm16a5 m16a4 vg16 m16a5 vss lahtik_vccs_nat10
+xm16a6 m16a5 vg16 m16a6 vss lahtik_vccs_nat10
+xm16a7 m16a6 vg16 m16a7 vss lahtik_vccs_nat10
+xm16a8 m16a7 vg16 m16a8 vss lahtik_vccs_nat10
+xm16a9 m16a8 vg16 m16a9 vss lahtik_vccs_nat10
+xm16a10 m16a9 vg16 m16a10 vss lahtik_vccs_nat10
+xm16a11 m16a10 vg16 m16a11 vss lahtik_vccs_nat10
+xm16a12 m16a11 vg16 m16a12 vss lahtik_vccs_nat10
+xm16a13 m16a12 vg16 m16a13 vss lahtik_vccs_nat10
+xm16a14 m16a13 vg16 m16a14 vss lahtik_vccs_nat10
+xm16a15 m16a14 vg16 m16a15 vss lahtik_vccs_nat10
+xm16a16 m16a15 vg16 m16a16 vss lahtik_vccs_nat10
+xm16a17 m16a16 vg16 m16a17 vss lahtik_vccs_nat10
+xm16a18 m16a17 vg16 m16a18 vss lahtik_vccs_nat10
+xm16a19 m16a18 vg16 m16a19 vss lahtik_vccs_nat10
+xm16a20 m16a19 vg16 m16a20 vss lahtik_vccs_nat10
+xm16a21 m16a20 vg16 m16a21 vss lahtik_vccs_nat10
+xm16a22 m16a21 vg16 b vss lahtik_vccs_nat10
+xm16b1 s vg16 m16b1 vss lahtik_vccs_nat10
+xm16b2 m16b1 vg16 m16b2 vss lahtik_vccs_nat10
+xm16b3 m16b2 vg16 m16b3 vss lahtik_vccs_nat10
+xm16b4 m16b3 vg16 m16b4 vss lahtik_vccs_nat10
+xm16b5 m16b4 vg16 m16b5 vss lahtik_vccs_nat10
+xm16b6 m16b5 vg16 m16b6 vss lahtik_vccs_nat10
+xm16b7 m16b6 vg16 m16b7 vss lahtik_vccs_nat10
+xm16b8 m16b7 vg16 m16b8 vss lahtik_vccs_nat10
+xm16b9 m16b8 vg16 m16b9 vss lahtik_vccs_nat10
+xm16b10 m16b9 vg16 m16b10 vss lahtik_vccs_nat10
+xm16b11 m16b10 vg16 m16b11 vss lahtik_vccs_nat10
+xm16b12 m16b11 vg16 m16b12 vss lahtik_vccs_nat10
+xm16b13 m16b12 vg16 m16b13 vss lahtik_vccs_nat10
+xm16b14 m16b13 vg16 m16b14 vss lahtik_vccs_nat10
+xm16b15 m16b14 vg16 m16b15 vss lahtik_vccs_nat10
+xm16b16 m16b15 vg16 m16b16 vss lahtik_vccs_nat10
+xm16b17 m16b16 vg16 m16b17 vss lahtik_vccs_nat10
+xm16b18 m16b17 vg16 m16b18 vss lahtik_vccs_nat10
+xm16b19 m16b18 vg16 m16b19 vss lahtik_vccs_nat10
+xm16b20 m16b19 vg16 m16b20 vss lahtik_vccs_nat10
+xm16b21 m16b20 vg16 m16b21 vss lahtik_vccs_nat10
+xm16b22 m16b21 vg16 b vss lahtik_vccs_nat10
 * --- level of the swing: flipped follower at b
 * If: I_u/4 (3/20 copy of vbp), lvt cascode with its gate at vbp (no bias branch; V_SD of the copy
 * about 0.5 V), so I_f and with it b do not follow vdd. I_f = I2/4 sets the bottom of the swing at
@@ -89,20 +135,22 @@ xms b d vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8
 xpt td vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xtd td td vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtt p td vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* input pair, I_u/8 each, weak inversion: Ma standard (gate vz) W=16 L=4, Mb lvt (gate and drain vgx)
-* W=4 L=4: shift = dV_th(std - lvt) - n*phi_t*ln 4, about 0.06 V falling 0.4 mV/K (the pair's own
+* input pair, I_u/8 each, weak inversion: Ma standard (gate vz) W=32 L=8, Mb lvt (gate and drain vgx)
+* W=8 L=8: shift = dV_th(std - lvt) - n*phi_t*ln 4, about 0.06 V falling 0.4 mV/K (the pair's own
 * -0.2 mV/K and the density ratio's -0.17 mV/K), the law that balances tt, ss and ff (g16_temp);
-* sigma of the shift about 1 mV (areas 64 and 16 um^2); p sits 0.06-0.26 V above vss
-xma da vz p vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmb vgx vgx p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* mirror load (2/8 PMOS): forces I_b = I_a, so the shift is that of the pair at equal current
-xla da da vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlb vgx da vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Mg: replica of Mf, follower from vgx to vg16, sunk by I_u/32 (a 0.5/16 copy of td): vg16 = vgx + b
+* sigma of the shift about 0.7 mV (areas 256 and 64 um^2); p sits 0.06-0.26 V above vss
+xma da vz p vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmb vgx vgx p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* mirror load (4/16 PMOS): forces I_b = I_a, so the shift is that of the pair at equal current
+xla da da vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlb vgx da vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Mg: replica of Mf, follower from vgx to vg16, sunk by I_u/32 (a 1/32 copy of td: two 1/16 in series, the
+* kit's nfet_01v8 bins end below L = 32): vg16 = vgx + b
 * + n*phi_t*ln 8 (Mg at an eighth of Mf's current) - Mg's body effect (source near 0.45 V against
 * Mf's 0.1 V): about vgx + b - 0.02 V
 xmg gd vgx vg16 vss lahtik_vccs_nat4
-xgs vg16 td vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgs vg16 td gsm vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgs2 gsm td vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Mg's power-down switch (the native conducts at V_GS = 0)
 xge gd en vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

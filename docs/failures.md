@@ -187,3 +187,57 @@ that it starts once vz is up: within 1 % at 341 us (std) and 321 us (lvt) agains
 kicker. Cause: vz was only at 0.51 V when the kick started, g3 then charged slowly and the Mn2 pull
 on vz took vz to 0.42-0.44 V: the approach was again from below. At ss the stand-in with the
 first cut's start-up was still dead at 400 us (not improved here). Open.
+
+# lahtik_vccs and lahtik_cap, Revision 2 (docs/notes/vccs_cap.md)
+
+## V1. With V_h = 0.1 V the swing left the window at every corner (scratch study, bias live, tt/ss/ff)
+M16 at vss and the first cut's M13: vc_lo = I2/g16 + V_GS13(I2) followed the native's threshold and
+fell about 1 mV/K: bottom 0.10 V (tt, 0 C) to 0.035 V (tt, 70 C), top 0.26 V at ss, 0 C, and at
+ff Ic was above I_u already at vc = 0.02 V (no lower turnaround). Cause: the follower's V_GS spans
+0.11 V from ss, 0 C to ff, 70 C, as wide as the window. Fix: M16's source on b, a flipped follower
+whose native Mf is a replica of M13 at I_u/4, and Mg (a third replica) lifting vg16 by b: bottom
+0.081-0.102 V and top 0.181-0.214 V at every corner and 0-70 C (g16_temp).
+
+## V2. DC sweeps with the self-biased reference in the deck took minutes a point (scratch study, tt)
+Every point of `dc vc` went through gmin stepping: the reference (multiple states) was part of the
+DC problem. Fix: no DC analysis; the bias runs live in a transient and vc is ramped at 1 mV/us
+after it has settled (g16_temp, and R7 holds by construction).
+
+## V3. First flipped-follower version overcompensated: f_r -27 % / +13 % at 0 / 70 C (scratch study2, tt)
+V_h came out 152 mV instead of 0.1 V. Cause: Mg's body effect (source near 0.45 V against Mf's
+0.1 V) and M16's own (source at b) added about 0.06 V to the intended 0.10 V shift, so M16 sat at
+an effective shift of about 0.17 V, past the flat point. Fix: the pair's lvt device at a quarter
+of the std device's W/L (-n*phi_t*ln 4) and Mg at an eighth of Mf's current, then M16 lengthened
+to 110 segments (scratch study3, study4: five variants at tt, ss, ff, ff_0c_1v50).
+
+## V4. sigma of V_h 2.5 % from the VCCS alone (vh_mismatch, tt, 40 samples) - partly fixed
+2.69 mV on 107 mV; vg16 sigma 2.9 mV. Cause: the lowered overdrive raises g16's sensitivity to
+every offset in its gate path (the std/lvt pair at 64 and 16 um^2, the 2/8 PMOS mirror, Mg/Mf)
+and to M16's own threshold (110 W=0.42 segments, about 2 mV). Fix, in three steps (vh_mismatch each):
+the OTA's devices at four times the area, 2.63 mV; Mf, Mg and M13 at four times (two strings of
+eight W=6 segments), 1.71 mV; M16 as two parallel strings of 220 segments, 1.00 mV (1.0 %).
+Still above the "well under 1 %" wanted; the temperature law moved about a point with the larger
+M16 (tt f_r 1.6 -> 2.4 %) and was not retuned.
+
+## C1. Leakage into vc read 0.29-0.37 nA at every corner (cap_cv, code 0, first cut's ties)
+Mostly the simulator: gmin (1e-12 S) across every junction gives about 1.8 pA a device at 1.8 V.
+With gmin 1e-15 a pfet_01v8 tie 0.42/1 still leaked 1.2 pA at ss, 0 C and 0.8 pA at ff, 70 C
+(0.42/4: 2.6 and 0.2 pA; the kit's model does not follow temperature as subthreshold does).
+Fix: C0 cells without ties (never off), hvt ties (0.65-0.8 pA) on the units, the leakage run at
+gmin 1e-15: 0.02-0.04 nA at every corner (limit 0.1 nA).
+
+## C2. C-V flatness far from 1 %/V at 1.5 V (cap_cv, every corner) - open
+(1/C)dC/dV_SG at the window's edges is 6-11 %/V at 1.5 V and 3-5 %/V at 1.95 V; C moves 3-4 %/V
+between the supplies. Cause: the lvt channel is only 0.5-0.65 V above |V_t| at 1.5 V (ss, 0 C), and
+the switches' n+ junctions at vc add about 2 %/V; removing the first cut's C0 ties (their p+
+junctions offset part of it: 1.25 %/V against 3.6 %/V at ff, 1.95 V, vc = 0.07 V) made it worse.
+Open: a p+/n-well junction at vc sized against the switches' junctions, or a switch with smaller
+junctions; the 1 %/V target is not reachable by the lvt gate alone at 1.5 V.
+
+## V5. temp_drift 3.26 % at tt after the mismatch resizing (temp_drift, tt_27c_1v80; 1.39 % before)
+With M16 four times larger (440 segments) and the OTA and replicas four times larger, the ramps'
+law moved toward under-compensation (g16_temp, tt: -0.2 / -2.4 % against -0.9 / -1.6 %), and the
+first cut's comparator adds about +2.7 % at 0 C, so the oscillator reads +2.50 / -3.26 % at 0 / 70 C.
+Cause: the law was set on the smaller M16 and not retuned (longer strings change M16's V_DS
+share and body term). Open: retune Mg/Mf's current ratio (8 -> about 6), then temp_drift at every
+corner, after the tracking comparator lands.

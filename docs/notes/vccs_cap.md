@@ -77,9 +77,24 @@ fall about 0.17 mV/K more; the Mg/Mf current ratio 8 raises vg16 by a PTAT n*phi
 variants were measured before this one (scratch study3/study4, same deck form): with the pair
 equal and Mg at Mf's current/2, D_eff was about 0.17 V and f_r moved -27 / +13 % at tt (the
 bodies of Mg and M16 add about 0.06 V: failures.md, V3). The built one balances tt, ss and ff
-(section 6 has its g16_temp figures). The law is linear in T; the corners need different
-slopes: with the same law, the slope of f_r over 0-70 C differs by about 5-6 points between ss
-and ff (study4: 11-group M16, ss -0.3 / -2.0 %, ff -3.9 / +1.7 %).
+(figures below). The law is linear in T; the corners need different slopes: with one law, the
+slope of f_r over 0-70 C differs by about 3-4 points between ss and ff.
+
+Built VCCS, g16_temp (schematic, first cut's lahtik_bias live, lahtik_cap at code 32; change from
+27 C at 0 / 70 C, %):
+
+| corner | f_r | g16/C | I_u | V_h | C | first cut's f_r (same deck) |
+|---|---|---|---|---|---|---|
+| tt_27c_1v80 | -0.16 / -2.41 | -1.57 / -0.69 | -2.52 / +3.98 | -2.40 / +6.12 | +0.04 / +0.41 | +4.87 / -7.10 |
+| ss_0c_1v50 | +0.45 / -2.94 | -0.93 / -1.30 | -1.83 / +3.27 | -2.32 / +5.97 | +0.05 / +0.40 | +5.44 / -7.60 |
+| ff_70c_1v95 | -2.80 / +0.51 | -4.09 / +2.45 | -5.88 / +7.74 | -3.18 / +6.73 | +0.02 / +0.44 | +2.70 / -3.97 |
+| ff_0c_1v50 | -4.58 / -0.80 | -5.72 / +1.25 | -8.16 / +5.70 | -3.82 / +6.15 | +0.06 / +0.38 | +1.45 / -5.91 |
+
+g16/C at 0 / 27 / 70 C (1/us): tt 0.0451 / 0.0458 / 0.0455; ss 0.0402 / 0.0406 / 0.0401;
+ff 0.0487 / 0.0508 / 0.0520; ff_0c_1v50 0.0473 / 0.0501 / 0.0508. g16 at 27 C: 229 / 201 / 254 nS.
+Residual each corner keeps in the ramps: 2.4 % (tt), 2.9 % (ss), 2.8 % (ff), 4.6 % (ff at 1.5 V,
+where the reference bends below 14 C: I_u -8.2 % at 0 C). The first cut's f_r in the same deck
+moves 7.1 / 7.6 / 4.0 %.
 
 Where the corner difference comes from (g16_temp's split):
 - I_u's own drift differs by corner: -2.5 / +4.0 % (tt), -1.9 / +3.3 % (ss), -5.9 / +7.7 % (ff)
@@ -102,8 +117,10 @@ Where the corner difference comes from (g16_temp's split):
 What must bring the rest to 1 %: the tracking comparator (removes its share's drift), a bias whose
 inversion level does not bend at ff (T8), and a follower term that scales with I_u (M13 in the
 same inversion as M16, or a smaller share) or a law with a corner term. The architecture's own
-estimate (a single law leaves 2.2-2.9 % in g16 alone) stands: this VCCS leaves 1.6 / 2.0 / 3.6 %
-in f_r at tt / ss / ff (section 6).
+estimate (a single law leaves 2.2-2.9 % in g16 alone) stands: this VCCS leaves 2.4 / 2.9 / 2.8 %
+in f_r at tt / ss / ff. An 11-group M16 (a quarter of the final area) left 1.6 / 2.2 / 3.8 %: the
+law moved by about a point when M16 was made four times larger for mismatch and was not retuned.
+The whole oscillator at tt (first cut's comparator): temp_drift in section 7.
 
 ## 4. The window of vc, and its level
 
@@ -124,8 +141,22 @@ so M13 keeps 0.5 V - s (>= 0.15 V) of V_DS with ic at 0.5 V; M16's source at b a
 
 Window budget: bottom >= 0.08 V at ff (the sink saturates down to 0.08 V), top + overshoot under
 the knee at ss, 0 C, 1.5 V. Overshoot with the first cut's comparator: about 1 us at
-I_ch/C = 32 nA/4.8 pF = 6.7 mV/us, about 7 mV. Measured (section 6): bottom 0.083-0.100 V, top
-0.186-0.212 V over every corner and 0-70 C.
+I_ch/C = 32 nA/4.8 pF = 6.7 mV/us, about 7 mV (not in the figures below: g16_temp has no
+comparator). Measured, g16_temp, vc at Ic = I_u and 2 I_u, 0 / 27 / 70 C (V):
+
+| corner | bottom | top | V_h (mV) |
+|---|---|---|---|
+| tt_27c_1v80 | 0.084 / 0.090 / 0.099 | 0.186 / 0.194 / 0.210 | 101 / 104 / 110 |
+| ss_0c_1v50 | 0.086 / 0.092 / 0.102 | 0.190 / 0.198 / 0.214 | 103 / 106 / 112 |
+| ff_70c_1v95 | 0.082 / 0.088 / 0.098 | 0.181 / 0.191 / 0.207 | 99 / 103 / 109 |
+| ff_0c_1v50 | 0.081 / 0.088 / 0.098 | 0.181 / 0.192 / 0.208 | 100 / 104 / 110 |
+
+The level no longer follows the process: 5 mV between corners (first cut in the same deck:
+bottom 0.14 / 0.20 / 0.08 V at 0 C, tt / ss / ff). It rises about 0.2 mV/K (the PTAT
+n*phi_t*ln 4 and V_h's rise), which suits both edges: the knee is tightest at 0 C, the sink at
+ff. Top at ss, 0 C: 0.190 V + about 7 mV of overshoot, under 0.22 V; bottom at ff: 0.081 V at
+0 C, just above 0.08 V (about 1 mV of margin: the sink must keep its 0.08 V or the offset
+n*phi_t*ln 4 grows to ln 5).
 
 The knee: cap_cv shows that the lvt gate capacitor with its switch is nowhere flat to 1 %/V at
 1.5 V (section 5), so "top under the knee" is read as "top at or below 0.22 V", the architecture's
@@ -137,12 +168,16 @@ C(code) = (C0 + code*Cu), every unit with its switch: N0 = 142 cells, first step
 span 205/142 = 1.444. Unit: pfet_01v8_lvt W = 3 L = 1 (S/D/B at vdd) plus an nfet_01v8 switch
 0.42/1 (gate at vdd when on) and, on units only, a pfet_01v8_hvt 0.42/1 tie: about 27.5 fF a cell
 at vc = 0.15 V (cap_cv, tt: 4.88 pF at code 32, 174 cells). Area of gate about 615 um^2 plus the
-switches. At V_h = 0.107 V, I_u = 15.6 nA and the first cut's delays (3.7 us), T at code 32 was
-31.66 us at tt (temp_drift's trim search), so the trim code at tt is 26.
+switches. At V_h = 0.104 V, I_u = 15.6 nA and the first cut's delays (about 3.7 us), T at code 32
+is 29.58 us at tt (temp_drift's trim search, built VCCS), so the trim code at tt is 37 (26 with
+the 110-segment M16, V_h 0.107 V). The oscillator benches still compute the code with C0 = 127
+(code = 159*T_target/T(32) - 127); with C0 = 142 it is 174*T_target/T(32) - 142, which differs
+by up to half a code here (37.1 against 37.5): the benches' formula needs the new C0.
 
 Reach: f(0)/f(32) = 174/142 and f(63)/f(32) = 174/205 for the ramp part (the delays shrink the
-reach by their share, about 12 %). With code 26 at tt: fastest about +18 %, slowest about -15 %
-around 32.768 kHz before the delays' share. Not run: trim and trim_range at the corners with 40
+reach by their share, about 12 %). With code 37 at tt: fastest +26 %, slowest -13 % for the ramps (179/142, 179/205)
+and about +23 / -11 % with the delays: the typical code sits above the middle; a unit about
+5 % smaller (W = 2.85) would bring it near 30. Not run: trim and trim_range at the corners with 40
 samples, so whether the corners and 3 sigma fit with the 31.5 / 34.1 kHz margins is not shown.
 
 Leakage into vc (cap_cv, vc held at 0.15 V, 1.95 V, gmin 1e-15): a tie's leakage in the kit's
@@ -153,9 +188,14 @@ about 1.8 pA at 1.8 V: the first cut's 205 ties read 0.37 nA at every corner fro
 
 C-V flatness, (1/C)dC/dV_SG at the window's edges (vc = 0.07 and 0.22 V), cap_cv:
 
-| corner | 1.5 V: 0.07 / 0.22 V | 1.95 V: 0.07 / 0.22 V | C change 1.5 -> 1.95 V | leak code 0 / 63 (nA) |
+| corner | 1.5 V: 0.07 / 0.22 V (%/V) | 1.95 V: 0.07 / 0.22 V (%/V) | C change 1.5 -> 1.95 V (%/V) | leak code 0 / 63 (nA) |
 |---|---|---|---|---|
-| tt_27c_1v80 | see section 6 | | | |
+| tt_27c_1v80 | 6.8 / 8.3 | 4.5 / 4.4 | 3.5 | 0.0002 / 0.042 |
+| ss_0c_1v50 | 7.8 / 11.2 | 4.9 / 4.9 | 4.2 | 0.0001 / 0.041 |
+| ff_70c_1v95 | 5.6 / 6.9 | 3.6 / 4.0 | 3.0 | 0.023 / 0.020 |
+| ff_0c_1v50 | 6.0 / 6.9 | 4.0 / 3.9 | 3.0 | 0.0001 / 0.044 |
+
+C at code 32 and vc = 0.07 V: 4.91 pF (tt, 1.5 V). Target not met: (1/C)dC/dV_SG at most 1 %/V.
 
 Cause of the slope: the lvt channel at V_SG - |V_t| = 0.5-0.65 V (ss, 0 C, 1.5 V) is not deep in
 inversion (the inversion-layer capacitance is about ten times Cox there), and the switch's n+
@@ -165,10 +205,44 @@ against 4.0 / 4.2 without them, at the price of their leakage.
 
 ## 6. Mismatch and current
 
-sigma of V_h from the VCCS alone: vh_mismatch, tt, 40 samples (see section 6 figures). Terms by
-hand: M16 110 segments of 0.378 um^2 (13 mV*um each): sigma(V_th) about 2 mV on V_ov16 about
-0.3 V, 0.65 % of g16; the std/lvt pair (64 and 16 um^2): about 1.5 mV in D, 0.5 %; Mf/Mg against
-each other: a shift of b against vg16 - b, about 1 mV, 0.3 %; M13 against Mf moves only the level.
+sigma of V_h from the VCCS alone (vh_mismatch, `signoff sim signoff/lahtik.toml vh_mismatch
+--corner tt_27c_1v80 --samples 40`; vz, vbp ideal at tt's values, thresholds ideal at 15.58 and
+31.16 nA): sizes and results in order of the attempts:
 
-Current (g16_temp, tt, the VCCS's own vdd): I_f = I_u/4, the tail diode and tail I_u/4 each, Mg's
-sink I_u/32: about 12.5 nA by design; Ic (16-32 nA) is the comparator's copies, counted there.
+| M16 | Mf, Mg, M13 | std/lvt pair, mirror | sigma V_h | sigma vg16 | sigma bottom |
+|---|---|---|---|---|---|
+| 110 segments | 4 x W=6 | 16/4, 4/4; 2/8 | 2.69 mV (2.5 %) | 2.9 mV | 3.6 mV |
+| 110 | 4 x W=6 | 32/8, 8/8; 4/16 | 2.63 mV | 2.5 mV | 3.6 mV |
+| 110 | 2 x 8 x W=6 | 32/8, 8/8; 4/16 | 1.71 mV (1.6 %) | 1.6 mV | 1.9 mV |
+| 440 (built) | 2 x 8 x W=6 | 32/8, 8/8; 4/16 | 1.00 mV (1.0 % of 101.6 mV) | 1.3 mV | 1.7 mV |
+
+So the VCCS's share of sigma_f is about 1.0 % (V_h enters f with sensitivity 1), against the
+"well under 1 %" wanted: with the copies' share (about 1 % for five unit copies) and a reference
+at sigma(V_x)/V_x = 0.5 %, the 1.2 % target for sigma_f is not met by this block as it is. What is
+left (by the steps above): M16 about 0.6 %, Mf/Mg and the pair about 0.5 %, the copies of vbp in
+the block (I_f 3/20, the tail 3/20) the rest. The lowered overdrive is the cause: g16 moves about
+0.5 % a mV of its gate, against 0.2 % in the first cut.
+
+Current (g16_temp, the VCCS's own vdd, 27 C): 20.5 nA tt, 18.3 nA ss, 22.5 nA ff (budget 60);
+I_f, the tail and its diode are I_u/4 each, Mg I_u/32, the mirror's diode branch the tail's half.
+Ic (16-32 nA) is sourced by the comparator's copies and counted there.
+
+## 7. Whole oscillator (first cut's comparator; benches unchanged but the VCCS's port line)
+
+temp_drift, tt_27c_1v80 (`signoff sim signoff/lahtik.toml temp_drift --corner tt_27c_1v80`), change
+of f from 27 C:
+
+| VCCS | code | f at 27 C | 0 C | 70 C | max_change_pct | ramps alone (g16_temp, tt) |
+|---|---|---|---|---|---|---|
+| commit 4fe94b7: M16 110 segments, small OTA and replicas (sigma V_h 2.5 %) | 26 | 32.559 kHz | | | 1.39 | -0.9 / -1.6 % |
+| built: M16 440 segments, OTA and replicas x4 (sigma V_h 1.0 %) | 37 | 33.031 kHz | +2.50 % | -3.26 % | 3.26 | -0.2 / -2.4 % |
+
+(First cut: 6.08 %.) The oscillator adds about +2.7 % at 0 C and -0.8 % at 70 C to the ramps:
+the first cut's comparator delays (their share, about 12 % of T, grows at 0 C and 70 C: cmst_delay)
+and C's temperature and voltage terms. The built VCCS is under-compensated by about a point
+against the 110-segment one: the law was not retuned after M16 was made four times larger for
+mismatch. Next step: raise the compensation (Mg at a sixth of Mf's current instead of an eighth,
+or the pair's density ratio 1/5), then temp_drift again; the tracking comparator changes the
+comparator's share, so the final tuning belongs after it. ss and ff were not run (about 17 min a
+corner). The code searches use C0 = 127 (section 5), so f at 27 C is 0.8 % off target; the
+temperature figure does not depend on it.
