@@ -144,13 +144,13 @@ xmb vgx vgx p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 p
 * mirror load (4/16 PMOS): forces I_b = I_a, so the shift is that of the pair at equal current
 xla da da vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlb vgx da vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Mg: replica of Mf, follower from vgx to vg16, sunk by I_u/32 (a 1/32 copy of td: two 1/16 in series, the
+* Mg: replica of Mf, follower from vgx to vg16, sunk by I_u/24 (a 1/24 copy of td: two 1/12 in series, the
 * kit's nfet_01v8 bins end below L = 32): vg16 = vgx + b
-* + n*phi_t*ln 8 (Mg at an eighth of Mf's current) - Mg's body effect (source near 0.45 V against
+* + n*phi_t*ln 6 (Mg at a sixth of Mf's current; an eighth left tt 1 point under-compensated) - Mg's body effect (source near 0.45 V against
 * Mf's 0.1 V): about vgx + b - 0.02 V
 xmg gd vgx vg16 vss lahtik_vccs_nat4
-xgs vg16 td gsm vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgs2 gsm td vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgs vg16 td gsm vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgs2 gsm td vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Mg's power-down switch (the native conducts at V_GS = 0)
 xge gd en vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -240,4 +240,5 @@ law moved toward under-compensation (g16_temp, tt: -0.2 / -2.4 % against -0.9 / 
 first cut's comparator adds about +2.7 % at 0 C, so the oscillator reads +2.50 / -3.26 % at 0 / 70 C.
 Cause: the law was set on the smaller M16 and not retuned (longer strings change M16's V_DS
 share and body term). Open: retune Mg/Mf's current ratio (8 -> about 6), then temp_drift at every
-corner, after the tracking comparator lands.
+corner, after the tracking comparator lands. Retuned to a sixth (built): ramps -0.8 / -1.9 % at tt,
+temp_drift 3.14 % (+2.32 / -3.14 %): most of what is left at tt is the first cut's comparator and C.

@@ -71,9 +71,9 @@ Authority: about 2.5-3 % of f over 0-70 C per 10 mV of D near D = 0.1 V, and 6-8
 fell below vss (section 4), so ff had no figure until the level was fixed.
 
 Built law: vg16 - b = vz - D, D = [V_GS,std(I_u/8, 16/4) - V_GS,lvt(I_u/8, 4/4)]
-+ [Mg's body effect] - n*phi_t*ln 8 (Mg at an eighth of Mf's current) + M16's own body effect
++ [Mg's body effect] - n*phi_t*ln 6 (Mg at a sixth of Mf's current) + M16's own body effect
 (source at b). The pair's density ratio (1/4) lowers the shift by n*phi_t*ln 4 and makes it
-fall about 0.17 mV/K more; the Mg/Mf current ratio 8 raises vg16 by a PTAT n*phi_t*ln 8. Three
+fall about 0.17 mV/K more; the Mg/Mf current ratio 6 raises vg16 by a PTAT n*phi_t*ln 6. Three
 variants were measured before this one (scratch study3/study4, same deck form): with the pair
 equal and Mg at Mf's current/2, D_eff was about 0.17 V and f_r moved -27 / +13 % at tt (the
 bodies of Mg and M16 add about 0.06 V: failures.md, V3). The built one balances tt, ss and ff
@@ -85,16 +85,17 @@ Built VCCS, g16_temp (schematic, first cut's lahtik_bias live, lahtik_cap at cod
 
 | corner | f_r | g16/C | I_u | V_h | C | first cut's f_r (same deck) |
 |---|---|---|---|---|---|---|
-| tt_27c_1v80 | -0.16 / -2.41 | -1.57 / -0.69 | -2.52 / +3.98 | -2.40 / +6.12 | +0.04 / +0.41 | +4.87 / -7.10 |
-| ss_0c_1v50 | +0.45 / -2.94 | -0.93 / -1.30 | -1.83 / +3.27 | -2.32 / +5.97 | +0.05 / +0.40 | +5.44 / -7.60 |
-| ff_70c_1v95 | -2.80 / +0.51 | -4.09 / +2.45 | -5.88 / +7.74 | -3.18 / +6.73 | +0.02 / +0.44 | +2.70 / -3.97 |
-| ff_0c_1v50 | -4.58 / -0.80 | -5.72 / +1.25 | -8.16 / +5.70 | -3.82 / +6.15 | +0.06 / +0.38 | +1.45 / -5.91 |
+| tt_27c_1v80 | -0.76 / -1.85 | -2.26 / -0.01 | -2.52 / +3.98 | -1.81 / +5.51 | +0.04 / +0.41 | +4.87 / -7.10 |
+| ss_0c_1v50 | -0.09 / -2.42 | -1.54 / -0.69 | -1.83 / +3.27 | -1.78 / +5.41 | +0.05 / +0.41 | +5.44 / -7.60 |
+| ff_70c_1v95 | -3.60 / +1.28 | -5.02 / +3.41 | -5.88 / +7.74 | -2.38 / +5.91 | +0.02 / +0.44 | +2.70 / -3.97 |
+| ff_0c_1v50 | -5.50 / -0.07 | -6.83 / +2.15 | -8.16 / +5.70 | -2.87 / +5.36 | +0.06 / +0.38 | +1.45 / -5.91 |
 
-g16/C at 0 / 27 / 70 C (1/us): tt 0.0451 / 0.0458 / 0.0455; ss 0.0402 / 0.0406 / 0.0401;
-ff 0.0487 / 0.0508 / 0.0520; ff_0c_1v50 0.0473 / 0.0501 / 0.0508. g16 at 27 C: 229 / 201 / 254 nS.
-Residual each corner keeps in the ramps: 2.4 % (tt), 2.9 % (ss), 2.8 % (ff), 4.6 % (ff at 1.5 V,
+g16/C at 0 / 27 / 70 C (1/us): tt 0.0427 / 0.0437 / 0.0437; ss 0.0381 / 0.0387 / 0.0385;
+ff 0.0459 / 0.0483 / 0.0500; ff_0c_1v50 0.0444 / 0.0476 / 0.0486. g16 at 27 C: 219 / 192 / 242 nS.
+Residual each corner keeps in the ramps: 1.9 % (tt), 2.4 % (ss), 3.6 % (ff), 5.5 % (ff at 1.5 V,
 where the reference bends below 14 C: I_u -8.2 % at 0 C). The first cut's f_r in the same deck
-moves 7.1 / 7.6 / 4.0 %.
+moves 7.1 / 7.6 / 4.0 %. With Mg at an eighth of Mf's current (commit 72d9555) the ramps left
+2.4 / 2.9 / 2.8 / 4.6 %: the ratio trades tt and ss against ff.
 
 Where the corner difference comes from (g16_temp's split):
 - I_u's own drift differs by corner: -2.5 / +4.0 % (tt), -1.9 / +3.3 % (ss), -5.9 / +7.7 % (ff)
@@ -117,9 +118,8 @@ Where the corner difference comes from (g16_temp's split):
 What must bring the rest to 1 %: the tracking comparator (removes its share's drift), a bias whose
 inversion level does not bend at ff (T8), and a follower term that scales with I_u (M13 in the
 same inversion as M16, or a smaller share) or a law with a corner term. The architecture's own
-estimate (a single law leaves 2.2-2.9 % in g16 alone) stands: this VCCS leaves 2.4 / 2.9 / 2.8 %
-in f_r at tt / ss / ff. An 11-group M16 (a quarter of the final area) left 1.6 / 2.2 / 3.8 %: the
-law moved by about a point when M16 was made four times larger for mismatch and was not retuned.
+estimate (a single law leaves 2.2-2.9 % in g16 alone) stands: this VCCS leaves 1.9 / 2.4 / 3.6 %
+in f_r at tt / ss / ff.
 The whole oscillator at tt (first cut's comparator): temp_drift in section 7.
 
 ## 4. The window of vc, and its level
@@ -146,16 +146,16 @@ comparator). Measured, g16_temp, vc at Ic = I_u and 2 I_u, 0 / 27 / 70 C (V):
 
 | corner | bottom | top | V_h (mV) |
 |---|---|---|---|
-| tt_27c_1v80 | 0.084 / 0.090 / 0.099 | 0.186 / 0.194 / 0.210 | 101 / 104 / 110 |
-| ss_0c_1v50 | 0.086 / 0.092 / 0.102 | 0.190 / 0.198 / 0.214 | 103 / 106 / 112 |
-| ff_70c_1v95 | 0.082 / 0.088 / 0.098 | 0.181 / 0.191 / 0.207 | 99 / 103 / 109 |
-| ff_0c_1v50 | 0.081 / 0.088 / 0.098 | 0.181 / 0.192 / 0.208 | 100 / 104 / 110 |
+| tt_27c_1v80 | 0.086 / 0.092 / 0.101 | 0.192 / 0.199 / 0.215 | 106 / 108 / 114 |
+| ss_0c_1v50 | 0.088 / 0.094 / 0.103 | 0.196 / 0.203 / 0.219 | 108 / 110 / 116 |
+| ff_70c_1v95 | 0.083 / 0.090 / 0.099 | 0.187 / 0.196 / 0.212 | 104 / 107 / 113 |
+| ff_0c_1v50 | 0.083 / 0.090 / 0.099 | 0.188 / 0.198 / 0.213 | 105 / 108 / 114 |
 
 The level no longer follows the process: 5 mV between corners (first cut in the same deck:
 bottom 0.14 / 0.20 / 0.08 V at 0 C, tt / ss / ff). It rises about 0.2 mV/K (the PTAT
 n*phi_t*ln 4 and V_h's rise), which suits both edges: the knee is tightest at 0 C, the sink at
-ff. Top at ss, 0 C: 0.190 V + about 7 mV of overshoot, under 0.22 V; bottom at ff: 0.081 V at
-0 C, just above 0.08 V (about 1 mV of margin: the sink must keep its 0.08 V or the offset
+ff. Top at ss, 0 C: 0.196 V + about 7 mV of overshoot, under 0.22 V; bottom at ff: 0.083 V at
+0 C, just above 0.08 V (about 3 mV of margin: the sink must keep its 0.08 V or the offset
 n*phi_t*ln 4 grows to ln 5).
 
 The knee: cap_cv shows that the lvt gate capacitor with its switch is nowhere flat to 1 %/V at
@@ -170,7 +170,7 @@ span 205/142 = 1.444. Unit: pfet_01v8_lvt W = 3 L = 1 (S/D/B at vdd) plus an nfe
 at vc = 0.15 V (cap_cv, tt: 4.88 pF at code 32, 174 cells). Area of gate about 615 um^2 plus the
 switches. At V_h = 0.104 V, I_u = 15.6 nA and the first cut's delays (about 3.7 us), T at code 32
 is 29.58 us at tt (temp_drift's trim search, built VCCS), so the trim code at tt is 37 (26 with
-the 110-segment M16, V_h 0.107 V). The oscillator benches still compute the code with C0 = 127
+the 110-segment M16, V_h 0.107 V; the retuned Mg is not in these two runs). The oscillator benches still compute the code with C0 = 127
 (code = 159*T_target/T(32) - 127); with C0 = 142 it is 174*T_target/T(32) - 142, which differs
 by up to half a code here (37.1 against 37.5): the benches' formula needs the new C0.
 
@@ -214,17 +214,18 @@ sigma of V_h from the VCCS alone (vh_mismatch, `signoff sim signoff/lahtik.toml 
 | 110 segments | 4 x W=6 | 16/4, 4/4; 2/8 | 2.69 mV (2.5 %) | 2.9 mV | 3.6 mV |
 | 110 | 4 x W=6 | 32/8, 8/8; 4/16 | 2.63 mV | 2.5 mV | 3.6 mV |
 | 110 | 2 x 8 x W=6 | 32/8, 8/8; 4/16 | 1.71 mV (1.6 %) | 1.6 mV | 1.9 mV |
-| 440 (built) | 2 x 8 x W=6 | 32/8, 8/8; 4/16 | 1.00 mV (1.0 % of 101.6 mV) | 1.3 mV | 1.7 mV |
+| 440, Mg at I_u/32 (commit 72d9555) | 2 x 8 x W=6 | 32/8, 8/8; 4/16 | 1.00 mV (1.0 % of 101.6 mV) | 1.3 mV | 1.7 mV |
+| 440, Mg at I_u/24 (built) | 2 x 8 x W=6 | 32/8, 8/8; 4/16 | 1.16 mV (1.1 % of 106 mV) | 1.3 mV | 1.7 mV |
 
-So the VCCS's share of sigma_f is about 1.0 % (V_h enters f with sensitivity 1), against the
+So the VCCS's share of sigma_f is about 1.1 % (V_h enters f with sensitivity 1), against the
 "well under 1 %" wanted: with the copies' share (about 1 % for five unit copies) and a reference
 at sigma(V_x)/V_x = 0.5 %, the 1.2 % target for sigma_f is not met by this block as it is. What is
 left (by the steps above): M16 about 0.6 %, Mf/Mg and the pair about 0.5 %, the copies of vbp in
 the block (I_f 3/20, the tail 3/20) the rest. The lowered overdrive is the cause: g16 moves about
 0.5 % a mV of its gate, against 0.2 % in the first cut.
 
-Current (g16_temp, the VCCS's own vdd, 27 C): 20.5 nA tt, 18.3 nA ss, 22.5 nA ff (budget 60);
-I_f, the tail and its diode are I_u/4 each, Mg I_u/32, the mirror's diode branch the tail's half.
+Current (g16_temp, the VCCS's own vdd, 27 C): 20.8 nA tt, 18.5 nA ss, 22.9 nA ff (budget 60);
+I_f, the tail and its diode are I_u/4 each, Mg I_u/24, the mirror's diode branch the tail's half.
 Ic (16-32 nA) is sourced by the comparator's copies and counted there.
 
 ## 7. Whole oscillator (first cut's comparator; benches unchanged but the VCCS's port line)
@@ -235,7 +236,8 @@ of f from 27 C:
 | VCCS | code | f at 27 C | 0 C | 70 C | max_change_pct | ramps alone (g16_temp, tt) |
 |---|---|---|---|---|---|---|
 | commit 4fe94b7: M16 110 segments, small OTA and replicas (sigma V_h 2.5 %) | 26 | 32.559 kHz | | | 1.39 | -0.9 / -1.6 % |
-| built: M16 440 segments, OTA and replicas x4 (sigma V_h 1.0 %) | 37 | 33.031 kHz | +2.50 % | -3.26 % | 3.26 | -0.2 / -2.4 % |
+| commit 72d9555: M16 440 segments, OTA and replicas x4, Mg at I_u/32 (sigma V_h 1.0 %) | 37 | 33.031 kHz | +2.50 % | -3.26 % | 3.26 | -0.2 / -2.4 % |
+| built: as 72d9555 with Mg at I_u/24 (sigma V_h 1.1 %) | 35 | 32.888 kHz | +2.32 % | -3.14 % | 3.14 | -0.8 / -1.9 % |
 
 (First cut: 6.08 %.) The oscillator adds about +2.7 % at 0 C and -0.8 % at 70 C to the ramps:
 the first cut's comparator delays (their share, about 12 % of T, grows at 0 C and 70 C: cmst_delay)
