@@ -6,15 +6,15 @@
 #   make blocks CORNER=tt_27c_1v80    the block benches of the design review (cap_cv, cmst_delay,
 #                                     mirrors, noise, bias_char), one after the other
 #   make layout                       draw the leaves in Magic (layout/lahtik_layout.tcl) into build/layout
-#   make knob, make cut               regenerate the knob variant (R2) and the bias loop cut
+#   make cut                          regenerate the bias loop cut
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG ?= signoff/lahtik.toml
 BENCH ?= trim
 CORNER ?= tt_27c_1v80
-BLOCK_BENCHES := cap_cv cmst_delay mirrors noise bias_char bias_settle temp_drift_k06
+BLOCK_BENCHES := cap_cv cmst_delay mirrors noise bias_char bias_settle
 
-.PHONY: all test pytest signoff sim blocks pending knob cut clean layout
+.PHONY: all test pytest signoff sim blocks pending cut clean layout
 
 all: layout
 	signoff sim $(CONFIG) trim --corner tt_27c_1v80
@@ -49,9 +49,7 @@ sim: layout
 blocks: layout
 	@set -e; for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER); done
 
-# generated benches (each file says so): the temperature-knob variant (R2) and the bias loop cut
-knob:
-	$(PYTHON) benches/knob_variant.py
+# generated bench (the file says so): the bias loop cut
 cut:
 	$(PYTHON) benches/loop_cut.py
 

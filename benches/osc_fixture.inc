@@ -22,6 +22,7 @@ ven en 0 pwl(0 {vdd*en0} {ten} {vdd*en0} {ten+tren} {vdd} {toff} {vdd} {toff+0.1
 * reference current has settled in every run they measure.
 .param icd_vbp=0 ic_vz=0 ic_y=0 ic_x=0 ic_g3=0 ic_s=0 icd_cy={vdd} icd_c3={vdd} ic_d4={vdd}
 .param icd_vbc=0 ic_ncb=0 ic_g=0
+.param ic_vg16=0 ic_b=0 ic_d=0 ic_vgx=0 ic_td=0 ic_dt=0
 * (icd_*: below vdd, for the nodes that hang from vdd, so a later run at another supply starts near
 * its own state; every value is 0 in a power-up run, sup0 = 0)
 .ic v(xosc.vbp)={sup0*(vdd-icd_vbp)} v(xosc.vz)={sup0*ic_vz} v(xosc.xbias.y)={sup0*ic_y}
@@ -29,13 +30,16 @@ ven en 0 pwl(0 {vdd*en0} {ten} {vdd*en0} {ten+tren} {vdd} {toff} {vdd} {toff+0.1
 + v(xosc.xbias.cy)={sup0*(vdd-icd_cy)} v(xosc.xbias.c3)={sup0*(vdd-icd_c3)}
 + v(xosc.xbias.d4)={sup0*ic_d4} v(xosc.xcmst.vbc)={sup0*(vdd-icd_vbc)} v(xosc.xcmst.ncb)={sup0*ic_ncb}
 + v(xosc.xsteer.g)={sup0*ic_g} v(xosc.out)={sup0*vdd*en0} v(xosc.vc)={sup0*0.12*en0}
++ v(xosc.vg16)={sup0*ic_vg16} v(xosc.xvccs.b)={sup0*ic_b} v(xosc.xvccs.d)={sup0*ic_d}
++ v(xosc.xvccs.vgx)={sup0*ic_vgx} v(xosc.xvccs.td)={sup0*ic_td} v(xosc.xbias.dt)={sup0*ic_dt}
 * The vectors of every oscillator bench: clk, vc, the supply and probe currents, and the slow
 * nodes that osc_settle.ctl feeds back. A .save card, not a control save: alterparam and reset
 * re-read the deck and drop a control save (docs/failures.md, "every node written to the raw
 * files"). A deck that measures more adds a .save card of its own.
 .save v(clk) v(xosc.vc) i(vsup) i(vprobe) v(vdd) v(xosc.vbp) v(xosc.vz) v(xosc.xbias.y)
 + v(xosc.xbias.x) v(xosc.xbias.g3) v(xosc.xbias.s) v(xosc.xbias.cy) v(xosc.xbias.c3)
-+ v(xosc.xbias.d4) v(xosc.xcmst.vbc) v(xosc.xcmst.ncb) v(xosc.xsteer.g)
++ v(xosc.xbias.d4) v(xosc.xcmst.vbc) v(xosc.xcmst.ncb) v(xosc.xsteer.g) v(xosc.vg16)
++ v(xosc.xvccs.b) v(xosc.xvccs.d) v(xosc.xvccs.vgx) v(xosc.xvccs.td) v(xosc.xbias.dt)
 xosc vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 clk lahtik_osc
 * output load of every bench
 cload clk 0 100f

@@ -17,13 +17,13 @@ tran 0.2u 1700u
 write startup_en.raw
 * run 2: on-state, from the settled end of a settling run
 set tc = $temp
-set tsettle = 200u
+set tsettle = 100u
 .include osc_guess.ctl
 set settle_raw = startup_on_start.raw
 .include osc_settle.ctl
 reset
 option temp=$tc
-tran 0.1u 200u
+tran 0.1u 180u
 write startup_on.raw
 .endc
 .end

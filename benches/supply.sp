@@ -12,8 +12,8 @@ Lahtik supply: frequency against supply, trim fixed at its 27 C, 1.8 V code
 set num_threads=1
 set filetype=binary
 set tcorner = $temp
-set tsettle = 200u
-set tstop = 200u
+set tsettle = 100u
+set tstop = 180u
 set tmeas = 40u
 * 27 C, 1.8 V: settle, predict the code from code 32
 alterparam vdd=1.8

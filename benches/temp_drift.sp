@@ -13,8 +13,8 @@ Lahtik temp_drift: frequency against temperature, trim fixed at its 27 C code
 .control
 set num_threads=1
 set filetype=binary
-set tsettle = 200u
-set tstop = 200u
+set tsettle = 100u
+set tstop = 180u
 set tmeas = 40u
 * 27 C: settle, predict the code from code 32, run that code
 set tc = 27

@@ -11,8 +11,8 @@ Lahtik trim: search of the trim code at the corner's process, 27 C, 1.8 V
 set num_threads=1
 set filetype=binary
 * run lengths: the settling run, each later run, and the start of the search's window
-set tsettle = 200u
-set tstop = 200u
+set tsettle = 100u
+set tstop = 180u
 set tmeas = 40u
 set tc = 27
 .include osc_guess.ctl
