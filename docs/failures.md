@@ -358,3 +358,28 @@ between neighbouring pads (met3.2, 36 places); a via2's metal2 pad of 0.38 um sq
 0.135 um of a neighbouring gate line (met2.2, 128 places); separate n-wells of the PMOS row stood
 closer than 1.27 um (nwell.2a). Fix: columns 0.6 um apart with one n-well over the PMOS row,
 tracks as wide as the pads (0.36 um), via2's metal2 extended along its line only.
+
+# lahtik_cmst tracking decision, first attempt (docs/notes/cmst_buf.md)
+
+## D1. Tracking decision: cmst_delay found no threshold, the bias had not started (cmst_delay, tt, first run on the real lahtik_bias)
+With the real lahtik_bias in place of the ideal 16 nA diode, vz sat at 0.25 V and the unit copies
+carried a few nA for the whole 110 us run: b and out stayed low and no threshold was met.
+Cause: the reference's start-up from its power-down state takes hundreds of us (S1-S4 above).
+Fix: the deck starts the bias from the oscillator's guessed running state at tt (.ic from
+osc_guess.ctl's values); the figures still drift while vz settles from 0.58 to 0.50 V (open: a
+settling transient before the measured ones, as the oscillator benches do).
+
+## D2. Tracking decision: the vd/vt compare added 1.35 us to the designed 1.10 us (scratch run of cmst_delay's triangle, tt)
+The integrator ran as sized (vd rose 65 mV/us, crossed vt 1.10 us after arming), but y reached
+z's threshold 1.35 us later; the loop (trim, tt) ran at a 40 us period against 30.5 us, and trim's
+measure window found too few edges. Cause: a 4/4 PMOS pair on 8 nA into about 5 fF on y, driving a
+standard NMOS: the decision time sqrt(2*C_y*V_th/(g_m*s)) at s = 65 mV/us is about 0.8-1.3 us, and
+it does not track. Fix: pair 2/2 on one unit, mirror 1/2, z's NMOS lvt (about 0.3 us on paper),
+and C_d 3 -> 2 cells, so that each crossing costs about what the first cut's did.
+
+## D3. With the decision in the loop, trim ran out of range: 3.70 % slow at code 0 (trim, tt_27c_1v80, C_d 2 cells)
+The loop oscillated (37.06 us at code 32, 31.77 us at code 1) but the trim search ended at code 0,
+3.70 % slow. Cause: each crossing cost about 1.1 us after arming (integrator 0.65 us, compare 0.45
+us) on top of the fast comparison, and the overshoot of vc during it weighs 5/3 and 5/2 in T; the
+capacitor's C0 (142 cells) leaves no room for it. Fix: C_d one cell (integrator about 0.33 us);
+the lasting fix is a pre-threshold (the decision starts before the threshold) or a smaller C0.

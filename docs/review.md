@@ -1,18 +1,34 @@
 # Design review: findings and where each is tested
 
-Findings R1-R10 of the design review of the plan (*Lahtik design review of the plan*), each with the
-test or run that covers it in this project and its status after the first cut (issue 2). Figures name
-the run that made them; the README's table holds the row figures.
+Findings of both rounds of *Lahtik design review of the plan* (R1-R10; Round 2, T1-T8) and the cases
+of the second review's reading (*Design review, second round: cases that held for the plan*, cases
+1-4), each with the test or run that covers it and its status after issue 7's second cut (schematic;
+only lahtik_buf is drawn). Figures name the run that made them; "run A" is `signoff run
+signoff/lahtik.toml` on the second cut (this session, 2026-12-24), whose figures the README's table
+holds. Block-bench figures are `signoff sim signoff/lahtik.toml BENCH --corner C` runs made while the
+blocks were redesigned (block notes in docs/notes/).
 
-| finding | test or run | status |
+| finding | test or run | status after issue 7 |
 |---|---|---|
-| R1 capacitor C-V window at 1.5 V, ss, 0 C | block bench `cap_cv` (C and (1/C)dC/dV_SG at the ends of the swing, 1.5 and 1.95 V) | open: on the knee at the top of the swing at 1.5 V (cap_cv: (1/C)dC/dV_SG at vc = 0.35 V, 1.5 V: 16.1 %/V ss, 10.7 %/V tt, 8.3 %/V ff; 3.5-4.1 %/V at 1.95 V; C moves 2.2-3.0 %/V between the supplies at mid-swing; runs cap_cv at each corner, issue 2). Listed as `swing_window` (second review, case 4) |
-| R2 temperature compensation needs a knob with authority | `temp_drift` at typical, at two settings of the knob | measured, unmet: temp_drift at tt 6.08 % with M16 of L=0.9 segments (last CI run of issue 2) and 4.27 % at the second setting, M16 of L=0.6 segments (bench temp_drift_k06, `signoff sim` run at tt, issue 2): the bin has about 1.8 points of authority over 0-70 C against the 4 or more needed |
-| R3 delay term of the period; comparator delays | block bench `cmst_delay` (t_up, t_down against vdd and temperature) | measured: cmst_delay at tt, t_up/t_down 1.22/0.91, 1.28/1.09, 1.46/1.20 us at 1.5/1.8/1.95 V and 1.36/0.98, 1.28/1.09, 1.18/1.22 us at 0/27/70 C (runs cmst_delay with --at, issue 2); their drift is charged to the supply and temperature rows |
-| R4 crowbar current of slow edges | `current` prints each block's mean current from one oscillator run | measured: current at tt 223.4 nA (bias 42.6, steer 97.3, cmst 75.3, buf 7.8, cap 0.3 nA; run current, tt, issue 2); steer and cmst are over their budgets of 60 and 70 nA (the sink's feed while open: docs/failures.md, 5) |
-| R5 trim reach against the mismatch spread | `trim_range` at 40 samples a corner (rows trim_covers_low/high) | run in CI (last CI run of issue 2): sigma of f about 2.3 %; slowest code mean + 3 sigma 30.26 kHz tt, 27.11 kHz ss, 33.11 kHz ff (unmet at ff, pending); fastest mean - 3 sigma 38.50 kHz tt, 34.37 kHz ss, 41.52 kHz ff |
-| R6 supply in the current ratios | block bench `mirrors` (I_ch, I_dis, their ratio, the VCCS copy against vdd) | measured: mirrors at tt, I_dis/I_ch moves 0.20 %/V, Ic at fixed vc and vz 0.91 %/V, I_ch 9.1 %/V (the unit copies of the steering block are not cascoded); run mirrors, tt, issue 2. Open: cascode the steering copies |
-| R7 benches that start from a DC operating point pass a dead bias | every operating point is the end of a start-up transient; post scripts exit non-zero unless the reference current is alive and within 2 % of its end value; planted fault `cut_startup` must fail bias_reaches_operating_point | in place: every oscillator bench starts from the end of a start-up transient (.ic fed back) and its post script checks the reference current; the planted fault `cut_startup` fails bias_reaches_operating_point (current_ratio about 6e-5 at every corner, docs/notes/bias.md) |
-| R8 jitter budget's largest term | block bench `noise` (.noise of the VCCS and the comparator, first jitter estimate) | first estimate: noise at tt, 0.48 % rms cycle jitter (charge term 0.07 %, comparator term 0.47 %) against a 0.1 % row; run noise, tt, issue 2. The model's row stands in signoff/pending |
-| R9 clock-qualify counter: partial first period, clear racing clk | the logic is not built (a later issue); rows logic_bench and logic_reset stand in signoff/pending | not built |
-| R10 CI time; off-switch leakage | CI's whole time recorded in the README; `power_down` and `trim` rows run at ff | in place: the last CI run of issue 2 (commit 5257b37) took 3526 s (README); power_down at ff 0.88 nA against 20 nA, trim at ff error 0.15 % at code 49 (same run) |
+| R1 capacitor C-V window at 1.5 V, ss, 0 C | block bench `cap_cv` ((1/C)dC/dV_SG at the window's edges, 1.5 and 1.95 V, each corner) | open: the swing now stays at 0.083-0.219 V at every corner (g16_temp), but the lvt gate with its switch is nowhere flat to 1 %/V at 1.5 V: 6.8 / 8.3 %/V tt, 7.8 / 11.2 ss, 5.6 / 6.9 ff at vc = 0.07 / 0.22 V; C moves 3.0-4.2 %/V from 1.5 to 1.95 V (cap_cv, docs/notes/vccs_cap.md section 5). Listed as `swing_window` |
+| R2 temperature compensation needs a knob with authority | `g16_temp` (ramp frequency at 0/27/70 C, each corner), `temp_drift` | superseded by T3's law (below); the first cut's knob variant (M16 of L=0.6 segments) is removed |
+| R3 delay term of the period; comparator delays | block bench `cmst_delay` (t_up, t_down against vdd and temperature) | open: the comparator is still the first cut's (t_up 1.29 us, t_down 1.09 us at tt, cmst_delay with the vg16 port); its tracking decision (T2) is not in this cut |
+| R4 crowbar current of slow edges | `current` prints each block's share | see the README's supply_current row (run A) |
+| R5 trim reach against the mismatch spread | `trim_range` at 40 samples a corner (rows trim_covers_low/high) | run A (README) |
+| R6 supply in the current ratios | block bench `mirrors` (I_ch, I_dis, their ratio against vdd, against a cascoded unit probe) | met for the steering block's own part: I_ch 0.006-0.007 %/V, I_dis 0.007-0.053 %/V, I_dis/I_ch at most 0.060 %/V at the four corners (mirrors, docs/notes/steer_figures.md); the absolute currents follow the reference (1.0-5.8 %/V with the first cut's bias) |
+| R7 benches that start from a DC operating point pass a dead bias | every operating point is the end of a settling transient (benches/osc_settle.ctl); post scripts exit non-zero unless the reference is alive and settled; planted fault `cut_startup` | in place; the fault now opens the start-up kick's switch (Mks) and fails bias_reaches_operating_point (current_ratio 1.25e-4 at tt, scratch copy; run A runs it at every corner) |
+| R8 jitter budget's largest term | block bench `noise` | 0.456 % with the new steering block (charge term 0.076 %), first cut's comparator; the sum on paper reaches 0.114 % with every lever of T1 and 0.090 % only with a 10 us decision too (docs/notes/cmst_buf.md, jitter_sum.py). cycle_jitter is the model's row (next issue) |
+| R9 clock-qualify counter | not built (next issue) | not built |
+| R10 CI time; off-switch leakage | CI's time in the README; cap_cv's leakage at code 0 and 63 | leakage met: 0.0001-0.044 nA at every corner (cap_cv, gmin 1e-15). CI time: README |
+| case 1 clk_ok at power-up with en high | the logic's bench (next issue) | not built |
+| case 2 trim reach against the spread | `trim_range`, the 31.5 / 34.1 kHz design targets | run A (README) |
+| case 3 the jitter sum's crossing weights | the noise bench's estimate uses them; the model (next issue) | estimate only |
+| case 4 swing against the capacitor's window | `g16_temp` (window), `cap_cv` | level fixed (0.083-0.101 V bottom, 0.187-0.219 V top at every corner and 0-70 C); flatness open (R1) |
+| T1 jitter levers do not reach 0.1 % | jitter sum on paper (docs/notes/cmst_buf.md), noise bench | analysed: 0.114 % with every named lever, 0.090 % with a 10 us decision as well; not built (the decision is T2's); attempts: README |
+| T2 tracking comparator | `cmst_delay` t_d/T_ramp against vdd, temperature, corner | not built in this cut: sized on paper (about 17 fC of C_d*V_trip for 6 us, 100 M16 segments on vg16) |
+| T3 temperature mechanism | `g16_temp` (ramps alone at 0/27/70 C, each corner), `temp_drift` | built: vg16 = vz - (V_GS,std - V_GS,lvt) + b (docs/notes/vccs_cap.md); ramps alone -0.76 / -1.85 % tt, -0.09 / -2.42 % ss, -3.60 / +1.28 % ff at 0 / 70 C (g16_temp); the whole oscillator: run A |
+| T4 sigma of V_x and the split of sigma_f | `bias_mismatch` (40 samples, tt), `vh_mismatch` (40 samples, tt), `trim_range` | sigma(V_x)/V_x 0.47 % (target 0.5 %; first cut 1.33 %); sigma(V_h) from the VCCS 1.1 %; sigma_f of the whole oscillator: run A |
+| T5 supply of the reference | `bias_char` (I_u at fixed V_SD, each corner) | 0.32 / 0.44 / 0.23 / 0.37 %/V at tt / ss / ff / ff 0 C (limit 0.4 %/V: missed at ss; first cut 8.8 %/V at ff) |
+| T6 charge sharing at the steering switches | block bench `steer_step` (step of vc at each turnaround, 1.5 and 1.95 V) | 0.06-0.59 mV (target 0.5 mV: missed at ss 1.5 V, 0.59, and ff 70 C 1.95 V, 0.59); first cut about 7 and 5 mV; the sink's 40 nA feed from vdd is gone, but the never-stopping sink is fed from a native replica of vc (about 37 nA) |
+| T7 swing level follows the native's threshold | `g16_temp` (bottom and top per corner), `mirrors` (the sink at 0.08 V) | level fixed by a replica follower (b); bottom 0.083 V at ff against the sink's 0.08 V: the sink carries 5-6 % less at 0.08 V than at 0.2 V (weak-inversion knee) |
+| T8 the reference bends at ff below 14 C; the second stable state | `bias_char` (M4's V_DS - V_DSsat at 0/27/70 C), `bias_startup` at ff_0c_1v50 | fixed at the cause: M4's cascode Mc4 is a native stack on vz, so M4 keeps 148-181 mV above V_DSsat at every corner and temperature; bias_startup current_ratio 1.00001 at ff_0c_1v50 (was 0.034) |

@@ -142,3 +142,62 @@ s_I·t_d ∝ I1 when t_d/T holds), so that the decision falls near I_th and vc o
 s_v·t_d/2 rather than s_v·t_d. Current: the replica's unit and the integrator's bias, about 1.5 I_u
 (24 nA), inside the block's 70 nA only if stage 2 and the keeper of the first cut go (they carried
 about 30 nA).
+
+## Revision 2, tracking decision: first attempt (recorded; not in this cut's netlist)
+
+The decision below was built and run on a branch of this issue and is kept as a record: its netlist is
+`docs/notes/lahtik_cmst_tracking_attempt1.spice`. It was not merged into `spice/lahtik_cmst.spice`: its delay
+(t_up 2.58 us, t_down 3.38 us at tt) moved the trimmed code at tt to 1, out of the trim's reach at ss, and the block
+drew about 127 nA against 70 nA. Its loop figures at tt: supply 1.55 %/V (18.2 %/V with the first cut's comparator
+on the same blocks), temp_drift 1.59 %. What follows is the branch's own note.
+
+
+Topology (lahtik_cmst, its header and comments): the first cut's front end (stage 1, followers,
+stage 2) is kept as the fast comparison; its output b steers I1 at once, so the hysteresis is the
+fast comparison's. out follows b after a delay made by a tracking integrator:
+
+    t_d = C_d*V_trip/I_d + t_cmp,   V_trip = I_t/g16r
+    t_d/T_ramp ~ (C_d/C)*(V_trip/V_h)*(I_ch/I_d)          (the integrator term)
+
+- rst = (b == out): two NMOS pull-downs (a with out, b with outi) arm the integrator at once;
+  a starved pull-up resets it. Every trip edge is a pull-down or a node rising from vss to one
+  V_th; the starved, vdd-dependent slews carry only reset edges.
+- V_trip: I_t = I_u/2 (6/20 copy, lvt cascode on vbc) into 200 of M16's segments (W=0.42 L=0.9,
+  gate vg16). M16 has 110 at I1 = I_u, so V_trip = 0.91*I1/g16 in M16's own V_DS range.
+  Its source r0 is a replica of the VCCS's b (M16's source): the VCCS's Mf (four W=6 native
+  segments, gate vss) at Mf's current I_u/4, sunk with I_t by a 9/20 copy mirrored by 10/10 NMOS.
+  Measured (cmst_delay, tt, 27 C, 1.8 V, schematic): vt - r0 = 0.064 V.
+- C_d: timing-capacitor cells (pfet_01v8_lvt 3/1, S/D/B at vdd, about 23 fF), vd between r0 and
+  r0 + V_trip (0.14-0.21 V at tt), inside vc's window. I_d = I_u/4 (3/20 copy, lvt cascode),
+  steered to vss while disarmed so that r0's load does not change at arming.
+- Compare: standard PMOS pair, tail one unit; y drives an lvt NMOS (z); out is a clocked inverter
+  of c = not b, enabled by z/zb, held by a starved keeper.
+- Measured (scratch run of cmst_delay's triangle, tt): with 3 cells the integrator crossed at
+  1.10 us (65 mV/us, as sized) and the compare added 1.35 us (docs/failures.md, C2); with 2 cells
+  and the faster compare the crossing is at 0.62-0.68 us and z falls 1.06-1.14 us after arming
+  (compare 0.45 us, not tracking).
+- Authority and spread by corner: not measured in this revision (see "Open").
+- Current: I_t 8, r0 sink 12, I_d 4, tail 16, starved loads about 5 each while active: about 45 nA
+  on top of the first cut's front end; cmst_delay at tt measured i_cmst 127 nA with 3 cells and
+  the 8 nA tail (I1 and I2 copies included), against the 70 nA budget: over budget (open).
+
+- C_d one cell in the end (two cells left trim 3.70 % slow at code 0: docs/failures.md, C3), so
+  the integrator term is about 0.33 us a crossing and the untracked compare about 0.45 us.
+- Loop figures (schematic, lahtik_buf from `make layout`, this netlist):
+  - `signoff sim signoff/lahtik.toml trim --corner tt_27c_1v80`: 35.73 us at code 32, code 1,
+    error 0.091 % (limit 0.5 %).
+  - `signoff sim signoff/lahtik.toml supply --corner tt_27c_1v80`: code 7 (its own one-shot
+    prediction from code 32), 31.779 / 31.677 / 31.604 kHz at 1.5 / 1.8 / 1.95 V (reference
+    15.92 / 16.37 / 16.59 nA): 1.55 %/V (limit 1 %/V; the first cut's decision: 33.89 / 32.14 /
+    31.68 kHz, -5.5 % over the range).
+  - `signoff sim signoff/lahtik.toml temp_drift --corner tt_27c_1v80`: code 7, f(27 C) 31.681 kHz,
+    31.176 kHz at 0 C, 31.530 kHz at 70 C: largest change over 0-70 C 1.59 % (limit 2 %; first
+    cut 1.29 %).
+- cmst_delay (the bench, tt, 27 C, 1.8 V) was run with 3 cells and the slow compare only: t_up
+  2.58 us, t_down 3.38 us (means of three cycles, drifting while the bias settles), thresholds
+  33.58 / 15.60 nA, i_cmst 127 nA, out in power-down -11 uV, clk in power-down 41 nV,
+  vtrip (vt - r0) 0.064 V. Not rerun on the final netlist; no runs against vdd, temperature or
+  corner; t_d/T_ramp is not printed yet (the bench has no T_ramp of its own).
+
+Open: the compare's 0.45 us does not track (a faster compare or a pre-threshold); the budget;
+cmst_delay's figures against vdd, temperature and corner need a settled bias (C1).
