@@ -31,6 +31,11 @@ issue 2 (commit 5257b37, 40 samples a corner) gives a frequency sigma of about 2
 promised: the slowest code's mean + 3 sigma is 33.11 kHz at ff (and 30.26 kHz at tt), so the
 reach at ff and the 31.5 kHz target are missed. Status: still open, listed
 (``lahtik:spec:trim_covers_low``); the next step is to split the sigma into its terms.
+Issue 7 (run A, second cut): the reference's V_x term is down to 0.47 % (``bias_mismatch``) and the
+VCCS's V_h term is 1.1 % (``vh_mismatch``), but the frequency's sigma is 1.9-3.0 % and the second
+cut's VCCS spreads the untrimmed frequency over process (31.7 kHz at ss, 45.0 kHz at ff at code 0),
+wider than the span of 1.444: trim_covers_high is missed at ss (29.90 kHz) and trim_covers_low at ff
+(35.06 kHz); both listed.
 
 3. The model's jitter sum counts each crossing once
 ---------------------------------------------------
@@ -50,3 +55,6 @@ to 0.30 V (V_h about 0.2 V, C about 3.1 pF at the trimmed code), so at ss, 0 C, 
 the swing sits on the knee: the C-V bench (cap_cv, ss_0c_1v50, issue 2) gives (1/C) dC/dV_SG of
 16.1 %/V at vc = 0.35 V and a C change of 3.0 %/V between 1.5 and 1.95 V there. Status: still open, listed (``swing_window``);
 the fix is the case's: V_h about 0.1 V with C about 6 pF, which moves M16, C0 and the trim unit.
+Issue 7: done for the level (V_h about 0.11 V, C about 4.9 pF at code 32, vc 0.083-0.219 V at every
+corner and 0-70 C, ``g16_temp``); the capacitor is still not flat to 1 %/V at 1.5 V (6-11 %/V at the
+window's edges, ``cap_cv``), so ``swing_window`` stays listed.

@@ -8,8 +8,8 @@ turns the capacitor voltage into a current, and a current-mode Schmitt trigger c
 current with I2 and I1 + I2, so the swing V_h = I1/g_m16 tracks the charge current and the
 reference current cancels from the period; the frequency goes as mu_n*phi_t of the native. A
 6-bit capacitor trim and an enable are pins; power-down opens every native branch. This is the
-first cut (schematic only, every block on transistors): no layout, model, clock-qualify logic or
-datasheet yet.
+second cut (issue 7, Revision 2 of the architecture): every block on transistors, the output buffer
+drawn, the other leaves schematic; no period model, clock-qualify logic or datasheet yet.
 
 ```
              en ──┬──────────────┬──────────────┬───────────────┐
@@ -23,56 +23,57 @@ datasheet yet.
                             │    +-----------+   │      +--------------+
                             └───>|lahtik_vccs|<──┘      | lahtik_cmst  |── out ──> lahtik_buf ──> clk
                                  | M16 triode|── ic ───>| I2 + out·I1  |
-                                 | native    | (sinks)  | sourced      |      lahtik_qualify (SV,
+                                 | native    |── vg16 ─>| sourced      |      lahtik_qualify (SV,
                                  +-----------+          +--------------+      not built yet)
 ```
 
 ## Results
 
-Figures of the first cut, on the schematic (no layout yet). Every row's figures come from the CI run
-of issue 2 on commit 5257b37 (`.ci/run` on a fresh clone, 2026-12-24, below): `signoff run`, each
-row's bench at each corner; trim_range has 40 mismatch samples a corner. Corners: tt 27 C 1.8 V,
-ss 0 C 1.5 V, ff 70 C 1.95 V (rows with `at` run at those temperatures or supplies at the corner's
-process).
+Figures of the second cut: the blocks schematic, lahtik_buf extracted from its layout. Every row
+figure comes from `signoff run signoff/lahtik.toml` on the files of commit 121f90d ("run A" in the
+notes: this session, 2026-12-24, 19:20-20:18 UTC, on a working tree of the same files; the CI run
+below reran it on a fresh clone). Corners: tt 27 C 1.8 V, ss 0 C 1.5 V, ff 70 C 1.95 V and the new
+ff 0 C 1.5 V (ff0); rows with `at` run at those temperatures or supplies at the corner's process.
+"no figure" is a bench that gave none (its cause in the pending list): a miss of the bench, listed.
 
-| row | limit | tt | ss | ff | run | status |
+| row | limit | tt | ss | ff | ff0 | status |
 |---|---|---|---|---|---|---|
-| freq_after_trim (%) | <= 0.5 | 0.19 (code 34) | 0.34 (code 16) | 0.15 (code 49) | trim | met |
-| typical_frequency (%, own row) | <= 0.5 | 0.19 | - | - | trim | met |
-| trim_covers_low (kHz, slowest code, mean + 3 sigma) | <= 32.768 | 30.26 | 27.11 | 33.11 | trim_range | unmet at ff (pending) |
-| trim_covers_high (kHz, fastest code, mean - 3 sigma) | >= 32.768 | 38.50 | 34.37 | 41.52 | trim_range | met |
-| trim_step (%) | <= 0.8 | 0.71 | 0.73 | 0.70 | trim_step | met |
-| temp_drift (%) | <= 2 | 6.08 | 8.60 | 6.18 | temp_drift | unmet (pending) |
-| temp_drift_typical_stretch (%) | <= 0.5 | 6.08 | - | - | temp_drift | stretch, unmet |
-| supply_sensitivity (%/V) | <= 1 | 5.49 | 11.36 | 29.8 | supply | unmet (pending) |
-| supply_sensitivity_stretch (%/V) | <= 0.2 | 5.49 | 11.36 | 29.8 | supply | stretch, unmet |
-| supply_current (nA) | <= 330 | 223.4 | - | - | current | met |
-| power_down_current (nA) | <= 20 | - | - | 0.88 | power_down | met |
-| startup_periods | <= 16 | 5 | 11 | 8 | startup | met |
-| startup_time (us) | <= 1000 | 278 | 1109 | 251 | startup | unmet at ss (pending) |
-| bias_reaches_operating_point | 0.99-1.01 | 0.99993 | 1.00000 | 0.99991 | bias_startup | met |
-| bias_startup_disconnects (nA) | <= 1 | 1.8e-5 | 6.4e-6 | 0.21 | bias_startup | met |
-| bias_loop_stable (dB) | >= 3 | 5.77 | 5.84 | 8.10 | bias_loop | met |
-| model_agreement, cycle_jitter | | not built | | | model (next issue) | pending |
-| logic_bench, logic_reset, logic_routed, logic_setup_slack, logic_hold_slack, logic_derate | | not built | | | logic (a later issue) | pending |
+| freq_after_trim (%) | <= 0.5 | 0.063 (code 25) | 3.92 (code 0) | 0.037 (code 60) | - | unmet at ss (pending) |
+| typical_frequency (%, own row) | <= 0.5 | 0.063 | - | - | - | met |
+| trim_covers_low (kHz, slowest code, mean + 3 sigma) | <= 32.768 | 29.30 | 24.69 | 35.06 | - | unmet at ff (pending) |
+| trim_covers_high (kHz, fastest code, mean - 3 sigma) | >= 32.768 | 35.78 | 29.90 | 41.00 | - | unmet at ss (pending) |
+| trim_step (%) | <= 0.8 | 0.606 | no figure | 0.750 | - | bench miss at ss (pending) |
+| temp_drift (%) | <= 2 | no figure | no figure | 3.85 | - | unmet (pending) |
+| supply_sensitivity (%/V) | <= 1 | 18.65 | no figure | 12.90 | no figure | unmet (pending) |
+| supply_current (nA) | <= 330 | 294.7 | - | - | - | met |
+| power_down_current (nA) | <= 20 | - | - | 0.54 | - | met |
+| startup_periods | <= 16 | 12 | no figure | no figure | no figure | bench misses (pending) |
+| startup_time (us) | <= 1000 | 326.5 | no figure | no figure | no figure | bench misses (pending) |
+| bias_reaches_operating_point | 0.99-1.01 | 1.00031 | 1.00026 | 1.00001 | 1.00001 | met (ff0 was 0.034) |
+| bias_startup_disconnects (nA) | <= 1 | 1.3e-5 | 1.0e-6 | 2.3e-4 | 3.2e-6 | met |
+| bias_loop_stable (dB) | >= 3 | 5.83 | 5.79 | 5.96 | 5.76 | met |
+| model_agreement, cycle_jitter | | not built | | | | pending (next issue) |
+| logic_bench, logic_reset, logic_routed, logic_setup_slack, logic_hold_slack, logic_derate | | not built | | | | pending (next issue) |
+| buf_clk_edge (ns, own row of the drawn buffer) | <= 100 | 3.99 | 9.59 | 4.90 | - | met (signoff/lahtik_buf.toml: DRC clean, LVS matched) |
 
-Trim reach against the second review's design target (case 2; the 4 % oxide reserve is not
-simulated): slowest code mean + 3 sigma at most 31.5 kHz, fastest mean - 3 sigma at least
-34.1 kHz. Same CI run: slowest 30.26 tt, 27.11 ss, 33.11 ff kHz (missed at ff); fastest 38.50 tt,
-34.37 ss, 41.52 ff kHz (met).
+Sigma of frequency over 40 samples (run A): 1.9 % tt, 1.9 % ss, 2.4-3.0 % ff (target 1.2 %). The
+untrimmed frequency now spreads from 31.7 kHz (ss) to 45.0 kHz (ff) at code 0, wider than the
+trim's span (1.444): the price of M16's lower overdrive, which is the temperature mechanism.
 
-Block benches of the design review (not rows), at tt unless said:
+Block benches of this issue (`signoff sim signoff/lahtik.toml BENCH --corner C`, schematic; the
+block notes hold every figure):
 
 | finding | bench | figure |
 |---|---|---|
-| R1 C-V window | cap_cv (each corner) | (1/C)dC/dV_SG at vc = 0.35 V and 1.5 V: 10.7 %/V tt, 16.1 %/V ss, 8.3 %/V ff; at 1.95 V 3.5-4.1 %/V; C moves 2.2-3.0 %/V between 1.5 and 1.95 V: the top of the swing is on the knee at 1.5 V (open: `swing_window`) |
-| R2 temperature knob | temp_drift, temp_drift_k06 | 6.08 % with M16 of L=0.9 segments, 4.27 % with L=0.6 segments (the knob's second setting): about 1.8 points of authority; f falls 11.4 % from 0 to 70 C at tt |
-| R3 comparator delays | cmst_delay (--at vdd, --at temp) | t_up/t_down 1.22/0.91, 1.28/1.09, 1.46/1.20 us at 1.5/1.8/1.95 V; 1.36/0.98, 1.28/1.09, 1.18/1.22 us at 0/27/70 C; thresholds 30.75 and 15.30 nA |
-| R4 block currents | current | bias 42.6, steer 97.3, cmst 75.3, buf 7.8, cap 0.3, vccs 0.0 nA; total 223.4 nA (steer and cmst over their 60 and 70 nA budgets) |
-| R6 ratios against vdd | mirrors | I_dis/I_ch 0.20 %/V, Ic at fixed vc and vz 0.91 %/V, I_ch 9.1 %/V (steering copies not cascoded yet) |
-| R8 jitter, first estimate | noise | 0.48 % rms (charge term 0.07 %, comparator term 0.47 %), against 0.1 %: labelled an estimate |
-| bias | bias_char | vz 0.498 V, I_u 16.14 nA (0.50 %/V at fixed V_SD), block 42.6 nA, power-down 0.025 nA |
-
+| T8, fourth corner | bias_startup, bias_char | the second stable state at ff, 0 C, 1.5 V removed at its cause (M4's cascode a native stack on vz: M4 keeps 148-181 mV above V_DSsat at every corner, 0-70 C); reference within 1 % 350-450 us after enable |
+| T5 | bias_char | I_u at fixed V_SD 0.32 / 0.44 / 0.23 / 0.37 %/V at tt / ss / ff / ff0 (limit 0.4; first cut 8.8 at ff) |
+| T4 | bias_mismatch, vh_mismatch (40 samples, tt) | sigma(V_x)/V_x 0.47 % (first cut 1.33 %); sigma(V_h) of the VCCS 1.1 % |
+| T3 | g16_temp | ramps alone -0.76 / -1.85 % tt, -0.09 / -2.42 % ss, -3.60 / +1.28 % ff at 0 / 70 C from 27 C (first cut +4.9 / -7.1 % at tt) |
+| T6 | steer_step | step of vc at a turnaround 0.04-0.59 mV at 1.5 and 1.95 V (first cut 5-7 mV); the sink's feed from vdd removed |
+| R6 | mirrors | I_ch, I_dis against a cascoded unit: at most 0.053 %/V, their ratio at most 0.060 %/V (first cut 9.1 %/V) |
+| case 4, T7 | g16_temp, cap_cv | vc 0.083-0.219 V at every corner and 0-70 C (level no longer follows the native's threshold); C-V slope 6-11 %/V at 1.5 V (target 1 %/V, open) |
+| T1 | jitter sum on paper, noise | 0.456 % estimate with the first cut's comparator; 0.114 % on paper with every lever of T1, 0.090 % with a 10 us decision |
+| T2 | cmst_delay, trim/supply/temp_drift at tt | first attempt (recorded, not merged): supply 1.55 %/V and temp_drift 1.59 % at tt, but trim at code 1 and 127 nA |
 
 ## Tools
 
@@ -89,24 +90,32 @@ stands in `signoff/pending`, with its figure and reason.
 `make sim BENCH=startup CORNER=ss_0c_1v50` runs one bench at one corner; `make blocks` the block
 benches of the design review. `.ci/run` installs what CI uses and runs `make test`.
 
-CI of issue 2, last run: `.ci/run` on a fresh clone of main at commit 5257b37 with an empty HOME
-(2026-12-24, 07:23-08:22 UTC, 8 cores): 3526 s in all (59 minutes; `signoff run`'s spec check 3496 s,
-the planted fault 12 s, pytest 49 passed; its build folder 361 MB). It ended in SIGNOFF OPEN:
-typical_frequency and supply_current met, every failing row on `signoff/pending`. Its figures are
-the same, to the printed digit, as those of the run before it (4510 s, on the same files committed as
-238cf72 in a session whose commits did not land; fixed seeds). Two runs before those failed: the first
-(69 minutes) ended in SIGNOFF FAIL (docs/failures.md, 7-9), the second ran out of disk after 2190 s
-(docs/failures.md, 10).
+`make layout` draws the drawn leaves into build/layout (Magic, from the kit's device generators);
+`make test` and the bench targets draw them first.
+
+CI: `.ci/run` makes a virtual environment in build/venv (apt python3-venv), installs numpy, scipy,
+matplotlib and pytest there, puts it first on PATH and runs `make test`; it was checked with a PATH
+of the system directories only and a HOME that does not exist. The CI log prints each bench's time
+(tools/bench_times.py). Run A took 58 minutes (its spec check 3161 s, with other simulations on the
+machine for its first half). The CI run of commit 121f90d (`.ci/run` on a fresh clone under /work,
+2026-12-24 from 20:23 UTC, PATH of the system directories, no HOME): CI_RESULT. Both are over the 30-minute
+budget: this cut's oscillator simulates at about 0.23 s per microsecond of simulated time (about
+1,100 native segments), and trim_range's 120 runs are about 15,000 core-seconds of it. Not met;
+the causes and what was cut are in the design failure notes ("CI took 59 minutes against 30").
 
 ## Layout of the repository
 
 - `spice/`: one block a file, hand-written subcircuits; `lahtik_osc` is their top.
+- `layout/lahtik_layout.tcl`: the Magic script that draws the leaves (lahtik_buf so far).
 - `benches/`: plain ngspice decks with Python post scripts (`oscpost.py` and `biaspost.py` are
-  their shared reading of raw files).
+  their shared reading of raw files); the oscillator benches share `osc_fixture.inc` (fixture and
+  .save card), `osc_guess.ctl`, `osc_settle.ctl` and `trim_predict.ctl`.
 - `measure/`: the period extractor (ngspice raw files, binary and ASCII; threshold crossings with
   interpolation); `tests/test_measure.py` is its pytest suite.
 - `signoff/`: `lahtik.toml` (the configuration), `lahtik.limits.toml` (a byte-for-byte copy of the
-  locked limits), `pending` (what is not met or not built yet).
+  locked limits), `lahtik_buf.toml` (the drawn buffer, kind analog), `pending` (what is not met or
+  not built yet).
+- `tools/`: each bench's time for the CI log, and the layout's picture.
 - `tests/faults/`: planted faults, applied by signoff to a copy.
 - `docs/`: `review.md` (design review findings and where each is tested), `failures.md` (design
   failures met, with cause and fix), `notes/` (block notes), `plots/`; `doc/design_review.rst` (the
