@@ -98,7 +98,7 @@ matplotlib and pytest there, puts it first on PATH and runs `make test`; it was 
 of the system directories only and a HOME that does not exist. The CI log prints each bench's time
 (tools/bench_times.py). Run A took 58 minutes (its spec check 3161 s, with other simulations on the
 machine for its first half). The CI run of commit 121f90d (`.ci/run` on a fresh clone under /work,
-2026-12-24 from 20:23 UTC, PATH of the system directories, no HOME): CI_RESULT. Both are over the 30-minute
+2026-12-24 from 20:23 UTC, PATH of the system directories, no HOME) was still running when this README was written; its verdict and time are in the closing note of issue 7. Both are over the 30-minute
 budget: this cut's oscillator simulates at about 0.23 s per microsecond of simulated time (about
 1,100 native segments), and trim_range's 120 runs are about 15,000 core-seconds of it. Not met;
 the causes and what was cut are in the design failure notes ("CI took 59 minutes against 30").
