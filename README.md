@@ -56,6 +56,9 @@ ff 0 C 1.5 V (ff0); rows with `at` run at those temperatures or supplies at the 
 | logic_bench, logic_reset, logic_routed, logic_setup_slack, logic_hold_slack, logic_derate | | not built | | | | pending (next issue) |
 | buf_clk_edge (ns, own row of the drawn buffer) | <= 100 | 3.99 | 9.59 | 4.90 | - | met (signoff/lahtik_buf.toml: DRC clean, LVS matched) |
 
+Supply current by block (current, run A, tt): bias 54.5, steer 115.5, cmst 78.5, vccs 21.5, buffer
+24.6 (extracted), cap 0.1 nA; 294.7 nA in all (the architecture's shares 45/60/70/60/30/0, target 260).
+
 Sigma of frequency over 40 samples (run A): 1.9 % tt, 1.9 % ss, 2.4-3.0 % ff (target 1.2 %). The
 untrimmed frequency now spreads from 31.7 kHz (ss) to 45.0 kHz (ff) at code 0, wider than the
 trim's span (1.444): the price of M16's lower overdrive, which is the temperature mechanism.
