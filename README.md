@@ -32,7 +32,7 @@ drawn, the other leaves schematic; no period model, clock-qualify logic or datas
 Figures of the second cut: the blocks schematic, lahtik_buf extracted from its layout. Every row
 figure comes from `signoff run signoff/lahtik.toml` on the files of commit 121f90d ("run A" in the
 notes: this session, 2026-12-24, 19:20-20:18 UTC, on a working tree of the same files; the CI run
-below reran it on a fresh clone). Corners: tt 27 C 1.8 V, ss 0 C 1.5 V, ff 70 C 1.95 V and the new
+below reran it on a fresh clone and printed the same figures). Corners: tt 27 C 1.8 V, ss 0 C 1.5 V, ff 70 C 1.95 V and the new
 ff 0 C 1.5 V (ff0); rows with `at` run at those temperatures or supplies at the corner's process.
 "no figure" is a bench that gave none (its cause in the pending list): a miss of the bench, listed.
 
@@ -101,7 +101,9 @@ matplotlib and pytest there, puts it first on PATH and runs `make test`; it was 
 of the system directories only and a HOME that does not exist. The CI log prints each bench's time
 (tools/bench_times.py). Run A took 58 minutes (its spec check 3161 s, with other simulations on the
 machine for its first half). The CI run of commit 121f90d (`.ci/run` on a fresh clone under /work,
-2026-12-24 from 20:23 UTC, PATH of the system directories, no HOME) was still running when this README was written; its verdict and time are in the closing note of issue 7. Both are over the 30-minute
+2026-12-24 from 20:23 UTC, PATH of the system directories, no HOME) took 2946 s (49 minutes; spec check 2658 s, the planted circuit fault 257 s, pytest 49
+passed) and ended rc 0: SIGNOFF OPEN for lahtik (6 of 22 rows met, every miss on the pending list,
+figures equal to run A's) and SIGNOFF PASS for lahtik_buf. Both are over the 30-minute
 budget: this cut's oscillator simulates at about 0.23 s per microsecond of simulated time (about
 1,100 native segments), and trim_range's 120 runs are about 15,000 core-seconds of it. Not met;
 the causes and what was cut are in the design failure notes ("CI took 59 minutes against 30").
