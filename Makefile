@@ -7,6 +7,8 @@
 #                                     mirrors, noise, bias_char), one after the other
 #   make layout                       draw the leaves in Magic (layout/lahtik_layout.tcl) into build/layout
 #   make cut                          regenerate the bias loop cut
+#   make guess                        regenerate benches/osc_guess.ctl (the running state the
+#                                     oscillator benches settle from) from osc_state runs at tt
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG ?= signoff/lahtik.toml
@@ -14,7 +16,7 @@ BENCH ?= trim
 CORNER ?= tt_27c_1v80
 BLOCK_BENCHES := cap_cv cmst_delay mirrors noise bias_char bias_settle
 
-.PHONY: all test pytest signoff sim blocks pending cut clean layout
+.PHONY: all test pytest signoff sim blocks pending cut clean layout guess
 
 all: layout
 	signoff sim $(CONFIG) trim --corner tt_27c_1v80
@@ -52,6 +54,10 @@ blocks: layout
 # generated bench (the file says so): the bias loop cut
 cut:
 	$(PYTHON) benches/loop_cut.py
+
+# generated bench input (the file says so): the guessed running state at 0, 27 and 70 C
+guess: layout
+	$(PYTHON) tools/osc_guess.py
 
 clean:
 	rm -rf build tests/cases/testgen_*

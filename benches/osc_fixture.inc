@@ -8,6 +8,10 @@
 * to cycle (scratch runs at tt: 29.13 us against 29.36 us at 1e-4, where tmax 0.02-0.1 us agree)
 .option reltol=1e-4
 .param ten=2u tren=0.1u toff=1 sup0=1 tramp=10u
+* the process of the models the run loads (the kit's corner shift of nfet_01v8's vth0, +-15 mV):
+* 1 ss, 0 tt, -1 ff; osc_guess.ctl reads it (@vproc[dc]) to pick its guessed state
+.param proc={sw_vth0_sky130_fd_pr__nfet_01v8/0.015}
+vproc proc 0 {proc}
 * supply: up from the start (sup0 = 1), or ramped from 0 over tramp (sup0 = 0: power-up)
 vsup vdd 0 pwl(0 {vdd*sup0} {tramp} {vdd})
 * enable: at en0 (0 low, 1 high) from the start, rising at ten over tren, falling at toff
@@ -18,7 +22,10 @@ ven en 0 pwl(0 {vdd*en0} {ten} {vdd*en0} {ten+tren} {vdd} {toff} {vdd} {toff+0.1
 * (en low, rising at ten) is a start-up from power-down (startup, power_down). A measurement deck sets
 * them instead to a guessed running state with en high (en0 = 1), runs a settling transient, feeds its
 * end back (alterparam ic_* = the node voltages at its end, reset), and every later run starts there,
-* with out high and vc at 0.12 V (a charging state at every corner). Post scripts check that the
+* with out high and vc at 0.12 V (a charging state at every corner), and the comparator's decision
+* node b high with it: vc = 0.12 V lies inside the hysteresis, where both states of the comparator
+* are DC solutions, and from out alone the restart fell into the other one at random (a glitch that
+* left the first periods up to 0.7 % long: design failures, 21). Post scripts check that the
 * reference current has settled in every run they measure.
 .param icd_vbp=0 ic_vz=0 ic_y=0 ic_x=0 ic_g3=0 ic_s=0 icd_cy={vdd} icd_c3={vdd} ic_d4={vdd}
 .param icd_vbc=0 ic_ncb=0 ic_g=0
@@ -29,7 +36,8 @@ ven en 0 pwl(0 {vdd*en0} {ten} {vdd*en0} {ten+tren} {vdd} {toff} {vdd} {toff+0.1
 + v(xosc.xbias.x)={sup0*ic_x} v(xosc.xbias.g3)={sup0*ic_g3} v(xosc.xbias.s)={sup0*ic_s}
 + v(xosc.xbias.cy)={sup0*(vdd-icd_cy)} v(xosc.xbias.c3)={sup0*(vdd-icd_c3)}
 + v(xosc.xbias.d4)={sup0*ic_d4} v(xosc.xcmst.vbc)={sup0*(vdd-icd_vbc)} v(xosc.xcmst.ncb)={sup0*ic_ncb}
-+ v(xosc.xsteer.g)={sup0*ic_g} v(xosc.out)={sup0*vdd*en0} v(xosc.vc)={sup0*0.12*en0}
++ v(xosc.xsteer.g)={sup0*ic_g} v(xosc.out)={sup0*vdd*en0} v(xosc.xcmst.b)={sup0*vdd*en0}
++ v(xosc.vc)={sup0*0.12*en0}
 + v(xosc.vg16)={sup0*ic_vg16} v(xosc.xvccs.b)={sup0*ic_b} v(xosc.xvccs.d)={sup0*ic_d}
 + v(xosc.xvccs.vgx)={sup0*ic_vgx} v(xosc.xvccs.td)={sup0*ic_td} v(xosc.xbias.dt)={sup0*ic_dt}
 * The vectors of every oscillator bench: clk, vc, the supply and probe currents, and the slow

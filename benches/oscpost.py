@@ -24,7 +24,8 @@ from measure import period as _period  # noqa: E402
 F_TARGET = 32768.0
 T_TARGET = 1.0 / F_TARGET
 SETTLE = 200e-6       # whole periods are taken after this time in a run from power-down
-RUN_SETTLE = 40e-6    # ... and in a run that starts from a start-up's end state (.ic, osc_fixture.inc)
+RUN_SETTLE = 5e-6     # ... and in a run that starts from a settling run's end state (.ic, osc_fixture.inc):
+                      # the period that holds the start is left out (clk_edges below)
 MIN_EDGES = 4         # a run with fewer rising clk edges after SETTLE is an error
 
 
@@ -99,11 +100,18 @@ def reference_settled(data, edge_times, least: int = 2) -> float:
     return window
 
 
-def period_of(name: str, settle: float = SETTLE, t_end: float | None = None):
+def period_of(name: str, settle: float = SETTLE, t_end: float | None = None, min_edges: int = MIN_EDGES,
+              least: int = 2):
     """(mean period, reference current, raw data, edges) of one raw file."""
     data = load(name)
-    edge_times = clk_edges(data, settle, t_end)
-    return mean_period(edge_times), reference_settled(data, edge_times), data, edge_times
+    edge_times = clk_edges(data, settle, t_end, min_edges=min_edges)
+    return mean_period(edge_times), reference_settled(data, edge_times, least=least), data, edge_times
+
+
+def run_period(name: str):
+    """period_of for a run that starts from a settling run's end state: the two whole periods after
+    the first clk edge past RUN_SETTLE, the reference over them against that over the last one."""
+    return period_of(name, settle=RUN_SETTLE, min_edges=3, least=1)
 
 
 def codes(name: str, count: int) -> list[int]:

@@ -13,9 +13,9 @@ MIN_EDGES = 40
 run = load("startup_en.raw")
 ref = load("startup_on.raw")
 edges = clk_edges(run, settle=0.0, min_edges=MIN_EDGES)
-ref_edges = clk_edges(ref, settle=RUN_SETTLE)
+ref_edges = clk_edges(ref, settle=RUN_SETTLE, min_edges=3)
 reference_settled(run, edges[-11:])
-reference_settled(ref, ref_edges)
+reference_settled(ref, ref_edges, least=1)
 settled = mean_period(ref_edges)
 periods = np.diff(edges)
 bad = np.nonzero(np.abs(periods / settled - 1) > 0.01)[0]

@@ -2,7 +2,9 @@ Lahtik supply: frequency against supply, trim fixed at its 27 C, 1.8 V code
 * A settling run from a guessed running state at 27 C and 1.8 V (osc_guess.ctl, osc_settle.ctl)
 * starts the search's run (.ic, osc_fixture.inc); one run at code 32 predicts the 27 C, 1.8 V code
 * (trim_predict.ctl); then, at the corner's own temperature, the oscillator runs at 1.8, 1.5 and
-* 1.95 V with that code, each from a settling run of its own at its supply and temperature. Each
+* 1.95 V with that code, each from a settling run of its own at its supply and temperature, from
+* the guessed state of the corner's temperature (osc_guess.ctl). Each run is 125 us: two whole
+* periods after the one that holds its start. Each
 * temperature is set after the reset that precedes its run (a reset restores the netlist's
 * temperature, which is the corner's). benches/supply.py prints supply.sensitivity_pct_per_v, the
 * largest change of frequency from its 1.8 V value per volt (magnitude, %/V).
@@ -13,8 +15,8 @@ set num_threads=1
 set filetype=binary
 set tcorner = $temp
 set tsettle = 100u
-set tstop = 180u
-set tmeas = 40u
+set tstop = 125u
+set tmeas = 5u
 * 27 C, 1.8 V: settle, predict the code from code 32
 alterparam vdd=1.8
 set tc = 27

@@ -2,8 +2,10 @@ Lahtik temp_drift: frequency against temperature, trim fixed at its 27 C code
 * At the corner's process and 1.8 V. A settling run from a guessed running state at 27 C
 * (osc_guess.ctl, osc_settle.ctl) starts the search's run (.ic, osc_fixture.inc); one run at code 32
 * predicts the 27 C code (trim_predict.ctl); then the oscillator runs at 27, 0 and 70 C with that
-* code, each from a settling run of its own at its temperature, from the guessed state (a 27 C state
-* carried to 0 C at ff let the first cut's reference fall towards its zero-current state). Each
+* code, each from a settling run of its own at its temperature, from the guessed state of that
+* temperature (osc_guess.ctl holds one for 0, 27 and 70 C: from the 27 C state the second cut's
+* reference starts at 0 C some 50 mV off on vbp and creeps up for more than 300 us). Each run is
+* 125 us: two whole periods after the one that holds its start. Each
 * temperature is set after the reset that precedes its run (a reset restores the netlist's
 * temperature). benches/temp_drift.py prints temp_drift.max_change_pct, the largest change from the
 * 27 C frequency (magnitude, %), and echoes the temperatures it simulated with their frequencies and
@@ -14,8 +16,8 @@ Lahtik temp_drift: frequency against temperature, trim fixed at its 27 C code
 set num_threads=1
 set filetype=binary
 set tsettle = 100u
-set tstop = 180u
-set tmeas = 40u
+set tstop = 125u
+set tmeas = 5u
 * 27 C: settle, predict the code from code 32, run that code
 set tc = 27
 .include osc_guess.ctl

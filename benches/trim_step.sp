@@ -5,14 +5,15 @@ Lahtik trim_step: frequency at the codes that bound every step, in one transient
 * code 0 held tfirst, each next code thold (code n of the list from t_n = tfirst + (n-1)*thold).
 * The steps that bound every step are the first (0-1) and each binary carry (1-2, 3-4, 7-8, 15-16,
 * 31-32; 2-3 comes free); a step at a higher code is smaller, so code 63 is not run.
-* benches/trim_step.py measures whole periods from 35 us after each change to the next change (the
-* same schedule is written there; two whole periods at least) and prints trim_step.max_step_pct,
+* benches/trim_step.py measures the whole periods after the one that holds each change, up to the
+* next change (the same schedule is written there; one whole period at least, down to 25 kHz) and
+* prints trim_step.max_step_pct,
 * the largest step between those neighbours. The measured run steps at most 0.05 us: at 0.1 us
 * about one period in twenty came out 0.5 % short in the first cut (docs/failures.md, "trim_step
 * read 0.925 % at ss"); at 0.05 us the periods of one code agreed within 0.05 % (this issue's
 * scratch run at tt).
 .include osc_fixture.inc
-.param st=0 tfirst=150u thold=130u
+.param st=0 tfirst=85u thold=85u
 .param t1={tfirst+1-st} t2={tfirst+thold+1-st} t3={tfirst+2*thold+1-st} t4={tfirst+3*thold+1-st}
 .param t5={tfirst+4*thold+1-st} t6={tfirst+5*thold+1-st} t7={tfirst+6*thold+1-st}
 .param t8={tfirst+7*thold+1-st} t9={tfirst+8*thold+1-st} t10={tfirst+9*thold+1-st}
@@ -26,7 +27,7 @@ vt5 trim5 0 pwl(0 0 {t10} {vdd*0*st} {t10+0.1u} {vdd*1*st})
 .control
 set num_threads=1
 set filetype=binary
-set tsettle = 150u
+set tsettle = 100u
 set tc = 27
 .include osc_guess.ctl
 set settle_raw = trim_step_start.raw
@@ -35,7 +36,7 @@ alterparam st = 1
 reset
 option temp=27
 * tfirst + 10*thold
-tran 0.05u 1450u
+tran 0.05u 935u
 write trim_step.raw
 .endc
 .end
