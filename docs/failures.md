@@ -394,6 +394,17 @@ where the comparator has two DC solutions (b high with I1 into ic, or b low with
 and out followed b at once. Fix: osc_fixture.inc holds b high with out (an .ic on the decision node
 of lahtik_cmst, renamed with the comparator when it changes).
 
+## 22. trim_step read 1.03 % at ss, and code 32 faster than code 31 (trim_step, ss_0c_1v50 at 27 C, 1.8 V, scratch run of this session)
+With the codes switched inside one run and one whole period taken a code (85 us a code), the step
+15-16 read 1.029 % and 31-32 came out reversed (-0.15 %), while two periods of code 15 differed
+by 0.7 %. Cause: a trim group switched on while running dumps the charge of its cells' gates,
+held at vdd by their ties while off, into vc: 16 cells of about 23 fF at 1.7 V are about 0.6 pC
+against C*V_h of about 0.5 pC, so vc is thrown far below the window and the oscillator and the
+nodes coupled to vc need several periods to recover; the static trim of the product never does
+this. Fix: trim_step restarts a run for each code from the settling run's end state, where the
+operating point solves the cells' gates with vc, and takes the whole period after the one that
+holds the restart.
+
 ## 17. Layout: guard rings of different heights abutted, and a notch between via pads (lahtik_buf, signoff DRC)
 Abutting the generator's devices by their boxes merged rings of different heights whose contacts
 did not line up (licon.2, 4 places); a via2's metal3 pad wider than its 0.3 um track left notches
