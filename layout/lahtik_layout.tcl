@@ -57,8 +57,9 @@ proc dev {name type pol w l x y side} {
     global pad devbox dev_dy dev_goff
     box [um $x] [um $y] [um $x] [um $y]
     if {$side eq "top"} { set tc 1; set bc 0; set gt 0; set gb 100 } else { set tc 0; set bc 1; set gt 100; set gb 0 }
-    # ring metal on the channel side only: bottom for a top-row PMOS, top for a bottom-row NMOS
-    if {$pol eq "p"} { set vt 0; set vb 100 } else { set vt 100; set vb 0 }
+    # ring metal on the channel side only, the side of the gate contact (bottom for a top-row
+    # device, top for a bottom-row one)
+    if {$side eq "bottom"} { set vt 0; set vb 100 } else { set vt 100; set vb 0 }
     magic::gencell sky130::$type $name w $w l $l nf 1 m 1 guard 1 topc $tc botc $bc \
         viagt $vt viagb $vb viagl 0 viagr 0 full_metal 1
     set cd [instance list celldef $name]
@@ -191,5 +192,345 @@ proc draw_buf {} {
     gds write lahtik_buf.gds
 }
 
+
+# ===========================================================================================
+# Bands: the scheme of lahtik_buf for any leaf. A band is an upper row (gate contacts at the
+# bottom), a channel of tracks for it, a channel for the lower row, and the lower row (gate
+# contacts at the top). Rings are tied to vdd (pfet) or vss (nfet). A terminal whose net has no
+# track in its own row's channel runs straight on to the other channel's track (the caller keeps
+# that line clear: the capacitor puts its switch's source right under its gate). After the bands,
+# `finish` draws the tracks, a vertical metal2 spine a net past the right end joining that net's
+# tracks in every channel, and the port labels at the left end of each port's first track.
+# ===========================================================================================
+set ::nchan 0
+set ::chans {}
+proc grid5 {x} { return [expr {round($x/0.005)*0.005}] }
+# move a placed device by (DX, DY), with its pads and box
+proc shift {name dx dy} {
+    global pad devbox
+    set dx [grid5 $dx]; set dy [grid5 $dy]
+    select cell $name
+    if {$dx > 0} { move e [um $dx] } elseif {$dx < 0} { move w [um [expr {-$dx}]] }
+    if {$dy > 0} { move n [um $dy] } elseif {$dy < 0} { move s [um [expr {-$dy}]] }
+    select clear
+    foreach t {s d g} {
+        lassign $pad($name,$t) px py
+        set pad($name,$t) [list [expr {$px+$dx}] [expr {$py+$dy}]]
+    }
+    lassign $devbox($name) a b c d
+    set devbox($name) [list [expr {$a+$dx}] [expr {$b+$dy}] [expr {$c+$dx}] [expr {$d+$dy}]]
+}
+# place a row: ENTRIES {name type w l xc s d g}, centred at xc; SIDE bottom (upper row: boxes'
+# lower edges at Y) or top (lower row: boxes' upper edges at Y). Returns the row's height.
+proc row {entries y side} {
+    global devbox
+    set h 0
+    foreach e $entries {
+        lassign $e n t w l xc
+        set pol [expr {[string match *pfet* $t] ? "p" : "n"}]
+        dev $n sky130_fd_pr__$t $pol $w $l $xc $y $side
+        lassign $devbox($n) x1 y1 x2 y2
+        set h [expr {max($h, $y2 - $y1)}]
+        if {$side eq "bottom"} { set dy [expr {$y - $y1}] } else { set dy [expr {$y - $y2}] }
+        shift $n [expr {$xc - ($x1 + $x2)/2.0}] $dy
+    }
+    return $h
+}
+# one n-well rectangle over the pfets of a row
+proc row_well {entries} {
+    global devbox
+    set bb {}
+    foreach e $entries {
+        lassign $e n t
+        if {![string match *pfet* $t]} continue
+        lassign $devbox($n) x1 y1 x2 y2
+        if {$bb eq {}} { set bb [list $x1 $y1 $x2 $y2] } else {
+            lassign $bb a b c d
+            set bb [list [expr {min($a,$x1)}] [expr {min($b,$y1)}] [expr {max($c,$x2)}] [expr {max($d,$y2)}]]
+        }
+    }
+    if {$bb ne {}} {
+        lassign $bb a b c d
+        rect nwell [expr {$a-0.4}] [expr {$b-0.4}] [expr {$c+0.4}] [expr {$d+0.4}]
+    }
+}
+# tie a source or drain pad of a device of length L to the track at TY. Below L = 0.45 um the two
+# pads' via1 would stand too close (0.44 um apart at L = 0.15) and a line beside the gate's via
+# would touch it: the drain's via moves 0.45 um away from the gate on a metal1 stub, and both
+# lines jog outward to 0.4 um from the gate's centre (clear of the gate's via and the ring's);
+# the gate's via moves 0.05 um away from the diffusion, whose pads' metal1 it would come within
+# 0.115 um of (met1.2).
+proc tie_sd {p ty l t xc side} {
+    if {$l >= 0.45} { tie $p $ty; return }
+    lassign $p x y
+    set away [expr {$side eq "top" ? -1 : 1}]
+    if {$t eq "d"} {
+        set yv [expr {$y + $away*0.45}]
+        # as wide as the pad's own metal1 (0.23), so no notch is left between them (met1.2)
+        rect metal1 [expr {$x-0.115}] [expr {min($y,$yv)}] [expr {$x+0.115}] [expr {max($y,$yv)}]
+        set y $yv
+    }
+    via1 $x $y
+    set xl [expr {$x < $xc ? $xc - 0.4 : $xc + 0.4}]
+    rect metal2 [expr {min($x,$xl)-0.07}] [expr {$y-0.07}] [expr {max($x,$xl)+0.07}] [expr {$y+0.07}]
+    if {$y > $ty} { rect metal2 [expr {$xl-0.07}] $ty [expr {$xl+0.07}] $y } else { rect metal2 [expr {$xl-0.07}] $y [expr {$xl+0.07}] $ty }
+    via2 $xl $ty
+}
+# band Y UPPER LOWER PNETS NNETS: a band whose top is at Y; returns the y of its lower edge
+proc band {y upper lower pnets nnets} {
+    global pad devbox track
+    set gap 0.9
+    set hu [row $upper $y bottom]
+    # the upper row's boxes: lower edges aligned at y - hu
+    foreach e $upper { lassign $e n; shift $n 0 [expr {$y - $hu - [lindex $devbox($n) 1]}] }
+    set yb [expr {$y - $hu}]
+    set cp [incr ::nchan]; set cn [incr ::nchan]
+    set y2 [tracks $cp [expr {$yb - $gap}] $pnets]
+    set y3 [tracks $cn $y2 $nnets]
+    lappend ::chans $cp $pnets $cn $nnets
+    set yt [expr {$y3 + 0.7 - $gap}]
+    set hl [row $lower $yt top]
+    row_well $upper
+    row_well $lower
+    foreach rows [list [list $upper $cp $cn bottom] [list $lower $cn $cp top]] {
+        lassign $rows entries own other side
+        set ownnets [expr {$own == $cp ? $pnets : $nnets}]
+        foreach e $entries {
+            lassign $e n t w l xc s d g
+            foreach term {s d g} net [list $s $d $g] {
+                set ch [expr {$net in $ownnets ? $own : $other}]
+                if {$term eq "g"} {
+                    lassign $pad($n,g) gx gy
+                    if {$l < 0.45} { set gy [expr {$gy + ($side eq "top" ? 0.05 : -0.05)}] }
+                    tie [list $gx $gy] $track($ch,$net)
+                } else { tie_sd $pad($n,$term) $track($ch,$net) $l $term $xc $side }
+            }
+            set rn [expr {[string match *pfet* $t] ? "vdd" : "vss"}]
+            set ch [expr {$rn in $ownnets ? $own : $other}]
+            lassign $devbox($n) bx1 by1 bx2 by2
+            if {$side eq "bottom"} { tie [list $bx1 $by1] $track($ch,$rn) } else { tie [list $bx1 $by2] $track($ch,$rn) }
+        }
+    }
+    return [expr {$yt - $hl}]
+}
+# tracks, spines and port labels of a leaf whose devices span X1..X2
+proc finish {x1 x2 ports} {
+    global track
+    set nets {}
+    foreach {ch cnets} $::chans { foreach n $cnets { if {$n ni $nets} { lappend nets $n } } }
+    set xs [expr {$x2 + 0.8}]
+    foreach n $nets {
+        set ys {}
+        foreach {ch cnets} $::chans { if {$n in $cnets} { lappend ys $track($ch,$n) } }
+        if {[llength $ys] < 2} continue
+        foreach y $ys { via2 $xs $y }
+        rect metal2 [expr {$xs-0.07}] [tcl::mathfunc::min {*}$ys] [expr {$xs+0.07}] [tcl::mathfunc::max {*}$ys]
+        set xs [expr {$xs + 0.7}]
+    }
+    foreach {ch cnets} $::chans { track_wires $ch [expr {$x1 - 0.5}] $xs $cnets }
+    foreach p $ports {
+        foreach {ch cnets} $::chans {
+            if {$p in $cnets} { pin $p [expr {$x1 - 0.3}] $track($ch,$p); break }
+        }
+    }
+    set ::nchan 0
+    set ::chans {}
+}
+
+# ===========================================================================================
+# lahtik_cap: C0 and the 63 trim units in one common-centroid array (spice/lahtik_cap.spice)
+# ===========================================================================================
+# The counts and sizes follow the schematic: change C0 here (one number) and the array follows.
+set cap_c0   142       ;# C0 cells (switch gate at vdd, no tie)
+set cap_bits 6         ;# trim bits: groups of 1, 2, 4 ... 2^(bits-1) unit cells
+set cap_rows 5         ;# rows of the active array (odd: the bit-0 cell sits at the centre)
+set cap_wl   {3 1}     ;# pfet_01v8_lvt gate capacitor W L
+set sw_wl    {0.42 1}  ;# nfet_01v8 switch W L
+set tie_wl   {0.42 1}  ;# pfet_01v8_hvt tie W L (units only)
+# Common centroid: the array has R rows and C columns (C odd, R*C >= C0 + 2^bits - 1); the
+# bit-0 cell takes the centre and every other cell is paired with its mirror through the centre,
+# so every group's centroid is the centre. The pairs, in row order over the upper half, are
+# dealt to C0, the bits 1..5 and spares by largest deficit (each group gets its share of
+# every stretch of the order), so the groups are interleaved over the whole array.
+# Returns a dict (r,c) -> c0 | u<k> | d.
+proc cap_plan {c0 bits rows} {
+    set n [expr {$c0 + (1 << $bits) - 1}]
+    set cols [expr {int(ceil(double($n)/$rows))}]
+    if {$cols % 2 == 0} { incr cols }
+    set npairs [expr {($rows*$cols - 1)/2}]
+    # pairs wanted by each group; an odd C0 gives its last cell a spare as its mirror
+    set want(c0) [expr {$c0/2}]
+    set want(c0d) [expr {$c0 % 2}]
+    for {set k 1} {$k < $bits} {incr k} { set want(u$k) [expr {1 << ($k-1)}] }
+    set used 0
+    foreach g [array names want] { incr used $want($g) }
+    set want(d) [expr {$npairs - $used}]
+    foreach g [array names want] { set got($g) 0 }
+    set rc [expr {($rows-1)/2}]; set cc [expr {($cols-1)/2}]
+    set plan [dict create]
+    dict set plan $rc,$cc u0
+    set i 0
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
+            if {$r*$cols + $c >= $npairs} break
+            incr i
+            set best {}; set bd -1e9
+            foreach g [lsort [array names want]] {
+                if {$got($g) >= $want($g)} continue
+                set def [expr {double($i)*$want($g)/$npairs - $got($g)}]
+                if {$def > $bd} { set bd $def; set best $g }
+            }
+            incr got($best)
+            set mr [expr {$rows-1-$r}]; set mc [expr {$cols-1-$c}]
+            if {$best eq "c0d"} { dict set plan $r,$c c0; dict set plan $mr,$mc d } else {
+                dict set plan $r,$c $best; dict set plan $mr,$mc $best
+            }
+        }
+    }
+    return [list $cols $plan]
+}
+proc draw_cap {} {
+    global cap_c0 cap_bits cap_rows cap_wl sw_wl tie_wl devbox
+    load lahtik_cap -silent
+    lassign [cap_plan $cap_c0 $cap_bits $cap_rows] cols plan
+    lassign $cap_wl cw cl; lassign $sw_wl sw sl; lassign $tie_wl tw tl
+    # the switch's source pad lies under the capacitor's gate contact (a straight line joins them)
+    set xo [expr {$sl/2.0 + 0.145}]
+    set hc [expr {($cl + 1.43)/2.0}]; set hs [expr {($sl + 1.43)/2.0}]
+    set pitch [expr {ceil((max($hc, $xo + $hs) - min(-$hc, $xo - $hs) + 0.6)/0.05)*0.05}]
+    set x0 [expr {$hc + 0.5}]
+    # trim bit k's switches take their gate from trim<k>; its ties too
+    set trimnet {}
+    for {set k 0} {$k < $cap_bits} {incr k} { lappend trimnet trim$k }
+    # ties: two rows of the top band, bit by bit
+    set ties {}
+    for {set k 0} {$k < $cap_bits} {incr k} {
+        for {set i 0} {$i < (1 << $k)} {incr i} { lappend ties [list gu$k [lindex $trimnet $k]] }
+    }
+    set half [expr {(([llength $ties]) + 1)/2}]
+    set tp [expr {$tl + 1.43 + 0.6}]
+    set up {}; set lo {}; set pn {vdd}; set nn {vdd}
+    foreach t $ties i [lsort -integer [lrange [lsearch -all $ties *] 0 end]] {
+        lassign $t g tg
+        set e [list xt$i pfet_01v8_hvt $tw $tl [expr {$x0 + ($i % $half)*$tp}] vdd $g $tg]
+        if {$i < $half} { lappend up $e; set L pn } else { lappend lo $e; set L nn }
+        foreach n [list $g $tg] { if {$n ni [set $L]} { lappend $L $n } }
+    }
+    set y [band 0 $up $lo $pn $nn]
+    set y [expr {$y - 0.6}]
+    # the array: rows -1 and R and columns -1 and C are dummies
+    set xmax 0
+    for {set r -1} {$r <= $cap_rows} {incr r} {
+        set up {}; set lo {}; set pn {vdd}; set nn {vss}
+        for {set c -1} {$c <= $cols} {incr c} {
+            set g d
+            if {$r >= 0 && $r < $cap_rows && $c >= 0 && $c < $cols} { set g [dict get $plan $r,$c] }
+            set xc [expr {$x0 + ($c + 1)*$pitch}]
+            set id [expr {$r+1}]_[expr {$c+1}]
+            switch -glob $g {
+                d   { set gn vdd; set sg vss; set sd vss; set ss vss }
+                c0  { set gn g0;  set sg vdd; set sd vc;  set ss g0 }
+                u*  { set k [string range $g 1 end]; set gn gu$k; set sg [lindex $trimnet $k]; set sd vc; set ss gu$k }
+            }
+            lappend up [list xc$id pfet_01v8_lvt $cw $cl $xc vdd vdd $gn]
+            lappend lo [list xs$id nfet_01v8 $sw $sl [expr {$xc + $xo}] $ss $sd $sg]
+            if {$gn ni $pn} { lappend pn $gn }
+            foreach n [list $sd $sg] { if {$n ni $nn} { lappend nn $n } }
+        }
+        set y [band $y $up $lo [lsort $pn] [lsort $nn]]
+        set y [expr {$y - 1.6}]
+        set xmax [expr {max($xmax, [lindex $devbox(xs[expr {$r+1}]_[expr {$cols+1}]) 2])}]
+    }
+    finish 0 $xmax [concat vdd vss vc $trimnet]
+    puts "lahtik_cap: $cap_rows x $cols array (+ dummy ring), pitch $pitch um"
+    for {set r 0} {$r < $cap_rows} {incr r} {
+        set line ""
+        for {set c 0} {$c < $cols} {incr c} {
+            set g [dict get $plan $r,$c]
+            append line [expr {$g eq "c0" ? "." : $g eq "d" ? "D" : [string range $g 1 end]}]
+        }
+        puts "  $line"
+    }
+    save lahtik_cap
+    gds write lahtik_cap.gds
+}
+
+# ===========================================================================================
+# lahtik_steer: interdigitated copies and sink mirror with dummies (spice/lahtik_steer.spice)
+# ===========================================================================================
+# Each entry: name type W L s d g. Copies I1, I2 and Ir (W=12 L=20 each) are drawn as two
+# fingers of W=6 each, in the common-centroid order D 1 2 r r 2 1 D; their lvt cascodes
+# D 1 2 r D; the sink's diode and its four copies D k k d k k D (the diode at the centroid of
+# the four). Dummies are tied off whole (gate, source and drain at their rail).
+proc width_of {t l} { return [expr {[string match *nvt* $t] ? $l + 1.63 : $l + 1.43}] }
+proc draw_steer {} {
+    global devbox
+    load lahtik_steer -silent
+    set upper {
+        {xdp0 pfet_01v8 6 20 vdd vdd vdd}
+        {xi1a pfet_01v8 6 20 vdd c1 vbp}
+        {xi2a pfet_01v8 6 20 vdd c2 vbp}
+        {xira pfet_01v8 6 20 vdd cr vbp}
+        {xirb pfet_01v8 6 20 vdd cr vbp}
+        {xi2b pfet_01v8 6 20 vdd c2 vbp}
+        {xi1b pfet_01v8 6 20 vdd c1 vbp}
+        {xdp1 pfet_01v8 6 20 vdd vdd vdd}
+        {xdc0 pfet_01v8_lvt 4 1 vdd vdd vdd}
+        {xc1 pfet_01v8_lvt 4 1 c1 a vbp}
+        {xc2 pfet_01v8_lvt 4 1 c2 vc vbp}
+        {xcr pfet_01v8_lvt 4 1 cr g vbp}
+        {xdc1 pfet_01v8_lvt 4 1 vdd vdd vdd}
+        {xop pfet_01v8 0.42 0.5 vdd outb out}
+        {xep pfet_01v8 0.42 0.5 vdd enb en}
+    }
+    set lower {
+        {xdn0 nfet_01v8 4 10 vss vss vss}
+        {xk1 nfet_01v8 4 10 vss k g}
+        {xk2 nfet_01v8 4 10 vss k g}
+        {xmd nfet_01v8 4 10 vss g g}
+        {xk3 nfet_01v8 4 10 vss k g}
+        {xk4 nfet_01v8 4 10 vss k g}
+        {xdn1 nfet_01v8 4 10 vss vss vss}
+        {xdm nfet_01v8_lvt 4 1 vss dm dm}
+        {xsa nfet_01v8 0.42 0.18 vc a out}
+        {xsb nfet_01v8 0.42 0.5 dm a outb}
+        {xsk nfet_01v8 0.42 0.18 vc k outb}
+        {xsr nfet_01v8 0.42 0.15 r k out}
+        {xfe nfet_01v8 1 0.5 vdd fd en}
+        {xfn nfet_03v3_nvt 0.5 0.9 r fd vc}
+        {xon nfet_01v8 0.42 0.5 vss outb out}
+        {xen nfet_01v8 0.42 0.5 vss enb en}
+        {xcv nfet_01v8 0.84 0.5 vss vc enb}
+        {xcg nfet_01v8 0.42 0.5 vss g enb}
+        {xcr2 nfet_01v8 0.42 0.5 vss r enb}
+        {xcc1 nfet_01v8 0.42 0.5 vss c1 enb}
+        {xcc2 nfet_01v8 0.42 0.5 vss c2 enb}
+        {xccr nfet_01v8 0.42 0.5 vss cr enb}
+    }
+    set rows {}
+    set xmax 0
+    foreach entries [list $upper $lower] {
+        set x 0.0; set out {}; set nets {}
+        foreach e $entries {
+            lassign $e n t w l s d g
+            set wd [width_of $t $l]
+            lappend out [list $n $t $w $l [expr {$x + $wd/2.0}] $s $d $g]
+            set x [expr {$x + $wd + 0.6}]
+            foreach nn [list $s $d $g] { if {$nn ni $nets} { lappend nets $nn } }
+        }
+        set xmax [expr {max($xmax, $x - 0.6)}]
+        lappend rows $out $nets
+    }
+    lassign $rows up pn lo nn
+    if {"vdd" ni $pn} { lappend pn vdd }
+    if {"vss" ni $nn} { lappend nn vss }
+    band 0 $up $lo $pn $nn
+    finish 0 $xmax {vdd vss en vbp out vc}
+    save lahtik_steer
+    gds write lahtik_steer.gds
+}
+
+if {[catch {draw_cap} err]} { puts "LAYOUT ERROR: $err\n$::errorInfo"; quit -noprompt }
+if {[catch {draw_steer} err]} { puts "LAYOUT ERROR: $err\n$::errorInfo"; quit -noprompt }
 if {[catch {draw_buf} err]} { puts "LAYOUT ERROR: $err\n$::errorInfo"; quit -noprompt }
 quit -noprompt
