@@ -60,6 +60,8 @@ proc dev {name type pol w l x y side} {
     # ring metal on the channel side only, the side of the gate contact (bottom for a top-row
     # device, top for a bottom-row one)
     if {$side eq "bottom"} { set vt 0; set vb 100 } else { set vt 100; set vb 0 }
+    # a device listed in ::ring_both gets ring metal on both sides (its pads tie to the far side)
+    if {[info exists ::ring_both] && $name in $::ring_both} { set vt 100; set vb 100 }
     magic::gencell sky130::$type $name w $w l $l nf 1 m 1 guard 1 topc $tc botc $bc \
         viagt $vt viagb $vb viagl 0 viagr 0 full_metal 1
     set cd [instance list celldef $name]
@@ -96,12 +98,13 @@ proc tie {p ty} {
 proc tracks {ch ytop nets} {
     global track
     set y $ytop
-    foreach n $nets { set track($ch,$n) $y; set y [expr {$y - 0.7}] }
+    # "-": an empty slot (a sensitive track kept 1.04 um from its neighbours)
+    foreach n $nets { if {$n ne "-"} { set track($ch,$n) $y }; set y [expr {$y - 0.7}] }
     return $y
 }
 proc track_wires {ch x1 x2 nets} {
     global track
-    foreach n $nets { rect metal3 $x1 [expr {$track($ch,$n)-0.18}] $x2 [expr {$track($ch,$n)+0.18}] }
+    foreach n $nets { if {$n eq "-"} continue; rect metal3 $x1 [expr {$track($ch,$n)-0.18}] $x2 [expr {$track($ch,$n)+0.18}] }
 }
 # join each net's track in channel A to its track in channel B by a metal2 jumper, from X on at
 # 0.7 um pitch; returns the x past the last jumper
@@ -276,10 +279,10 @@ proc tie_sd {p ty l t xc side} {
     if {$y > $ty} { rect metal2 [expr {$xl-0.07}] $ty [expr {$xl+0.07}] $y } else { rect metal2 [expr {$xl-0.07}] $y [expr {$xl+0.07}] $ty }
     via2 $xl $ty
 }
-# band Y UPPER LOWER PNETS NNETS: a band whose top is at Y; returns the y of its lower edge
-proc band {y upper lower pnets nnets} {
+# band Y UPPER LOWER PNETS NNETS ?GAP?: a band whose top is at Y, GAP between each row and its
+# channel; returns the y of its lower edge
+proc band {y upper lower pnets nnets {gap 0.9}} {
     global pad devbox track
-    set gap 0.9
     set hu [row $upper $y bottom]
     # the upper row's boxes: lower edges aligned at y - hu
     foreach e $upper { lassign $e n; shift $n 0 [expr {$y - $hu - [lindex $devbox($n) 1]}] }
@@ -298,6 +301,8 @@ proc band {y upper lower pnets nnets} {
         foreach e $entries {
             lassign $e n t w l xc s d g
             foreach term {s d g} net [list $s $d $g] {
+                # "-": a local net that the caller wires itself
+                if {$net eq "-"} continue
                 set ch [expr {$net in $ownnets ? $own : $other}]
                 if {$term eq "g"} {
                     lassign $pad($n,g) gx gy
@@ -317,7 +322,7 @@ proc band {y upper lower pnets nnets} {
 proc finish {x1 x2 ports} {
     global track
     set nets {}
-    foreach {ch cnets} $::chans { foreach n $cnets { if {$n ni $nets} { lappend nets $n } } }
+    foreach {ch cnets} $::chans { foreach n $cnets { if {$n ni $nets && $n ne "-"} { lappend nets $n } } }
     set xs [expr {$x2 + 0.8}]
     foreach n $nets {
         set ys {}
@@ -343,10 +348,10 @@ proc finish {x1 x2 ports} {
 # The counts and sizes follow the schematic: change C0 here (one number) and the array follows.
 set cap_c0   142       ;# C0 cells (switch gate at vdd, no tie)
 set cap_bits 6         ;# trim bits: groups of 1, 2, 4 ... 2^(bits-1) unit cells
-set cap_rows 5         ;# rows of the active array (odd: the bit-0 cell sits at the centre)
+set cap_rows 9         ;# rows of the active array (odd: the bit-0 cell sits at the centre)
 set cap_wl   {3 1}     ;# pfet_01v8_lvt gate capacitor W L
 set sw_wl    {0.42 1}  ;# nfet_01v8 switch W L
-set tie_wl   {0.42 1}  ;# pfet_01v8_hvt tie W L (units only)
+set tie_wl   {0.42 1}  ;# pfet_01v8_hvt tie W L (units only; a tied-off dummy in every other cell)
 # Common centroid: the array has R rows and C columns (C odd, R*C >= C0 + 2^bits - 1); the
 # bit-0 cell takes the centre and every other cell is paired with its mirror through the centre,
 # so every group's centroid is the centre. The pairs, in row order over the upper half, are
@@ -389,57 +394,87 @@ proc cap_plan {c0 bits rows} {
     }
     return [list $cols $plan]
 }
+# A cell: the capacitor (upper row) with its tie beside it (upper row, right), the switch under
+# the capacitor (lower row), its source pad right under the capacitor's gate contact. The cell's
+# gate node g is its own (no track): a metal2 line from the capacitor's gate straight down to the
+# switch's source, and a metal1 strap under the upper row from that line to the tie's drain (the
+# strap is drawn in every active cell; only a unit's tie has a via on it). Only vc, the trim bits
+# and the rails are shared, on tracks: no group's wiring grows with the size of the array, so
+# every cell carries the same wiring and the binary weights stay binary. The upper channel holds
+# vdd only; the tie's gate line runs on to its trim track in the lower channel.
 proc draw_cap {} {
-    global cap_c0 cap_bits cap_rows cap_wl sw_wl tie_wl devbox
+    global cap_c0 cap_bits cap_rows cap_wl sw_wl tie_wl devbox pad
     load lahtik_cap -silent
     lassign [cap_plan $cap_c0 $cap_bits $cap_rows] cols plan
     lassign $cap_wl cw cl; lassign $sw_wl sw sl; lassign $tie_wl tw tl
-    # the switch's source pad lies under the capacitor's gate contact (a straight line joins them)
     set xo [expr {$sl/2.0 + 0.145}]
-    set hc [expr {($cl + 1.43)/2.0}]; set hs [expr {($sl + 1.43)/2.0}]
-    set pitch [expr {ceil((max($hc, $xo + $hs) - min(-$hc, $xo - $hs) + 0.6)/0.05)*0.05}]
+    set hc [expr {($cl + 1.43)/2.0}]; set hs [expr {($sl + 1.43)/2.0}]; set ht [expr {($tl + 1.43)/2.0}]
+    # the tie's centre, 0.6 um right of the capacitor's ring; the pitch leaves 0.6 um between cells
+    set xt [expr {$hc + 0.6 + $ht}]
+    set pitch [expr {ceil((max($xt + $ht, $xo + $hs) + $hc + 0.6)/0.05)*0.05}]
     set x0 [expr {$hc + 0.5}]
-    # trim bit k's switches take their gate from trim<k>; its ties too
     set trimnet {}
     for {set k 0} {$k < $cap_bits} {incr k} { lappend trimnet trim$k }
-    # ties: two rows of the top band, bit by bit
-    set ties {}
-    for {set k 0} {$k < $cap_bits} {incr k} {
-        for {set i 0} {$i < (1 << $k)} {incr i} { lappend ties [list gu$k [lindex $trimnet $k]] }
-    }
-    set half [expr {(([llength $ties]) + 1)/2}]
-    set tp [expr {$tl + 1.43 + 0.6}]
-    set up {}; set lo {}; set pn {vdd}; set nn {vdd}
-    foreach t $ties i [lsort -integer [lrange [lsearch -all $ties *] 0 end]] {
-        lassign $t g tg
-        set e [list xt$i pfet_01v8_hvt $tw $tl [expr {$x0 + ($i % $half)*$tp}] vdd $g $tg]
-        if {$i < $half} { lappend up $e; set L pn } else { lappend lo $e; set L nn }
-        foreach n [list $g $tg] { if {$n ni [set $L]} { lappend $L $n } }
-    }
-    set y [band 0 $up $lo $pn $nn]
-    set y [expr {$y - 0.6}]
-    # the array: rows -1 and R and columns -1 and C are dummies
+    set gap 1.4
+    set y 0
     set xmax 0
+    set cells {}
     for {set r -1} {$r <= $cap_rows} {incr r} {
-        set up {}; set lo {}; set pn {vdd}; set nn {vss}
+        set up {}; set lo {}; set nn {vss}
         for {set c -1} {$c <= $cols} {incr c} {
             set g d
             if {$r >= 0 && $r < $cap_rows && $c >= 0 && $c < $cols} { set g [dict get $plan $r,$c] }
             set xc [expr {$x0 + ($c + 1)*$pitch}]
             set id [expr {$r+1}]_[expr {$c+1}]
+            # capacitor gate, switch source, drain and gate, tie drain and gate
             switch -glob $g {
-                d   { set gn vdd; set sg vss; set sd vss; set ss vss }
-                c0  { set gn g0;  set sg vdd; set sd vc;  set ss g0 }
-                u*  { set k [string range $g 1 end]; set gn gu$k; set sg [lindex $trimnet $k]; set sd vc; set ss gu$k }
+                d   { set cg vdd; set ss vss; set sd vss; set sg vss; set td vdd; set tg vdd }
+                c0  { set cg -;   set ss -;   set sd vc;  set sg vdd; set td vdd; set tg vdd }
+                u*  { set k [string range $g 1 end]
+                      set cg -;   set ss -;   set sd vc;  set sg [lindex $trimnet $k]; set td -; set tg $sg }
             }
-            lappend up [list xc$id pfet_01v8_lvt $cw $cl $xc vdd vdd $gn]
+            # the capacitor's source and drain go up to its ring on metal1 (below)
+            lappend up [list xc$id pfet_01v8_lvt $cw $cl $xc - - $cg]
+            lappend ::ring_both xc$id
+            lappend up [list xt$id pfet_01v8_hvt $tw $tl [expr {$xc + $xt}] vdd $td $tg]
             lappend lo [list xs$id nfet_01v8 $sw $sl [expr {$xc + $xo}] $ss $sd $sg]
-            if {$gn ni $pn} { lappend pn $gn }
-            foreach n [list $sd $sg] { if {$n ni $nn} { lappend nn $n } }
+            foreach n [list $sd $sg $tg] { if {$n ne "-" && $n ni $nn && $n ne "vdd"} { lappend nn $n } }
+            if {$sg eq "vdd"} { if {"vdd" ni $nn} { lappend nn vdd } }
+            lappend cells [list $id $g]
         }
-        set y [band $y $up $lo [lsort $pn] [lsort $nn]]
+        # vc's track (all of its wiring adds to C) with an empty slot either side: a neighbour at
+        # 0.34 um couples about 0.1 fF/um of metal3 into vc
+        if {"vc" in $nn} { set nn [concat - vc - [lsort [lsearch -all -inline -not $nn vc]]] }
+        set y [band $y $up $lo {vdd} $nn $gap]
         set y [expr {$y - 1.6}]
-        set xmax [expr {max($xmax, [lindex $devbox(xs[expr {$r+1}]_[expr {$cols+1}]) 2])}]
+        set xmax [expr {max($xmax, [lindex $devbox(xt[expr {$r+1}]_[expr {$cols+1}]) 2])}]
+    }
+    # each capacitor's source and drain: metal1 from the pad straight up to the ring's upper side
+    # (no metal2 line beside the gate's line, which would add to the cell's capacitance)
+    foreach cell $cells {
+        lassign $cell id g
+        foreach t {s d} {
+            lassign $pad(xc$id,$t) px py
+            rect metal1 [expr {$px-0.115}] $py [expr {$px+0.115}] [lindex $devbox(xc$id) 3]
+        }
+    }
+    # each active cell's own gate node
+    foreach cell $cells {
+        lassign $cell id g
+        if {$g eq "d"} continue
+        lassign $pad(xc$id,g) gx gy
+        lassign $pad(xs$id,s) sx sy
+        lassign $pad(xt$id,d) dx dy
+        via1 $gx $gy; via1 $sx $sy
+        rect metal2 [expr {$gx-0.07}] $sy [expr {$gx+0.07}] $gy
+        # the strap, 0.7 um under the upper row's boxes
+        set ys [expr {[lindex $devbox(xc$id) 1] - 0.7}]
+        via1 $gx $ys
+        rect metal1 $gx [expr {$ys-0.085}] [expr {$dx+0.16}] [expr {$ys+0.085}]
+        if {[string match u* $g]} {
+            via1 $dx $dy; via1 $dx $ys
+            rect metal2 [expr {$dx-0.07}] $ys [expr {$dx+0.07}] $dy
+        }
     }
     finish 0 $xmax [concat vdd vss vc $trimnet]
     puts "lahtik_cap: $cap_rows x $cols array (+ dummy ring), pitch $pitch um"
@@ -458,27 +493,26 @@ proc draw_cap {} {
 # ===========================================================================================
 # lahtik_steer: interdigitated copies and sink mirror with dummies (spice/lahtik_steer.spice)
 # ===========================================================================================
-# Each entry: name type W L s d g. Copies I1, I2 and Ir (W=12 L=20 each) are drawn as two
-# fingers of W=6 each, in the common-centroid order D 1 2 r r 2 1 D; their lvt cascodes
-# D 1 2 r D; the sink's diode and its four copies D k k d k k D (the diode at the centroid of
-# the four). Dummies are tied off whole (gate, source and drain at their rail).
+# Each entry: name type W L s d g. The copies I1, Ir and I2 (W=12 L=20 each, one finger as in
+# the schematic and as lahtik_bias's diode: split into two W=6 fingers they gave 13 % more
+# current, the kit's models bin on the finger's width, docs/failures.md) stand in the order
+# D 1 r 2 D, so a linear gradient cancels in I_ch = I1 + I2 and Ir is their mean; their lvt
+# cascodes D 1 r 2 D the same; the sink's diode and its four copies D k k d k k D (the diode at
+# the centroid of the four). Dummies are tied off whole (gate, source and drain at their rail).
 proc width_of {t l} { return [expr {[string match *nvt* $t] ? $l + 1.63 : $l + 1.43}] }
 proc draw_steer {} {
     global devbox
     load lahtik_steer -silent
     set upper {
-        {xdp0 pfet_01v8 6 20 vdd vdd vdd}
-        {xi1a pfet_01v8 6 20 vdd c1 vbp}
-        {xi2a pfet_01v8 6 20 vdd c2 vbp}
-        {xira pfet_01v8 6 20 vdd cr vbp}
-        {xirb pfet_01v8 6 20 vdd cr vbp}
-        {xi2b pfet_01v8 6 20 vdd c2 vbp}
-        {xi1b pfet_01v8 6 20 vdd c1 vbp}
-        {xdp1 pfet_01v8 6 20 vdd vdd vdd}
+        {xdp0 pfet_01v8 12 20 vdd vdd vdd}
+        {xi1 pfet_01v8 12 20 vdd c1 vbp}
+        {xir pfet_01v8 12 20 vdd cr vbp}
+        {xi2 pfet_01v8 12 20 vdd c2 vbp}
+        {xdp1 pfet_01v8 12 20 vdd vdd vdd}
         {xdc0 pfet_01v8_lvt 4 1 vdd vdd vdd}
         {xc1 pfet_01v8_lvt 4 1 c1 a vbp}
-        {xc2 pfet_01v8_lvt 4 1 c2 vc vbp}
         {xcr pfet_01v8_lvt 4 1 cr g vbp}
+        {xc2 pfet_01v8_lvt 4 1 c2 vc vbp}
         {xdc1 pfet_01v8_lvt 4 1 vdd vdd vdd}
         {xop pfet_01v8 0.42 0.5 vdd outb out}
         {xep pfet_01v8 0.42 0.5 vdd enb en}

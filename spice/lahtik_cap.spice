@@ -24,33 +24,37 @@
 * tie's drain junction, about 0.4 % of a cell: C0 moves, the binary weights do not), so at most
 * the 63 units' ties leak (code 63). An off unit's switch (L=1, V_GS = 0) leaks about 0.05 pA.
 * cap_cv prints the total at code 0 and code 63.
+* Drawn (layout/lahtik_layout.tcl): every cell is self-contained, its gate node its own, so that
+* no group's wiring grows with the array (a track a group across the array gave bit 0 about 30 fF
+* of wiring on a 27.5 fF cell: docs/failures.md). The schematic says the same: one subcircuit a
+* cell kind, with m= for the count. The devices, their sizes and their nets within a cell are
+* those of the second cut (which joined each group's gates into one node; a node at one potential
+* through equal switches, so the capacitance seen at vc is the same). The ring of dummy cells
+* and each C0 cell's tied-off dummy tie are not in the schematic: every terminal of a dummy is at
+* a rail (netgen drops such devices), none touches vc, so the capacitance at vc moves by 0 F.
+* m= copies share one mismatch draw, as the second cut's m= did. Each device inside a cell
+* carries m=1: ngspice multiplies an instance's m= into the devices of its subcircuit only where
+* they have an m of their own (without it, m=142 gave one cell).
 * Ports: vdd vss vc trim0 trim1 trim2 trim3 trim4 trim5
+* a C0 cell: capacitor and its switch, always on (gate at vdd)
+.subckt lahtik_cap_c0 vdd vss vc
+xc vdd g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
+xsn vc vdd g vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
+.ends lahtik_cap_c0
+* a trim unit: capacitor, its switch on trim bit t, and its tie to vdd while the switch is off
+.subckt lahtik_cap_unit vdd vss vc t
+xc vdd g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
+xsn vc t g vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
+xsp g t vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
+.ends lahtik_cap_unit
 .subckt lahtik_cap vdd vss vc trim0 trim1 trim2 trim3 trim4 trim5
 * C0: 142 cells, switches always on, no ties (never off)
-xc0 vdd g0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 m=142 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsn0 vc vdd g0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=142 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* trim bit 0: 1 cell(s)
-xcu0 vdd gu0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsnu0 vc trim0 gu0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xspu0 gu0 trim0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* trim bit 1: 2 cell(s)
-xcu1 vdd gu1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsnu1 vc trim1 gu1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xspu1 gu1 trim1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* trim bit 2: 4 cell(s)
-xcu2 vdd gu2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsnu2 vc trim2 gu2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xspu2 gu2 trim2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* trim bit 3: 8 cell(s)
-xcu3 vdd gu3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 m=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsnu3 vc trim3 gu3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xspu3 gu3 trim3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* trim bit 4: 16 cell(s)
-xcu4 vdd gu4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 m=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsnu4 vc trim4 gu4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xspu4 gu4 trim4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* trim bit 5: 32 cell(s)
-xcu5 vdd gu5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 m=32 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsnu5 vc trim5 gu5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xspu5 gu5 trim5 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc0 vdd vss vc lahtik_cap_c0 m=142
+* trim bit k: 2^k unit cells
+xu0 vdd vss vc trim0 lahtik_cap_unit m=1
+xu1 vdd vss vc trim1 lahtik_cap_unit m=2
+xu2 vdd vss vc trim2 lahtik_cap_unit m=4
+xu3 vdd vss vc trim3 lahtik_cap_unit m=8
+xu4 vdd vss vc trim4 lahtik_cap_unit m=16
+xu5 vdd vss vc trim5 lahtik_cap_unit m=32
 .ends lahtik_cap
