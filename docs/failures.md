@@ -359,6 +359,56 @@ between neighbouring pads (met3.2, 36 places); a via2's metal2 pad of 0.38 um sq
 closer than 1.27 um (nwell.2a). Fix: columns 0.6 um apart with one n-well over the PMOS row,
 tracks as wide as the pads (0.36 um), via2's metal2 extended along its line only.
 
+## 18. Layout: a short device's gate via came within 0.115 um of its pads (lahtik_steer, signoff DRC)
+The three devices under L = 0.45 um (xsa, xsk L=0.18, xsr L=0.15) failed met1.2 in 12 places
+(KLayout) and 60 (Magic): the gate's via1 pad (0.32 um) overhung the source and drain pads' metal1,
+0.115 um below it, and the drain's via, moved away from the gate on a 0.17 um metal1 stub, left a
+notch against the pad's own 0.23 um metal1. Cause: at L = 0.15 the pads stand 0.44 um apart, too
+close for two via1 side by side or for a line beside the gate's via. Fix: the drain's via 0.45 um
+away from the gate on a stub as wide as the pad, both lines jogged to 0.4 um from the gate's
+centre, the gate's via 0.05 um further from the diffusion.
+
+## 19. Layout: Magic refused a second dummy at the first one's place (lahtik_steer, make layout)
+"Can't place a cell on an exact copy of itself": every device was first placed at (0, 0) and then
+moved, and the two identical dummies met there. Fix: each device is first placed near its own
+centre.
+
+## 20. Steering copies split into two W=6 fingers carried 13 % more current (steer_ratio, tt, extracted)
+Drawn as D 1 2 r r 2 1 D with two W=6 L=20 fingers a copy, the leaf matched in LVS (parallel
+fingers merge) but I_ch read 34.95 nA extracted against 30.90 nA on the schematic (the ratio the
+same, 1.427). Cause: the kit's models bin on the finger's width; two W=6 fingers are not one W=12
+device, and lahtik_bias's diode is one W=12 finger. Fix: each copy one W=12 finger, as in the
+schematic, in the order D 1 r 2 D (a linear gradient cancels in I1 + I2, Ir their mean); the row
+steer_charge_current holds I_ch to the schematic's +-1 %.
+
+## 21. Capacitor array with a track a group: extracted C 21 % over, binary weights broken (cap_c, tt, extracted)
+The first lahtik_cap joined each group's gate node on a metal3 track in every band where the group
+had a cell, the tracks running the array's width to spines at the right. Extracted: 4.904 pF at
+code 0 and 7.319 pF at code 63 against 4.039 and 5.809 pF (span 1.492 against 1.438). Cause:
+metal3 tracks 0.34 um apart couple about 0.1 fF/um; a group's track was as long as the array
+whatever the group's size (bit 0, one 27.5 fF cell, had 160 um of it), and g0's tracks alone
+carried about 0.4 pF. Fix: self-contained cells (each cell's gate node its own: a line from the
+capacitor's gate to its switch's source, a strap to its tie beside it); only vc, the trim bits and
+the rails on tracks, vc's with an empty slot either side. The schematic says the same, one
+subcircuit per cell kind with m=.
+
+## 22. m= on a subcircuit instance gave one cell (cap_c, tt, schematic)
+With the schematic in cell subcircuits (xc0 ... lahtik_cap_c0 m=142) C read 0.0306 pF at code 0:
+ngspice-45 multiplies an instance's m= into the devices of its subcircuit only where they carry an
+m of their own, and the kit's devices are subcircuits themselves (scratch deck: m=3 gave one
+device's capacitance, three with m=1 inside). Fix: every device inside a cell has m=1; netgen
+expands the instance's m= as it flattens.
+
+## 23. Extracted capacitor 19.7 % over the schematic at code 0 (cap_c, tt, extracted; open)
+With self-contained cells: 4.835 pF at code 0 and 6.795 pF at code 63 (schematic 4.039 and 5.809),
+a unit 31.1 fF against 28.1 fF, span 1.405, first step 0.64 %. Cause: about 0.35 pF of wiring on vc
+and about 3.3 fF on each cell's gate node (1.8 fF of it to vdd: the gate contact and its fringe to
+the source and drain metal, which the device model does not hold, and the strap). Taking the
+capacitor's source and drain to its ring on metal1 instead of metal2 lines beside the gate's line
+gained only 0.5 %. Not fixed here: C0 of about 116 cells gives back 4.04 pF at code 0 (first step
+about 0.77 %, span 1.49); that is the capacitor's owner's choice, and the array follows by one
+number. The rows cap_c0 and cap_c63 hold the extracted C to this rise.
+
 # lahtik_cmst tracking decision, first attempt (docs/notes/cmst_buf.md)
 
 ## D1. Tracking decision: cmst_delay found no threshold, the bias had not started (cmst_delay, tt, first run on the real lahtik_bias)

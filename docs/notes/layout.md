@@ -5,7 +5,7 @@
 and `CELL.gds` (never committed). Every device comes from the kit's generators
 (`magic::gencell sky130::sky130_fd_pr__*`); the script only places them and wires them.
 
-## Scheme of a leaf (drawn so far: lahtik_buf)
+## Scheme of a leaf (lahtik_buf; the other leaves generalise it, below)
 - PMOS in a top row (gate contact at the bottom), NMOS in a bottom row (gate contact at the top),
   each device with its own guard ring; columns 0.6 um apart, so rings of different heights never
   overlap (misaligned ring contacts broke licon.2 when they abutted), and one n-well rectangle over
@@ -30,6 +30,89 @@ of it); row buf_clk_edge 3.99 / 9.59 / 4.90 ns at tt / ss / ff (limit 100 ns); t
 fault (`tests/faults/buf_limiter_bypassed.patch`, a source tied to the wrong track) fails LVS.
 Picture: `docs/plots/lahtik_buf_layout.png` (tools/layout_png.py from the built GDS).
 
+## Bands: the scheme for any leaf
+lahtik_cap and lahtik_steer are drawn by one generalisation of lahtik_buf's scheme in the same
+script (`band`, `row`, `finish`): a band is an upper row (gate contacts at the bottom), the upper
+row's channel of metal3 tracks, the lower row's channel and the lower row (gate contacts at the
+top); a device is placed by its centre. A terminal whose net has no track in its own row's
+channel runs straight on to the other channel's track; a net marked "-" is wired by the leaf
+itself. After the bands, each net that has tracks in more than one channel gets a vertical metal2
+spine past the right end (a via2 at each of its tracks), and each port a label at the left end of
+its first track. Devices shorter than L = 0.45 um (lahtik_steer's xsa, xsk, xsr) have their
+drain's via1 on a metal1 stub 0.45 um away from the gate and both lines jogged to 0.4 um from the
+gate's centre, and the gate's via1 0.05 um further from the diffusion (met1.2; docs/failures.md,
+entry 18).
+
+## lahtik_cap
+Matching scheme: one array of self-contained cells, 9 rows x 23 columns (207 places: C0's 142
+cells, the 63 units, two spare places as dummies) inside a ring of dummy cells, 11 x 25 cells in
+all. The bit-0 cell sits at the centre; every other cell is paired with its mirror through the
+centre, so each group's centroid (C0's and each bit's) is the array's centre exactly. The pairs,
+taken in row order over the upper half, are dealt to C0, the bits 1-5 and the spares by largest
+deficit, so each group has its share of every stretch of the array (the plan is printed in
+build/layout.log). The counts and sizes are Tcl variables at the top of the capacitor's section
+(`cap_c0`, `cap_bits`, `cap_rows`, the three W/L pairs): a change of C0 is one number there, and
+the columns, the plan and the dummies follow.
+
+A cell is the capacitor (pfet_01v8_lvt W=3 L=1, upper row), its tie beside it (pfet_01v8_hvt
+W=0.42 L=1; in a C0 cell and in a dummy a tied-off dummy tie, so every cell's surroundings are the
+same) and its switch (nfet_01v8 W=0.42 L=1, lower row) with its source pad right under the
+capacitor's gate contact. The cell's gate node is its own: a metal2 line from the capacitor's gate
+to the switch's source, and a metal1 strap under the upper row from it to the tie's drain (drawn
+in every active cell; only a unit's tie has a via on it). Only vc, the six trim bits and the rails
+run on tracks; vc's track has an empty slot either side. The capacitor's source and drain go up
+to its ring on metal1. Every device has its own guard ring (n-tap rings in one n-well per upper
+row, p-tap rings in the lower row), tied to vdd or vss. Dummies have every terminal at a rail
+(capacitor and tie at vdd, switch at vss).
+
+The first drawing joined each group's gates on a track per band and per group across the whole
+array: a group's wiring then did not scale with its size (bit 0, one 27.5 fF cell, had a 160 um
+track in each band it used) and the extracted C was 21 % over the schematic's at code 0 with a span
+of 1.492 against 1.438 (entry 21). With self-contained cells every cell carries the same wiring and
+the binary weights stay binary; the schematic (spice/lahtik_cap.spice) now says the same thing, a
+subcircuit per cell kind (`lahtik_cap_c0`, `lahtik_cap_unit`) instanced with m=, with the same
+devices, sizes and nets within a cell as the second cut; its C at vc is unchanged (4.039 and
+5.809 pF at tt, `signoff sim signoff/lahtik_cap.toml cap_c --corner tt_27c_1v80 --schematic`,
+this session, the same as the second cut's netlist). The dummies are not in the schematic: every
+terminal of a dummy is at a rail and none touches vc, so they change the capacitance at vc by
+0 F (netgen drops such devices).
+
+Checked (`signoff run signoff/lahtik_cap.toml`, this session): DRC clean in Magic and the kit's
+KLayout deck, LVS matched in netgen, extracted with capacitance; area 26,963 um2 (159.3 x 169.3
+um; the per-device rings and the channels take most of it: 96 um2 a cell for a 3 um2 gate).
+Extracted at tt (bench cap_c: vc held at 0.15 V, 1 V AC at 10 kHz): C = 4.835 pF at code 0 and
+6.795 pF at code 63, against the schematic's 4.039 and 5.809 pF: +19.7 % and +17.0 %. The rise is
+wiring: about 0.35 pF on vc's tracks and lines (the same at every code) and about 3.3 fF on each
+cell's own gate node (3.2-3.8 fF by band; 1.8 fF of it to vdd: the gate contact, the gate's
+fringe to the source and drain metal, the strap), so a unit is 31.1 fF extracted against 28.1 fF,
+the span is 1.405 (schematic 1.438) and the first step 0.64 % (schematic 0.70 %). The rows hold C
+to the schematic's +15..+22 % (code 0) and +13..+20 % (code 63). Consequence for the oscillator
+(not run here): at extracted level every period is about 17 % longer at code 0; C0 of about 116
+cells gives back 4.04 pF at code 0 (first step then about 0.77 %, span 1.49). That choice is the
+capacitor's owner's; the array follows by one number. The planted fault
+(`tests/faults/cap_trim_bit_slip.patch`, bit 3's trim net typed as trim2) fails LVS.
+Picture: `docs/plots/lahtik_cap_layout.png`.
+
+## lahtik_steer
+Matching scheme: the three cascoded PMOS copies I1, Ir and I2 (pfet_01v8 W=12 L=20) stand in the
+order D 1 r 2 D in the upper row, with their lvt cascodes (W=4 L=1) in the same order D 1 r 2 D
+beside them: a linear gradient then cancels in I_ch = I1 + I2, and Ir, which sets K*I1, is their
+mean. Each copy is one W=12 finger, as in the schematic and as lahtik_bias's diode: two W=6 fingers
+a copy (the order D 1 2 r r 2 1 D, fully common-centroid) gave 13 % more current, since the kit's
+models bin on the finger's width (entry 20). The sink's diode and its four copies (nfet_01v8 W=4
+L=10) stand D k k d k k D in the lower row (the diode at the four copies' centroid); the switches,
+the follower (nfet_03v3_nvt, one W=0.5 L=0.9 segment), the inverters and the clamps follow in the
+lower row, the two small PMOS in the upper. Dummies have gate, source and drain at their rail
+(netgen drops them; lahtik_steer's schematic is unchanged). Each device has its own guard ring.
+
+Checked (`signoff run signoff/lahtik_steer.toml`, this session): SIGNOFF PASS. DRC clean in Magic
+and KLayout, LVS matched, extracted with capacitance; area 5,533.7 um2 (138.8 x 39.9 um, the
+two channels' 28 tracks take half of it). Bench steer_ratio (tt; vbp from a 12/20 diode on 16 nA,
+vc held at 0.15 V): I_ch 30.902 nA, I_dis 44.096 nA, ratio 1.4270 extracted, the same as the
+schematic to four digits; the rows hold the ratio and I_ch to the schematic's +-1 %. The planted
+fault (`tests/faults/steer_copy_finger_swapped.patch`, I2's drain on I1's cascode node) fails LVS.
+Picture: `docs/plots/lahtik_steer_layout.png`.
+
 ## Found for the next leaves (not drawn yet)
 - A series stack of native segments (M1, M2, M16): the generator with nf = N draws N gates on one
   diffusion; left unconnected, its inner diffusion pads make a series chain, and Magic extracts N
@@ -39,5 +122,4 @@ Picture: `docs/plots/lahtik_buf_layout.png` (tools/layout_png.py from the built 
   kind analog, this session): 13.2 x 2.8 um, 37.5 um2 for ten segments, a finger pitch of 1.19 um.
   The first cut's 690 native segments would take about 2,600 um2 this way. With diffcov 0 (no
   inner contacts) the chain is the same but the ends lose their contacts too.
-- The capacitor array (C0, the 63 trim units and a ring of dummies, common-centroid) and the
-  native stacks wait for the blocks of issue 7's section 2 to settle (their sizes change).
+- The native stacks wait for the blocks of issue 7's section 2 to settle (their sizes change).
