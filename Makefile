@@ -5,7 +5,7 @@
 #   make sim BENCH=startup CORNER=ss_0c_1v50     one bench at one corner
 #   make blocks CORNER=tt_27c_1v80    the block benches of the design review (cap_cv, cmst_delay,
 #                                     mirrors, noise, bias_char), one after the other
-#   make layout                       draw the leaves in Magic (layout/lahtik_layout.tcl) into build/layout
+#   make layout [LEAVES=lahtik_cap]   draw the leaves (or these) in Magic (layout/lahtik_layout.tcl) into build/layout
 #   make cut                          regenerate the bias loop cut
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -36,7 +36,7 @@ signoff:
 # the drawn leaves, from the kit's device generators (build/layout/CELL.mag and .gds; never committed)
 layout:
 	mkdir -p build
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lahtik_layout.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	LAHTIK_LEAVES="$(LEAVES)" magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lahtik_layout.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@grep -q 'LAYOUT ERROR' build/layout.log && { grep -A8 'LAYOUT ERROR' build/layout.log; exit 1; } || true
 	@ls build/layout/*.gds
 

@@ -1,7 +1,10 @@
 # Lahtik layout: Magic Tcl script that draws the leaves from the kit's device generators.
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #        layout/lahtik_layout.tcl   (from the project's root; `make layout`)
-# Writes build/layout/CELL.mag and CELL.gds for each drawn leaf. Nothing here is committed output.
+# Writes build/layout/CELL.mag and CELL.gds for each drawn leaf (lahtik_cap, lahtik_steer,
+# lahtik_buf; LAHTIK_LEAVES="..." draws only those named). Nothing here is committed output.
+# lahtik_buf is drawn by the scheme below; lahtik_cap and lahtik_steer by its generalisation,
+# `band` (further down), which places devices by their centres in an upper and a lower row.
 #
 # Scheme of a leaf: every device comes from sky130::*_draw (magic::gencell) with its own guard ring
 # (n-tap ring in the n-well of a PMOS, p-tap ring of an NMOS; rings of neighbours abut and merge).
@@ -18,10 +21,14 @@
 # Units: microns (um suffix); the kit's internal grid is 5 nm.
 
 set out [file normalize build/layout]
-# the folder is this script's alone: every run draws from nothing
-file delete -force $out
+# the folder is this script's alone: every run draws its leaves from nothing
 file mkdir $out
 cd $out
+foreach leaf {lahtik_cap lahtik_steer lahtik_buf} {
+    if {![info exists ::env(LAHTIK_LEAVES)] || [string trim $::env(LAHTIK_LEAVES)] eq "" || $leaf in $::env(LAHTIK_LEAVES)} {
+        file delete -force $leaf.mag $leaf.gds
+    }
+}
 snap internal
 
 # --- drawing helpers -----------------------------------------------------------------------
@@ -62,8 +69,17 @@ proc dev {name type pol w l x y side} {
     if {$side eq "bottom"} { set vt 0; set vb 100 } else { set vt 100; set vb 0 }
     # a device listed in ::ring_both gets ring metal on both sides (its pads tie to the far side)
     if {[info exists ::ring_both] && $name in $::ring_both} { set vt 100; set vb 100 }
-    magic::gencell sky130::$type $name w $w l $l nf 1 m 1 guard 1 topc $tc botc $bc \
-        viagt $vt viagb $vb viagl 0 viagr 0 full_metal 1
+    # the generator runs once for each kind of device; further copies are instances of its cell
+    # (getcell places them as the generator does)
+    set key [list $type $w $l $tc $bc $vt $vb]
+    if {[info exists ::gencache($key)]} {
+        getcell $::gencache($key)
+        identify $name
+    } else {
+        magic::gencell sky130::$type $name w $w l $l nf 1 m 1 guard 1 topc $tc botc $bc \
+            viagt $vt viagb $vb viagl 0 viagr 0 full_metal 1
+        set ::gencache($key) [instance list celldef $name]
+    }
     set cd [instance list celldef $name]
     set bb [cellname list property $cd FIXED_BBOX]
     set ox [expr {$x - [lindex $bb 0]*0.005}]
@@ -564,7 +580,12 @@ proc draw_steer {} {
     gds write lahtik_steer.gds
 }
 
-if {[catch {draw_cap} err]} { puts "LAYOUT ERROR: $err\n$::errorInfo"; quit -noprompt }
-if {[catch {draw_steer} err]} { puts "LAYOUT ERROR: $err\n$::errorInfo"; quit -noprompt }
-if {[catch {draw_buf} err]} { puts "LAYOUT ERROR: $err\n$::errorInfo"; quit -noprompt }
+# LAHTIK_LEAVES (make layout LEAVES="lahtik_cap ..."): draw only these leaves (a planted fault's
+# copy draws only its own; the capacitor alone takes about a minute)
+set leaves {lahtik_cap lahtik_steer lahtik_buf}
+if {[info exists ::env(LAHTIK_LEAVES)] && [string trim $::env(LAHTIK_LEAVES)] ne ""} { set leaves $::env(LAHTIK_LEAVES) }
+foreach leaf $leaves {
+    if {[catch {draw_[string range $leaf 7 end]} err]} { puts "LAYOUT ERROR: $err\n$::errorInfo"; quit -noprompt }
+    puts "LAYOUT $leaf drawn"
+}
 quit -noprompt

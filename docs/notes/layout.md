@@ -2,8 +2,11 @@
 
 `layout/lahtik_layout.tcl` is one Magic Tcl script; `make layout` runs it in batch
 (`magic -dnull -noconsole` with the kit's `sky130A.magicrc`) and it writes `build/layout/CELL.mag`
-and `CELL.gds` (never committed). Every device comes from the kit's generators
-(`magic::gencell sky130::sky130_fd_pr__*`); the script only places them and wires them.
+and `CELL.gds` (never committed) for lahtik_cap, lahtik_steer and lahtik_buf; `make layout
+LEAVES="lahtik_cap"` draws only the leaves named. Every device comes from the kit's generators
+(`magic::gencell sky130::sky130_fd_pr__*`), run once for each kind of device, further copies
+being instances of its cell (`getcell`: the capacitor's 825 devices took 85 s with a generator
+call each, 6 s for all three leaves this way); the script only places them and wires them.
 
 ## Scheme of a leaf (lahtik_buf; the other leaves generalise it, below)
 - PMOS in a top row (gate contact at the bottom), NMOS in a bottom row (gate contact at the top),
