@@ -241,8 +241,10 @@ proc shift {name dx dy} {
 }
 # place a row: ENTRIES {name type w l xc s d g}, centred at xc; SIDE bottom (upper row: boxes'
 # lower edges at Y) or top (lower row: boxes' upper edges at Y). Returns the row's height.
-proc row {entries y side} {
+proc row {entries y side {align ""}} {
     global devbox
+    # ALIGN: which edge of the boxes stands at Y (by default the gate contact's side)
+    if {$align eq ""} { set align $side }
     set h 0
     foreach e $entries {
         lassign $e n t w l xc
@@ -250,7 +252,7 @@ proc row {entries y side} {
         dev $n sky130_fd_pr__$t $pol $w $l $xc $y $side
         lassign $devbox($n) x1 y1 x2 y2
         set h [expr {max($h, $y2 - $y1)}]
-        if {$side eq "bottom"} { set dy [expr {$y - $y1}] } else { set dy [expr {$y - $y2}] }
+        if {$align eq "bottom"} { set dy [expr {$y - $y1}] } else { set dy [expr {$y - $y2}] }
         shift $n [expr {$xc - ($x1 + $x2)/2.0}] $dy
     }
     return $h
@@ -297,21 +299,27 @@ proc tie_sd {p ty l t xc side} {
 }
 # band Y UPPER LOWER PNETS NNETS ?GAP?: a band whose top is at Y, GAP between each row and its
 # channel; returns the y of its lower edge
-proc band {y upper lower pnets nnets {gap 0.9}} {
+proc band {y upper lower pnets nnets {gap 0.9} {upper2 {}}} {
     global pad devbox track
     set hu [row $upper $y bottom]
     # the upper row's boxes: lower edges aligned at y - hu
     foreach e $upper { lassign $e n; shift $n 0 [expr {$y - $hu - [lindex $devbox($n) 1]}] }
     set yb [expr {$y - $hu}]
+    # UPPER2: a second upper row 0.6 um under the first (boxes' upper edges aligned), gate contacts
+    # at the bottom too, tied to the upper channel as the first
+    if {[llength $upper2]} {
+        set h2 [row $upper2 [expr {$yb - 0.6}] bottom top]
+        set yb [expr {$yb - 0.6 - $h2}]
+    }
     set cp [incr ::nchan]; set cn [incr ::nchan]
     set y2 [tracks $cp [expr {$yb - $gap}] $pnets]
     set y3 [tracks $cn $y2 $nnets]
     lappend ::chans $cp $pnets $cn $nnets
     set yt [expr {$y3 + 0.7 - $gap}]
     set hl [row $lower $yt top]
-    row_well $upper
+    row_well [concat $upper $upper2]
     row_well $lower
-    foreach rows [list [list $upper $cp $cn bottom] [list $lower $cn $cp top]] {
+    foreach rows [list [list $upper $cp $cn bottom] [list $upper2 $cp $cn bottom] [list $lower $cn $cp top]] {
         lassign $rows entries own other side
         set ownnets [expr {$own == $cp ? $pnets : $nnets}]
         foreach e $entries {
@@ -329,7 +337,9 @@ proc band {y upper lower pnets nnets {gap 0.9}} {
             set rn [expr {[string match *pfet* $t] ? "vdd" : "vss"}]
             set ch [expr {$rn in $ownnets ? $own : $other}]
             lassign $devbox($n) bx1 by1 bx2 by2
-            if {$side eq "bottom"} { tie [list $bx1 $by1] $track($ch,$rn) } else { tie [list $bx1 $by2] $track($ch,$rn) }
+            # the ring's tie at its left corner on the channel side (right corner if listed)
+            set bx [expr {[info exists ::ring_right] && $n in $::ring_right ? $bx2 : $bx1}]
+            if {$side eq "bottom"} { tie [list $bx $by1] $track($ch,$rn) } else { tie [list $bx $by2] $track($ch,$rn) }
         }
     }
     return [expr {$yt - $hl}]
@@ -410,87 +420,81 @@ proc cap_plan {c0 bits rows} {
     }
     return [list $cols $plan]
 }
-# A cell: the capacitor (upper row) with its tie beside it (upper row, right), the switch under
-# the capacitor (lower row), its source pad right under the capacitor's gate contact. The cell's
-# gate node g is its own (no track): a metal2 line from the capacitor's gate straight down to the
-# switch's source, and a metal1 strap under the upper row from that line to the tie's drain (the
-# strap is drawn in every active cell; only a unit's tie has a via on it). Only vc, the trim bits
-# and the rails are shared, on tracks: no group's wiring grows with the size of the array, so
-# every cell carries the same wiring and the binary weights stay binary. The upper channel holds
-# vdd only; the tie's gate line runs on to its trim track in the lower channel.
+# A cell (one column of a band): the capacitor (upper row), its tie right under it (second upper
+# row) and its switch (lower row), all on one vertical line x_c through the capacitor's gate
+# contact: the tie's drain pad and the switch's drain pad stand on that line. The cell's gate node
+# is its own, that metal2 line (capacitor's gate, tie's drain in a unit, switch's drain); no track.
+# Only vc, the trim bits and the rails are shared, on tracks, so every cell carries the same
+# wiring and the binary weights stay binary. The capacitor's source and drain, and the tie's
+# source, go up to their rings on metal1; in a C0 cell or a dummy the tie (a tied-off dummy) has
+# its drain on metal1 to its ring too, under the gate line without a via. The capacitor's ring is
+# tied at its right corner, clear of the tie. The upper channel holds vdd only; the tie's and the
+# switch's gates share one line at x_c - 0.645 down to the trim track in the lower channel.
 proc draw_cap {} {
     global cap_c0 cap_bits cap_rows cap_wl sw_wl tie_wl devbox pad
     load lahtik_cap -silent
     lassign [cap_plan $cap_c0 $cap_bits $cap_rows] cols plan
     lassign $cap_wl cw cl; lassign $sw_wl sw sl; lassign $tie_wl tw tl
-    set xo [expr {$sl/2.0 + 0.145}]
+    # tie and switch centred so that their drain pad (x_sd right of the centre) is on x_c
+    set xot [expr {$tl/2.0 + 0.145}]; set xos [expr {$sl/2.0 + 0.145}]
     set hc [expr {($cl + 1.43)/2.0}]; set hs [expr {($sl + 1.43)/2.0}]; set ht [expr {($tl + 1.43)/2.0}]
-    # the tie's centre, 0.6 um right of the capacitor's ring; the pitch leaves 0.6 um between cells
-    set xt [expr {$hc + 0.6 + $ht}]
-    set pitch [expr {ceil((max($xt + $ht, $xo + $hs) + $hc + 0.6)/0.05)*0.05}]
-    set x0 [expr {$hc + 0.5}]
+    set left [expr {min(-$hc, -$xot - $ht, -$xos - $hs)}]
+    set right [expr {max($hc, -$xot + $ht, -$xos + $hs)}]
+    set pitch [expr {ceil(($right - $left + 0.6)/0.05)*0.05}]
+    set x0 [expr {-$left + 0.5}]
     set trimnet {}
     for {set k 0} {$k < $cap_bits} {incr k} { lappend trimnet trim$k }
-    set gap 1.4
+    set gap 0.9
     set y 0
     set xmax 0
     set cells {}
     for {set r -1} {$r <= $cap_rows} {incr r} {
-        set up {}; set lo {}; set nn {vss}
+        set up {}; set up2 {}; set lo {}; set nn {vss}
         for {set c -1} {$c <= $cols} {incr c} {
             set g d
             if {$r >= 0 && $r < $cap_rows && $c >= 0 && $c < $cols} { set g [dict get $plan $r,$c] }
             set xc [expr {$x0 + ($c + 1)*$pitch}]
             set id [expr {$r+1}]_[expr {$c+1}]
-            # capacitor gate, switch source, drain and gate, tie drain and gate
+            # capacitor gate; tie drain and gate; switch source, drain and gate
             switch -glob $g {
-                d   { set cg vdd; set ss vss; set sd vss; set sg vss; set td vdd; set tg vdd }
-                c0  { set cg -;   set ss -;   set sd vc;  set sg vdd; set td vdd; set tg vdd }
+                d   { set cg vdd; set td -; set tg vdd; set ss vss; set sd vss; set sg vss }
+                c0  { set cg -;   set td -; set tg vdd; set ss vc;  set sd -;   set sg vdd }
                 u*  { set k [string range $g 1 end]
-                      set cg -;   set ss -;   set sd vc;  set sg [lindex $trimnet $k]; set td -; set tg $sg }
+                      set cg -;   set td -; set tg [lindex $trimnet $k]; set ss vc; set sd -; set sg $tg }
             }
-            # the capacitor's source and drain go up to its ring on metal1 (below)
             lappend up [list xc$id pfet_01v8_lvt $cw $cl $xc - - $cg]
-            lappend ::ring_both xc$id
-            lappend up [list xt$id pfet_01v8_hvt $tw $tl [expr {$xc + $xt}] vdd $td $tg]
-            lappend lo [list xs$id nfet_01v8 $sw $sl [expr {$xc + $xo}] $ss $sd $sg]
-            foreach n [list $sd $sg $tg] { if {$n ne "-" && $n ni $nn && $n ne "vdd"} { lappend nn $n } }
-            if {$sg eq "vdd"} { if {"vdd" ni $nn} { lappend nn vdd } }
+            lappend up2 [list xt$id pfet_01v8_hvt $tw $tl [expr {$xc - $xot}] - $td $tg]
+            lappend lo [list xs$id nfet_01v8 $sw $sl [expr {$xc - $xos}] $ss $sd $sg]
+            lappend ::ring_both xc$id xt$id
+            lappend ::ring_right xc$id
+            foreach n [list $ss $sd $sg $tg] { if {$n ne "-" && $n ni $nn} { lappend nn $n } }
             lappend cells [list $id $g]
         }
         # vc's track (all of its wiring adds to C) with an empty slot either side: a neighbour at
         # 0.34 um couples about 0.1 fF/um of metal3 into vc
-        if {"vc" in $nn} { set nn [concat - vc - [lsort [lsearch -all -inline -not $nn vc]]] }
-        set y [band $y $up $lo {vdd} $nn $gap]
-        set y [expr {$y - 1.6}]
-        set xmax [expr {max($xmax, [lindex $devbox(xt[expr {$r+1}]_[expr {$cols+1}]) 2])}]
+        set nn [concat - vc - [lsort [lsearch -all -inline -not $nn vc]]]
+        set y [band $y $up $lo {vdd} $nn $gap $up2]
+        set y [expr {$y - 1.2}]
+        set xmax [expr {max($xmax, [lindex $devbox(xc[expr {$r+1}]_[expr {$cols+1}]) 2])}]
     }
-    # each capacitor's source and drain: metal1 from the pad straight up to the ring's upper side
-    # (no metal2 line beside the gate's line, which would add to the cell's capacitance)
     foreach cell $cells {
         lassign $cell id g
-        foreach t {s d} {
-            lassign $pad(xc$id,$t) px py
-            rect metal1 [expr {$px-0.115}] $py [expr {$px+0.115}] [lindex $devbox(xc$id) 3]
+        # capacitor's source and drain, and the tie's source, on metal1 up to their rings; a
+        # dummy tie's drain too
+        set ms [list xc$id s xc$id d xt$id s]
+        if {![string match u* $g]} { lappend ms xt$id d }
+        foreach {dv t} $ms {
+            lassign $pad($dv,$t) px py
+            rect metal1 [expr {$px-0.115}] $py [expr {$px+0.115}] [lindex $devbox($dv) 3]
         }
-    }
-    # each active cell's own gate node
-    foreach cell $cells {
-        lassign $cell id g
         if {$g eq "d"} continue
+        # the cell's own gate node: capacitor's gate down to the switch's drain, via the tie's
+        # drain in a unit
         lassign $pad(xc$id,g) gx gy
-        lassign $pad(xs$id,s) sx sy
-        lassign $pad(xt$id,d) dx dy
+        lassign $pad(xs$id,d) sx sy
         via1 $gx $gy; via1 $sx $sy
         rect metal2 [expr {$gx-0.07}] $sy [expr {$gx+0.07}] $gy
-        # the strap, 0.7 um under the upper row's boxes
-        set ys [expr {[lindex $devbox(xc$id) 1] - 0.7}]
-        via1 $gx $ys
-        rect metal1 $gx [expr {$ys-0.085}] [expr {$dx+0.16}] [expr {$ys+0.085}]
-        if {[string match u* $g]} {
-            via1 $dx $dy; via1 $dx $ys
-            rect metal2 [expr {$dx-0.07}] $ys [expr {$dx+0.07}] $dy
-        }
+        if {[string match u* $g]} { lassign $pad(xt$id,d) dx dy; via1 $dx $dy }
     }
     finish 0 $xmax [concat vdd vss vc $trimnet]
     puts "lahtik_cap: $cap_rows x $cols array (+ dummy ring), pitch $pitch um"

@@ -387,9 +387,9 @@ had a cell, the tracks running the array's width to spines at the right. Extract
 code 0 and 7.319 pF at code 63 against 4.039 and 5.809 pF (span 1.492 against 1.438). Cause:
 metal3 tracks 0.34 um apart couple about 0.1 fF/um; a group's track was as long as the array
 whatever the group's size (bit 0, one 27.5 fF cell, had 160 um of it), and g0's tracks alone
-carried about 0.4 pF. Fix: self-contained cells (each cell's gate node its own: a line from the
-capacitor's gate to its switch's source, a strap to its tie beside it); only vc, the trim bits and
-the rails on tracks, vc's with an empty slot either side. The schematic says the same, one
+carried about 0.4 pF. Fix: self-contained cells (each cell's gate node its own: one metal2 line
+from the capacitor's gate through its tie's drain to its switch's drain); only vc, the trim bits
+and the rails on tracks, vc's with an empty slot either side. The schematic says the same, one
 subcircuit per cell kind with m=.
 
 ## 22. m= on a subcircuit instance gave one cell (cap_c, tt, schematic)
@@ -399,15 +399,17 @@ m of their own, and the kit's devices are subcircuits themselves (scratch deck: 
 device's capacitance, three with m=1 inside). Fix: every device inside a cell has m=1; netgen
 expands the instance's m= as it flattens.
 
-## 23. Extracted capacitor 19.7 % over the schematic at code 0 (cap_c, tt, extracted; open)
-With self-contained cells: 4.835 pF at code 0 and 6.795 pF at code 63 (schematic 4.039 and 5.809),
-a unit 31.1 fF against 28.1 fF, span 1.405, first step 0.64 %. Cause: about 0.35 pF of wiring on vc
-and about 3.3 fF on each cell's gate node (1.8 fF of it to vdd: the gate contact and its fringe to
-the source and drain metal, which the device model does not hold, and the strap). Taking the
+## 23. Extracted capacitor 17 % over the schematic at code 0 (cap_c, tt, extracted; open)
+With self-contained cells, the tie beside the capacitor: 4.835 pF at code 0 and 6.795 pF at code 63
+(schematic 4.039 and 5.809), a unit 31.1 fF against 28.1 fF. Cause: about 0.35 pF of wiring on vc
+and 3.3 fF on each cell's gate node (the gate contact and its fringe to the source and drain metal,
+which the device model does not hold, the line to the switch, the strap to the tie). Taking the
 capacitor's source and drain to its ring on metal1 instead of metal2 lines beside the gate's line
-gained only 0.5 %. Not fixed here: C0 of about 116 cells gives back 4.04 pF at code 0 (first step
-about 0.77 %, span 1.49); that is the capacitor's owner's choice, and the array follows by one
-number. The rows cap_c0 and cap_c63 hold the extracted C to this rise.
+gained 0.5 %; the tie moved under the capacitor, its drain on the gate's line (no strap, 3.7 um a
+column against 6.1, area 26,963 -> 18,418 um2), gave 4.716 and 6.639 pF (+16.8 %, +14.3 %), a unit
+30.5 fF, 2.7 fF a cell. Not fixed here: C0 of about 120 cells gives back 4.04 pF at code 0 (first
+step about 0.75 %, span 1.48); that is the capacitor's owner's choice, and the array follows by
+one number. The rows cap_c0 and cap_c63 hold the extracted C to this rise.
 
 # lahtik_cmst tracking decision, first attempt (docs/notes/cmst_buf.md)
 

@@ -37,7 +37,8 @@ Picture: `docs/plots/lahtik_buf_layout.png` (tools/layout_png.py from the built 
 lahtik_cap and lahtik_steer are drawn by one generalisation of lahtik_buf's scheme in the same
 script (`band`, `row`, `finish`): a band is an upper row (gate contacts at the bottom), the upper
 row's channel of metal3 tracks, the lower row's channel and the lower row (gate contacts at the
-top); a device is placed by its centre. A terminal whose net has no track in its own row's
+top), with an optional second upper row under the first (the capacitor's ties); a device is
+placed by its centre. A terminal whose net has no track in its own row's
 channel runs straight on to the other channel's track; a net marked "-" is wired by the leaf
 itself. After the bands, each net that has tracks in more than one channel gets a vertical metal2
 spine past the right end (a via2 at each of its tracks), and each port a label at the left end of
@@ -57,16 +58,19 @@ build/layout.log). The counts and sizes are Tcl variables at the top of the capa
 (`cap_c0`, `cap_bits`, `cap_rows`, the three W/L pairs): a change of C0 is one number there, and
 the columns, the plan and the dummies follow.
 
-A cell is the capacitor (pfet_01v8_lvt W=3 L=1, upper row), its tie beside it (pfet_01v8_hvt
-W=0.42 L=1; in a C0 cell and in a dummy a tied-off dummy tie, so every cell's surroundings are the
-same) and its switch (nfet_01v8 W=0.42 L=1, lower row) with its source pad right under the
-capacitor's gate contact. The cell's gate node is its own: a metal2 line from the capacitor's gate
-to the switch's source, and a metal1 strap under the upper row from it to the tie's drain (drawn
-in every active cell; only a unit's tie has a via on it). Only vc, the six trim bits and the rails
-run on tracks; vc's track has an empty slot either side. The capacitor's source and drain go up
-to its ring on metal1. Every device has its own guard ring (n-tap rings in one n-well per upper
-row, p-tap rings in the lower row), tied to vdd or vss. Dummies have every terminal at a rail
-(capacitor and tie at vdd, switch at vss).
+A cell is one column of a band: the capacitor (pfet_01v8_lvt W=3 L=1, upper row), its tie right
+under it (pfet_01v8_hvt W=0.42 L=1, a second upper row in the same n-well; in a C0 cell and in a
+dummy a tied-off dummy tie, so every cell's surroundings are the same) and its switch (nfet_01v8
+W=0.42 L=1, lower row), all three on one vertical line through the capacitor's gate contact: the
+tie's and the switch's drain pads stand on it. The cell's gate node is its own, that metal2 line
+(capacitor's gate, a unit's tie drain, the switch's drain). Only vc, the six trim bits and the
+rails run on tracks; vc's track has an empty slot either side. The capacitor's source and drain
+and the tie's source go up to their rings on metal1 (a dummy tie's drain too, passing under the
+gate line without a via); the tie's and the switch's gates share one line to their trim track.
+Every device has its own guard ring (n-tap rings in one n-well over the two upper rows, p-tap rings
+in the lower row), tied to vdd or vss; the capacitor's ring at its right corner, clear of the tie.
+Dummies have every terminal at a rail (capacitor and tie at vdd, switch at vss). The pitch is
+3.7 um a column and about 16.9 um a band.
 
 The first drawing joined each group's gates on a track per band and per group across the whole
 array: a group's wiring then did not scale with its size (bit 0, one 27.5 fF cell, had a 160 um
@@ -81,18 +85,20 @@ terminal of a dummy is at a rail and none touches vc, so they change the capacit
 0 F (netgen drops such devices).
 
 Checked (`signoff run signoff/lahtik_cap.toml`, this session): DRC clean in Magic and the kit's
-KLayout deck, LVS matched in netgen, extracted with capacitance; area 26,963 um2 (159.3 x 169.3
-um; the per-device rings and the channels take most of it: 96 um2 a cell for a 3 um2 gate).
-Extracted at tt (bench cap_c: vc held at 0.15 V, 1 V AC at 10 kHz): C = 4.835 pF at code 0 and
-6.795 pF at code 63, against the schematic's 4.039 and 5.809 pF: +19.7 % and +17.0 %. The rise is
-wiring: about 0.35 pF on vc's tracks and lines (the same at every code) and about 3.3 fF on each
-cell's own gate node (3.2-3.8 fF by band; 1.8 fF of it to vdd: the gate contact, the gate's
-fringe to the source and drain metal, the strap), so a unit is 31.1 fF extracted against 28.1 fF,
-the span is 1.405 (schematic 1.438) and the first step 0.64 % (schematic 0.70 %). The rows hold C
-to the schematic's +15..+22 % (code 0) and +13..+20 % (code 63). Consequence for the oscillator
-(not run here): at extracted level every period is about 17 % longer at code 0; C0 of about 116
-cells gives back 4.04 pF at code 0 (first step then about 0.77 %, span 1.49). That choice is the
-capacitor's owner's; the array follows by one number. The planted fault
+KLayout deck, LVS matched in netgen, extracted with capacitance; area 18,418 um2 (99.3 x 185.5 um,
+11 x 25 cells: 67 um2 a cell for a 3 um2 gate; the guard rings and the channels take most of it).
+Extracted at tt (bench cap_c: vc held at 0.15 V, 1 V AC at 10 kHz): C = 4.716 pF at code 0 and
+6.639 pF at code 63, against the schematic's 4.039 and 5.809 pF: +16.8 % and +14.3 %. The rise is
+wiring: about 0.4 pF on vc's tracks and lines (the same at every code) and 2.7 fF on each cell's
+own gate node (2.6-3.0 fF by band; 1.7 fF of it to vdd: the gate contact and its fringe to the
+source and drain metal, which the device model does not hold), so a unit is 30.5 fF extracted
+against 28.1 fF, the span 1.408 (schematic 1.438) and the first step 0.65 % (schematic 0.70 %).
+The rows hold C to the schematic's +14.3..+19.3 % (code 0) and +11.8..+16.8 % (code 63).
+Consequence for the oscillator (not run here): at extracted level each period is about 15 %
+longer at code 0; C0 of about 120 cells gives back 4.04 pF at code 0 (first step then about
+0.75 %, span 1.48). That choice is the capacitor's owner's; the array follows by one number.
+Earlier drawings of this session: a track a group (entry 21: +21 %, span 1.492) and the tie
+beside the capacitor (6.1 um a column, 26,963 um2, +19.7 %). The planted fault
 (`tests/faults/cap_trim_bit_slip.patch`, bit 3's trim net typed as trim2) fails LVS.
 Picture: `docs/plots/lahtik_cap_layout.png`.
 
