@@ -46,6 +46,8 @@ proc via1 {x y} {
 # via2 (0.28 contact area), metal2 0.38 long along the vertical line only (via2.4a: 0.085 in one
 # direction) and a metal3 pad 0.36 as wide as a track (met3.4)
 proc via2 {x y} {
+    # every via2 stands on a track: its x marks how far the track must reach
+    lappend ::trackuse([format %.3f $y]) $x
     rect metal2 [expr {$x-0.14}] [expr {$y-0.19}] [expr {$x+0.14}] [expr {$y+0.19}]
     rect metal3 [expr {$x-0.18}] [expr {$y-0.18}] [expr {$x+0.18}] [expr {$y+0.18}]
     rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
@@ -345,12 +347,22 @@ proc band {y upper lower pnets nnets {gap 0.9} {upper2 {}}} {
     return [expr {$yt - $hl}]
 }
 # tracks, spines and port labels of a leaf whose devices span X1..X2
-proc finish {x1 x2 ports} {
+# FIRST and LAST: nets whose spines stand first and last, an empty slot after the first and before
+# each of the last
+proc finish {x1 x2 ports {first {}} {last {}}} {
     global track
     set nets {}
     foreach {ch cnets} $::chans { foreach n $cnets { if {$n ni $nets && $n ne "-"} { lappend nets $n } } }
+    set mid {}
+    foreach n $nets { if {$n ni $first && $n ni $last} { lappend mid $n } }
+    set order {}
+    foreach n $first { if {$n in $nets} { lappend order $n } }
+    if {[llength $order]} { lappend order - }
+    set order [concat $order $mid]
+    foreach n $last { if {$n in $nets} { lappend order - $n } }
     set xs [expr {$x2 + 0.8}]
-    foreach n $nets {
+    foreach n $order {
+        if {$n eq "-"} { set xs [expr {$xs + 0.7}]; continue }
         set ys {}
         foreach {ch cnets} $::chans { if {$n in $cnets} { lappend ys $track($ch,$n) } }
         if {[llength $ys] < 2} continue
@@ -358,14 +370,29 @@ proc finish {x1 x2 ports} {
         rect metal2 [expr {$xs-0.07}] [tcl::mathfunc::min {*}$ys] [expr {$xs+0.07}] [tcl::mathfunc::max {*}$ys]
         set xs [expr {$xs + 0.7}]
     }
-    foreach {ch cnets} $::chans { track_wires $ch [expr {$x1 - 0.5}] $xs $cnets }
+    # each track reaches only from its first via2 to its last (its spine's, if it has one): a
+    # net's wiring grows with its own reach, not with the leaf's width; a port's label sits at
+    # the right end of its first track
+    foreach {ch cnets} $::chans {
+        foreach n $cnets {
+            if {$n eq "-"} continue
+            set y $track($ch,$n)
+            set xu $::trackuse([format %.3f $y])
+            set xa [expr {[tcl::mathfunc::min {*}$xu] - 0.18}]
+            # at least 0.72 um long: a lone via2's pad is under metal3's minimum area (met3.6)
+            set xb [expr {max([tcl::mathfunc::max {*}$xu] + 0.18, $xa + 0.72)}]
+            rect metal3 $xa [expr {$y-0.18}] $xb [expr {$y+0.18}]
+            set tend($ch,$n) $xb
+        }
+    }
     foreach p $ports {
         foreach {ch cnets} $::chans {
-            if {$p in $cnets} { pin $p [expr {$x1 - 0.3}] $track($ch,$p); break }
+            if {$p in $cnets} { pin $p [expr {$tend($ch,$p) - 0.18}] $track($ch,$p); break }
         }
     }
     set ::nchan 0
     set ::chans {}
+    array unset ::trackuse
 }
 
 # ===========================================================================================
@@ -578,8 +605,26 @@ proc draw_steer {} {
     lassign $rows up pn lo nn
     if {"vdd" ni $pn} { lappend pn vdd }
     if {"vss" ni $nn} { lappend nn vss }
+    # vc's tracks first in each channel with an empty slot either side, out and outb (full swings
+    # at each turnaround) last behind an empty slot: next to outb, vc took 15 fF of coupling
+    # (about 6 mV on vc an edge) and the sink's gate g 14.6 fF (docs/failures.md, entry 24)
+    foreach ch {pn nn} {
+        set rest {}
+        foreach n [set $ch] { if {$n ni {vc out outb vdd vss}} { lappend rest $n } }
+        set sw {}
+        foreach n {out outb} { if {$n in [set $ch]} { lappend sw $n } }
+        # upper channel: out, outb nearest the upper row, vdd as a shield, then vc; lower channel:
+        # vc at the top, vss as a shield, out, outb nearest the lower row (their lines from the
+        # rows stay short)
+        # (out and outb swing apart: a rail between them, or their coupling counts twice)
+        if {$ch eq "pn"} {
+            set $ch [concat [lindex $sw 0] vdd [lrange $sw 1 end] - vc - $rest]
+        } else {
+            set $ch [concat - vc - $rest [lrange $sw 1 end] vss [lindex $sw 0]]
+        }
+    }
     band 0 $up $lo $pn $nn
-    finish 0 $xmax {vdd vss en vbp out vc}
+    finish 0 $xmax {vdd vss en vbp out vc} {vc} {out outb}
     save lahtik_steer
     gds write lahtik_steer.gds
 }

@@ -406,10 +406,28 @@ and 3.3 fF on each cell's gate node (the gate contact and its fringe to the sour
 which the device model does not hold, the line to the switch, the strap to the tie). Taking the
 capacitor's source and drain to its ring on metal1 instead of metal2 lines beside the gate's line
 gained 0.5 %; the tie moved under the capacitor, its drain on the gate's line (no strap, 3.7 um a
-column against 6.1, area 26,963 -> 18,418 um2), gave 4.716 and 6.639 pF (+16.8 %, +14.3 %), a unit
-30.5 fF, 2.7 fF a cell. Not fixed here: C0 of about 120 cells gives back 4.04 pF at code 0 (first
-step about 0.75 %, span 1.48); that is the capacitor's owner's choice, and the array follows by
-one number. The rows cap_c0 and cap_c63 hold the extracted C to this rise.
+column against 6.1, area 26,963 -> 18,418 um2), gave 4.716 and 6.639 pF (+16.8 %, +14.3 %); tracks
+that reach only as far as their own vias (entry 24) gave 4.656 and 6.576 pF (+15.3 %, +13.2 %), a
+unit 30.5 fF, about 2.7 fF a cell. Not fixed here: C0 of about 121 cells gives back 4.04 pF at
+code 0 (first step about 0.75 %, span 1.48); that is the capacitor's owner's choice, and the array
+follows by one number. The rows cap_c0 and cap_c63 hold the extracted C to this rise.
+
+## 24. The drawn lahtik_steer slowed the oscillator by 18 % (trim bench at code 32, tt, both leaves extracted; scratch configuration)
+With lahtik_cap and lahtik_steer extracted (a scratch copy of signoff/lahtik.toml with their layout
+keys, `signoff sim ... trim --corner tt_27c_1v80`), the period at code 32 read 42.36 us against
+31.61 us with both schematic, and 35.99 us with only the capacitor extracted: the steering leaf
+added about 18 % though its DC currents were the schematic's to four digits (steer_ratio). Cause:
+its tracks ran the leaf's whole width in the order the nets came: out carried 64 fF (30 fF of it to
+outb, which swings the other way, so it counts twice), against a few fF of gates on the schematic,
+and lahtik_cmst drives out from a stage starved to about 30 nA (about 1 us an edge for each 15 fF);
+node a carried 66 fF against about 3 fF; vc lay next to outb (15 fF) and the sink's gate g took
+14.6 fF from outb. Fix: each track reaches only from its first via to its last (a net's wiring
+follows its own reach), out and outb next to their rows with a rail between them, vc apart with an
+empty slot either side, the spines ordered vc, the rest, out, outb with empty slots: out 14.6 fF
+(2.6 fF to outb), a 16.8 fF, vc 16 fF, g to outb under 1 fF. The period at code 32 then read
+37.32 us (both extracted; out and outb still side by side at that run) and 36.71 us with out and
+outb apart (+16.1 %): the capacitor alone accounts for about +14 % (its C at code 32, 5.63 against
+4.94 pF), the steering leaf for the last 2-3 %.
 
 # lahtik_cmst tracking decision, first attempt (docs/notes/cmst_buf.md)
 

@@ -41,8 +41,9 @@ top), with an optional second upper row under the first (the capacitor's ties); 
 placed by its centre. A terminal whose net has no track in its own row's
 channel runs straight on to the other channel's track; a net marked "-" is wired by the leaf
 itself. After the bands, each net that has tracks in more than one channel gets a vertical metal2
-spine past the right end (a via2 at each of its tracks), and each port a label at the left end of
-its first track. Devices shorter than L = 0.45 um (lahtik_steer's xsa, xsk, xsr) have their
+spine past the right end (a via2 at each of its tracks), and each port a label at the right end
+of its first track; each track reaches only from its first via2 to its last (its spine's), so a
+net's wiring grows with its own reach, not with the leaf's width. Devices shorter than L = 0.45 um (lahtik_steer's xsa, xsk, xsr) have their
 drain's via1 on a metal1 stub 0.45 um away from the gate and both lines jogged to 0.4 um from the
 gate's centre, and the gate's via1 0.05 um further from the diffusion (met1.2; docs/failures.md,
 entry 18).
@@ -85,20 +86,20 @@ terminal of a dummy is at a rail and none touches vc, so they change the capacit
 0 F (netgen drops such devices).
 
 Checked (`signoff run signoff/lahtik_cap.toml`, this session): DRC clean in Magic and the kit's
-KLayout deck, LVS matched in netgen, extracted with capacitance; area 18,418 um2 (99.3 x 185.5 um,
-11 x 25 cells: 67 um2 a cell for a 3 um2 gate; the guard rings and the channels take most of it).
-Extracted at tt (bench cap_c: vc held at 0.15 V, 1 V AC at 10 kHz): C = 4.716 pF at code 0 and
-6.639 pF at code 63, against the schematic's 4.039 and 5.809 pF: +16.8 % and +14.3 %. The rise is
-wiring: about 0.4 pF on vc's tracks and lines (the same at every code) and 2.7 fF on each cell's
-own gate node (2.6-3.0 fF by band; 1.7 fF of it to vdd: the gate contact and its fringe to the
-source and drain metal, which the device model does not hold), so a unit is 30.5 fF extracted
-against 28.1 fF, the span 1.408 (schematic 1.438) and the first step 0.65 % (schematic 0.70 %).
-The rows hold C to the schematic's +14.3..+19.3 % (code 0) and +11.8..+16.8 % (code 63).
-Consequence for the oscillator (not run here): at extracted level each period is about 15 %
-longer at code 0; C0 of about 120 cells gives back 4.04 pF at code 0 (first step then about
-0.75 %, span 1.48). That choice is the capacitor's owner's; the array follows by one number.
-Earlier drawings of this session: a track a group (entry 21: +21 %, span 1.492) and the tie
-beside the capacitor (6.1 um a column, 26,963 um2, +19.7 %). The planted fault
+KLayout deck, LVS matched in netgen, extracted with capacitance; area 18,211 um2 (98.2 x 185.5 um,
+11 x 25 cells: 66 um2 a cell for a 3 um2 gate; the guard rings and the channels take most of it).
+Extracted at tt (bench cap_c: vc held at 0.15 V, 1 V AC at 10 kHz): C = 4.656 pF at code 0 and
+6.576 pF at code 63, against the schematic's 4.039 and 5.809 pF: +15.3 % and +13.2 %. The rise is
+wiring: about 0.35 pF on vc's tracks and lines (the same at every code) and about 2.7 fF on each
+cell's own gate node (2.6-3.0 fF by band; 1.7 fF of it to vdd: the gate contact and its fringe to
+the source and drain metal, which the device model does not hold), so a unit is 30.5 fF extracted
+against 28.1 fF, the span 1.412 (schematic 1.438) and the first step 0.65 % (schematic 0.70 %).
+The rows hold C to the schematic's +12.8..+17.8 % (code 0) and +10.7..+15.7 % (code 63).
+Consequence for the oscillator: C0 of about 121 cells gives back 4.04 pF at code 0 (first step
+then about 0.75 %, span 1.48). That choice is the capacitor's owner's; the array follows by one
+number. Earlier drawings of this session: a track a group (entry 21: +21 %, span 1.492), the tie
+beside the capacitor (6.1 um a column, 26,963 um2, +19.7 %), tracks the leaf's whole width
+(18,418 um2, +16.8 %). The planted fault
 (`tests/faults/cap_trim_bit_slip.patch`, bit 3's trim net typed as trim2) fails LVS.
 Picture: `docs/plots/lahtik_cap_layout.png`.
 
@@ -113,11 +114,20 @@ L=10) stand D k k d k k D in the lower row (the diode at the four copies' centro
 the follower (nfet_03v3_nvt, one W=0.5 L=0.9 segment), the inverters and the clamps follow in the
 lower row, the two small PMOS in the upper. Dummies have gate, source and drain at their rail
 (netgen drops them; lahtik_steer's schematic is unchanged). Each device has its own guard ring.
+Tracks: out and outb (full swings at each turnaround) stand next to their own rows with a rail
+between them (out, vdd, outb in the upper channel; outb, vss, out in the lower), vc apart with an
+empty slot either side, and the spines are ordered vc, the rest, out, outb with an empty slot
+before each of the last three groups. Each track reaches only as far as its own vias. In the
+first drawing (tracks the leaf's whole width, nets in the order they came) out carried 64 fF,
+node a 66 fF, vc lay next to outb and the sink's gate g took 14.6 fF from outb: with both leaves
+extracted the oscillator's period at code 32 rose 18 % more than the capacitor alone explains
+(entry 24). Now out carries 14.6 fF (2.6 fF of it to outb), a 16.8 fF (4.4 fF to g), vc 16 fF,
+and vc's and g's couplings to out and outb are under 1 fF.
 
 Checked (`signoff run signoff/lahtik_steer.toml`, this session): SIGNOFF PASS. DRC clean in Magic
-and KLayout, LVS matched, extracted with capacitance; area 5,533.7 um2 (138.8 x 39.9 um, the
-two channels' 28 tracks take half of it). Bench steer_ratio (tt; vbp from a 12/20 diode on 16 nA,
-vc held at 0.15 V): I_ch 30.902 nA, I_dis 44.096 nA, ratio 1.4270 extracted, the same as the
+and KLayout, LVS matched, extracted with capacitance; area 5,857.9 um2 (139.5 x 42.0 um, the two
+channels' tracks take half of it). Bench steer_ratio (tt; vbp from a 12/20 diode on 16 nA, vc held
+at 0.15 V): I_ch 30.902 nA, I_dis 44.096 nA, ratio 1.4270 extracted, the same as the
 schematic to four digits; the rows hold the ratio and I_ch to the schematic's +-1 %. The planted
 fault (`tests/faults/steer_copy_finger_swapped.patch`, I2's drain on I1's cascode node) fails LVS.
 Picture: `docs/plots/lahtik_steer_layout.png`.
