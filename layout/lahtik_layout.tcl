@@ -20,6 +20,16 @@
 # channel's metal3 tracks at the left end.
 # Units: microns (um suffix); the kit's internal grid is 5 nm.
 
+# --- lahtik_cap's counts and sizes -----------------------------------------------------
+# They follow spice/lahtik_cap.spice: change C0 here (one number) and the array, its plan and its
+# dummies follow.
+set cap_c0   142       ;# C0 cells (switch gate at vdd, no tie)
+set cap_bits 6         ;# trim bits: groups of 1, 2, 4 ... 2^(bits-1) unit cells
+set cap_rows 9         ;# rows of the active array (odd: the bit-0 cell sits at the centre)
+set cap_wl   {3 1}     ;# pfet_01v8_lvt gate capacitor W L
+set sw_wl    {0.42 1}  ;# nfet_01v8 switch W L
+set tie_wl   {0.42 1}  ;# pfet_01v8_hvt tie W L (units only; a tied-off dummy in every other cell)
+
 set out [file normalize build/layout]
 # the folder is this script's alone: every run draws its leaves from nothing
 file mkdir $out
@@ -398,13 +408,7 @@ proc finish {x1 x2 ports {first {}} {last {}}} {
 # ===========================================================================================
 # lahtik_cap: C0 and the 63 trim units in one common-centroid array (spice/lahtik_cap.spice)
 # ===========================================================================================
-# The counts and sizes follow the schematic: change C0 here (one number) and the array follows.
-set cap_c0   142       ;# C0 cells (switch gate at vdd, no tie)
-set cap_bits 6         ;# trim bits: groups of 1, 2, 4 ... 2^(bits-1) unit cells
-set cap_rows 9         ;# rows of the active array (odd: the bit-0 cell sits at the centre)
-set cap_wl   {3 1}     ;# pfet_01v8_lvt gate capacitor W L
-set sw_wl    {0.42 1}  ;# nfet_01v8 switch W L
-set tie_wl   {0.42 1}  ;# pfet_01v8_hvt tie W L (units only; a tied-off dummy in every other cell)
+# (the capacitor's counts and sizes are set at the top of this script)
 # Common centroid: the array has R rows and C columns (C odd, R*C >= C0 + 2^bits - 1); the
 # bit-0 cell takes the centre and every other cell is paired with its mirror through the centre,
 # so every group's centroid is the centre. The pairs, in row order over the upper half, are

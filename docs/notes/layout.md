@@ -95,9 +95,11 @@ cell's own gate node (2.6-3.0 fF by band; 1.7 fF of it to vdd: the gate contact 
 the source and drain metal, which the device model does not hold), so a unit is 30.5 fF extracted
 against 28.1 fF, the span 1.412 (schematic 1.438) and the first step 0.65 % (schematic 0.70 %).
 The rows hold C to the schematic's +12.8..+17.8 % (code 0) and +10.7..+15.7 % (code 63).
-Consequence for the oscillator: C0 of about 121 cells gives back 4.04 pF at code 0 (first step
-then about 0.75 %, span 1.48). That choice is the capacitor's owner's; the array follows by one
-number. Earlier drawings of this session: a track a group (entry 21: +21 %, span 1.492), the tie
+Consequence for the oscillator: C0 of about 122 cells gives back 4.04 pF at code 0 (a trial with
+`cap_c0` set to 121, this session, in a scratch copy: a 9 x 21 array, DRC clean, LVS matched
+against the schematic with m=121, extracted 3.993 and 5.912 pF, first step 0.76 %, span 1.48).
+That choice is the capacitor's owner's; the array follows by one number (`cap_c0` at the top of
+the script), and the rows' windows, in pF, follow the schematic's new values. Earlier drawings of this session: a track a group (entry 21: +21 %, span 1.492), the tie
 beside the capacitor (6.1 um a column, 26,963 um2, +19.7 %), tracks the leaf's whole width
 (18,418 um2, +16.8 %). The planted fault
 (`tests/faults/cap_trim_bit_slip.patch`, bit 3's trim net typed as trim2) fails LVS.
