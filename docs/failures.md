@@ -410,7 +410,9 @@ column against 6.1, area 26,963 -> 18,418 um2), gave 4.716 and 6.639 pF (+16.8 %
 that reach only as far as their own vias (entry 24) gave 4.656 and 6.576 pF (+15.3 %, +13.2 %), a
 unit 30.5 fF, about 2.7 fF a cell. Not fixed here: C0 of about 122 cells gives back 4.04 pF at
 code 0 (a trial at 121: 3.993 and 5.912 pF extracted, first step 0.76 %, span 1.48); that is the
-capacitor's owner's choice, and the array follows by one number. The rows cap_c0 and cap_c63 hold the extracted C to this rise.
+capacitor's owner's choice, and the array follows by one number. With both leaves extracted at
+C0 = 142 (a scratch copy of signoff/lahtik.toml with their layout keys, trim at tt, this session)
+the search ends at code 0, 2.09 % slow (schematic: code 25, 0.063 %). The rows cap_c0 and cap_c63 hold the extracted C to this rise.
 
 ## 24. The drawn lahtik_steer slowed the oscillator by 18 % (trim bench at code 32, tt, both leaves extracted; scratch configuration)
 With lahtik_cap and lahtik_steer extracted (a scratch copy of signoff/lahtik.toml with their layout

@@ -98,7 +98,10 @@ The rows hold C to the schematic's +12.8..+17.8 % (code 0) and +10.7..+15.7 % (c
 Consequence for the oscillator: C0 of about 122 cells gives back 4.04 pF at code 0 (a trial with
 `cap_c0` set to 121, this session, in a scratch copy: a 9 x 21 array, DRC clean, LVS matched
 against the schematic with m=121, extracted 3.993 and 5.912 pF, first step 0.76 %, span 1.48).
-That choice is the capacitor's owner's; the array follows by one number (`cap_c0` at the top of
+With both leaves extracted at C0 = 142 (a scratch copy of signoff/lahtik.toml with their layout
+keys, `signoff sim ... trim --corner tt_27c_1v80`, this session) the trim search ends at code 0,
+2.09 % slow (schematic: code 25, 0.063 %), so C0 must come down before the capacitor's layout key
+goes in. That choice is the capacitor's owner's; the array follows by one number (`cap_c0` at the top of
 the script), and the rows' windows, in pF, follow the schematic's new values. Earlier drawings of this session: a track a group (entry 21: +21 %, span 1.492), the tie
 beside the capacitor (6.1 um a column, 26,963 um2, +19.7 %), tracks the leaf's whole width
 (18,418 um2, +16.8 %). The planted fault
