@@ -55,7 +55,7 @@ all. The bit-0 cell sits at the centre; every other cell is paired with its mirr
 centre, so each group's centroid (C0's and each bit's) is the array's centre exactly. The pairs,
 taken in row order over the upper half, are dealt to C0, the bits 1-5 and the spares by largest
 deficit, so each group has its share of every stretch of the array (the plan is printed in
-build/layout.log). The counts and sizes are Tcl variables at the top of the capacitor's section
+build/layout.log). The counts and sizes are Tcl variables at the top of the script
 (`cap_c0`, `cap_bits`, `cap_rows`, the three W/L pairs): a change of C0 is one number there, and
 the columns, the plan and the dummies follow.
 
@@ -122,12 +122,14 @@ lower row, the two small PMOS in the upper. Dummies have gate, source and drain 
 Tracks: out and outb (full swings at each turnaround) stand next to their own rows with a rail
 between them (out, vdd, outb in the upper channel; outb, vss, out in the lower), vc apart with an
 empty slot either side, and the spines are ordered vc, the rest, out, outb with an empty slot
-before each of the last three groups. Each track reaches only as far as its own vias. In the
+after vc and before each of out and outb. Each track reaches only as far as its own vias. In the
 first drawing (tracks the leaf's whole width, nets in the order they came) out carried 64 fF,
 node a 66 fF, vc lay next to outb and the sink's gate g took 14.6 fF from outb: with both leaves
 extracted the oscillator's period at code 32 rose 18 % more than the capacitor alone explains
 (entry 24). Now out carries 14.6 fF (2.6 fF of it to outb), a 16.8 fF (4.4 fF to g), vc 16 fF,
-and vc's and g's couplings to out and outb are under 1 fF.
+and vc's and g's couplings to out and outb are under 1 fF; the period at code 32 with both leaves
+extracted reads 36.71 us against 31.61 us on the schematic (+16.1 %: the capacitor about +14 %,
+this leaf 2-3 %).
 
 Checked (`signoff run signoff/lahtik_steer.toml`, this session): SIGNOFF PASS. DRC clean in Magic
 and KLayout, LVS matched, extracted with capacitance; area 5,857.9 um2 (139.5 x 42.0 um, the two
