@@ -25,7 +25,7 @@ ven en 0 pwl(0 {vdd*en0} {ten} {vdd*en0} {ten+tren} {vdd} {toff} {vdd} {toff+0.1
 * with out high and vc at 0.12 V (a charging state at every corner), and the comparator's decision
 * node b high with it: vc = 0.12 V lies inside the hysteresis, where both states of the comparator
 * are DC solutions, and from out alone the restart fell into the other one at random (a glitch that
-* left the first periods up to 0.7 % long: design failures, 21). Post scripts check that the
+* left the first periods up to 0.7 % long: design failures, 28). Post scripts check that the
 * reference current has settled in every run they measure.
 .param icd_vbp=0 ic_vz=0 ic_y=0 ic_x=0 ic_g3=0 ic_s=0 icd_cy={vdd} icd_c3={vdd} ic_d4={vdd}
 .param icd_vbc=0 ic_ncb=0 ic_g=0

@@ -4,12 +4,12 @@
 * at the last time vc rose through 0.12 V (charging, out high: the phase at which every run starts,
 * osc_fixture.inc) is fed back into the .ic parameters, so that every later run starts there
 * (a state taken at another phase restarted vg16 some 28 mV off, M16's gate being coupled to its
-* channel, and the first period came out 1.3 % long: design failures, 19). R7: no DC operating
+* channel, and the first period came out 1.3 % long: design failures, 26). R7: no DC operating
 * point is trusted. The deck sets tsettle, tc and settle_raw first; the reset before each later
 * run restores the netlist's temperature, so each run sets its own.
 * The settling run keeps the fixture's reltol 1e-4: at 1e-3 (0.14 against 0.23 s of computing per
 * simulated us) its periods scattered by 4 % and it settled to a state whose reference sat 0.5 %
-* off the one at 1e-4 (design failures, 20).
+* off the one at 1e-4 (design failures, 27).
 reset
 option temp=$tc
 tran 0.1u $tsettle 0 1u

@@ -1,7 +1,10 @@
 # Lahtik layout: Magic Tcl script that draws the leaves from the kit's device generators.
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #        layout/lahtik_layout.tcl   (from the project's root; `make layout`)
-# Writes build/layout/CELL.mag and CELL.gds for each drawn leaf. Nothing here is committed output.
+# Writes build/layout/CELL.mag and CELL.gds for each drawn leaf (lahtik_cap, lahtik_steer,
+# lahtik_buf; LAHTIK_LEAVES="..." draws only those named). Nothing here is committed output.
+# lahtik_buf is drawn by the scheme below; lahtik_cap and lahtik_steer by its generalisation,
+# `band` (further down), which places devices by their centres in an upper and a lower row.
 #
 # Scheme of a leaf: every device comes from sky130::*_draw (magic::gencell) with its own guard ring
 # (n-tap ring in the n-well of a PMOS, p-tap ring of an NMOS; rings of neighbours abut and merge).
@@ -17,11 +20,25 @@
 # channel's metal3 tracks at the left end.
 # Units: microns (um suffix); the kit's internal grid is 5 nm.
 
+# --- lahtik_cap's counts and sizes -----------------------------------------------------
+# They follow spice/lahtik_cap.spice: change C0 here (one number) and the array, its plan and its
+# dummies follow.
+set cap_c0   142       ;# C0 cells (switch gate at vdd, no tie)
+set cap_bits 6         ;# trim bits: groups of 1, 2, 4 ... 2^(bits-1) unit cells
+set cap_rows 9         ;# rows of the active array (odd: the bit-0 cell sits at the centre)
+set cap_wl   {3 1}     ;# pfet_01v8_lvt gate capacitor W L
+set sw_wl    {0.42 1}  ;# nfet_01v8 switch W L
+set tie_wl   {0.42 1}  ;# pfet_01v8_hvt tie W L (units only; a tied-off dummy in every other cell)
+
 set out [file normalize build/layout]
-# the folder is this script's alone: every run draws from nothing
-file delete -force $out
+# the folder is this script's alone: every run draws its leaves from nothing
 file mkdir $out
 cd $out
+foreach leaf {lahtik_cap lahtik_steer lahtik_buf} {
+    if {![info exists ::env(LAHTIK_LEAVES)] || [string trim $::env(LAHTIK_LEAVES)] eq "" || $leaf in $::env(LAHTIK_LEAVES)} {
+        file delete -force $leaf.mag $leaf.gds
+    }
+}
 snap internal
 
 # --- drawing helpers -----------------------------------------------------------------------
@@ -39,6 +56,8 @@ proc via1 {x y} {
 # via2 (0.28 contact area), metal2 0.38 long along the vertical line only (via2.4a: 0.085 in one
 # direction) and a metal3 pad 0.36 as wide as a track (met3.4)
 proc via2 {x y} {
+    # every via2 stands on a track: its x marks how far the track must reach
+    lappend ::trackuse([format %.3f $y]) $x
     rect metal2 [expr {$x-0.14}] [expr {$y-0.19}] [expr {$x+0.14}] [expr {$y+0.19}]
     rect metal3 [expr {$x-0.18}] [expr {$y-0.18}] [expr {$x+0.18}] [expr {$y+0.18}]
     rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
@@ -57,10 +76,22 @@ proc dev {name type pol w l x y side} {
     global pad devbox dev_dy dev_goff
     box [um $x] [um $y] [um $x] [um $y]
     if {$side eq "top"} { set tc 1; set bc 0; set gt 0; set gb 100 } else { set tc 0; set bc 1; set gt 100; set gb 0 }
-    # ring metal on the channel side only: bottom for a top-row PMOS, top for a bottom-row NMOS
-    if {$pol eq "p"} { set vt 0; set vb 100 } else { set vt 100; set vb 0 }
-    magic::gencell sky130::$type $name w $w l $l nf 1 m 1 guard 1 topc $tc botc $bc \
-        viagt $vt viagb $vb viagl 0 viagr 0 full_metal 1
+    # ring metal on the channel side only, the side of the gate contact (bottom for a top-row
+    # device, top for a bottom-row one)
+    if {$side eq "bottom"} { set vt 0; set vb 100 } else { set vt 100; set vb 0 }
+    # a device listed in ::ring_both gets ring metal on both sides (its pads tie to the far side)
+    if {[info exists ::ring_both] && $name in $::ring_both} { set vt 100; set vb 100 }
+    # the generator runs once for each kind of device; further copies are instances of its cell
+    # (getcell places them as the generator does)
+    set key [list $type $w $l $tc $bc $vt $vb]
+    if {[info exists ::gencache($key)]} {
+        getcell $::gencache($key)
+        identify $name
+    } else {
+        magic::gencell sky130::$type $name w $w l $l nf 1 m 1 guard 1 topc $tc botc $bc \
+            viagt $vt viagb $vb viagl 0 viagr 0 full_metal 1
+        set ::gencache($key) [instance list celldef $name]
+    }
     set cd [instance list celldef $name]
     set bb [cellname list property $cd FIXED_BBOX]
     set ox [expr {$x - [lindex $bb 0]*0.005}]
@@ -95,12 +126,13 @@ proc tie {p ty} {
 proc tracks {ch ytop nets} {
     global track
     set y $ytop
-    foreach n $nets { set track($ch,$n) $y; set y [expr {$y - 0.7}] }
+    # "-": an empty slot (a sensitive track kept 1.04 um from its neighbours)
+    foreach n $nets { if {$n ne "-"} { set track($ch,$n) $y }; set y [expr {$y - 0.7}] }
     return $y
 }
 proc track_wires {ch x1 x2 nets} {
     global track
-    foreach n $nets { rect metal3 $x1 [expr {$track($ch,$n)-0.18}] $x2 [expr {$track($ch,$n)+0.18}] }
+    foreach n $nets { if {$n eq "-"} continue; rect metal3 $x1 [expr {$track($ch,$n)-0.18}] $x2 [expr {$track($ch,$n)+0.18}] }
 }
 # join each net's track in channel A to its track in channel B by a metal2 jumper, from X on at
 # 0.7 um pitch; returns the x past the last jumper
@@ -191,5 +223,422 @@ proc draw_buf {} {
     gds write lahtik_buf.gds
 }
 
-if {[catch {draw_buf} err]} { puts "LAYOUT ERROR: $err\n$::errorInfo"; quit -noprompt }
+
+# ===========================================================================================
+# Bands: the scheme of lahtik_buf for any leaf. A band is an upper row (gate contacts at the
+# bottom), a channel of tracks for it, a channel for the lower row, and the lower row (gate
+# contacts at the top). Rings are tied to vdd (pfet) or vss (nfet). A terminal whose net has no
+# track in its own row's channel runs straight on to the other channel's track (the caller keeps
+# that line clear: the capacitor puts its switch's source right under its gate). After the bands,
+# `finish` draws the tracks, a vertical metal2 spine a net past the right end joining that net's
+# tracks in every channel, and the port labels at the left end of each port's first track.
+# ===========================================================================================
+set ::nchan 0
+set ::chans {}
+proc grid5 {x} { return [expr {round($x/0.005)*0.005}] }
+# move a placed device by (DX, DY), with its pads and box
+proc shift {name dx dy} {
+    global pad devbox
+    set dx [grid5 $dx]; set dy [grid5 $dy]
+    select cell $name
+    if {$dx > 0} { move e [um $dx] } elseif {$dx < 0} { move w [um [expr {-$dx}]] }
+    if {$dy > 0} { move n [um $dy] } elseif {$dy < 0} { move s [um [expr {-$dy}]] }
+    select clear
+    foreach t {s d g} {
+        lassign $pad($name,$t) px py
+        set pad($name,$t) [list [expr {$px+$dx}] [expr {$py+$dy}]]
+    }
+    lassign $devbox($name) a b c d
+    set devbox($name) [list [expr {$a+$dx}] [expr {$b+$dy}] [expr {$c+$dx}] [expr {$d+$dy}]]
+}
+# place a row: ENTRIES {name type w l xc s d g}, centred at xc; SIDE bottom (upper row: boxes'
+# lower edges at Y) or top (lower row: boxes' upper edges at Y). Returns the row's height.
+proc row {entries y side {align ""}} {
+    global devbox
+    # ALIGN: which edge of the boxes stands at Y (by default the gate contact's side)
+    if {$align eq ""} { set align $side }
+    set h 0
+    foreach e $entries {
+        lassign $e n t w l xc
+        set pol [expr {[string match *pfet* $t] ? "p" : "n"}]
+        dev $n sky130_fd_pr__$t $pol $w $l $xc $y $side
+        lassign $devbox($n) x1 y1 x2 y2
+        set h [expr {max($h, $y2 - $y1)}]
+        if {$align eq "bottom"} { set dy [expr {$y - $y1}] } else { set dy [expr {$y - $y2}] }
+        shift $n [expr {$xc - ($x1 + $x2)/2.0}] $dy
+    }
+    return $h
+}
+# one n-well rectangle over the pfets of a row
+proc row_well {entries} {
+    global devbox
+    set bb {}
+    foreach e $entries {
+        lassign $e n t
+        if {![string match *pfet* $t]} continue
+        lassign $devbox($n) x1 y1 x2 y2
+        if {$bb eq {}} { set bb [list $x1 $y1 $x2 $y2] } else {
+            lassign $bb a b c d
+            set bb [list [expr {min($a,$x1)}] [expr {min($b,$y1)}] [expr {max($c,$x2)}] [expr {max($d,$y2)}]]
+        }
+    }
+    if {$bb ne {}} {
+        lassign $bb a b c d
+        rect nwell [expr {$a-0.4}] [expr {$b-0.4}] [expr {$c+0.4}] [expr {$d+0.4}]
+    }
+}
+# tie a source or drain pad of a device of length L to the track at TY. Below L = 0.45 um the two
+# pads' via1 would stand too close (0.44 um apart at L = 0.15) and a line beside the gate's via
+# would touch it: the drain's via moves 0.45 um away from the gate on a metal1 stub, and both
+# lines jog outward to 0.4 um from the gate's centre (clear of the gate's via and the ring's);
+# the gate's via moves 0.05 um away from the diffusion, whose pads' metal1 it would come within
+# 0.115 um of (met1.2).
+proc tie_sd {p ty l t xc side} {
+    if {$l >= 0.45} { tie $p $ty; return }
+    lassign $p x y
+    set away [expr {$side eq "top" ? -1 : 1}]
+    if {$t eq "d"} {
+        set yv [expr {$y + $away*0.45}]
+        # as wide as the pad's own metal1 (0.23), so no notch is left between them (met1.2)
+        rect metal1 [expr {$x-0.115}] [expr {min($y,$yv)}] [expr {$x+0.115}] [expr {max($y,$yv)}]
+        set y $yv
+    }
+    via1 $x $y
+    set xl [expr {$x < $xc ? $xc - 0.4 : $xc + 0.4}]
+    rect metal2 [expr {min($x,$xl)-0.07}] [expr {$y-0.07}] [expr {max($x,$xl)+0.07}] [expr {$y+0.07}]
+    if {$y > $ty} { rect metal2 [expr {$xl-0.07}] $ty [expr {$xl+0.07}] $y } else { rect metal2 [expr {$xl-0.07}] $y [expr {$xl+0.07}] $ty }
+    via2 $xl $ty
+}
+# band Y UPPER LOWER PNETS NNETS ?GAP?: a band whose top is at Y, GAP between each row and its
+# channel; returns the y of its lower edge
+proc band {y upper lower pnets nnets {gap 0.9} {upper2 {}}} {
+    global pad devbox track
+    set hu [row $upper $y bottom]
+    # the upper row's boxes: lower edges aligned at y - hu
+    foreach e $upper { lassign $e n; shift $n 0 [expr {$y - $hu - [lindex $devbox($n) 1]}] }
+    set yb [expr {$y - $hu}]
+    # UPPER2: a second upper row 0.6 um under the first (boxes' upper edges aligned), gate contacts
+    # at the bottom too, tied to the upper channel as the first
+    if {[llength $upper2]} {
+        set h2 [row $upper2 [expr {$yb - 0.6}] bottom top]
+        set yb [expr {$yb - 0.6 - $h2}]
+    }
+    set cp [incr ::nchan]; set cn [incr ::nchan]
+    set y2 [tracks $cp [expr {$yb - $gap}] $pnets]
+    set y3 [tracks $cn $y2 $nnets]
+    lappend ::chans $cp $pnets $cn $nnets
+    set yt [expr {$y3 + 0.7 - $gap}]
+    set hl [row $lower $yt top]
+    row_well [concat $upper $upper2]
+    row_well $lower
+    foreach rows [list [list $upper $cp $cn bottom] [list $upper2 $cp $cn bottom] [list $lower $cn $cp top]] {
+        lassign $rows entries own other side
+        set ownnets [expr {$own == $cp ? $pnets : $nnets}]
+        foreach e $entries {
+            lassign $e n t w l xc s d g
+            foreach term {s d g} net [list $s $d $g] {
+                # "-": a local net that the caller wires itself
+                if {$net eq "-"} continue
+                set ch [expr {$net in $ownnets ? $own : $other}]
+                if {$term eq "g"} {
+                    lassign $pad($n,g) gx gy
+                    if {$l < 0.45} { set gy [expr {$gy + ($side eq "top" ? 0.05 : -0.05)}] }
+                    tie [list $gx $gy] $track($ch,$net)
+                } else { tie_sd $pad($n,$term) $track($ch,$net) $l $term $xc $side }
+            }
+            set rn [expr {[string match *pfet* $t] ? "vdd" : "vss"}]
+            set ch [expr {$rn in $ownnets ? $own : $other}]
+            lassign $devbox($n) bx1 by1 bx2 by2
+            # the ring's tie at its left corner on the channel side (right corner if listed)
+            set bx [expr {[info exists ::ring_right] && $n in $::ring_right ? $bx2 : $bx1}]
+            if {$side eq "bottom"} { tie [list $bx $by1] $track($ch,$rn) } else { tie [list $bx $by2] $track($ch,$rn) }
+        }
+    }
+    return [expr {$yt - $hl}]
+}
+# tracks, spines and port labels of a leaf whose devices span X1..X2
+# FIRST and LAST: nets whose spines stand first and last, an empty slot after the first and before
+# each of the last
+proc finish {x1 x2 ports {first {}} {last {}}} {
+    global track
+    set nets {}
+    foreach {ch cnets} $::chans { foreach n $cnets { if {$n ni $nets && $n ne "-"} { lappend nets $n } } }
+    set mid {}
+    foreach n $nets { if {$n ni $first && $n ni $last} { lappend mid $n } }
+    set order {}
+    foreach n $first { if {$n in $nets} { lappend order $n } }
+    if {[llength $order]} { lappend order - }
+    set order [concat $order $mid]
+    foreach n $last { if {$n in $nets} { lappend order - $n } }
+    set xs [expr {$x2 + 0.8}]
+    foreach n $order {
+        if {$n eq "-"} { set xs [expr {$xs + 0.7}]; continue }
+        set ys {}
+        foreach {ch cnets} $::chans { if {$n in $cnets} { lappend ys $track($ch,$n) } }
+        if {[llength $ys] < 2} continue
+        foreach y $ys { via2 $xs $y }
+        rect metal2 [expr {$xs-0.07}] [tcl::mathfunc::min {*}$ys] [expr {$xs+0.07}] [tcl::mathfunc::max {*}$ys]
+        set xs [expr {$xs + 0.7}]
+    }
+    # each track reaches only from its first via2 to its last (its spine's, if it has one): a
+    # net's wiring grows with its own reach, not with the leaf's width; a port's label sits at
+    # the right end of its first track
+    foreach {ch cnets} $::chans {
+        foreach n $cnets {
+            if {$n eq "-"} continue
+            set y $track($ch,$n)
+            set xu $::trackuse([format %.3f $y])
+            set xa [expr {[tcl::mathfunc::min {*}$xu] - 0.18}]
+            # at least 0.72 um long: a lone via2's pad is under metal3's minimum area (met3.6)
+            set xb [expr {max([tcl::mathfunc::max {*}$xu] + 0.18, $xa + 0.72)}]
+            rect metal3 $xa [expr {$y-0.18}] $xb [expr {$y+0.18}]
+            set tend($ch,$n) $xb
+        }
+    }
+    foreach p $ports {
+        foreach {ch cnets} $::chans {
+            if {$p in $cnets} { pin $p [expr {$tend($ch,$p) - 0.18}] $track($ch,$p); break }
+        }
+    }
+    set ::nchan 0
+    set ::chans {}
+    array unset ::trackuse
+}
+
+# ===========================================================================================
+# lahtik_cap: C0 and the 63 trim units in one common-centroid array (spice/lahtik_cap.spice)
+# ===========================================================================================
+# (the capacitor's counts and sizes are set at the top of this script)
+# Common centroid: the array has R rows and C columns (C odd, R*C >= C0 + 2^bits - 1); the
+# bit-0 cell takes the centre and every other cell is paired with its mirror through the centre,
+# so every group's centroid is the centre. The pairs, in row order over the upper half, are
+# dealt to C0, the bits 1..5 and spares by largest deficit (each group gets its share of
+# every stretch of the order), so the groups are interleaved over the whole array.
+# Returns a dict (r,c) -> c0 | u<k> | d.
+proc cap_plan {c0 bits rows} {
+    set n [expr {$c0 + (1 << $bits) - 1}]
+    set cols [expr {int(ceil(double($n)/$rows))}]
+    if {$cols % 2 == 0} { incr cols }
+    set npairs [expr {($rows*$cols - 1)/2}]
+    # pairs wanted by each group; an odd C0 gives its last cell a spare as its mirror
+    set want(c0) [expr {$c0/2}]
+    set want(c0d) [expr {$c0 % 2}]
+    for {set k 1} {$k < $bits} {incr k} { set want(u$k) [expr {1 << ($k-1)}] }
+    set used 0
+    foreach g [array names want] { incr used $want($g) }
+    set want(d) [expr {$npairs - $used}]
+    foreach g [array names want] { set got($g) 0 }
+    set rc [expr {($rows-1)/2}]; set cc [expr {($cols-1)/2}]
+    set plan [dict create]
+    dict set plan $rc,$cc u0
+    set i 0
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
+            if {$r*$cols + $c >= $npairs} break
+            incr i
+            set best {}; set bd -1e9
+            foreach g [lsort [array names want]] {
+                if {$got($g) >= $want($g)} continue
+                set def [expr {double($i)*$want($g)/$npairs - $got($g)}]
+                if {$def > $bd} { set bd $def; set best $g }
+            }
+            incr got($best)
+            set mr [expr {$rows-1-$r}]; set mc [expr {$cols-1-$c}]
+            if {$best eq "c0d"} { dict set plan $r,$c c0; dict set plan $mr,$mc d } else {
+                dict set plan $r,$c $best; dict set plan $mr,$mc $best
+            }
+        }
+    }
+    return [list $cols $plan]
+}
+# A cell (one column of a band): the capacitor (upper row), its tie right under it (second upper
+# row) and its switch (lower row), all on one vertical line x_c through the capacitor's gate
+# contact: the tie's drain pad and the switch's drain pad stand on that line. The cell's gate node
+# is its own, that metal2 line (capacitor's gate, tie's drain in a unit, switch's drain); no track.
+# Only vc, the trim bits and the rails are shared, on tracks, so every cell carries the same
+# wiring and the binary weights stay binary. The capacitor's source and drain, and the tie's
+# source, go up to their rings on metal1; in a C0 cell or a dummy the tie (a tied-off dummy) has
+# its drain on metal1 to its ring too, under the gate line without a via. The capacitor's ring is
+# tied at its right corner, clear of the tie. The upper channel holds vdd only; the tie's and the
+# switch's gates share one line at x_c - 0.645 down to the trim track in the lower channel.
+proc draw_cap {} {
+    global cap_c0 cap_bits cap_rows cap_wl sw_wl tie_wl devbox pad
+    load lahtik_cap -silent
+    lassign [cap_plan $cap_c0 $cap_bits $cap_rows] cols plan
+    lassign $cap_wl cw cl; lassign $sw_wl sw sl; lassign $tie_wl tw tl
+    # tie and switch centred so that their drain pad (x_sd right of the centre) is on x_c
+    set xot [expr {$tl/2.0 + 0.145}]; set xos [expr {$sl/2.0 + 0.145}]
+    set hc [expr {($cl + 1.43)/2.0}]; set hs [expr {($sl + 1.43)/2.0}]; set ht [expr {($tl + 1.43)/2.0}]
+    set left [expr {min(-$hc, -$xot - $ht, -$xos - $hs)}]
+    set right [expr {max($hc, -$xot + $ht, -$xos + $hs)}]
+    set pitch [expr {ceil(($right - $left + 0.6)/0.05)*0.05}]
+    set x0 [expr {-$left + 0.5}]
+    set trimnet {}
+    for {set k 0} {$k < $cap_bits} {incr k} { lappend trimnet trim$k }
+    set gap 0.9
+    set y 0
+    set xmax 0
+    set cells {}
+    for {set r -1} {$r <= $cap_rows} {incr r} {
+        set up {}; set up2 {}; set lo {}; set nn {vss}
+        for {set c -1} {$c <= $cols} {incr c} {
+            set g d
+            if {$r >= 0 && $r < $cap_rows && $c >= 0 && $c < $cols} { set g [dict get $plan $r,$c] }
+            set xc [expr {$x0 + ($c + 1)*$pitch}]
+            set id [expr {$r+1}]_[expr {$c+1}]
+            # capacitor gate; tie drain and gate; switch source, drain and gate
+            switch -glob $g {
+                d   { set cg vdd; set td -; set tg vdd; set ss vss; set sd vss; set sg vss }
+                c0  { set cg -;   set td -; set tg vdd; set ss vc;  set sd -;   set sg vdd }
+                u*  { set k [string range $g 1 end]
+                      set cg -;   set td -; set tg [lindex $trimnet $k]; set ss vc; set sd -; set sg $tg }
+            }
+            lappend up [list xc$id pfet_01v8_lvt $cw $cl $xc - - $cg]
+            lappend up2 [list xt$id pfet_01v8_hvt $tw $tl [expr {$xc - $xot}] - $td $tg]
+            lappend lo [list xs$id nfet_01v8 $sw $sl [expr {$xc - $xos}] $ss $sd $sg]
+            lappend ::ring_both xc$id xt$id
+            lappend ::ring_right xc$id
+            foreach n [list $ss $sd $sg $tg] { if {$n ne "-" && $n ni $nn} { lappend nn $n } }
+            lappend cells [list $id $g]
+        }
+        # vc's track (all of its wiring adds to C) with an empty slot either side: a neighbour at
+        # 0.34 um couples about 0.1 fF/um of metal3 into vc
+        set nn [concat - vc - [lsort [lsearch -all -inline -not $nn vc]]]
+        set y [band $y $up $lo {vdd} $nn $gap $up2]
+        set y [expr {$y - 1.2}]
+        set xmax [expr {max($xmax, [lindex $devbox(xc[expr {$r+1}]_[expr {$cols+1}]) 2])}]
+    }
+    foreach cell $cells {
+        lassign $cell id g
+        # capacitor's source and drain, and the tie's source, on metal1 up to their rings; a
+        # dummy tie's drain too
+        set ms [list xc$id s xc$id d xt$id s]
+        if {![string match u* $g]} { lappend ms xt$id d }
+        foreach {dv t} $ms {
+            lassign $pad($dv,$t) px py
+            rect metal1 [expr {$px-0.115}] $py [expr {$px+0.115}] [lindex $devbox($dv) 3]
+        }
+        if {$g eq "d"} continue
+        # the cell's own gate node: capacitor's gate down to the switch's drain, via the tie's
+        # drain in a unit
+        lassign $pad(xc$id,g) gx gy
+        lassign $pad(xs$id,d) sx sy
+        via1 $gx $gy; via1 $sx $sy
+        rect metal2 [expr {$gx-0.07}] $sy [expr {$gx+0.07}] $gy
+        if {[string match u* $g]} { lassign $pad(xt$id,d) dx dy; via1 $dx $dy }
+    }
+    finish 0 $xmax [concat vdd vss vc $trimnet]
+    puts "lahtik_cap: $cap_rows x $cols array (+ dummy ring), pitch $pitch um"
+    for {set r 0} {$r < $cap_rows} {incr r} {
+        set line ""
+        for {set c 0} {$c < $cols} {incr c} {
+            set g [dict get $plan $r,$c]
+            append line [expr {$g eq "c0" ? "." : $g eq "d" ? "D" : [string range $g 1 end]}]
+        }
+        puts "  $line"
+    }
+    save lahtik_cap
+    gds write lahtik_cap.gds
+}
+
+# ===========================================================================================
+# lahtik_steer: interdigitated copies and sink mirror with dummies (spice/lahtik_steer.spice)
+# ===========================================================================================
+# Each entry: name type W L s d g. The copies I1, Ir and I2 (W=12 L=20 each, one finger as in
+# the schematic and as lahtik_bias's diode: split into two W=6 fingers they gave 13 % more
+# current, the kit's models bin on the finger's width, docs/failures.md) stand in the order
+# D 1 r 2 D, so a linear gradient cancels in I_ch = I1 + I2 and Ir is their mean; their lvt
+# cascodes D 1 r 2 D the same; the sink's diode and its four copies D k k d k k D (the diode at
+# the centroid of the four). Dummies are tied off whole (gate, source and drain at their rail).
+proc width_of {t l} { return [expr {[string match *nvt* $t] ? $l + 1.63 : $l + 1.43}] }
+proc draw_steer {} {
+    global devbox
+    load lahtik_steer -silent
+    set upper {
+        {xdp0 pfet_01v8 12 20 vdd vdd vdd}
+        {xi1 pfet_01v8 12 20 vdd c1 vbp}
+        {xir pfet_01v8 12 20 vdd cr vbp}
+        {xi2 pfet_01v8 12 20 vdd c2 vbp}
+        {xdp1 pfet_01v8 12 20 vdd vdd vdd}
+        {xdc0 pfet_01v8_lvt 4 1 vdd vdd vdd}
+        {xc1 pfet_01v8_lvt 4 1 c1 a vbp}
+        {xcr pfet_01v8_lvt 4 1 cr g vbp}
+        {xc2 pfet_01v8_lvt 4 1 c2 vc vbp}
+        {xdc1 pfet_01v8_lvt 4 1 vdd vdd vdd}
+        {xop pfet_01v8 0.42 0.5 vdd outb out}
+        {xep pfet_01v8 0.42 0.5 vdd enb en}
+    }
+    set lower {
+        {xdn0 nfet_01v8 4 10 vss vss vss}
+        {xk1 nfet_01v8 4 10 vss k g}
+        {xk2 nfet_01v8 4 10 vss k g}
+        {xmd nfet_01v8 4 10 vss g g}
+        {xk3 nfet_01v8 4 10 vss k g}
+        {xk4 nfet_01v8 4 10 vss k g}
+        {xdn1 nfet_01v8 4 10 vss vss vss}
+        {xdm nfet_01v8_lvt 4 1 vss dm dm}
+        {xsa nfet_01v8 0.42 0.18 vc a out}
+        {xsb nfet_01v8 0.42 0.5 dm a outb}
+        {xsk nfet_01v8 0.42 0.18 vc k outb}
+        {xsr nfet_01v8 0.42 0.15 r k out}
+        {xfe nfet_01v8 1 0.5 vdd fd en}
+        {xfn nfet_03v3_nvt 0.5 0.9 r fd vc}
+        {xon nfet_01v8 0.42 0.5 vss outb out}
+        {xen nfet_01v8 0.42 0.5 vss enb en}
+        {xcv nfet_01v8 0.84 0.5 vss vc enb}
+        {xcg nfet_01v8 0.42 0.5 vss g enb}
+        {xcr2 nfet_01v8 0.42 0.5 vss r enb}
+        {xcc1 nfet_01v8 0.42 0.5 vss c1 enb}
+        {xcc2 nfet_01v8 0.42 0.5 vss c2 enb}
+        {xccr nfet_01v8 0.42 0.5 vss cr enb}
+    }
+    set rows {}
+    set xmax 0
+    foreach entries [list $upper $lower] {
+        set x 0.0; set out {}; set nets {}
+        foreach e $entries {
+            lassign $e n t w l s d g
+            set wd [width_of $t $l]
+            lappend out [list $n $t $w $l [expr {$x + $wd/2.0}] $s $d $g]
+            set x [expr {$x + $wd + 0.6}]
+            foreach nn [list $s $d $g] { if {$nn ni $nets} { lappend nets $nn } }
+        }
+        set xmax [expr {max($xmax, $x - 0.6)}]
+        lappend rows $out $nets
+    }
+    lassign $rows up pn lo nn
+    if {"vdd" ni $pn} { lappend pn vdd }
+    if {"vss" ni $nn} { lappend nn vss }
+    # vc's tracks first in each channel with an empty slot either side, out and outb (full swings
+    # at each turnaround) last behind an empty slot: next to outb, vc took 15 fF of coupling
+    # (about 6 mV on vc an edge) and the sink's gate g 14.6 fF (docs/failures.md, entry 24)
+    foreach ch {pn nn} {
+        set rest {}
+        foreach n [set $ch] { if {$n ni {vc out outb vdd vss}} { lappend rest $n } }
+        set sw {}
+        foreach n {out outb} { if {$n in [set $ch]} { lappend sw $n } }
+        # upper channel: out, outb nearest the upper row, vdd as a shield, then vc; lower channel:
+        # vc at the top, vss as a shield, out, outb nearest the lower row (their lines from the
+        # rows stay short)
+        # (out and outb swing apart: a rail between them, or their coupling counts twice)
+        if {$ch eq "pn"} {
+            set $ch [concat [lindex $sw 0] vdd [lrange $sw 1 end] - vc - $rest]
+        } else {
+            set $ch [concat - vc - $rest [lrange $sw 1 end] vss [lindex $sw 0]]
+        }
+    }
+    band 0 $up $lo $pn $nn
+    finish 0 $xmax {vdd vss en vbp out vc} {vc} {out outb}
+    save lahtik_steer
+    gds write lahtik_steer.gds
+}
+
+# LAHTIK_LEAVES (make layout LEAVES="lahtik_cap ..."): draw only these leaves (a planted fault's
+# copy draws only its own; the capacitor alone takes about a minute)
+set leaves {lahtik_cap lahtik_steer lahtik_buf}
+if {[info exists ::env(LAHTIK_LEAVES)] && [string trim $::env(LAHTIK_LEAVES)] ne ""} { set leaves $::env(LAHTIK_LEAVES) }
+foreach leaf $leaves {
+    if {[catch {draw_[string range $leaf 7 end]} err]} { puts "LAYOUT ERROR: $err\n$::errorInfo"; quit -noprompt }
+    puts "LAYOUT $leaf drawn"
+}
 quit -noprompt

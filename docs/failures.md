@@ -351,7 +351,87 @@ reference settles with one slow mode of about 53 us (the copy gates on vbp again
 positive feedback; docs/notes/bias_settling.md), so 150 us leaves about 6 % of the guess's error.
 Fix: the bias of this issue settles faster (its note); the benches' settles are sized to it.
 
-## 18. Settles from the typical state left the reference 4 % off at 0 C and 1.3 % off at ss (temp_drift, supply, startup in run A; trim and trim_range scratch runs of this session)
+## 17. Layout: guard rings of different heights abutted, and a notch between via pads (lahtik_buf, signoff DRC)
+Abutting the generator's devices by their boxes merged rings of different heights whose contacts
+did not line up (licon.2, 4 places); a via2's metal3 pad wider than its 0.3 um track left notches
+between neighbouring pads (met3.2, 36 places); a via2's metal2 pad of 0.38 um square came within
+0.135 um of a neighbouring gate line (met2.2, 128 places); separate n-wells of the PMOS row stood
+closer than 1.27 um (nwell.2a). Fix: columns 0.6 um apart with one n-well over the PMOS row,
+tracks as wide as the pads (0.36 um), via2's metal2 extended along its line only.
+
+## 18. Layout: a short device's gate via came within 0.115 um of its pads (lahtik_steer, signoff DRC)
+The three devices under L = 0.45 um (xsa, xsk L=0.18, xsr L=0.15) failed met1.2 in 12 places
+(KLayout) and 60 (Magic): the gate's via1 pad (0.32 um) overhung the source and drain pads' metal1,
+0.115 um below it, and the drain's via, moved away from the gate on a 0.17 um metal1 stub, left a
+notch against the pad's own 0.23 um metal1. Cause: at L = 0.15 the pads stand 0.44 um apart, too
+close for two via1 side by side or for a line beside the gate's via. Fix: the drain's via 0.45 um
+away from the gate on a stub as wide as the pad, both lines jogged to 0.4 um from the gate's
+centre, the gate's via 0.05 um further from the diffusion.
+
+## 19. Layout: Magic refused a second dummy at the first one's place (lahtik_steer, make layout)
+"Can't place a cell on an exact copy of itself": every device was first placed at (0, 0) and then
+moved, and the two identical dummies met there. Fix: each device is first placed near its own
+centre.
+
+## 20. Steering copies split into two W=6 fingers carried 13 % more current (steer_ratio, tt, extracted)
+Drawn as D 1 2 r r 2 1 D with two W=6 L=20 fingers a copy, the leaf matched in LVS (parallel
+fingers merge) but I_ch read 34.95 nA extracted against 30.90 nA on the schematic (the ratio the
+same, 1.427). Cause: the kit's models bin on the finger's width; two W=6 fingers are not one W=12
+device, and lahtik_bias's diode is one W=12 finger. Fix: each copy one W=12 finger, as in the
+schematic, in the order D 1 r 2 D (a linear gradient cancels in I1 + I2, Ir their mean); the row
+steer_charge_current holds I_ch to the schematic's +-1 %.
+
+## 21. Capacitor array with a track a group: extracted C 21 % over, binary weights broken (cap_c, tt, extracted)
+The first lahtik_cap joined each group's gate node on a metal3 track in every band where the group
+had a cell, the tracks running the array's width to spines at the right. Extracted: 4.904 pF at
+code 0 and 7.319 pF at code 63 against 4.039 and 5.809 pF (span 1.492 against 1.438). Cause:
+metal3 tracks 0.34 um apart couple about 0.1 fF/um; a group's track was as long as the array
+whatever the group's size (bit 0, one 27.5 fF cell, had 160 um of it), and g0's tracks alone
+carried about 0.4 pF. Fix: self-contained cells (each cell's gate node its own: one metal2 line
+from the capacitor's gate through its tie's drain to its switch's drain); only vc, the trim bits
+and the rails on tracks, vc's with an empty slot either side. The schematic says the same, one
+subcircuit per cell kind with m=.
+
+## 22. m= on a subcircuit instance gave one cell (cap_c, tt, schematic)
+With the schematic in cell subcircuits (xc0 ... lahtik_cap_c0 m=142) C read 0.0306 pF at code 0:
+ngspice-45 multiplies an instance's m= into the devices of its subcircuit only where they carry an
+m of their own, and the kit's devices are subcircuits themselves (scratch deck: m=3 gave one
+device's capacitance, three with m=1 inside). Fix: every device inside a cell has m=1; netgen
+expands the instance's m= as it flattens.
+
+## 23. Extracted capacitor 17 % over the schematic at code 0 (cap_c, tt, extracted; open)
+With self-contained cells, the tie beside the capacitor: 4.835 pF at code 0 and 6.795 pF at code 63
+(schematic 4.039 and 5.809), a unit 31.1 fF against 28.1 fF. Cause: about 0.35 pF of wiring on vc
+and 3.3 fF on each cell's gate node (the gate contact and its fringe to the source and drain metal,
+which the device model does not hold, the line to the switch, the strap to the tie). Taking the
+capacitor's source and drain to its ring on metal1 instead of metal2 lines beside the gate's line
+gained 0.5 %; the tie moved under the capacitor, its drain on the gate's line (no strap, 3.7 um a
+column against 6.1, area 26,963 -> 18,418 um2), gave 4.716 and 6.639 pF (+16.8 %, +14.3 %); tracks
+that reach only as far as their own vias (entry 24) gave 4.656 and 6.576 pF (+15.3 %, +13.2 %), a
+unit 30.5 fF, about 2.7 fF a cell. Not fixed here: C0 of about 122 cells gives back 4.04 pF at
+code 0 (a trial at 121: 3.993 and 5.912 pF extracted, first step 0.76 %, span 1.48); that is the
+capacitor's owner's choice, and the array follows by one number. With both leaves extracted at
+C0 = 142 (a scratch copy of signoff/lahtik.toml with their layout keys, trim at tt, this session)
+the search ends at code 0, 2.09 % slow (schematic: code 25, 0.063 %). The rows cap_c0 and cap_c63 hold the extracted C to this rise.
+
+## 24. The drawn lahtik_steer slowed the oscillator by 18 % (trim bench at code 32, tt, both leaves extracted; scratch configuration)
+With lahtik_cap and lahtik_steer extracted (a scratch copy of signoff/lahtik.toml with their layout
+keys, `signoff sim ... trim --corner tt_27c_1v80`), the period at code 32 read 42.36 us against
+31.61 us with both schematic, and 35.99 us with only the capacitor extracted: the steering leaf
+added about 18 % though its DC currents were the schematic's to four digits (steer_ratio). Cause:
+its tracks ran the leaf's whole width in the order the nets came: out carried 64 fF (30 fF of it to
+outb, which swings the other way, so it counts twice), against a few fF of gates on the schematic,
+and lahtik_cmst drives out from a stage starved to about 30 nA (about 1 us an edge for each 15 fF);
+node a carried 66 fF against about 3 fF; vc lay next to outb (15 fF) and the sink's gate g took
+14.6 fF from outb. Fix: each track reaches only from its first via to its last (a net's wiring
+follows its own reach), out and outb next to their rows with a rail between them, vc apart with an
+empty slot either side, the spines ordered vc, the rest, out, outb with empty slots: out 14.6 fF
+(2.6 fF to outb), a 16.8 fF, vc 16 fF, g to outb under 1 fF. The period at code 32 then read
+37.32 us (both extracted; out and outb still side by side at that run) and 36.71 us with out and
+outb apart (+16.1 %): the capacitor alone accounts for about +14 % (its C at code 32, 5.63 against
+4.94 pF), the steering leaf for the last 2-3 %.
+
+## 25. Settles from the typical state left the reference 4 % off at 0 C and 1.3 % off at ss (temp_drift, supply, startup in run A; trim and trim_range scratch runs of this session)
 Run A gave no figure for temp_drift at tt and ss, supply at ss and ff_0c_1v50, and the start-up
 on-state run at ff: the reference had not settled after the 100 us settle. Every settling run
 started from one guessed state, the end of a settle at tt, 27 C. Cause: the PMOS gate voltage vbp
@@ -365,7 +445,7 @@ generated by tools/osc_guess.py from two 300 us settles of the osc_state bench e
 the run's process (the kit's vth0 shift, read in the fixture) and the settle's temperature; the
 settling run itself runs at reltol 1e-3 (0.14 against 0.23 s of computing per simulated us).
 
-## 19. The first period after each restart came out 1.3 % long (trim_range, tt, scratch runs of this session)
+## 26. The first period after each restart came out 1.3 % long (trim_range, tt, scratch runs of this session)
 With the measured windows shortened to the periods right after a restart (.ic from a settling
 run's end), the first period read 27.0 us against 26.65 us for the next three at code 0, and the
 probe current 1.4 % low in it. Cause: the settling run's end state was taken at its last time
@@ -375,7 +455,7 @@ restarted 28 mV above its value at that phase (0.567 against 0.539 V) and took a
 come back (vgx and d of the VCCS likewise). Fix: osc_settle.ctl feeds back the state at the
 settling run's last rising crossing of vc through 0.12 V, the phase of the restart.
 
-## 20. Settling runs at reltol 1e-3 settled to the wrong state (temp_drift, tt, scratch runs of this session)
+## 27. Settling runs at reltol 1e-3 settled to the wrong state (temp_drift, tt, scratch runs of this session)
 To make the settling runs cheaper (0.14 against 0.23 s of computing per simulated us) they ran at
 reltol 1e-3, the measured runs at 1e-4. At 0 and 70 C the measured periods then still drifted
 0.75-0.8 % over three periods (29.73 -> 29.51 us at 0 C), the reference creeping up from 16.52 nA
@@ -384,7 +464,7 @@ from cycle to cycle (osc_state at tt, 0 C: 28.66-30.97 us), and the kicks that e
 and vz average to a different state: the settled reference sat about 0.5 % off its state at 1e-4.
 Fix: every run at 1e-4 again, settling runs included; the guessed states regenerated at 1e-4.
 
-## 21. Restarts fell into the comparator's other state at random (temp_drift, supply, tt and ss, scratch runs of this session)
+## 28. Restarts fell into the comparator's other state at random (temp_drift, supply, tt and ss, scratch runs of this session)
 After a settling run, some measured runs began with a glitch: out fell 1.5 us after the restart,
 vc was discharged to 0.088 V and the first periods came out 0.7, 0.2 and 0.07 % long (temp_drift at
 tt: 31.91, 31.75, 31.70 us against 31.68 us), while the settling run itself, from the same
@@ -394,7 +474,7 @@ where the comparator has two DC solutions (b high with I1 into ic, or b low with
 and out followed b at once. Fix: osc_fixture.inc holds b high with out (an .ic on the decision node
 of lahtik_cmst, renamed with the comparator when it changes).
 
-## 22. trim_step read 1.03 % at ss, and code 32 faster than code 31 (trim_step, ss_0c_1v50 at 27 C, 1.8 V, scratch run of this session)
+## 29. trim_step read 1.03 % at ss, and code 32 faster than code 31 (trim_step, ss_0c_1v50 at 27 C, 1.8 V, scratch run of this session)
 With the codes switched inside one run and one whole period taken a code (85 us a code), the step
 15-16 read 1.029 % and 31-32 came out reversed (-0.15 %), while two periods of code 15 differed
 by 0.7 %. Cause: a trim group switched on while running dumps the charge of its cells' gates,
@@ -404,14 +484,6 @@ nodes coupled to vc need several periods to recover; the static trim of the prod
 this. Fix: trim_step restarts a run for each code from the settling run's end state, where the
 operating point solves the cells' gates with vc, and takes the whole period after the one that
 holds the restart.
-
-## 17. Layout: guard rings of different heights abutted, and a notch between via pads (lahtik_buf, signoff DRC)
-Abutting the generator's devices by their boxes merged rings of different heights whose contacts
-did not line up (licon.2, 4 places); a via2's metal3 pad wider than its 0.3 um track left notches
-between neighbouring pads (met3.2, 36 places); a via2's metal2 pad of 0.38 um square came within
-0.135 um of a neighbouring gate line (met2.2, 128 places); separate n-wells of the PMOS row stood
-closer than 1.27 um (nwell.2a). Fix: columns 0.6 um apart with one n-well over the PMOS row,
-tracks as wide as the pads (0.36 um), via2's metal2 extended along its line only.
 
 # lahtik_cmst tracking decision, first attempt (docs/notes/cmst_buf.md)
 
