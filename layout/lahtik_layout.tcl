@@ -2,9 +2,10 @@
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #        layout/lahtik_layout.tcl   (from the project's root; `make layout`)
 # Writes build/layout/CELL.mag and CELL.gds for each drawn leaf (lahtik_cap, lahtik_steer,
-# lahtik_buf; LAHTIK_LEAVES="..." draws only those named). Nothing here is committed output.
-# lahtik_buf is drawn by the scheme below; lahtik_cap and lahtik_steer by its generalisation,
-# `band` (further down), which places devices by their centres in an upper and a lower row.
+# lahtik_buf, lahtik_bias; LAHTIK_LEAVES="..." draws only those named). Nothing here is committed
+# output. lahtik_buf is drawn by the scheme below; lahtik_cap, lahtik_steer and lahtik_bias by its
+# generalisation, `band` (further down), which places devices by their centres in an upper and a
+# lower row.
 #
 # Scheme of a leaf: every device comes from sky130::*_draw (magic::gencell) with its own guard ring
 # (n-tap ring in the n-well of a PMOS, p-tap ring of an NMOS; rings of neighbours abut and merge).
@@ -34,7 +35,7 @@ set out [file normalize build/layout]
 # the folder is this script's alone: every run draws its leaves from nothing
 file mkdir $out
 cd $out
-foreach leaf {lahtik_cap lahtik_steer lahtik_buf} {
+foreach leaf {lahtik_cap lahtik_steer lahtik_buf lahtik_bias} {
     if {![info exists ::env(LAHTIK_LEAVES)] || [string trim $::env(LAHTIK_LEAVES)] eq "" || $leaf in $::env(LAHTIK_LEAVES)} {
         file delete -force $leaf.mag $leaf.gds
     }
@@ -83,12 +84,14 @@ proc dev {name type pol w l x y side} {
     if {[info exists ::ring_both] && $name in $::ring_both} { set vt 100; set vb 100 }
     # the generator runs once for each kind of device; further copies are instances of its cell
     # (getcell places them as the generator does)
-    set key [list $type $w $l $tc $bc $vt $vb]
+    # ::dev_nf(NAME): fingers on one diffusion (a native series stack), 1 by default
+    set nf [expr {[info exists ::dev_nf($name)] ? $::dev_nf($name) : 1}]
+    set key [list $type $w $l $nf $tc $bc $vt $vb]
     if {[info exists ::gencache($key)]} {
         getcell $::gencache($key)
         identify $name
     } else {
-        magic::gencell sky130::$type $name w $w l $l nf 1 m 1 guard 1 topc $tc botc $bc \
+        magic::gencell sky130::$type $name w $w l $l nf $nf m 1 guard 1 topc $tc botc $bc \
             viagt $vt viagb $vb viagl 0 viagr 0 full_metal 1
         set ::gencache($key) [instance list celldef $name]
     }
@@ -109,6 +112,20 @@ proc dev {name type pol w l x y side} {
     set pad($name,s) [list [expr {$ox - $xsd}] $yd]
     set pad($name,d) [list [expr {$ox + $xsd}] $yd]
     set pad($name,g) [list $ox $yg]
+    if {$nf > 1} {
+        # a stack of NF fingers at a pitch of L + 0.29 um: pad k (0..NF) at (k - NF/2) pitches
+        # from the origin, finger j (1..NF) between pads j-1 and j. The end fingers are dummies
+        # (`nat_ends`): s and d are the pads inside them, the gate's via sits on the middle
+        # finger (a gate's centre, clear of the diffusion pads' metal1)
+        set pitch [expr {$l + 0.29}]
+        set pad($name,e0) [list [expr {$ox - $nf/2.0*$pitch}] $yd]
+        set pad($name,e1) [list [expr {$ox + $nf/2.0*$pitch}] $yd]
+        set pad($name,s) [list [expr {$ox + (1 - $nf/2.0)*$pitch}] $yd]
+        set pad($name,d) [list [expr {$ox + ($nf - 1 - $nf/2.0)*$pitch}] $yd]
+        set pad($name,g1) [list [expr {$ox + (1 - ($nf+1)/2.0)*$pitch}] $yg]
+        set pad($name,gn) [list [expr {$ox + ($nf - ($nf+1)/2.0)*$pitch}] $yg]
+        set pad($name,g) [list [expr {$ox + ($nf/2 - ($nf+1)/2.0)*$pitch}] $yg]
+    }
     return [lindex $devbox($name) 2]
 }
 
@@ -244,9 +261,9 @@ proc shift {name dx dy} {
     if {$dx > 0} { move e [um $dx] } elseif {$dx < 0} { move w [um [expr {-$dx}]] }
     if {$dy > 0} { move n [um $dy] } elseif {$dy < 0} { move s [um [expr {-$dy}]] }
     select clear
-    foreach t {s d g} {
-        lassign $pad($name,$t) px py
-        set pad($name,$t) [list [expr {$px+$dx}] [expr {$py+$dy}]]
+    foreach k [array names pad $name,*] {
+        lassign $pad($k) px py
+        set pad($k) [list [expr {$px+$dx}] [expr {$py+$dy}]]
     }
     lassign $devbox($name) a b c d
     set devbox($name) [list [expr {$a+$dx}] [expr {$b+$dy}] [expr {$c+$dx}] [expr {$d+$dy}]]
@@ -269,22 +286,28 @@ proc row {entries y side {align ""}} {
     }
     return $h
 }
-# one n-well rectangle over the pfets of a row
+# one n-well rectangle over each run of neighbouring pfets of a row that share the vdd well (a
+# pfet listed in ::own_well has its own well, the generator's, tied to its own source, and breaks
+# the run)
 proc row_well {entries} {
     global devbox
     set bb {}
-    foreach e $entries {
+    foreach e [concat $entries {{- -}}] {
         lassign $e n t
-        if {![string match *pfet* $t]} continue
+        if {$n ne "-" && ![string match *pfet* $t]} continue
+        if {$n eq "-" || ([info exists ::own_well] && $n in $::own_well)} {
+            if {$bb ne {}} {
+                lassign $bb a b c d
+                rect nwell [expr {$a-0.4}] [expr {$b-0.4}] [expr {$c+0.4}] [expr {$d+0.4}]
+            }
+            set bb {}
+            continue
+        }
         lassign $devbox($n) x1 y1 x2 y2
         if {$bb eq {}} { set bb [list $x1 $y1 $x2 $y2] } else {
             lassign $bb a b c d
             set bb [list [expr {min($a,$x1)}] [expr {min($b,$y1)}] [expr {max($c,$x2)}] [expr {max($d,$y2)}]]
         }
-    }
-    if {$bb ne {}} {
-        lassign $bb a b c d
-        rect nwell [expr {$a-0.4}] [expr {$b-0.4}] [expr {$c+0.4}] [expr {$d+0.4}]
     }
 }
 # tie a source or drain pad of a device of length L to the track at TY. Below L = 0.45 um the two
@@ -347,6 +370,8 @@ proc band {y upper lower pnets nnets {gap 0.9} {upper2 {}}} {
                 } else { tie_sd $pad($n,$term) $track($ch,$net) $l $term $xc $side }
             }
             set rn [expr {[string match *pfet* $t] ? "vdd" : "vss"}]
+            # ::ring_net(NAME): a ring (an own well's) tied to another net
+            if {[info exists ::ring_net($n)]} { set rn $::ring_net($n) }
             set ch [expr {$rn in $ownnets ? $own : $other}]
             lassign $devbox($n) bx1 by1 bx2 by2
             # the ring's tie at its left corner on the channel side (right corner if listed)
@@ -550,7 +575,7 @@ proc draw_cap {} {
 # D 1 r 2 D, so a linear gradient cancels in I_ch = I1 + I2 and Ir is their mean; their lvt
 # cascodes D 1 r 2 D the same; the sink's diode and its four copies D k k d k k D (the diode at
 # the centroid of the four). Dummies are tied off whole (gate, source and drain at their rail).
-proc width_of {t l} { return [expr {[string match *nvt* $t] ? $l + 1.63 : $l + 1.43}] }
+proc width_of {t l {nf 1}} { return [expr {$nf*($l + 0.29) + ([string match *nvt* $t] ? 1.34 : 1.14)}] }
 proc draw_steer {} {
     global devbox
     load lahtik_steer -silent
@@ -633,9 +658,166 @@ proc draw_steer {} {
     gds write lahtik_steer.gds
 }
 
+# ===========================================================================================
+# lahtik_bias: the self-biased reference (spice/lahtik_bias.spice)
+# ===========================================================================================
+# A native series stack is one generator cell of NF fingers on one diffusion (nfet_03v3_nvt
+# W=0.42 L=0.9, gate contacts on top): its inner diffusion pads are left open, so Magic extracts
+# NF devices in series. Its two end fingers are dummies: the end pad, the end finger's gate and
+# the pad inside it are one node (metal1 from the end pad over the end gate's contact, a metal2
+# stub to the inner pad), a device with gate, source and drain on one net (netgen drops it), so
+# every active segment has a poly neighbour on both sides. The active fingers' gates are joined by
+# a metal1 strap over their contacts.
+proc nat_ends {n l} {
+    global pad
+    set hw [expr {$l/2.0 - 0.02}]
+    lassign $pad($n,e0) x0 yd; lassign $pad($n,e1) x1 -
+    lassign $pad($n,g1) xg1 yg; lassign $pad($n,gn) xgn -
+    set pitch [expr {$l + 0.29}]
+    # the strap over the active gates (fingers 2 .. NF-1)
+    rect metal1 [expr {$xg1 + $pitch - $hw}] [expr {$yg-0.115}] [expr {$xgn - $pitch + $hw}] [expr {$yg+0.115}]
+    foreach {xe xg xi} [list $x0 $xg1 [lindex $pad($n,s) 0] $x1 $xgn [lindex $pad($n,d) 0]] {
+        # end pad up to the end gate's contact, and across it
+        rect metal1 [expr {$xe-0.115}] [expr {min($yd,$yg)}] [expr {$xe+0.115}] [expr {max($yd,$yg)}]
+        rect metal1 [expr {min($xe-0.115, $xg-$hw)}] [expr {$yg-0.115}] [expr {max($xe+0.115, $xg+$hw)}] [expr {$yg+0.115}]
+        # metal2 stub from the end pad to the inner pad (whose via1 is the terminal's tie)
+        via1 $xe $yd
+        rect metal2 [expr {min($xe,$xi)-0.07}] [expr {$yd-0.07}] [expr {max($xe,$xi)+0.07}] [expr {$yd+0.07}]
+    }
+}
+# place the entries of a row left to right from X0 (0.6 um apart, 2.4 um either side of a pfet
+# with its own well: n-wells of different nets stand 1.27 um apart, nwell.2a); each entry
+# {name type w l s d g ?nf?}; returns {entries-with-centres nets x-end}
+proc lay_row {entries x0 {centre ""}} {
+    set x $x0; set out {}; set nets {}; set prev_own 0
+    foreach e $entries {
+        lassign $e n t w l s d g nf
+        if {$nf eq ""} { set nf 1 }
+        if {$nf > 1} { set ::dev_nf($n) $nf }
+        set own [expr {[info exists ::own_well] && $n in $::own_well}]
+        if {$x > $x0 && ($own || $prev_own)} { set x [expr {$x + 1.8}] }
+        set wd [width_of $t $l $nf]
+        lappend out [list $n $t $w $l [expr {$x + $wd/2.0}] $s $d $g]
+        set x [expr {$x + $wd + 0.6}]
+        set prev_own $own
+        foreach nn [list $s $d $g] { if {$nn ni $nets} { lappend nets $nn } }
+    }
+    if {$centre ne ""} {
+        # centre the row on CENTRE
+        set dx [expr {$centre - ($x0 + $x - 0.6)/2.0}]
+        set o2 {}
+        foreach e $out { lset e 4 [expr {[lindex $e 4] + $dx}]; lappend o2 $e }
+        set out $o2; set x [expr {$x + $dx}]
+    }
+    return [list $out $nets [expr {$x - 0.6}]]
+}
+proc draw_bias {} {
+    global devbox
+    load lahtik_bias -silent
+    # the lower cells of the diode's and Mp3's strings: bulk at their own source, each in its own
+    # well (spice/lahtik_bias.spice)
+    set ::own_well {xmp0b xmp3b xmp0d}
+    array set ::ring_net {xmp0b p0a xmp3b p3a xmp0d p0c}
+    # Band 1. Upper row: the J mirror's upper cells D 0a 3a 0c D (Mp3 at Mp0's centroid: J = 1/2
+    # holds under a linear gradient), then Mpy, the lvt cascodes, the start-up's copies.
+    set up1 {
+        {xdp0 pfet_01v8 12 20 vdd vdd vdd}
+        {xmp0a pfet_01v8 12 20 vdd p0a vbp}
+        {xmp3a pfet_01v8 12 20 vdd p3a vbp}
+        {xmp0c pfet_01v8 12 20 vdd p0c vbp}
+        {xdp1 pfet_01v8 12 20 vdd vdd vdd}
+        {xmpy pfet_01v8 13.5 20 vdd cy vbp}
+        {xmcy pfet_01v8_lvt 4 1 cy y vbp}
+        {xmc3 pfet_01v8_lvt 2 1 c3 g3 vbp}
+        {xmbo pfet_01v8 5 2 vdd bo vbp}
+    }
+    # Lower row: the PTAT pair and M3's copy Mn2 common-centroid, D 3a 2a 4 2b 3b D (M3's two
+    # cells and Mn2's two either side of M4), then Mnd (M3's copy into the flag)
+    set lo1 {
+        {xdn0 nfet_01v8 5 20 vss vss vss}
+        {xm3a nfet_01v8 5 20 m3m g3 g3}
+        {xmn2a nfet_01v8 2.5 20 n2m vz g3}
+        {xm4 nfet_01v8 26 8 x d4 g3}
+        {xmn2b nfet_01v8 2.5 20 vss n2m g3}
+        {xm3b nfet_01v8 5 20 vss m3m g3}
+        {xdn1 nfet_01v8 5 20 vss vss vss}
+        {xmnd nfet_01v8 2.5 20 vss dt g3}
+    }
+    # Band 2. Upper row: the strings' lower cells 0b 3b 0d under 0a 3a 0c, each in its own well,
+    # dummies at the ends; the flag's copy Mpd, the power-up capacitor, the inverters' and the
+    # clamps' pfets. Lower row: Mc4 (30 native segments), the kick, the level shift, the switch,
+    # the latch and the clamps.
+    set up2 {
+        {xdp2 pfet_01v8 12 20 vdd vdd vdd}
+        {xmp0b pfet_01v8 12 20 p0a vbp vbp}
+        {xmp3b pfet_01v8 12 20 p3a c3 vbp}
+        {xmp0d pfet_01v8 12 20 p0c vbp vbp}
+        {xdp3 pfet_01v8 12 20 vdd vdd vdd}
+        {xmpd pfet_01v8 1.5 20 vdd dt vbp}
+        {xcdc pfet_01v8 10 10 vdd vdd dt}
+        {xenp pfet_01v8 0.42 1 vdd enb en}
+        {xilp pfet_01v8 0.42 4 vdd dtb dt}
+        {xcdt pfet_01v8 0.42 0.5 vdd dt en}
+        {xcp pfet_01v8 0.42 0.5 vdd vbp en}
+        {xcd4 pfet_01v8 0.42 0.5 vdd d4 en}
+    }
+    set lo2 {
+        {xmc4 nfet_03v3_nvt 0.42 0.9 vbp d4 vz 32}
+        {xmkh nfet_01v8 1 20 ks vbp dt}
+        {xmks nfet_01v8 0.42 0.5 vss ks en}
+        {xmsb nfet_01v8 0.42 0.5 g3 bo dt}
+        {xmn1 nfet_01v8 4 2 vz y y}
+        {xmsw nfet_01v8 2 0.5 vss s en}
+        {xenn nfet_01v8 0.42 1 vss enb en}
+        {xiln nfet_01v8 0.42 4 vss dtb dt}
+        {xmlat nfet_01v8 0.42 4 vss dt dtb}
+        {xcz nfet_01v8 0.42 0.5 vss vz enb}
+        {xcy nfet_01v8 0.42 0.5 vss y enb}
+        {xcg nfet_01v8 0.42 0.5 vss g3 enb}
+        {xccy nfet_01v8 0.42 0.5 vss cy enb}
+        {xcc3 nfet_01v8 0.42 0.5 vss c3 enb}
+    }
+    # Bands 3-7: the self-cascode, one native stack a band, each with a dummy finger at either
+    # end, all centred on one vertical line: M1 (90 segments, x to s) in the middle, M2 (370, y to
+    # x) in two stacks above and two below it, so M1's and M2's centroids coincide
+    set nat {
+        {xm2a nfet_03v3_nvt 0.42 0.9 y m2a vz 94}
+        {xm2b nfet_03v3_nvt 0.42 0.9 m2a m2b vz 95}
+        {xm1 nfet_03v3_nvt 0.42 0.9 x s vz 92}
+        {xm2c nfet_03v3_nvt 0.42 0.9 m2b m2c vz 95}
+        {xm2d nfet_03v3_nvt 0.42 0.9 m2c x vz 94}
+    }
+    set xmax 0
+    set y 0
+    set natc 0
+    foreach {up lo} [list $up1 $lo1 $up2 $lo2] {
+        lassign [lay_row $up 0] ue un ux
+        lassign [lay_row $lo 0] le ln lx
+        if {"vdd" ni $un} { lappend un vdd }
+        if {"vss" ni $ln} { lappend ln vss }
+        set y [band $y $ue $le $un $ln]
+        set y [expr {$y - 1.2}]
+        set xmax [expr {max($xmax, $ux, $lx)}]
+        set natc [expr {max($natc, $ux/2.0)}]
+    }
+    foreach e $lo2 { if {[lindex $e 7] ne ""} { nat_ends [lindex $e 0] [lindex $e 3] } }
+    foreach e $nat {
+        lassign [lay_row [list $e] 0 $natc] le ln lx
+        lappend ln vss
+        set y [band $y {} $le {} $ln]
+        set y [expr {$y - 1.2}]
+        set xmax [expr {max($xmax, $lx)}]
+        nat_ends [lindex $e 0] [lindex $e 3]
+    }
+    finish 0 $xmax {vdd vss en vz vbp} {vz}
+    unset ::own_well ::ring_net
+    save lahtik_bias
+    gds write lahtik_bias.gds
+}
+
 # LAHTIK_LEAVES (make layout LEAVES="lahtik_cap ..."): draw only these leaves (a planted fault's
 # copy draws only its own; the capacitor alone takes about a minute)
-set leaves {lahtik_cap lahtik_steer lahtik_buf}
+set leaves {lahtik_cap lahtik_steer lahtik_buf lahtik_bias}
 if {[info exists ::env(LAHTIK_LEAVES)] && [string trim $::env(LAHTIK_LEAVES)] ne ""} { set leaves $::env(LAHTIK_LEAVES) }
 foreach leaf $leaves {
     if {[catch {draw_[string range $leaf 7 end]} err]} { puts "LAYOUT ERROR: $err\n$::errorInfo"; quit -noprompt }

@@ -485,6 +485,23 @@ this. Fix: trim_step restarts a run for each code from the settling run's end st
 operating point solves the cells' gates with vc, and takes the whole period after the one that
 holds the restart.
 
+## 30. bias_char and bias_startup failed on the extracted lahtik_bias (bias_char, tt_27c_1v80, scratch configuration with the leaf's layout key)
+The run ended with "Error during 'write': no writable vector found" at every point, and no figure.
+Cause: both benches save an operating-point vector of one device by its schematic name
+(`@m.xb.xm4.msky130_fd_pr__nfet_01v8[vds]`, `[vdsat]`; `@m.xba.xmkh...[id]`); the extracted netlist
+keeps the schematic's net names but numbers its devices (X0 ... X543: M4 is X173, Mkh X393), and
+one missing vector in a `save` list makes ngspice write nothing. Fix (scratch only, this session):
+copies of the two benches with the extracted names put in gave the figures (docs/notes/layout.md,
+lahtik_bias). Open: before lahtik_bias's layout key goes into signoff/lahtik.toml, the benches need
+M4's V_DS from nodes (v(xb.d4) - v(xb.x), both kept) and a V_DSsat and a kick current that do not
+name a device, or the rows bias_reaches_operating_point and bias_startup_disconnects read nothing.
+
+## 31. The drawn bias's vz row was refused: its reason read "as above" (signoff validate, lahtik_bias_drawn)
+signoff refused the configuration: "the row bias_drawn_vz leaves corners out, so it needs a
+reason". Cause: a row measured at one corner needs its own reason, and "as above" was not taken as
+one. Fix: the reason says why (vz is set by the natives' geometry; its corners are lahtik_bias's
+rows in signoff/lahtik.toml).
+
 # lahtik_cmst tracking decision, first attempt (docs/notes/cmst_buf.md)
 
 ## D1. Tracking decision: cmst_delay found no threshold, the bias had not started (cmst_delay, tt, first run on the real lahtik_bias)

@@ -2,8 +2,8 @@
 
 `layout/lahtik_layout.tcl` is one Magic Tcl script; `make layout` runs it in batch
 (`magic -dnull -noconsole` with the kit's `sky130A.magicrc`) and it writes `build/layout/CELL.mag`
-and `CELL.gds` (never committed) for lahtik_cap, lahtik_steer and lahtik_buf; `make layout
-LEAVES="lahtik_cap"` draws only the leaves named. Every device comes from the kit's generators
+and `CELL.gds` (never committed) for lahtik_cap, lahtik_steer, lahtik_buf and lahtik_bias; `make
+layout LEAVES="lahtik_cap"` draws only the leaves named. Every device comes from the kit's generators
 (`magic::gencell sky130::sky130_fd_pr__*`), run once for each kind of device, further copies
 being instances of its cell (`getcell`: the capacitor's 825 devices took 85 s with a generator
 call each, 6 s for all three leaves this way); the script only places them and wires them.
@@ -139,13 +139,81 @@ schematic to four digits; the rows hold the ratio and I_ch to the schematic's +-
 fault (`tests/faults/steer_copy_finger_swapped.patch`, I2's drain on I1's cascode node) fails LVS.
 Picture: `docs/plots/lahtik_steer_layout.png`.
 
-## Found for the next leaves (not drawn yet)
-- A series stack of native segments (M1, M2, M16): the generator with nf = N draws N gates on one
+## lahtik_bias
+Drawn by the bands of lahtik_cap and lahtik_steer, with two additions to the script: a device may
+be a native series stack (one generator cell of NF fingers, `::dev_nf`), and a pfet may stand in a
+well of its own tied to its source (`::own_well`, `::ring_net`). Seven bands, 184.2 x 131.3 um,
+**24,185 um2** (`signoff run signoff/lahtik_bias_drawn.toml`, figure lahtik_bias.area_um2).
+
+Matching scheme:
+- The native self-cascode: one band a stack, five stacks centred on one vertical line, M1 (90
+  segments, x to s) in the middle and M2 (370 segments, y to x) as four stacks of 92, 93, 93 and
+  92 segments, two above M1 and two below in that order, so the centroids of M1 and M2 coincide
+  in both directions and each sees the same gradient. Mc4 (M4's cascode, 30 segments) is a sixth
+  stack, in the lower row of band 2. A stack is the generator's nfet_03v3_nvt W=0.42 L=0.9 with
+  NF = N + 2 fingers on one diffusion, gate contacts on top, as the scratch cell of ten segments
+  below: its inner diffusion pads are left open, so Magic extracts N + 2 devices in series; the
+  active gates are joined by a metal1 strap over their contacts; the two end fingers are dummies,
+  each with its gate, its outer pad and the pad inside it on one node (metal1 from the end pad
+  over the end gate's contact, a metal2 stub to the inner pad, which is the stack's terminal), so
+  every active segment has a poly neighbour on both sides and the dummy carries nothing (netgen
+  drops a device whose terminals are all on one net). The chain between stacks runs on the
+  channels' tracks and a spine a node past the right end (the bands' own wiring).
+- The J mirror: the strings' upper cells (source at vdd, 12/20) stand D 0a 3a 0c D in band 1's
+  upper row, Mp3's cell at the centroid of Mp0's two, and the lower cells 0b 3b 0d right under
+  them in band 2, each in a well of its own tied to its source (p0a, p3a, p0c: bulk at source as
+  in the schematic), 2.4 um from any other well (nwell.2a), with a dummy 12/20 in a vdd well at
+  each end. J = 1/2 then holds under a linear gradient across the row.
+- M3/M4: band 1's lower row stands D 3a 2a 4 2b 3b D (nfet_01v8 5/20 dummies at vss): M3's two
+  cells and M3's copy Mn2's two either side of M4 (26/8, one finger as in the schematic: the kit
+  bins on the finger's width), so M3's centroid and M4's coincide; Mnd (M3's copy into the flag)
+  follows.
+- Dummies are tied off whole (gate, source and drain on one net) and are not in the schematic
+  (netgen drops them; spice/lahtik_bias.spice is unchanged).
+- Guard rings: every device and every native stack has its own generator ring (n-tap rings in
+  the n-wells, p-tap rings for the nfets), tied at its channel-side corner to vdd or vss, an own
+  well's ring to its source net.
+- Ports vdd, vss, en, vz, vbp labelled on their metal3 tracks.
+
+Checked (`signoff run signoff/lahtik_bias_drawn.toml`, this session): SIGNOFF PASS. DRC clean in
+Magic and the kit's KLayout deck, LVS matched in netgen against spice/lahtik_bias.spice (all 490
+native segments as devices; the J-mirror's nets p0a and p0c are symmetric, so the extracted
+netlist keeps layout names for them), extracted with capacitance. Row (bench bias_drawn: the leaf
+alone, en rising at 5 us, I_u into a 12/20 copy at V_SD 0.5 V, mean over 500-600 us, tt): I_u
+16.108 nA extracted against 16.103 nA on the schematic (+0.03 %, row +-2 %), vz 0.49726 V
+against 0.49724 V (row +-5 mV). The planted fault (`tests/faults/bias_mirror_dummy_active.patch`,
+the J mirror's right dummy tied as a fifth cell of Mp0) fails LVS (xmp0c W=24 against 12).
+Extracted wiring: vz carries 368 fF (254 fF of it to vss: the poly between each of the 490
+native gates and its contact, and the strap), vbp 192 fF, g3 126 fF.
+
+Extracted in the oscillator's own benches at tt (a scratch copy of signoff/lahtik.toml with
+`layout = "build/layout/lahtik_bias.gds"` under lahtik_bias, `signoff sim ... --corner
+tt_27c_1v80`, this session, against the schematic's runs of the same benches this session):
+bias_char I_u at fixed V_SD 16.685 nA (schematic 16.68), vz 0.4973 V (0.4973), block 54.40 nA
+(54.38), M4's V_DS - V_DSsat 161.9 mV (161.9), dI_u/dvdd at fixed V_SD 0.34 %/V (0.32),
+power-down 0.041 nA (0.044); bias_startup current_ratio 0.9930 (1.0003), settle_us_a 418 us
+(409), settle_us_b 520.5 us (399), kick_na 1.26e-5 (1.26e-5). The start from enable is slower:
+vz, pulled down by Mn2's 4 nA alone, carries about a third more capacitance with its wiring.
+Both benches read M4's and Mkh's operating point by their schematic names (`@m.xb.xm4...`,
+`@m.xba.xmkh...`), which the extracted netlist does not keep (its devices are X0, X1 ...): as they
+stand they fail on the extracted leaf ("no writable vector found"); the scratch runs used copies
+with the extracted names (X173, X393) put in (docs/failures.md, entry 30).
+Area: the four drawn leaves take 48,970 um2 (cap 18,211, bias 24,185, steer 5,858, buf 714)
+against the whole oscillator's target of 0.04 mm2, before lahtik_vccs and lahtik_cmst. In
+lahtik_bias the channels and spines take most of it, and band 1's lower row is as tall as M4
+(26 um wide, 27.4 um tall) while its other cells are 6.4 um tall: about 3,000 um2 beside M4 is
+empty. Not tried here: the native stacks two to a band (upper and lower row), M4 beside the
+native stacks.
+Picture: `docs/plots/lahtik_bias_layout.png`.
+
+## The native stacks: the way they are drawn
+- A series stack of native segments (M1, M2, Mc4 here; M16 next): the generator with nf = N draws N gates on one
   diffusion; left unconnected, its inner diffusion pads make a series chain, and Magic extracts N
   devices in series. A scratch cell of nf = 10 (nfet_03v3_nvt W 0.42 L 0.9, gate contacts on top,
   one metal1 strap over the ten gate pads, ports on the two end pads, ring tied on metal1) passed
   DRC (Magic and KLayout) and matched `lahtik_bias_nat10` in netgen (a scratch configuration of
-  kind analog, this session): 13.2 x 2.8 um, 37.5 um2 for ten segments, a finger pitch of 1.19 um.
-  The first cut's 690 native segments would take about 2,600 um2 this way. With diffcov 0 (no
-  inner contacts) the chain is the same but the ends lose their contacts too.
-- The native stacks wait for the blocks of issue 7's section 2 to settle (their sizes change).
+  kind analog, an earlier session): 13.2 x 2.8 um, 37.5 um2 for ten segments, a finger pitch of
+  1.19 um. In lahtik_bias the same cell runs to 95 fingers (113 um) with a dummy finger at
+  each end. With diffcov 0 (no inner contacts) the chain is the same but the ends lose their
+  contacts too.
+- Not drawn yet: lahtik_vccs (M16 and the followers) and lahtik_cmst, and lahtik_osc.
