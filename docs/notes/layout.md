@@ -194,6 +194,12 @@ bias_char I_u at fixed V_SD 16.685 nA (schematic 16.68), vz 0.4973 V (0.4973), b
 power-down 0.041 nA (0.044); bias_startup current_ratio 0.9930 (1.0003), settle_us_a 418 us
 (409), settle_us_b 520.5 us (399), kick_na 1.26e-5 (1.26e-5). The start from enable is slower:
 vz, pulled down by Mn2's 4 nA alone, carries about a third more capacitance with its wiring.
+bias_startup extracted at the other corners (same scratch configuration; the schematic's figures
+from docs/notes/bias.md, "Runs (second cut, schematic)"): current_ratio 0.99683 at ss_0c_1v50
+(1.00026), 1.00449 at ff_0c_1v50 (1.00001), 1.00559 at ff_70c_1v95 (1.00001); settle_us_a / b
+481 / 501.5, 368 / 326, 375.5 / 331 us (459 / 450, 359 / 350, 369 / 361). The row
+bias_reaches_operating_point (0.99-1.01) is met at all four corners, with about half of its
+margin gone at ff: after 1 ms the three starts still differ by up to 0.56 %.
 Both benches read M4's and Mkh's operating point by their schematic names (`@m.xb.xm4...`,
 `@m.xba.xmkh...`), which the extracted netlist does not keep (its devices are X0, X1 ...): as they
 stand they fail on the extracted leaf ("no writable vector found"); the scratch runs used copies
