@@ -329,6 +329,51 @@ share and body term). Open: retune Mg/Mf's current ratio (8 -> about 6), then te
 corner, after the tracking comparator lands. Retuned to a sixth (built): ramps -0.8 / -1.9 % at tt,
 temp_drift 3.14 % (+2.32 / -3.14 %): most of what is left at tt is the first cut's comparator and C.
 
+V6-V10 are the first attempt at the process spread (W = 1.26 natives), built on a branch and recorded,
+not merged (lahtik_vccs and lahtik_cap sizing note, section 8, "Status").
+
+## V6. The untrimmed frequency spread 1.42 over process, wider than the trim (run A; f_split, 27 C, 1.8 V)
+Run A (whole oscillator, code 0): 31.7 kHz at ss, 45.0 kHz at ff; the ramps alone 35.0 / 47.5 kHz
+(f_split, 1.357), against a trim span of about 1.39 and a need of about 1.10. Cause (f_split's
+split): C and V_h are flat over process (C 4.157 pF at every corner; V_h 1.014, since I_u/g16
+cancels), so f_r goes as I_u, and I_u (1.376) and g16 (1.356) share the beta of the W = 0.42 native
+segment, which spreads 1.42 from ss to ff: the kit moves a native's width by -/+45 nm (sw_activecd,
+both sides), 11 % of a 0.40 um effective width, and its length by 1.4 %. The threshold levers
+(std/lvt, Mg/Mf, M16's body at b) move the overdrive by 3-8 mV only, and moving it more breaks the
+temperature law at ss and ff. Fix tried (attempt 1): the reference's natives and M16 on one W = 1.26 segment (beta
+1.16 from ss to ff; same threshold as any native above 1 um), W/L kept: f_r ratio 1.071 (f_split),
+temperature law re-set with Mg at I_u/20 (ramps within 1.9 % at every corner, g16_temp), sigma(V_h)
+0.92 % (vh_mismatch). Cost: 1,080 more native segments, the reference about 100-170 us slower to
+settle (bias_startup). The trim itself is not changed. Recorded, not merged: it doubles the
+oscillator's computing time and the power-up crawls (V10); lahtik_vccs and lahtik_cap sizing note,
+section 8, "Status".
+
+## V7. M16 shortened to 36 groups (to bring V_h back to 113 mV) left the ramps under-compensated (g16_temp, scratch, four corners)
+tt +0.24 / -2.13 %, ss +0.50 / -2.42 % at 0 / 70 C against -0.49 / -1.55 and -0.16 / -1.90 with 38
+groups. Cause: M16's V_DS/2 and the body term along the string are part of its overdrive, so its
+length is part of the temperature law, not only of V_h. Kept at 38 groups (V_h 118 mV at tt).
+
+## V8. Block benches read a reference still moving after 400-600 us (f_split, g16_temp: ss, 0 C)
+With the W = 1.26 natives vz carries about 4 pF more gate and is pulled down only by Mn2 (I3/2):
+from the old guessed state (vz 0.58 V) vz still moved 1.3-2.8 mV in the 50 us before the ramp, and
+0.5 mV at ss, 0 C after 600 us from a guess at tt's 0.45 V. Fix: the guess set to the new reference's
+tt state and 1000 us of settling in both benches (0.5 mV check kept). The oscillator benches'
+shared guess (osc_guess.ctl: vz 0.499 V) is the second cut's; it is not changed here (not this
+block's file): the new values are in the hand-back.
+
+## V9. signoff sim refused f_split's own temperature, and took "vdd=1.8,temp=27" as a sweep
+A deck that sets `option temp=27` at a corner of another temperature is refused ("take out its own
+temperature"); `--at vdd=1.8,temp=27` is a sweep of vdd. Fix: no temperature in the deck and
+`--at vdd=1.8 --at temp=27` on the command line (trim_range too, at ss and ff).
+
+## V10. The reference's power-up runs crawl at tt with the W = 1.26 natives (bias_startup, bias_loop, tt_27c_1v80) - open
+bias_startup took about 21 minutes and bias_loop 12.5 minutes of wall time at tt (about 2 minutes
+with the W = 0.42 natives; 1-4 minutes at ss, ff and ff_0c). A scratch copy of the tt deck cut to
+30 us ran 150 s: from about 0.1 us into the supply ramp the time step falls to about 1 ns. Figures
+are met (current_ratio 1.0021, margin 5.88 dB) but both benches break the 3-minute budget at tt.
+Not diagnosed; leads: the kit's native bin for W = 1-4 um (where W = 1.26 falls) near zero supply,
+or B14's mechanism (a junction forward-biased during the ramp) on the larger stacks.
+
 # Issue 7: benches, CI and layout
 
 ## 15. CI took 59 minutes against 30 (CI run of issue 2)
@@ -526,3 +571,62 @@ The loop oscillated (37.06 us at code 32, 31.77 us at code 1) but the trim searc
 us) on top of the fast comparison, and the overshoot of vc during it weighs 5/3 and 5/2 in T; the
 capacitor's C0 (142 cells) leaves no room for it. Fix: C_d one cell (integrator about 0.33 us);
 the lasting fix is a pre-threshold (the decision starts before the threshold) or a smaller C0.
+
+# lahtik_cmst tracking decision, second attempt (docs/notes/cmst_buf.md; recorded, not merged)
+
+## D4. b chattered at the pre-threshold and each chatter restarted the integration (scratch run of cmst_delay's coarse ramp, tt)
+With the reference switched by out, nothing gave b hysteresis: on the 0.2 nA/us ramp the stage-1/follower
+loop limit-cycled across its dead zone (a 0.44-0.85 V, period about 3 us) and rst re-armed and reset vd
+each time; the reset switch (0.42/0.5, no dummy) also moved vd by -19 mV when it opened, against a
+V_trip of 38 mV. Fix: a unit fraction steered into ic by b (hysteresis of the sign), an arming latch
+(rsti through a foot on z) so that a late chatter cannot restart the integration, a 0.42/0.3 reset
+switch with a half-area dummy on rsti, and C_d of three cells.
+
+## D5. The hysteresis copy gave 5 nA instead of 1 nA (scratch operating point, tt)
+A 0.75/20 PMOS copy of the 12/20 unit carried 5.1 nA: the narrow-width effect of the kit's pfet at
+W < 1 um. Fix: four 3/20 in series (3/80); it gives 2.1 nA (still twice the drawn ratio), kept, since h
+is a unit fraction either way and the pre-thresholds were set with it in place.
+
+## D6. i_cmst 98-104 nA against 70 nA (cmst_delay, tt)
+Split by device currents (gear; with trap the per-device currents rang and their sum read 134 nA):
+the trip fought the arming path for about 70 ns at some uA at each trip (xprz against a/out while out
+turned: about 15 nA of the mean), and the first cut's bias chain (14 nA), stage 1 (11 nA) and the 1/20
+loads were kept. Fix: every rst pull-down through a foot gated by z (the complement of xprz), the ncb
+chain and the compare's tail at a quarter unit, 1/40 loads: 66.4 nA.
+
+## D7. With stage 1 at 2.8 nA, a slewed for 2.5 us and ic fell to 0.18 V (scratch run of cmst_delay's triangle, tt)
+b arms the integrator only once stage 1's load has slewed a across the followers' dead zone; at 2.8 nA
+that took 2.5 us after the pre-threshold, and meanwhile the deficit came out of ic's capacitance (ic
+0.45 to 0.18 V, below what the VCCS's follower needs). Fix: 5.5 nA (1/20), lvt cascode on vbc.
+
+## D8. The integrator tripped on the excess, 0.4 nA before the crossing (cmst_delay, coarse ramp, tt)
+Both follower currents fed vd; an early arming (a glitch of a on the ramp) let the excess, the wrong
+sign for that phase, integrate to a false trip; and the slow-ramp threshold was then not found at all
+in its window. Fix: each follower current reaches vd only in the phase that waits for it (the excess
+through a switch on outi, the deficit's copy through a switch on outi and one on rst).
+
+## D9. cmst_track: branch currents rang, and I_u had not settled at 0 and 70 C (cmst_track, tt)
+With trap the probe and Ic sense currents alternated by tens of nA from step to step (the ideal steering
+took them up); and from the tt guess, with the loop running at once, I_u still moved 18 % / 9 % over the
+window at 0 / 70 C. Fix: gear in that deck; 400 us of settling with the loop held still (no edges, long
+steps), then 200 us of loop; the post script checks I_u's drift (medians: vbp is kicked at the edges).
+
+## D10. Supply and temperature: the decision's share does not track (cmst_track, tt, 1.5-1.95 V and 0-70 C) - open
+The delay that enters T, over the ramp time, moved 10.05 / 9.48 / 9.31 % at 1.5 / 1.8 / 1.95 V (1.6 %/V of T
+against 0.2 %/V; 2.1 %/V before the stage-1 load and the deficit copy were cascoded) and 10.13 / 9.48 /
+7.77 % at 0 / 27 / 70 C (2.4 points against 0.3). Cause, from the internal timeline at 1.5 and 1.95 V:
+the vd/vt compare takes 0.9 us of the 1.6 us upper delay and does not track (a 5 nA pair on a vd that
+moves 60-110 mV/us), and most of the tracked integration's charge is not the ramp's: the ic node gives
+up about 1.5-2 fC when the followers swap (ic steps 0.33 to 0.46 V), against C_d*V_trip of 3 fC, and
+the deficit mirror is dead for about 0.3 us after arming. Tried on a copy, not kept: a faster compare
+(tail 8.7 nA, smaller NMOS mirror) 2.7 %/V; a reset switch matched to its dummy's overlaps 2.0 %/V.
+Not fixed in this attempt (see the note's "Next").
+
+## D11. cmst_delay failed at tt 1.95 V, ss_0c_1v50 and ff_70c_1v95 (cmst_delay, stand-in bias, vg16 at 0.56 V) - open
+At tt, 1.95 V out rose again right after the upper trip on the coarse ramp (c_lo 30.64 nA, above
+c_hi), so the slow-ramp window missed the lower threshold; at ss the triangle lost a fall of out; at ff
+the slow-ramp lower threshold read 13.1 nA (below I_u) and out rose before it on the triangle. The loop
+bench (cmst_track, real bias and vg16) ran at all three. Likely cause (not proven): the arming latch
+keeps the integrator armed after a glitch of b, and the charge the ic node gives up when the
+followers swap (Q_ic, about half of C_d*V_trip) can then carry vd to the trip; the stand-in's fixed
+vg16 (0.56 V against 0.536 V at ss and 0.597 V at ff in the loop) moves V_trip too. Open.

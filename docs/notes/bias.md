@@ -45,6 +45,65 @@ What the flag does not do: it tests that the loop's halves agree, not the level 
 stable low-current state would pass it. The low state is removed at its cause (M4's headroom), not
 by the flag. Once dt has latched, a later collapse of the reference is not restarted until en falls.
 
+## Native segment W = 1.26 um (process spread of the frequency, issue 7): recorded attempt, not merged
+
+Built and measured on a branch; the netlist is kept as `docs/notes/lahtik_bias_w126_attempt1.spice`
+and `spice/lahtik_bias.spice` keeps the W = 0.42 natives. Why it was not merged: lahtik_vccs and
+lahtik_cap sizing note, section 8 ("Status").
+
+The oscillator's untrimmed frequency spread 1.42 from ss to ff (run A) against a trim of about 1.39.
+Split (f_split, 27 C, 1.8 V; lahtik_vccs and lahtik_cap sizing note, "Process spread of the ramps"):
+C and V_h are flat over process, so f goes as I_u, and I_u moved 13.65 / 16.10 / 18.78 nA (ss / tt /
+ff, 1.376) because M1 and M2 were W = 0.42 natives: the kit moves a native's width by -/+45 nm
+(sw_activecd, both sides), 11 % of the 0.40 um effective width, and its length by 1.4 %; current at
+a fixed overdrive moves 1.42 from ss to ff at W = 0.42, 1.18 at W = 1, 1.12 at W = 2 (scratch deck,
+one segment). Change: every native of the block (M1, M2, Mc4) and the VCCS's M16 on one W = 1.26
+L = 0.9 segment, W/L kept: M1 29 groups of ten (was 9 of W = 0.42), M2 119 (37), Mc4 9 (3); M1 and
+M2 7 % longer than three times the old stacks, since a W = 1.26 segment carries 12 % more current a
+square. Above W = 1 um the native's threshold no longer depends on W (vth 36 / 69 / 3 mV at tt / ss /
+ff against 62 / 115 / 12 at W = 0.42) and its temperature law does not change (vth -1.0 mV/K at every
+W), so vz still carries M16's threshold. Nothing else changed (M3/M4, the mirrors, the start-up, the
+cascodes): the ports, the branch currents and V_x are the same.
+
+f_split (27 C, 1.8 V, tt / ss / ff): I_u 16.14 / 15.15 / 17.18 nA (**1.134** from ss to ff, was 1.376);
+vz 0.448 / 0.482 / 0.414 V (was 0.497 / 0.556 / 0.442: the wide segment's vth is 26 mV lower); the
+reference's overdrive vz - vth 412 / 414 / 410 mV (was 435 / 441 / 430).
+
+Costs: 1,570 native segments instead of 490 (1,780 um^2 of gate instead of 185), about 4 pF more on
+vz, which only Mn2 (I3/2) pulls down. The reference settles more slowly and the power-up run at tt
+crawls again (B14's symptom): bias_startup took about 21 minutes of wall time at tt and bias_loop 12.5
+minutes (about 2 minutes before; 1-4 minutes at the other corners on a loaded machine): from
+about 0.1 us into the power-up the steps fall to about 1 ns (scratch copy of the tt deck, 30 us in
+150 s). Not diagnosed (failures, V10); the W = 1.26 segment sits in the kit's bin for W = 1-4 um.
+
+| bench, figure (schematic) | limit | tt_27c_1v80 | ss_0c_1v50 | ff_70c_1v95 | ff_0c_1v50 |
+|---|---|---|---|---|---|
+| bias_startup.current_ratio | 0.99-1.01 | 1.00212 | 1.00024 | 1.00049 | 1.00006 |
+| bias_startup.kick_na | max 1 | 1.26e-5 | 1.02e-6 | 2.30e-4 | 3.16e-6 |
+| bias_startup.settle_us_a / _b (us) | (about 300) | 608.5 / 595 | 554.5 / 552.5 | 609 / 621.5 | 522 / 517 |
+| (second cut, W = 0.42) | | 404 / 399 | 459 / 450 | 369 / 361 | 359 / 350 |
+| bias_loop.margin_db | min 3 | 5.88 | 5.82 | 6.03 | 5.76 |
+| (second cut) | | 5.83 | 5.79 | 5.96 | 5.76 |
+
+bias_char (`signoff sim signoff/lahtik.toml bias_char --corner C`; supply sweep at the corner's
+temperature, temperature sweep at the corner's supply):
+
+| corner | dI_u/dvdd, V_SD fixed | M4 V_DS - V_DSsat at 1.5 V / at 0 C (mV) | vz (V) at 0 / 27 / 70 C | I_u (nA) at 0 / 27 / 70 C | block, 1.8 V | power-down |
+|---|---|---|---|---|---|---|
+| tt_27c_1v80 | 0.29 %/V (was 0.32) | 165 / 155 | 0.446 / 0.449 / 0.459 | 16.64 / 16.76 / 17.32 | 54.6 nA | 0.060 nA |
+| ss_0c_1v50 | 0.67 %/V (was 0.44); 0.27 %/V settled | 155 / 155 | 0.479 / 0.482 / 0.492 | 15.17 / 15.30 / 15.86 | 50.7 nA | 0.036 nA |
+| ff_70c_1v95 | 0.11 %/V (was 0.23) | 182 / 155 | 0.411 / 0.415 / 0.424 | 17.92 / 18.04 / 18.65 | 60.3 nA | 0.120 nA |
+| ff_0c_1v50 | 0.32 %/V (was 0.37) | 153 / 153 | 0.410 / 0.414 / 0.424 | 17.17 / 17.34 / 18.01 | 57.7 nA | 0.055 nA |
+
+bias_char's points are 600 us transients; at ss, 0 C the new reference is not settled by then (it
+starts with the kick and settles in about 550 us): the same bench with 1500 us points (scratch copy,
+only the transient's length changed) gives 15.588 / 15.603 / 15.607 nA at 1.5 / 1.8 / 1.95 V, **0.27 %/V**
+(the block limit 0.4 %/V met; the second cut's 0.44 %/V was probably the same artefact in part). The
+bench's points need about 1 ms now (not changed here: not this block's bench). I_u between the two
+extreme corners as run (ff, 70 C, 1.95 V against ss, 0 C, 1.5 V): 18.65/15.17 = 1.23 (second cut
+20.14/13.69 = 1.47).
+
+
 ## Runs (second cut, schematic)
 
 | bench, figure | limit | tt_27c_1v80 | ss_0c_1v50 | ff_70c_1v95 | ff_0c_1v50 |

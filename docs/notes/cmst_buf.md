@@ -201,3 +201,157 @@ fast comparison's. out follows b after a delay made by a tracking integrator:
 
 Open: the compare's 0.45 us does not track (a faster compare or a pre-threshold); the budget;
 cmst_delay's figures against vdd, temperature and corner need a settled bias (C1).
+
+## Revision 2, tracking decision: second attempt (recorded; not in this cut's netlist)
+
+**Status.** Built and measured on a branch of this issue; its netlist is kept as
+`docs/notes/lahtik_cmst_tracking_attempt2.spice`, and `spice/lahtik_cmst.spice` keeps the first
+cut's comparator. It met its size and current goals (weighted delay 2.56 us at tt, i_cmst 66.4 nA)
+and took supply_sensitivity at tt from 18.2 to 2.14 %/V in the loop, but not merged: its delay's
+share of the ramp does not track (1.6 %/V of T over supply, 2.4 points over 0-70 C, 11.6 % of the
+ramp at ss against 5.9 % at ff), so it widens the process spread of the untrimmed frequency, which
+the trim already cannot cover; in the loop the trim ended at code 0 at ss (5.50 % off, 3.95 % with
+this cut's comparator) and at code 63 at ff (9.43 % off, where this cut's comparator meets the row),
+a regression of a met row; cmst_delay fails at tt 1.95 V, ss and ff (D11); and its V_h replica adds
+200 native segments to a loop whose computing time is already at the CI budget. Attempt 2 of 3 at
+supply_sensitivity (the first: "tracking decision: first attempt" above); the next starts from the
+section's "Next" at its end. What follows is the branch's own note.
+
+What the first attempt showed: its delays added in series (the first cut's fast comparison, then a
+timer of a constant current, then a vd/vt compare of 0.45 us), so the weighted delay grew to about
+12.8 us and the compare did not track; and a fast front end plus a timer plus a compare cost 127 nA.
+
+### Principle
+The reference sourced into ic is switched by out and sits at a pre-threshold (I1 + I2 - d_up while out
+is high, I2 + d_dn while out is low). The first cut's front end (stage 1 holding ic at one V_GS, two
+low-Vt followers) is kept only as a rectifier: the NMOS follower carries the deficit (Ic - I_ref)+, the
+PMOS follower the excess (I_ref - Ic)+, and each reaches the integrator vd only in the phase that waits
+for it (the deficit through a cascoded 1:1 lvt mirror, the excess through a switch). b, the sign of the
+net current, arms the integrator (a latch holds it armed); vd integrates from vss and the decision trips
+when vd passes vt = V_trip, a replica of V_h: I_t into a stack of M16's own native segments (W=0.42
+L=0.9, gate vg16). The trip enables a clocked inverter that drives out = b, the new state (b does not
+change at the trip: the reference steps away from Ic). With the integrand i(t) = h + I_k + s_I*t after
+arming (h: b's hysteresis step, I_k: the mirror's keep-alive), and Q_ic the charge the ic node gives up
+while the followers swap:
+
+    C_d*V_trip = Q_ic + (h + I_k)*t_int + s_I*t_int^2/2,     s_I = I1*I_ch/(C*V_h)
+    t_d (enters T) = t_arm + t_int + t_cmp - d/s_I
+
+The tracked terms are C_d*V_trip (timing-capacitor cell against C; replica stack against M16), h and
+I_k (unit fractions), s_I and d/s_I (both go with T_ramp = C*V_h/I). The untracked ones are Q_ic (the
+ic node's capacitance times the step of its level when the followers swap, about 0.13 V), the
+mirror's dead time, t_arm (stage 1 slews a across the dead zone) and t_cmp (the vd/vt pair).
+
+### Sizes and kit numbers (tt, 27 C, 1.8 V)
+| item | size | value |
+|---|---|---|
+| V_trip | I_t = 6/20 copy (8.7 nA), lvt cascode; 200 segments, gate vg16, source at vss | 39.5 mV (segment about 23 kOhm at vg16 = 0.552 V) |
+| C_d | three pfet_01v8_lvt 3/1 cells, S/D/B at vdd, plus the node | about 77 fF, C_d*V_trip about 3.0 fC |
+| I2 + d_dn | 15.45/20 copy, lvt cascode | pre-threshold 19.19 nA (cmst_delay, slow ramp) against I_u = 15.36 nA |
+| I1 - d_up - d_dn | 4.7/20 copy, switched by out | upper pre-threshold 29.22 nA against 2 I_u = 30.72 nA |
+| h | four 3/20 in series (3/80), switched by b | 2.1 nA (narrow-width effect: the drawn ratio gives 1.0) |
+| I_k | 0.42/20 NMOS copy of ncb | 0.34 nA |
+| compare | standard PMOS pair 2/2, tail 6/40 (5.2 nA), NMOS mirror 1/2 | about 0.9 us from vd = vt to z |
+| stage 1 | 1/20 load (5.5 nA) with lvt cascode | a slews across the dead zone in a few tenths of a us |
+| reset | NMOS 0.42/0.3 on rst, dummy 0.42/0.15 on rsti (S = D = vd) | |
+
+Timeline of one upper decision in cmst_track (tt, internal nodes, 1.5 V / 1.95 V), from Ic's crossing
+of 2 I_u: armed -0.36 / -0.31 us, vd = vt at +0.34 / +0.30 us, z falls at +1.25 / +1.15 us. So the
+integration is about 0.7 us, and Q_ic (ic moves 0.33 to 0.46 V as the NMOS follower takes over) and
+the mirror's dead time (vd flat for about 0.3 us after arming) are a large part of it; the compare
+takes 0.9 us, more than half of the delay, and it does not track.
+
+### Authority and spread: the delay that enters T over the ramp time (cmst_track)
+`signoff sim signoff/lahtik.toml cmst_track --corner C [--at ...]`: real lahtik_bias, lahtik_vccs and
+lahtik_cap (code 32) with ideal steering (2 I_u / 3 I_u), schematic. t_up, t_down from vc's crossing of
+the levels where Ic = 2 I_u and I_u; weighted = 5/3 t_up + 5/2 t_down; T_ramp = T_up + T_down.
+
+| run | t_up us | t_down us | weighted us | T_ramp us | weighted/T_ramp | period us |
+|---|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V | 1.190 | 0.231 | 2.559 | 26.99 | 9.480 % | 29.53 |
+| tt, 27 C, 1.5 V | 1.273 | 0.228 | 2.693 | 26.80 | 10.045 % | 29.48 |
+| tt, 27 C, 1.95 V | 1.156 | 0.240 | 2.526 | 27.14 | 9.307 % | 29.64 |
+| tt, 0 C, 1.8 V | 1.233 | 0.278 | 2.750 | 27.14 | 10.132 % | 29.87 |
+| tt, 70 C, 1.8 V | 1.079 | 0.155 | 2.184 | 28.13 | 7.766 % | 30.32 |
+| ss, 0 C, 1.5 V | 1.577 | 0.475 | 3.815 | 32.86 | 11.610 % | 36.65 |
+| ff, 70 C, 1.95 V | 0.703 | 0.141 | 1.524 | 25.88 | 5.890 % | 27.41 |
+
+- Size: weighted 2.56 us at tt (goal at most about 4 us; the first cut's comparator 3.7 us, the first
+  attempt 12.8 us). Met.
+- Supply (tt): 0.74 points of T over 1.5-1.95 V, 1.6 %/V (goal 0.2 %/V). Not met. Before the stage-1
+  load and the deficit copy were cascoded: 9.19 / 8.55 / 8.25 %, 2.1 %/V.
+- Temperature (tt): 10.13 / 9.48 / 7.77 % at 0 / 27 / 70 C, 2.4 points (goal 0.3). Not met.
+- Process: 11.6 % (ss, 0 C, 1.5 V) / 9.5 % (tt) / 5.9 % (ff, 70 C, 1.95 V) at the corners' own supply and
+  temperature: not the same share; it is larger where the oscillator is slow, so it widens the
+  untrimmed spread (the first cut's roughly constant delay in us narrowed it slightly). Not met.
+- Why (timeline above, docs/failures.md D10): the compare is more than half of the delay and is a
+  current-starved pair's time, not a ratio; Q_ic and the mirror's dead time are a large part of the
+  "integration" and follow V_GS levels, not V_h; the replica stack has vss for source, so its
+  overdrive exceeds M16's by the level of M16's source (0.09-0.2 V over the corners) and V_trip/V_h
+  moves with process (V_trip 43.4 / 39.5 / 38.8 mV at ss / tt / ff against V_h 107 / 104 / 119 mV).
+
+Two changes tried on a copy and not kept (cmst_track, tt, 1.5 / 1.95 V): a faster compare (tail 8.7 nA,
+NMOS mirror 0.42/1.5 instead of 1/2: its gates had put a pole of about 0.5 us at nd) gave weighted 1.93 /
+1.65 us but 7.44 / 6.24 %, 2.7 %/V; a reset switch of twice the dummy's width (so that their overlaps
+match: vd stepped +5.8 / +7.4 mV at arming at 1.5 / 1.95 V) gave 9.76 / 8.85 %, 2.0 %/V. So the supply term
+is not the compare's speed; it is in the upper (deficit) path's integration, where t_up moves and
+t_down does not.
+
+### Block bench against ideal ramps (cmst_delay)
+`signoff sim signoff/lahtik.toml cmst_delay --corner tt_27c_1v80` (stand-in bias, vg16 fixed at 0.56 V,
+ramps 0.85 / 1.3 nA/us reversing 6 us after the measured threshold, triangle 3 cycles): pre-thresholds
+29.22 / 19.19 nA (slow ramps), t_up 3.20 us and t_down 3.55 us from them; from the nominal 2 I_u and I_u
+(I_u = 15.36 nA from a probe at V_SD = 0.5 V): 1.43 / 0.61 us, weighted 3.91 us, 13.1 % of the bench's
+ramp time (29.9 us); i_cmst 66.4 nA, i_buf 10.1 nA, power-down 0.02 nA, out 71 uV and clk 1 uV in
+power-down; ic pin 0.236-0.549 V; clk 59.5 % high. At 1.5 V: weighted 3.34 us, i_cmst 64.3 nA; at 0 C:
+3.54 us, 67.6 nA; at 70 C: 67.1 nA (the effective figures there are not meaningful: the stand-in's
+probe does not follow the cascoded copies over temperature, 16.78 against 15.36 nA while the
+pre-thresholds stay at 29.2 nA). At 1.95 V, ss_0c_1v50 and ff_70c_1v95 the bench failed (D11): a
+spurious rise right after the upper trip on the coarse ramp at 1.95 V, a missed fall at ss, an early
+rise at ff (lower threshold 13.1 nA on the slow ramp); i_cmst 62.3 nA (ss), 91.7 nA (ff). The loop
+bench (cmst_track) ran at all three, with the corners' own vg16 and bias.
+
+### Current (cmst_delay, tt: 66.4 nA; budget 70 nA)
+Copies into ic: I2 + d_dn about 19.8 nA, I1 - d_up - d_dn about 6 nA, h 2.1 nA; I_t 8.7 nA; compare tail
+5.2 nA; stage 1 5.5 nA; ncb chain 3.7 nA and vbc 0.6 nA; keep-alive 0.34 nA; the deficit through the
+NMOS follower (part of Ic); the rest in the 1/40 loads and on edges.
+
+### Jitter: the decision's noise bandwidth
+The input's current noise is integrated from arming to the trip, about 0.7 us a crossing at tt, so its
+noise bandwidth is B = 1/(2*0.7 us), about 0.7 MHz, against about 0.5 MHz for the first cut's 1 us
+decision: on paper the comparator's input term is about 1.2 times the first cut's (sqrt of the band),
+with the copies' noise unchanged (same unit copies, sum 28 nA against 32 nA). The decision's own terms,
+per crossing (hand estimates): the pair's noise referred to vd over its 0.9 us, about 0.4 mV against vd's
+60-110 mV/us, about 5 ns; kT/C of vt (about 50 fF) and of the integrator's reset (77 fF), 0.3 and 0.23 mV
+on V_trip = 40 mV, about 5 ns each; together about 0.03 % of T. So the second attempt does not meet
+goal 3 (no worse than the first cut) on paper; the noise bench was not run on it.
+
+### Loop figures (schematic, this netlist, lahtik_buf from `make layout`)
+- `signoff sim signoff/lahtik.toml trim --corner tt_27c_1v80`: code 32 33.738 kHz (29.640 us), code 40
+  32.733 kHz: code 40, error 0.107 % (limit 0.5 %). The first cut's comparator put the code at 25, the
+  first attempt at 1: this decision adds less to T than the first cut's.
+- `signoff sim signoff/lahtik.toml supply --corner tt_27c_1v80`: code 37, 32.989 / 32.942 / 32.837 kHz at
+  1.5 / 1.8 / 1.95 V (reference 16.25 / 16.71 / 16.92 nA): 2.14 %/V (limit 1 %/V; the first attempt 1.55 %/V,
+  the second cut's run A 18.65 %/V). The decision's own share falls 0.74 points of T over the range
+  (cmst_track), so it raises f by about 0.7 % there; the rest (-1.2 %) is the other blocks'.
+- `signoff sim signoff/lahtik.toml temp_drift --corner tt_27c_1v80`: 27 C, code 37, 33.121 kHz; the 0 C
+  run stopped at the bench's own check, "reference current not settled: 14.44 nA over the window, 14.84 nA
+  over its last 2 periods": no figure (the benches' settles are being mended on main; not changed here).
+  From cmst_track, the decision alone moves f by about +2.4 % from 0 to 70 C (its share 10.1 to 7.8 %).
+- `signoff sim signoff/lahtik.toml trim --corner ss_0c_1v50` (27 C, 1.8 V at ss): code 32 27.171 kHz, code 0
+  30.966 kHz: code 0, error 5.50 %: out of the trim's reach (run A: 31.7 kHz at code 0); the decision's
+  larger share at ss (cmst_track: 11.6 % against 9.5 % at tt) makes the slow corner slower.
+- `signoff sim signoff/lahtik.toml trim --corner ff_70c_1v95` (27 C, 1.8 V at ff): code 32 40.053 kHz, code 63
+  35.858 kHz: code 63, error 9.43 %: out of reach on the fast side; the decision's smaller share at ff
+  (5.9 %) makes the fast corner faster. So this decision widens the process spread of the untrimmed
+  frequency (30.97 kHz at ss, code 0, to 40.05 kHz at ff, code 32), the opposite of goal 1.
+
+### Next
+- Keep ic still when the followers swap (Q_ic): take the net current through a common-gate conveyor so
+  that ic is held at one level and the rectified current appears at a node of its own.
+- Replace the vd/vt pair by a compare whose time is small against the integration (a regenerative
+  stage, or vd's slope at the crossing made steep by a larger V_trip), or make the compare's time a
+  ratio too.
+- The replica stack's source at a replica of M16's source (the VCCS's flipped follower), not vss, so
+  V_trip/V_h holds over process.
+- A longer integration (C_d) for the noise band, with the pre-threshold moved with it.

@@ -248,3 +248,152 @@ or the pair's density ratio 1/5), then temp_drift again; the tracking comparator
 comparator's share, so the final tuning belongs after it. ss and ff were not run (about 17 min a
 corner). The code searches use C0 = 127 (section 5), so f at 27 C is 0.8 % off target; the
 temperature figure does not depend on it.
+
+## 8. Process spread of the ramps (first attempt, recorded: not in this cut's netlists)
+
+**Status.** What follows was built and measured on a branch of this issue; its netlists are kept as
+`docs/notes/lahtik_bias_w126_attempt1.spice` and `docs/notes/lahtik_vccs_w126_attempt1.spice`, and
+`spice/` still holds the W = 0.42 natives. It met its block target (the ramps' spread 1.357 -> 1.071,
+the temperature law better at every corner) but was not merged: it takes the oscillator from about
+1,100 to about 2,090 native segments, which doubles every oscillator bench's computing time (CI was
+already at its 30-minute budget with the shortened benches, and a 2-core machine must stay under
+2 hours), the reference's power-up run at tt then crawls (bias_startup 21 minutes, failures V10),
+the reference settles 100-250 us more slowly, and the drawn lahtik_bias (W = 0.42 stacks) would
+have to be drawn again. The next attempt keeps the lever (the native's beta spread through its
+width) at fewer segments: W = 0.84 gave 1.142 in a scratch run below; or M16 and the reference on a
+wider segment only where the width matters. Attempt 1 of 3 at freq_after_trim, trim_covers_low and
+trim_covers_high (signoff/pending).
+
+
+The problem: the second cut's untrimmed frequency spread over process far wider than the trim
+reaches (run A, whole oscillator, 27 C, 1.8 V, code 0: 31.7 kHz at ss, 45.0 kHz at ff, 1.42; the
+trim spans about 1.39 in f). The trim is chosen at 27 C, 1.8 V at each process, so the rows need
+f(code 0) - 3 sigma >= 34.1 kHz at ss and f(code 63) + 3 sigma <= 31.5 kHz at ff; with sigma_f
+about 2 % and a 6-bit trim whose first step must stay at or under 0.75 % (span at most about 1.44 in
+C), the ramps' ratio f_r(ff)/f_r(ss) at 27 C, 1.8 V must come down to about 1.10.
+
+**Equation.** f_r = 6 I_u/(5 C V_h), V_h = I_u/g16 + a (a: M13's term, n*phi_t*ln 2 plus M13's
+body effect as s moves by I_u/g16). In logarithms, with w = a/V_h (about 0.33):
+
+    dln f_r = dln I_u - dln V_h - dln C,    dln V_h = (1 - w)(dln I_u - dln g16) + w dln a
+
+so a beta that I_u and g16 share cancels from V_h, and f_r then goes as I_u itself: V_h and C are
+flat, and whatever moves I_u moves f.
+
+**Split** (f_split, `signoff sim signoff/lahtik.toml f_split --corner C --at vdd=1.8 --at temp=27`,
+C = tt_27c_1v80, ss_0c_1v50, ff_70c_1v95, all at 27 C and 1.8 V; schematic; overdrives are
+V_GS - vth of one native segment, the model's own vth with its body effect; values tt / ss / ff):
+
+| term | second cut (W = 0.42 natives) | ff/ss | attempt (W = 1.26 natives) | ff/ss |
+|---|---|---|---|---|
+| f_r (kHz, code 0) | 41.01 / 35.02 / 47.53 | **1.357** | 39.36 / 38.01 / 40.72 | **1.071** |
+| I_u (nA) | 16.10 / 13.65 / 18.78 | 1.376 | 16.14 / 15.15 / 17.18 | 1.134 |
+| g16 (nS) | 211.9 / 181.0 / 245.3 | 1.356 | 201.0 / 195.7 / 206.2 | 1.054 |
+| V_h (mV) | 113.3 / 112.5 / 114.1 | 1.014 | 118.3 / 115.0 / 121.9 | 1.060 |
+| I_u/g16 (mV) | 76.0 / 75.4 / 76.6 | 1.015 | 80.3 / 77.4 / 83.3 | 1.076 |
+| M13's term a (mV) | 37.3 / 37.1 / 37.5 | 1.012 | 38.1 / 37.6 / 38.6 | 1.025 |
+| C at code 0 (pF) | 4.158 / 4.157 / 4.156 | 1.000 | 4.158 / 4.158 / 4.155 | 0.999 |
+| capacitor's lvt \|V_t\| (mV) | 438 / 533 / 344 | | same | |
+| vz (V) | 0.497 / 0.556 / 0.442 | | 0.448 / 0.482 / 0.414 | |
+| reference's native vth (mV) | 62 / 115 / 12 | | 36 / 68 / 4 | |
+| reference's overdrive vz - vth (mV) | 435 / 441 / 430 | 0.974 | 412 / 414 / 410 | 0.991 |
+| M16's body term at b, vth16(b) - vth_ref (mV) | 27.4 / 24.5 / 30.3 | | 21.9 / 17.9 / 25.8 | |
+| b (V) | 0.120 / 0.100 / 0.140 | | 0.120 / 0.097 / 0.143 | |
+| std/lvt pair shift vz - vgx (mV) | 48.3 / 45.7 / 51.0 | | 45.9 / 42.4 / 49.4 | |
+| Mg/Mf offset vg16 - vgx - b (mV) | -16.7 / -24.2 / -9.6 | | -14.7 / -18.7 / -10.6 | |
+| M16's overdrive vg16 - b - vth16 (mV) | 342.6 / 347.0 / 339.1 | 0.977 | 329.7 / 335.0 / 324.6 | 0.969 |
+| M16's beta, g16/(V_ov - V_DS/2) (uA/V^2) | 0.717 / 0.603 / 0.841 | **1.395** | 0.718 / 0.683 / 0.753 | 1.104 |
+
+Reading: C is flat (the lvt gate at V_SG about 1.6 V is far above its |V_t| at every corner, so the
++-90 mV |V_t| shift does not reach it); V_h is flat (I_u/g16 cancels); M16's overdrive moves 8 mV
+(2 %) and the reference's 11 mV: the overdrive levers (std/lvt shift +-3 mV, Mg/Mf +-7 mV, M16's
+body at b +-3 mV) are small. The spread is the native's beta, 1.40 from ss to ff at W = 0.42,
+carried by I_u (the reference's M1/M2 are the same segment) and, through the V_h that cancels it,
+straight into f_r.
+
+Where the beta spread comes from (kit cards and a scratch deck of one segment, L = 0.9, current at
+a fixed V_GS - vth, 27 C): the native's width takes sw_activecd (-/+22.5 nm each side at ff/ss) on
+top of wint = 10 nm, so W_eff of a 0.42 um segment is 0.355 / 0.400 / 0.445 um at ss / tt / ff
+(1.254 from ss to ff), and sw_polycd (+-5.5 nm each side) moves L_eff 0.811 / 0.789 um (1.028); the
+rest (about 4 %) comes with the vth0 shift through the model's mobility degradation. Measured
+current ratio ff/ss at fixed overdrive: 1.42 (W = 0.42), 1.18 (W = 1), 1.12 (W = 2), 1.08 (W = 6).
+The native's vth (tt / ss / ff) is 62 / 115 / 12 mV at W = 0.42 but 36 / 69 / 3 at W = 1, 36 / 66 / 6
+at W = 2 and 36 / 64 / 8 at W = 6: above about 1 um its threshold no longer depends on W. Its
+temperature law does not depend on W either: vth falls 1.0 mV/K at every width, and the current at
+0.3 V of overdrive moves +14.6 / -17.5 % (W = 0.42) against +14.2 / -17.0 % (W >= 1) at 0 / 70 C.
+
+**Levers weighed** (authority on f_r(ff)/f_r(ss), effect on temperature):
+- M16 alone on wider segments: g16 stops spreading, but I_u still does and V_h then follows I_u only
+  through I_u/g16, so f_r keeps w*ln(1.376): at least 1.11 with g16 perfectly flat; and a flat g16
+  needs W = 6 (8,500 um^2 for M16's W/L) or a threshold mismatch between M16 and vz.
+- M16's overdrive (a width or type mismatch against vz: native W = 0.42 against W >= 1 gives +-16 to
+  +-18 mV; the std/lvt pair +-4 mV; the body at b +-3 mV): g16 goes about 0.35 % a mV, so 1.36 ->
+  1.10 by g16 alone needs about +-40 mV. Each 10 mV moves that corner's slope over 0-70 C by about
+  2.5-3 points (section 3), and in the wrong direction at both ends: ss is under-compensated and
+  wants a lower overdrive, the process wants it higher at ss. Struck.
+- The capacitor: flat over process at its bias; a C that followed the lvt |V_t| would have to sit
+  near its knee (C-V flatness, section 5). Struck.
+- The delays: the comparator's, made to track elsewhere; not this block.
+- Chosen: the native segment itself, W = 1.26 um instead of 0.42 in the reference (M1, M2, Mc4) and
+  in M16, one segment as before, so vz still carries M16's threshold over process and temperature,
+  and I_u and g16 lose most of their beta spread together. Same W/L: M1 29 groups of ten, M2 119,
+  Mc4 9 (N1/N2 = 29/119 against 9/37), both 7 % longer than three times the 0.42 stacks so that I_u
+  stays 16.1 nA at tt (W=1.26 carries 12 % more current a square); M16 one string of 38 groups.
+  Authority: f_r(ff)/f_r(ss) 1.357 -> 1.071 (table). W = 0.84 (one string of 22 groups in M16,
+  M1/M2 at 18/74 groups) gave 1.142 in a scratch run of the same bench.
+
+**Temperature.** The native's kt1 and ute do not change with W, so the law held; its operating point
+did move (vz 49 mV lower: the wide segment's vth is 26 mV lower; M16's overdrive 13 mV lower), and the
+law was re-set with the same knob as before: Mg at a fifth of Mf's current (I_u/20, two nfet_01v8 1/10
+in series) instead of a sixth. M16's length is part of the law (its V_DS/2 and the body term along the
+string): 36 groups instead of 38 left tt and ss 0.6 point under-compensated. g16_temp (`signoff sim
+signoff/lahtik.toml g16_temp --corner C`, corner's supply, code 32, change of f_r from 27 C at 0 / 70 C, %;
+every column in the g16_temp bench of the attempt's branch, the second cut's netlists in a scratch copy):
+
+| corner | second cut | max | W = 1.26, Mg at I_u/24 | max | attempt: W = 1.26, Mg at I_u/20 | max |
+|---|---|---|---|---|---|---|
+| tt_27c_1v80 | +0.73 / -2.58 | 2.58 | +0.04 / -2.07 | 2.07 | -0.49 / -1.55 | **1.55** |
+| ss_0c_1v50 | +0.38 / -2.31 | 2.31 | +0.36 / -2.39 | 2.39 | -0.16 / -1.90 | **1.90** |
+| ff_70c_1v95 | +0.68 / -2.65 | 2.65 | -0.51 / -1.73 | 1.73 | -1.11 / -1.17 | **1.17** |
+| ff_0c_1v50 | +0.08 / -2.14 | 2.14 | -1.06 / -1.27 | 1.27 | -1.75 / -0.66 | **1.75** |
+
+(The 1.9 / 2.4 / 3.6 % of section 3 are with the first cut's reference; with the second cut's the
+same VCCS reads 2.6 / 2.3 / 2.7 / 2.1 %.) The ramps now stay within 2 % at every corner.
+Window (g16_temp, built): bottom 0.092-0.107 V at every corner and 0-70 C (second cut 0.089-0.104);
+top at 0 C 0.209 (tt) / 0.206 (ss, 1.5 V) / 0.213 / 0.217 V (ff), at 70 C 0.229-0.236 V (second cut
+0.200-0.204 and 0.222-0.224): V_h is 118 mV at tt, 27 C, 1.8 V (113 before), and the top at ss, 0 C,
+1.5 V, where the capacitor's knee is lowest, keeps about 14 mV under 0.22 V before overshoot.
+
+**Mismatch.** vh_mismatch (`--samples 40 -j 2`, tt, vz and vbp ideal at the new reference's 0.4485 and
+0.8352 V, thresholds at 16.14 nA): sigma(V_h) **1.02 mV on 111.1 mV, 0.92 %** (second cut 1.16 mV on
+106 mV, 1.1 %); sigma of vg16 1.27 mV, of the bottom 1.39 mV. M16's V_th spread per area falls with W
+(the kit's factor 1.37*(0.26/W + 0.974): 1.57 at W = 1.26 against 2.18) on 2.6 times the area. The
+reference's own sigma(V_x) is not changed (M3/M4 and the J mirror untouched); its natives' area
+grew from 185 to 1,780 um^2.
+
+**Current and cost.** No branch current changes (I_u 16.1 nA at tt; the VCCS's own vdd current
+21.6 nA at tt, g16_temp). Costs: the natives of the reference grow from 490 to 1,570 segments (1,780
+um^2 of gate), M16 from 440 segments on 166 um^2 to 380 on 431 um^2, so the whole oscillator holds
+about 2,090 native segments instead of 1,100 (simulation time: see the loop runs below); vz carries
+about 4 pF more gate, pulled down only by Mn2 (I3/2), so the reference settles more slowly:
+bias_startup within 1 % after 554 / 553 us at ss_0c_1v50 and 522 / 517 us at ff_0c_1v50 (power-up /
+enable; second cut 459 / 450 and 359 / 350 us), its rows still met.
+
+**The loop** (trim_range, nominal, 27 C, 1.8 V at each process: `signoff sim signoff/lahtik.toml
+trim_range --corner C --samples 0 --at vdd=1.8 --at temp=27`; the tt run without --at; the first
+cut's comparator, lahtik_buf extracted; f at code 0 / code 63, kHz):
+
+| process | attempt | ratio | run A (second cut) |
+|---|---|---|---|
+| tt_27c_1v80 | 40.00 / 28.24 | 1.416 | |
+| ss_0c_1v50 | 36.68 / 26.49 | 1.385 | code 0: 31.7 |
+| ff_70c_1v95 | 43.35 / 30.07 | 1.442 | code 0: 45.0 |
+
+f(code 0) from ss to ff: 1.18 (run A 1.42). The ramps' share is 1.071 (f_split); the rest comes with
+the first cut's comparator, whose delays do not track (its tracking decision is another block's
+work). Against the rows, at sigma_f 2 % (3 sigma = 6 %): ss, code 0: 36.68 * 0.94 = 34.5 kHz,
+above 34.1 (design margin) and 32.768; ff, code 63: 30.07 * 1.06 = 31.9 kHz, under 32.768 but
+0.4 kHz above the 31.5 kHz margin (with sigma_f 2.4 % at ff, 32.2 kHz). At tt the trim lands near
+code 33 (f taken as A/(142 + code + 9.3) through the two figures). The loop is slower to simulate: 3.5-4.5 min
+a nominal trim_range run on one thread (about 2 min with the W = 0.42 natives, run A's estimate).
+Not run: trim_range with 40 samples, trim_step, temp_drift, supply, startup with this netlist.
