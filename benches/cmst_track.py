@@ -1,7 +1,7 @@
 """Post script of cmst_track: the decision's delay against the ramp it ends (design review round 2, T2).
 
 Columns of cmst_track.txt (wrdata: time, value pairs): out, vc, iu (1 V = 1 nA), i(vsic) (Ic, A), i(vsup),
-vg16, vt (the decision's V_trip node).
+vg16 (the second attempt's run also wrote vt, its V_trip node, which this cut's comparator lacks).
 
 For each whole cycle in the window (the last 150 us): the levels of vc where Ic crosses the nominal
 thresholds I_u and 2 I_u on the up ramp (mid-ramp: at out's edges Ic at the pin has spikes), the up
@@ -29,10 +29,10 @@ def main():
     if not os.path.isfile(path):
         sys.exit(f"cmst_track.py: {path} is missing")
     d = np.loadtxt(path)
-    if d.ndim != 2 or d.shape[1] < 14 or d.shape[0] < 100:
+    if d.ndim != 2 or d.shape[1] < 12 or d.shape[0] < 100:
         sys.exit(f"cmst_track.py: {path} has an unexpected shape {d.shape}")
     t = d[:, 0]
-    out, vc, iu, ic, isup, vg16, vt = (d[:, k] for k in (1, 3, 5, 7, 9, 11, 13))
+    out, vc, iu, ic, isup, vg16 = (d[:, k] for k in (1, 3, 5, 7, 9, 11))
     ic = 1e9 * ic  # nA
     vdd_est = float(np.max(out))
     w = t > t[-1] - 150e-6
@@ -108,7 +108,6 @@ def main():
     print(f"vc_min_v = {vc[w].min():.4f}")
     print(f"vc_max_v = {vc[w].max():.4f}")
     print(f"vg16_v = {vg16[w].mean():.4f}")
-    print(f"vtrip_v = {vt[w].mean():.4f}")
 
 
 if __name__ == "__main__":

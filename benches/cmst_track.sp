@@ -1,8 +1,8 @@
 Lahtik cmst_track: the decision's delay against the ramp it ends, in a loop with ideal steering
 * Block bench of the tracking decision (Revision 2, "Comparator"; design review round 2, T2). Not a row.
 * Written for the second attempt at the decision (docs/notes/lahtik_cmst_tracking_attempt2.spice, which
-* it measured: docs/notes/cmst_buf.md); it runs any lahtik_cmst with the same ports (v(xcm.vt), the
-* attempt's trip node, is saved where it exists).
+* it measured: docs/notes/cmst_buf.md); it runs any lahtik_cmst with the same ports (the attempt's run
+* also saved its trip node xcm.vt, which this cut's comparator does not have).
 * The comparator (lahtik_cmst) closes a loop with the real lahtik_bias (live, no DC operating point),
 * lahtik_vccs (Ic and vg16) and lahtik_cap at code 32, but with ideal steering: vc is charged by
 * 2 I_u while out is high and discharged by 3 I_u while out is low (K = 4, K_I = 1), I_u from a unit
@@ -52,10 +52,10 @@ cout out 0 10f
 + v(xbias.cy)={vdd-0.547} v(xbias.c3)={vdd-0.565} v(xbias.d4)=0.283 v(xcm.vbc)={vdd-0.88}
 + v(xcm.ncb)=0.47 v(vg16)=0.56 v(xvccs.b)=0.12 v(xvccs.d)=0.378 v(xvccs.vgx)=0.454
 + v(xvccs.td)=0.449 v(xbias.dt)=0 v(out)={vdd} v(vc)=0.12
-.save v(out) v(vc) v(iu) i(vsic) i(vsup) v(vg16) v(vz) v(xcm.vt)
+.save v(out) v(vc) v(iu) i(vsic) i(vsup) v(vg16) v(vz)
 .control
 set num_threads=1
 tran 0.05u 600u 0 0.2u
-wrdata cmst_track.txt v(out) v(vc) v(iu) i(vsic) i(vsup) v(vg16) v(xcm.vt)
+wrdata cmst_track.txt v(out) v(vc) v(iu) i(vsic) i(vsup) v(vg16)
 .endc
 .end
