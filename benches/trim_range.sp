@@ -1,33 +1,33 @@
 Lahtik trim_range: frequency at the slowest and the fastest trim code, before trim
 * At the corner's process, 27 C, 1.8 V, one mismatch sample a run. A settling run from the guessed
-* running state at code 0 (osc_guess.ctl, osc_settle.ctl) starts the measured run (.ic,
-* osc_fixture.inc): code 0 (fastest) to tchg = 75 us, then code 63 (slowest) to 185 us. Each window
-* holds one whole period of its code at least, down to 29 kHz at code 0 and 21 kHz at code 63
-* (the first clk edge within a period of the window's start closes the period that holds the
-* start or the change, then a whole period). The architecture's CI budget: a mismatch run at most
-* 1 minute on one thread. benches/trim_range.py prints trim_range.f_fastest_khz and
-* trim_range.f_slowest_khz from those whole periods.
+* running state at code 0 (osc_guess.ctl, osc_settle.ctl) gives the state from which two runs
+* restart (.ic, osc_fixture.inc): code 0 (fastest) for 75 us, then code 63 (slowest) for 105 us.
+* Each holds one whole period of its code at least, down to 28 kHz at code 0 and 20 kHz at code 63
+* (the first clk edge closes the period that holds the restart, then a whole period). Each code
+* restarts rather than switching within one run: 63 cells switched on while running dump their
+* gates' charge into vc and the period after took longer than the window (design failures, 29 and
+* 32). The architecture's CI budget: a mismatch run at most 1 minute on one thread.
+* benches/trim_range.py prints trim_range.f_fastest_khz and trim_range.f_slowest_khz from those
+* whole periods.
 .include osc_fixture.inc
-* trim pins: code 0 until tchg, then 63 (tchg past the end in the settling run)
-.param tchg=1
-vt0 trim0 0 pwl(0 0 {tchg} 0 {tchg+0.1u} {vdd})
-vt1 trim1 0 pwl(0 0 {tchg} 0 {tchg+0.1u} {vdd})
-vt2 trim2 0 pwl(0 0 {tchg} 0 {tchg+0.1u} {vdd})
-vt3 trim3 0 pwl(0 0 {tchg} 0 {tchg+0.1u} {vdd})
-vt4 trim4 0 pwl(0 0 {tchg} 0 {tchg+0.1u} {vdd})
-vt5 trim5 0 pwl(0 0 {tchg} 0 {tchg+0.1u} {vdd})
+.include trim_code.inc
 .control
 set num_threads=1
 set filetype=binary
 set tsettle = 100u
 set tc = 27
 .include osc_guess.ctl
+alterparam code = 0
 set settle_raw = trim_range_start.raw
 .include osc_settle.ctl
-alterparam tchg = 75u
 reset
 option temp=27
-tran 0.1u 185u
-write trim_range.raw
+tran 0.1u 75u
+write trim_range_c0.raw
+alterparam code = 63
+reset
+option temp=27
+tran 0.1u 105u
+write trim_range_c63.raw
 .endc
 .end

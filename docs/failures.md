@@ -547,6 +547,14 @@ reason". Cause: a row measured at one corner needs its own reason, and "as above
 one. Fix: the reason says why (vz is set by the natives' geometry; its corners are lahtik_bias's
 rows in signoff/lahtik.toml).
 
+## 32. trim_range gave no figure for 4 of its first ss samples: one clk edge at code 63 (CI run of commit 5d03ca2, ss_0c_1v50 at 27 C, 1.8 V)
+With the code switched from 0 to 63 inside one run at 75 us, the window 75-185 us held a single
+rising clk edge in samples 3, 8, 9 and 16 at ss. Cause: as in 29, the 63 trim cells switched on while
+running dump their gates' charge into vc (about 2.3 pC against C*V_h of about 0.5 pC), and the
+period that holds the change stretched past the window; the extracted lahtik_steer had also made
+the loop about 3 % slower. Fix: code 0 and code 63 each restart from the settling run's end state
+(75 and 105 us), as trim_step does.
+
 # lahtik_cmst tracking decision, first attempt (docs/notes/cmst_buf.md)
 
 ## D1. Tracking decision: cmst_delay found no threshold, the bias had not started (cmst_delay, tt, first run on the real lahtik_bias)
