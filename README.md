@@ -8,8 +8,10 @@ turns the capacitor voltage into a current, and a current-mode Schmitt trigger c
 current with I2 and I1 + I2, so the swing V_h = I1/g_m16 tracks the charge current and the
 reference current cancels from the period; the frequency goes as mu_n*phi_t of the native. A
 6-bit capacitor trim and an enable are pins; power-down opens every native branch. This is the
-second cut (issue 7, Revision 2 of the architecture): every block on transistors, the output buffer
-drawn, the other leaves schematic; no period model, clock-qualify logic or datasheet yet.
+second cut (issue 7, Revision 2 of the architecture): every block on transistors; lahtik_buf,
+lahtik_steer, lahtik_cap and lahtik_bias drawn (the oscillator's benches simulate the extracted buf
+and steer), lahtik_vccs and lahtik_cmst schematic; no period model, clock-qualify logic or datasheet
+yet.
 
 ```
              en ──┬──────────────┬──────────────┬───────────────┐
@@ -29,39 +31,49 @@ drawn, the other leaves schematic; no period model, clock-qualify logic or datas
 
 ## Results
 
-Figures of the second cut: the blocks schematic, lahtik_buf extracted from its layout. Every row
-figure comes from `signoff run signoff/lahtik.toml` on the files of commit 121f90d ("run A" in the
-notes: this session, 2026-12-24, 19:20-20:18 UTC, on a working tree of the same files; the CI run
-below reran it on a fresh clone and printed the same figures). Corners: tt 27 C 1.8 V, ss 0 C 1.5 V, ff 70 C 1.95 V and the new
-ff 0 C 1.5 V (ff0); rows with `at` run at those temperatures or supplies at the corner's process.
-"no figure" is a bench that gave none (its cause in the pending list): a miss of the bench, listed.
+Figures of the second cut: the blocks schematic, lahtik_steer and lahtik_buf extracted from their
+layouts. Every row figure comes from "run B": `.ci/run` on a fresh clone of commit 5d03ca2
+(2026-12-25, 00:10-00:54 UTC, PATH of the system directories, no HOME), which ran `signoff run` on
+every configuration. Corners: tt 27 C 1.8 V, ss 0 C 1.5 V, ff 70 C 1.95 V and ff 0 C 1.5 V (ff0);
+rows with `at` run at those temperatures or supplies at the corner's process. The first session's
+figures ("run A", commit 121f90d: steer schematic, the benches' old settles) are in the block notes
+and the closing note of that stop; rows that gave no figure there (temp_drift, supply, trim_step and
+startup at some corners) have one at every corner now.
 
 | row | limit | tt | ss | ff | ff0 | status |
 |---|---|---|---|---|---|---|
-| freq_after_trim (%) | <= 0.5 | 0.063 (code 25) | 3.92 (code 0) | 0.037 (code 60) | - | unmet at ss (pending) |
-| typical_frequency (%, own row) | <= 0.5 | 0.063 | - | - | - | met |
-| trim_covers_low (kHz, slowest code, mean + 3 sigma) | <= 32.768 | 29.30 | 24.69 | 35.06 | - | unmet at ff (pending) |
-| trim_covers_high (kHz, fastest code, mean - 3 sigma) | >= 32.768 | 35.78 | 29.90 | 41.00 | - | unmet at ss (pending) |
-| trim_step (%) | <= 0.8 | 0.606 | no figure | 0.750 | - | bench miss at ss (pending) |
-| temp_drift (%) | <= 2 | no figure | no figure | 3.85 | - | unmet (pending) |
-| supply_sensitivity (%/V) | <= 1 | 18.65 | no figure | 12.90 | no figure | unmet (pending) |
-| supply_current (nA) | <= 330 | 294.7 | - | - | - | met |
+| freq_after_trim (%) | <= 0.5 | 0.023 (code 18) | 7.51 (code 0) | 0.187 (code 53) | - | unmet at ss (pending) |
+| typical_frequency (%, own row) | <= 0.5 | 0.023 | - | - | - | met |
+| trim_covers_low (kHz, slowest code, mean + 3 sigma) | <= 32.768 | 28.36 | 23.92 | 33.95 | - | unmet at ff (pending) |
+| trim_covers_high (kHz, fastest code, mean - 3 sigma) | >= 32.768 | 34.45 | 29.13 (34 of 40 samples) | 39.36 | - | unmet at ss (pending) |
+| trim_step (%) | <= 0.8 | 0.589 | 0.632 | 0.610 | - | met |
+| temp_drift (%) | <= 2 | 4.89 | 6.74 | 5.61 | - | unmet (pending) |
+| supply_sensitivity (%/V) | <= 1 | 19.13 | 24.02 | 13.85 | 13.62 | unmet (pending) |
+| supply_current (nA) | <= 330 | 314.3 | - | - | - | met |
 | power_down_current (nA) | <= 20 | - | - | 0.54 | - | met |
-| startup_periods | <= 16 | 12 | no figure | no figure | no figure | bench misses (pending) |
-| startup_time (us) | <= 1000 | 326.5 | no figure | no figure | no figure | bench misses (pending) |
-| bias_reaches_operating_point | 0.99-1.01 | 1.00031 | 1.00026 | 1.00001 | 1.00001 | met (ff0 was 0.034) |
+| startup_periods | <= 16 | 12 | 12 | 9 | 14 | met |
+| startup_time (us) | <= 1000 | 339.4 | 384.0 | 236.8 | 316.3 | met |
+| bias_reaches_operating_point | 0.99-1.01 | 1.00031 | 1.00026 | 1.00001 | 1.00001 | met |
 | bias_startup_disconnects (nA) | <= 1 | 1.3e-5 | 1.0e-6 | 2.3e-4 | 3.2e-6 | met |
 | bias_loop_stable (dB) | >= 3 | 5.83 | 5.79 | 5.96 | 5.76 | met |
 | model_agreement, cycle_jitter | | not built | | | | pending (next issue) |
 | logic_bench, logic_reset, logic_routed, logic_setup_slack, logic_hold_slack, logic_derate | | not built | | | | pending (next issue) |
-| buf_clk_edge (ns, own row of the drawn buffer) | <= 100 | 3.99 | 9.59 | 4.90 | - | met (signoff/lahtik_buf.toml: DRC clean, LVS matched) |
 
-Supply current by block (current, run A, tt): bias 54.5, steer 115.5, cmst 78.5, vccs 21.5, buffer
-24.6 (extracted), cap 0.1 nA; 294.7 nA in all (the architecture's shares 45/60/70/60/30/0, target 260).
+Drawn leaves, each judged whole by its own configuration of kind analog (run B: SIGNOFF PASS for
+each, with DRC clean in Magic and KLayout, LVS matched, extraction and a planted layout fault
+caught): lahtik_buf (713.8 um2; row buf_clk_edge), lahtik_cap (18,211 um2; C at code 0 and 63),
+lahtik_steer (5,857.9 um2; I_dis/I_ch and I_ch), lahtik_bias (24,185 um2; I_u and vz of the leaf
+alone). lahtik_vccs, lahtik_cmst and the whole lahtik_osc are not drawn (signoff/pending, `layout`).
 
-Sigma of frequency over 40 samples (run A): 1.9 % tt, 1.9 % ss, 2.4-3.0 % ff (target 1.2 %). The
-untrimmed frequency now spreads from 31.7 kHz (ss) to 45.0 kHz (ff) at code 0, wider than the
-trim's span (1.444): the price of M16's lower overdrive, which is the temperature mechanism.
+Supply current by block (current, run B, tt): bias 54.5, steer 129.6 (extracted), cmst 79.6, vccs
+21.5, buffer 29.0 (extracted), cap 0.1 nA; 314.3 nA in all (the architecture's shares
+45/60/70/60/30/0, target 260).
+
+Sigma of frequency over 40 samples (run B): 1.7-1.8 % tt, 1.6-1.8 % ss, 2.4-2.9 % ff (target
+1.2 %). The untrimmed frequency spreads from 30.3 kHz (ss) to about 43 kHz (ff) at code 0, wider
+than the trim's span (about 1.39 in f): the f_split bench traces the ramps' share to the beta of
+the W = 0.42 native segment; a first attempt at it (W = 1.26 natives) is recorded, not merged
+(docs/notes/vccs_cap.md, section 8).
 
 Block benches of this issue (`signoff sim signoff/lahtik.toml BENCH --corner C`, schematic; the
 block notes hold every figure):
@@ -76,7 +88,8 @@ block notes hold every figure):
 | R6 | mirrors | I_ch, I_dis against a cascoded unit: at most 0.053 %/V, their ratio at most 0.060 %/V (first cut 9.1 %/V) |
 | case 4, T7 | g16_temp, cap_cv | vc 0.083-0.219 V at every corner and 0-70 C (level no longer follows the native's threshold); C-V slope 6-11 %/V at 1.5 V (target 1 %/V, open) |
 | T1 | jitter sum on paper, noise | 0.456 % estimate with the first cut's comparator; 0.114 % on paper with every lever of T1, 0.090 % with a 10 us decision |
-| T2 | cmst_delay, trim/supply/temp_drift at tt | first attempt (recorded, not merged): supply 1.55 %/V and temp_drift 1.59 % at tt, but trim at code 1 and 127 nA |
+| T2 | cmst_delay, cmst_track, trim/supply/temp_drift at tt | this cut's comparator: weighted delay 3.90 us, 14.9 % of the ramp at tt (cmst_track). First attempt (recorded, not merged): supply 1.55 %/V and temp_drift 1.59 % at tt, but trim at code 1 and 127 nA. Second attempt (recorded, not merged): 2.56 us and 66.4 nA at tt, supply 2.14 %/V at tt in the loop, but its share of the ramp moves 1.6 %/V, 2.4 points over 0-70 C and 5.9-11.6 % over process (cmst_track) |
+| case 2 | f_split (27 C, 1.8 V, each process) | the ramps' process spread 1.357 from ss to ff, carried by the beta of the W = 0.42 native (width 11 % by corner); first attempt (W = 1.26 natives: 1.071, ramps within 1.9 % over 0-70 C at every corner) recorded, not merged: about 2,090 native segments double the loop's computing time |
 
 ## Tools
 
@@ -100,16 +113,17 @@ oscillator bench settles (tools/osc_guess.py, from runs of the osc_state bench);
 change to a block's slow nodes.
 
 CI: `.ci/run` makes a virtual environment in build/venv (apt python3-venv), installs numpy, scipy,
-matplotlib and pytest there, puts it first on PATH and runs `make test`; it was checked with a PATH
-of the system directories only and a HOME that does not exist. The CI log prints each bench's time
-(tools/bench_times.py). Run A took 58 minutes (its spec check 3161 s, with other simulations on the
-machine for its first half). The CI run of commit 121f90d (`.ci/run` on a fresh clone under /work,
-2026-12-24 from 20:23 UTC, PATH of the system directories, no HOME) took 2946 s (49 minutes; spec check 2658 s, the planted circuit fault 257 s, pytest 49
-passed) and ended rc 0: SIGNOFF OPEN for lahtik (6 of 22 rows met, every miss on the pending list,
-figures equal to run A's) and SIGNOFF PASS for lahtik_buf. Both are over the 30-minute
-budget: this cut's oscillator simulates at about 0.23 s per microsecond of simulated time (about
-1,100 native segments), and trim_range's 120 runs are about 15,000 core-seconds of it. Not met;
-the causes and what was cut are in the design failure notes ("CI took 59 minutes against 30").
+matplotlib and pytest there, puts it first on PATH and runs `make test`; it is run with a PATH of
+the system directories only and a HOME that does not exist. The CI log prints each bench's time
+(tools/bench_times.py). Run B (`.ci/run` on a fresh clone of commit 5d03ca2 under /work, PATH of the
+system directories, no HOME) took 2609 s (43.5 minutes; the spec check 2199 s) and ended rc 0:
+SIGNOFF OPEN for lahtik (lock passed, 9 of 22 rows met, every miss on the pending list, the planted
+circuit fault caught) and SIGNOFF PASS for lahtik_buf, lahtik_cap, lahtik_steer and
+lahtik_bias_drawn. Over the 30-minute budget (49 minutes at the first session's CI): trim_range's
+120 runs are 9,428 core-seconds and every oscillator bench takes 3.7-9.4 minutes a corner on a full
+machine; the benches already simulate the least that gives whole periods, and the rest is the
+loop's device count (about 1,100 native segments). Not met; listed as `ci_time` in the pending
+list. The final CI run of this stop is in the closing note.
 
 ## Layout of the repository
 
