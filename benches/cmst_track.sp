@@ -1,7 +1,7 @@
 Lahtik cmst_track: the decision's delay against the ramp it ends, in a loop with ideal steering
 * Block bench of the tracking decision (Revision 2, "Comparator"; design review round 2, T2). Not a row.
 * Written for the second attempt at the decision (docs/notes/lahtik_cmst_tracking_attempt2.spice, which
-* it measured: docs/notes/cmst_buf.md); it runs any lahtik_cmst with the same ports (the attempt's run
+* it measured: the lahtik_cmst note); it runs any lahtik_cmst with the same ports (the attempt's run
 * also saved its trip node xcm.vt, which this cut's comparator does not have).
 * The comparator (lahtik_cmst) closes a loop with the real lahtik_bias (live, no DC operating point),
 * lahtik_vccs (Ic and vg16) and lahtik_cap at code 32, but with ideal steering: vc is charged by

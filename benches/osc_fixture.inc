@@ -21,12 +21,14 @@ ven en 0 pwl(0 {vdd*en0} {ten} {vdd*en0} {ten+tren} {vdd} {toff} {vdd} {toff+0.1
 * bias chains are set by .ic from parameters: by default their power-down values, so the first run
 * (en low, rising at ten) is a start-up from power-down (startup, power_down). A measurement deck sets
 * them instead to a guessed running state with en high (en0 = 1), runs a settling transient, feeds its
-* end back (alterparam ic_* = the node voltages at its end, reset), and every later run starts there,
+* state back (alterparam ic_* = the node voltages at its last rising crossing of vc through 0.12 V,
+* reset; osc_settle.ctl), and every later run starts there,
 * with out high and vc at 0.12 V (a charging state at every corner), and the comparator's decision
 * node b high with it: vc = 0.12 V lies inside the hysteresis, where both states of the comparator
 * are DC solutions, and from out alone the restart fell into the other one at random (a glitch that
-* left the first periods up to 0.7 % long: design failures, 28). Post scripts check that the
-* reference current has settled in every run they measure.
+* left the first periods up to 0.7 % long: design failures, "Restarts fell into the comparator's
+* other state at random"). Post scripts check that the reference current has settled in every run
+* they measure.
 .param icd_vbp=0 ic_vz=0 ic_y=0 ic_x=0 ic_g3=0 ic_s=0 icd_cy={vdd} icd_c3={vdd} ic_d4={vdd}
 .param icd_vbc=0 ic_ncb=0 ic_g=0
 .param ic_vg16=0 ic_b=0 ic_d=0 ic_vgx=0 ic_td=0 ic_dt=0

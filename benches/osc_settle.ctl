@@ -1,15 +1,17 @@
 * osc_settle.ctl: a settling run, included in a deck's .control block. From the state now in the
 * .ic parameters (osc_guess.ctl, or an earlier settling run's end), the oscillator runs $tsettle at
-* temperature $tc (tmax 1 us: only its end state is used), is written to $settle_raw, and its state
+* temperature $tc (tmax 1 us: only its state near the end is used), is written to $settle_raw, and its state
 * at the last time vc rose through 0.12 V (charging, out high: the phase at which every run starts,
 * osc_fixture.inc) is fed back into the .ic parameters, so that every later run starts there
 * (a state taken at another phase restarted vg16 some 28 mV off, M16's gate being coupled to its
-* channel, and the first period came out 1.3 % long: design failures, 26). R7: no DC operating
+* channel, and the first period came out 1.3 % long: design failures,
+* "The first period after each restart came out 1.3 % long"). R7: no DC operating
 * point is trusted. The deck sets tsettle, tc and settle_raw first; the reset before each later
 * run restores the netlist's temperature, so each run sets its own.
 * The settling run keeps the fixture's reltol 1e-4: at 1e-3 (0.14 against 0.23 s of computing per
 * simulated us) its periods scattered by 4 % and it settled to a state whose reference sat 0.5 %
-* off the one at 1e-4 (design failures, 27).
+* off the one at 1e-4 (design
+* failures, "Settling runs at reltol 1e-3 settled to the wrong state").
 reset
 option temp=$tc
 tran 0.1u $tsettle 0 1u

@@ -5,8 +5,8 @@ Lahtik trim_range: frequency at the slowest and the fastest trim code, before tr
 * Each holds one whole period of its code at least, down to 28 kHz at code 0 and 20 kHz at code 63
 * (the first clk edge closes the period that holds the restart, then a whole period). Each code
 * restarts rather than switching within one run: 63 cells switched on while running dump their
-* gates' charge into vc and the period after took longer than the window (design failures, 29 and
-* 32). The architecture's CI budget: a mismatch run at most 1 minute on one thread.
+* gates' charge into vc and the period after took longer than the window (design failures,
+* "trim_step read 1.03 % at ss" and "trim_range gave no figure for 4 of its first ss samples"). The architecture's CI budget: a mismatch run at most 1 minute on one thread.
 * benches/trim_range.py prints trim_range.f_fastest_khz and trim_range.f_slowest_khz from those
 * whole periods.
 .include osc_fixture.inc

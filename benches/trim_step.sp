@@ -6,11 +6,12 @@ Lahtik trim_step: frequency at the codes that bound every step, one run a code
 * free); a step at a higher code is smaller, so code 63 is not run. Each code restarts rather than
 * switching within one run: a group switched on while running dumps its gate's charge (tied to vdd
 * while off) into vc, about 0.6 pC for 16 cells against C*V_h = 0.5 pC, and the periods after it
-* moved 0.7 % for several periods (design failures, 29); a restart solves the cells' gates with vc.
+* moved 0.7 % for several periods (design failures,
+* "trim_step read 1.03 % at ss"); a restart solves the cells' gates with vc.
 * benches/trim_step.py takes the whole period after the one that holds the restart (one at
 * least, down to 25 kHz) and prints trim_step.max_step_pct, the largest step between those
 * neighbours. The runs step at most 0.05 us (at 0.1 us about one period in twenty came out 0.5 %
-* short in the first cut: docs/failures.md, "trim_step read 0.925 % at ss").
+* short in the first cut: design failures, "trim_step read 0.925 % at ss").
 .include osc_fixture.inc
 .include trim_code.inc
 .control

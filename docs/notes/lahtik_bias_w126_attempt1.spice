@@ -1,6 +1,6 @@
 * Recorded first attempt at the process spread of the frequency (issue 7): lahtik_bias with its natives on a
 * W = 1.26 segment. NOT the product's netlist (spice/lahtik_bias.spice is); kept so that the next attempt starts
-* from it. Figures and why it was not merged: docs/notes/vccs_cap.md, section 8, and docs/notes/bias.md.
+* from it. Figures and why it was not merged: the lahtik_vccs and lahtik_cap sizing note, section 8, and the lahtik_bias note.
 * lahtik_bias: zero-Vt self-biased current source (SBCS) of the Lahtik sleep clock.
 * After Camacho-Galeano et al. (self-cascode reference) with the native-device level shift of the
 * mobility-compensated oscillator paper (Fig. 4). All natives share one gate, vz.

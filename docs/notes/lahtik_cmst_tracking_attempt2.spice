@@ -1,6 +1,7 @@
 * Recorded second attempt at the tracking decision of lahtik_cmst (design review round 2, T2), issue 7.
 * NOT the product's netlist (spice/lahtik_cmst.spice is); kept so that the next attempt starts from it.
-* Figures and why it was not merged: docs/notes/cmst_buf.md, "Revision 2, tracking decision: second attempt".
+* Figures and why it was not merged: the lahtik_cmst note, "Revision 2, tracking decision: second
+* attempt".
 * lahtik_cmst: current-mode Schmitt trigger of the Lahtik sleep clock, with a tracking integrating decision
 * (issue 7, Revision 2 "Comparator"; second attempt at design review round 2, T2).
 * Sizing: docs/notes/cmst_buf.md, "Revision 2, tracking decision: second attempt".

@@ -1,6 +1,7 @@
 * Recorded first attempt at the process spread of the frequency (issue 7): lahtik_vccs with M16 on a W = 1.26
 * segment and Mg at I_u/20. NOT the product's netlist (spice/lahtik_vccs.spice is); kept so that the next attempt
-* starts from it. Figures and why it was not merged: docs/notes/vccs_cap.md, section 8.
+* starts from it. Figures and why it was not merged: the lahtik_vccs and lahtik_cap
+* sizing note, section 8.
 * lahtik_vccs: turns the capacitor voltage vc into the current Ic that the Schmitt trigger compares
 * (the paper's M13 and M16), and makes vg16, the gate of M16 (Revision 2, temperature).
 *   Ic: vc drives only the gate of the native follower M13; M16, a native stack in triode from s to b,

@@ -73,7 +73,7 @@ Sigma of frequency over 40 samples (run B): 1.7-1.8 % tt, 1.6-1.8 % ss, 2.4-2.9 
 1.2 %). The untrimmed frequency spreads from 30.3 kHz (ss) to about 43 kHz (ff) at code 0, wider
 than the trim's span (about 1.39 in f): the f_split bench traces the ramps' share to the beta of
 the W = 0.42 native segment; a first attempt at it (W = 1.26 natives) is recorded, not merged
-(docs/notes/vccs_cap.md, section 8).
+(lahtik_vccs and lahtik_cap sizing note, section 8).
 
 Block benches of this issue (`signoff sim signoff/lahtik.toml BENCH --corner C`, schematic; the
 block notes hold every figure):

@@ -549,8 +549,9 @@ rows in signoff/lahtik.toml).
 
 ## 32. trim_range gave no figure for 4 of its first ss samples: one clk edge at code 63 (CI run of commit 5d03ca2, ss_0c_1v50 at 27 C, 1.8 V)
 With the code switched from 0 to 63 inside one run at 75 us, the window 75-185 us held a single
-rising clk edge in samples 3, 8, 9 and 16 at ss. Cause: as in 29, the 63 trim cells switched on while
-running dump their gates' charge into vc (about 2.3 pC against C*V_h of about 0.5 pC), and the
+rising clk edge in samples 3, 8, 9 and 16 at ss. Cause: as in "trim_step read 1.03 % at ss", the 63
+trim cells switched on while running dump their gates' charge into vc (about 2.3 pC against
+C*V_h of about 0.5 pC), and the
 period that holds the change stretched past the window; the extracted lahtik_steer had also made
 the loop about 3 % slower. Fix: code 0 and code 63 each restart from the settling run's end state
 (75 and 105 us), as trim_step does.
@@ -580,7 +581,7 @@ us) on top of the fast comparison, and the overshoot of vc during it weighs 5/3 
 capacitor's C0 (142 cells) leaves no room for it. Fix: C_d one cell (integrator about 0.33 us);
 the lasting fix is a pre-threshold (the decision starts before the threshold) or a smaller C0.
 
-# lahtik_cmst tracking decision, second attempt (docs/notes/cmst_buf.md; recorded, not merged)
+# lahtik_cmst tracking decision, second attempt (lahtik_cmst note; recorded, not merged)
 
 ## D4. b chattered at the pre-threshold and each chatter restarted the integration (scratch run of cmst_delay's coarse ramp, tt)
 With the reference switched by out, nothing gave b hysteresis: on the 0.2 nA/us ramp the stage-1/follower

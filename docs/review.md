@@ -17,18 +17,18 @@ blocks were redesigned (block notes in docs/notes/).
 | R4 crowbar current of slow edges | `current` prints each block's share | see the README's supply_current row (run A) |
 | R5 trim reach against the mismatch spread | `trim_range` at 40 samples a corner (rows trim_covers_low/high) | unmet at ss (high) and ff (low), run B: sigma_f 1.6-2.9 %; the process spread dominates (case 2) |
 | R6 supply in the current ratios | block bench `mirrors` (I_ch, I_dis, their ratio against vdd, against a cascoded unit probe) | met for the steering block's own part: I_ch 0.006-0.007 %/V, I_dis 0.007-0.053 %/V, I_dis/I_ch at most 0.060 %/V at the four corners (mirrors, docs/notes/steer_figures.md); the absolute currents follow the reference (1.0-5.8 %/V with the first cut's bias) |
-| R7 benches that start from a DC operating point pass a dead bias | every operating point is the end of a settling transient (benches/osc_settle.ctl); post scripts exit non-zero unless the reference is alive and settled; planted fault `cut_startup` | in place; the fault now opens the start-up kick's switch (Mks) and fails bias_reaches_operating_point (current_ratio 1.25e-4 at tt, scratch copy; run B runs it at every corner and catches it). Restarts of the benches now start from guessed states by process and temperature (tools/osc_guess.py) at a consistent phase, with the comparator's decision node held (design failures, 25-29) |
+| R7 benches that start from a DC operating point pass a dead bias | every operating point is the end of a settling transient (benches/osc_settle.ctl); post scripts exit non-zero unless the reference is alive and settled; planted fault `cut_startup` | in place; the fault now opens the start-up kick's switch (Mks) and fails bias_reaches_operating_point (current_ratio 1.25e-4 at tt, scratch copy; run B runs it at every corner and catches it). Restarts of the benches now start from guessed states by process and temperature (tools/osc_guess.py) at a consistent phase, with the comparator's decision node held (design failures, "Settles from the typical state ..." to "trim_step read 1.03 % at ss") |
 | R8 jitter budget's largest term | block bench `noise` | 0.456 % with the new steering block (charge term 0.076 %), first cut's comparator; the sum on paper reaches 0.114 % with every lever of T1 and 0.090 % only with a 10 us decision too (docs/notes/cmst_buf.md, jitter_sum.py). cycle_jitter is the model's row (next issue) |
 | R9 clock-qualify counter | not built (next issue) | not built |
 | R10 CI time; off-switch leakage | CI's time in the README; cap_cv's leakage at code 0 and 63 | leakage met: 0.0001-0.044 nA at every corner (cap_cv, gmin 1e-15). CI time unmet: run B 43.5 minutes against 30 (README, pending `ci_time`) |
 | case 1 clk_ok at power-up with en high | the logic's bench (next issue) | not built |
-| case 2 trim reach against the spread | `trim_range`, the 31.5 / 34.1 kHz design targets; `f_split` (the ramps' process spread at 27 C, 1.8 V, term by term) | unmet: the untrimmed frequency spreads 1.42 from ss to ff against a trim of about 1.39; f_split traces the ramps' 1.357 to the beta of the W = 0.42 native segment (its width moves 11 % by corner) shared by I_u and g16. Attempt 1 (W = 1.26 natives: 1.071, temperature law better) recorded, not merged: it doubles the loop's computing time (docs/notes/vccs_cap.md, section 8) |
+| case 2 trim reach against the spread | `trim_range`, the 31.5 / 34.1 kHz design targets; `f_split` (the ramps' process spread at 27 C, 1.8 V, term by term) | unmet: the untrimmed frequency spreads 1.42 from ss to ff against a trim of about 1.39; f_split traces the ramps' 1.357 to the beta of the W = 0.42 native segment (its width moves 11 % by corner) shared by I_u and g16. Attempt 1 (W = 1.26 natives: 1.071, temperature law better) recorded, not merged: it doubles the loop's computing time (lahtik_vccs and lahtik_cap sizing note, section 8) |
 | case 3 the jitter sum's crossing weights | the noise bench's estimate uses them; the model (next issue) | estimate only |
 | case 4 swing against the capacitor's window | `g16_temp` (window), `cap_cv` | level fixed (0.083-0.101 V bottom, 0.187-0.219 V top at every corner and 0-70 C); flatness open (R1) |
 | T1 jitter levers do not reach 0.1 % | jitter sum on paper (docs/notes/cmst_buf.md), noise bench | analysed: 0.114 % with every named lever, 0.090 % with a 10 us decision as well; not built (the decision is T2's); attempts: README |
-| T2 tracking comparator | `cmst_delay` (delays from the nominal thresholds, weighted delay), `cmst_track` (the decision's weighted delay over the ramp time, in a loop with ideal steering, any corner, supply, temperature) | not in this cut. Attempt 1 (first session): supply 1.55 %/V at tt but trim at code 1 and 127 nA. Attempt 2 (this session, `docs/notes/lahtik_cmst_tracking_attempt2.spice`): weighted delay 2.56 us and 66.4 nA at tt, supply 2.14 %/V at tt in the loop, but its share of the ramp moves 1.6 %/V, 2.4 points over 0-70 C and 5.9-11.6 % over process (cmst_track), which widens the trim's process spread (trim at ff code 63, 9.43 % off): recorded, not merged (docs/notes/cmst_buf.md) |
-| T3 temperature mechanism | `g16_temp` (ramps alone at 0/27/70 C, each corner), `temp_drift` | built: vg16 = vz - (V_GS,std - V_GS,lvt) + b (docs/notes/vccs_cap.md); ramps alone -0.76 / -1.85 % tt, -0.09 / -2.42 % ss, -3.60 / +1.28 % ff at 0 / 70 C (g16_temp); the whole oscillator (run B): temp_drift 4.89 / 6.74 / 5.61 % at tt / ss / ff; a W = 1.26 attempt brought the ramps within 1.9 % at every corner, recorded, not merged (docs/notes/vccs_cap.md, section 8) |
-| T4 sigma of V_x and the split of sigma_f | `bias_mismatch` (40 samples, tt), `vh_mismatch` (40 samples, tt), `trim_range` | sigma(V_x)/V_x 0.47 % (target 0.5 %; first cut 1.33 %); sigma(V_h) from the VCCS 1.1 %; sigma_f of the whole oscillator (run B): temp_drift 4.89 / 6.74 / 5.61 % at tt / ss / ff; a W = 1.26 attempt brought the ramps within 1.9 % at every corner, recorded, not merged (docs/notes/vccs_cap.md, section 8) |
+| T2 tracking comparator | `cmst_delay` (delays from the nominal thresholds, weighted delay), `cmst_track` (the decision's weighted delay over the ramp time, in a loop with ideal steering, any corner, supply, temperature) | not in this cut. Attempt 1 (first session): supply 1.55 %/V at tt but trim at code 1 and 127 nA. Attempt 2 (this session, `docs/notes/lahtik_cmst_tracking_attempt2.spice`): weighted delay 2.56 us and 66.4 nA at tt, supply 2.14 %/V at tt in the loop, but its share of the ramp moves 1.6 %/V, 2.4 points over 0-70 C and 5.9-11.6 % over process (cmst_track), which widens the trim's process spread (trim at ff code 63, 9.43 % off): recorded, not merged (lahtik_cmst note) |
+| T3 temperature mechanism | `g16_temp` (ramps alone at 0/27/70 C, each corner), `temp_drift` | built: vg16 = vz - (V_GS,std - V_GS,lvt) + b (docs/notes/vccs_cap.md); ramps alone -0.76 / -1.85 % tt, -0.09 / -2.42 % ss, -3.60 / +1.28 % ff at 0 / 70 C (g16_temp); the whole oscillator (run B): temp_drift 4.89 / 6.74 / 5.61 % at tt / ss / ff; a W = 1.26 attempt brought the ramps within 1.9 % at every corner, recorded, not merged (lahtik_vccs and lahtik_cap sizing note, section 8) |
+| T4 sigma of V_x and the split of sigma_f | `bias_mismatch` (40 samples, tt), `vh_mismatch` (40 samples, tt), `trim_range` | sigma(V_x)/V_x 0.47 % (target 0.5 %; first cut 1.33 %); sigma(V_h) from the VCCS 1.1 %; sigma_f of the whole oscillator (run B): temp_drift 4.89 / 6.74 / 5.61 % at tt / ss / ff; a W = 1.26 attempt brought the ramps within 1.9 % at every corner, recorded, not merged (lahtik_vccs and lahtik_cap sizing note, section 8) |
 | T5 supply of the reference | `bias_char` (I_u at fixed V_SD, each corner) | 0.32 / 0.44 / 0.23 / 0.37 %/V at tt / ss / ff / ff 0 C (limit 0.4 %/V: missed at ss; first cut 8.8 %/V at ff) |
 | T6 charge sharing at the steering switches | block bench `steer_step` (step of vc at each turnaround, 1.5 and 1.95 V) | 0.06-0.59 mV (target 0.5 mV: missed at ss 1.5 V, 0.59, and ff 70 C 1.95 V, 0.59); first cut about 7 and 5 mV; the sink's 40 nA feed from vdd is gone, but the never-stopping sink is fed from a native replica of vc (about 37 nA) |
 | T7 swing level follows the native's threshold | `g16_temp` (bottom and top per corner), `mirrors` (the sink at 0.08 V) | level fixed by a replica follower (b); bottom 0.083 V at ff against the sink's 0.08 V: the sink carries 5-6 % less at 0.08 V than at 0.2 V (weak-inversion knee) |
