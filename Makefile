@@ -26,14 +26,29 @@ test: pytest pending layout signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn leaves' configurations run on one core each beside the oscillator's (lahtik.toml, on
+# every core), whose mismatch and corner runs keep the machine busy: the leaves' DRC, LVS and
+# extraction are single-threaded and would otherwise add their whole time to CI's. Each log is
+# printed whole, in order, after its run; any verdict that is not 0 fails the target.
+LEAF_CONFIGS = $(filter-out signoff/lahtik.toml signoff/%.limits.toml,$(wildcard signoff/*.toml))
+
 signoff:
-	@set -e; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
+	@set -e; mkdir -p build/ci; rm -f build/ci/*.status; pids=""; \
+	for config in $(LEAF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  echo "== signoff run $$config"; status=0; signoff run $$config || status=$$?; \
-	  $(PYTHON) tools/bench_times.py build/signoff/$$name || status=1; \
-	  [ $$status -eq 0 ] || exit $$status; \
-	done
+	  ( status=0; signoff run $$config -j 1 > build/ci/$$name.log 2>&1 || status=$$?; \
+	    $(PYTHON) tools/bench_times.py build/signoff/$$name >> build/ci/$$name.log 2>&1 || status=1; \
+	    echo $$status > build/ci/$$name.status ) & pids="$$pids $$!"; \
+	done; \
+	echo "== signoff run signoff/lahtik.toml"; status=0; signoff run signoff/lahtik.toml || status=$$?; \
+	$(PYTHON) tools/bench_times.py build/signoff/lahtik || status=1; \
+	wait $$pids; \
+	for config in $(LEAF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config (one core, beside lahtik.toml)"; cat build/ci/$$name.log; \
+	  leaf=$$(cat build/ci/$$name.status 2>/dev/null || echo 1); [ "$$leaf" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 # the drawn leaves, from the kit's device generators (build/layout/CELL.mag and .gds; never committed)
 layout:

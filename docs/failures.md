@@ -556,6 +556,36 @@ period that holds the change stretched past the window; the extracted lahtik_ste
 the loop about 3 % slower. Fix: code 0 and code 63 each restart from the settling run's end state
 (75 and 105 us), as trim_step does.
 
+## 33. CI still over 30 minutes: the loop's cost is its device evaluations, and every cheaper setting moved the period (scratch runs of this session, tt, 27 C, 1.8 V)
+Third attempt at the CI budget (the first cut's CI 59 minutes, the second session's cuts 49, run B
+43.5). Measured on trim_range's nominal deck at tt (`signoff sim ... trim_range --corner
+tt_27c_1v80 --samples 0`, 54 s alone on the machine: 280 us simulated) and on its 150-us settle
+(tmax 0.1 us, eight variants side by side, `rusage all`): 6,783 circuit equations for 1,136
+devices (the kit's models add their internal nodes), 4.7 Newton iterations an accepted time point,
+a fifth to a third of the points rejected by truncation error, and 73 % of the time in loading the
+devices (about 1.8 ms an iteration, alone). So the cost is the simulated time times the device count, as entry 15
+found, and what was left to try was the settings and the windows:
+- Options (time against the base's 37.3 s, the two first whole periods against 27.696 / 27.688 us):
+  itl4 = 40 identical (no step fails on Newton); vntol 1e-5 -7 %, periods +0.03 / +0.05 %; abstol
+  1e-11 -6 %; gmin 1e-11 -7 %, +0.62 / +0.16 %; chgtol 1e-13 -21 %, +0.21 / +0.27 %; trtol 20 -22 %,
+  +1.00 / +0.33 %; gear +3 %; bypass = 1 cut the load time but moved the periods -0.20 / -0.09 %.
+  None kept: each that saves time moves the period by more than the 0.03 % that two successive
+  periods agree to.
+- tmax 1 us in the measuring runs: 2,016 time points instead of 3,355 but the same time (56 against
+  54 s: more iterations a point), and f 0.42 / 0.49 % high at codes 0 / 63. Not kept.
+- Ending each run at the clk edge it needs (ngspice `stop when` breakpoints, resumed at each edge):
+  50 against 54 s, but code 0 read 36.151 against 36.096 kHz (+0.15 %): the resume at the first
+  edge perturbs the period that starts there. Not kept.
+- Restarting in the discharge (vc falling through 0.15 V, out and b low) so that the first edge
+  comes after 0.25 of a period instead of 0.85: windows of 50 and 65 us instead of 75 and 105, 48 s,
+  but code 0 read 36.205 kHz (+0.30 %) and code 63 26.529 (-0.10 %) against the validated restart
+  (entry 26). Not kept; the charging-phase restart stays.
+- Kept: the drawn leaves' configurations run on one core each beside the oscillator's (Makefile,
+  target signoff) instead of after it (lahtik_buf alone with -j 1: 24 s).
+What is left is the loop's device count (about 980 native segments: M16's 440 and the reference's
+490); fewer segments change the design (mismatch area, the reference's W/L), so ci_time stays in
+the pending list with the final CI run's figure.
+
 # lahtik_cmst tracking decision, first attempt (docs/notes/cmst_buf.md)
 
 ## D1. Tracking decision: cmst_delay found no threshold, the bias had not started (cmst_delay, tt, first run on the real lahtik_bias)
