@@ -568,7 +568,8 @@ found, and what was left to try was the settings and the windows:
 - Options (time against the base's 37.3 s, the two first whole periods against 27.696 / 27.688 us):
   itl4 = 40 identical (no step fails on Newton); vntol 1e-5 -7 %, periods +0.03 / +0.05 %; abstol
   1e-11 -6 %; gmin 1e-11 -7 %, +0.62 / +0.16 %; chgtol 1e-13 -21 %, +0.21 / +0.27 %; trtol 20 -22 %,
-  +1.00 / +0.33 %; gear +3 %; bypass = 1 cut the load time but moved the periods -0.20 / -0.09 %.
+  +1.00 / +0.33 %; gear +3 %; bypass = 1 (run alone afterwards, so its time is not comparable) moved the periods
+  -0.20 / -0.09 %.
   None kept: each that saves time moves the period by more than the 0.03 % that two successive
   periods agree to.
 - tmax 1 us in the measuring runs: 2,016 time points instead of 3,355 but the same time (56 against
