@@ -2,11 +2,14 @@
 * One unit cell everywhere: a pfet_01v8_lvt gate (W=3 L=1, about 23 fF at V_SG 1.3-1.9 V) whose
 * gate is joined to the timing node vc by its own NMOS switch (W=0.42 L=1) and tied to vdd by its
 * own PMOS (pfet_01v8_hvt W=0.42 L=1) when off. An on switch adds its channel (about 4.8 fF, gate at vdd) to vc, so every unit
-* carries its switch: C(code) = (142 + code)*C_cell exactly (a group with one switch gave steps that
+* carries its switch: C(code) = (122 + code)*C_cell exactly (a group with one switch gave steps that
 * were not binary: docs/failures.md).
-* C0 = 142 cells with their switches on (gate at vdd), so the first step C_cell/(143 C_cell) is
-* 1/143 = 0.70 % (limit 0.8 %) and the span (142+63)/142 = 1.444 (design review, second
-* round, case 2). Code 0 is the fastest.
+* C0 = 122 cells with their switches on (gate at vdd). Drawn, vc's own wiring adds about 0.35 pF at
+* every code and each cell about 2.7 fF (lahtik_cap's configuration, cap_c: 4.025 pF at code 0 and
+* 5.945 pF at code 63 extracted, against 3.474 and 5.244 pF here), so the first step is 0.757 % of C
+* (limit 0.8 %) and the span 1.477 as drawn; on this schematic alone they would be 1/123 = 0.81 %
+* and 1.516. C0 was 142 cells until the array was drawn: its wiring put C 15 % over (docs/notes/layout.md).
+* Code 0 is the fastest.
 * Window (design review, round 2, case 4): vc swings about 0.07-0.20 V (lahtik_vccs holds the
 * bottom near 0.07-0.09 V at every corner and temperature; V_h about 0.1 V); source, drain and bulk
 * of every capacitor at vdd, so at 1.5 V, ss, 0 C its channel stays in strong inversion (|Vt| about
@@ -48,8 +51,8 @@ xsn vc t g vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.4
 xsp g t vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
 .ends lahtik_cap_unit
 .subckt lahtik_cap vdd vss vc trim0 trim1 trim2 trim3 trim4 trim5
-* C0: 142 cells, switches always on, no ties (never off)
-xc0 vdd vss vc lahtik_cap_c0 m=142
+* C0: 122 cells, switches always on, no ties (never off)
+xc0 vdd vss vc lahtik_cap_c0 m=122
 * trim bit k: 2^k unit cells
 xu0 vdd vss vc trim0 lahtik_cap_unit m=1
 xu1 vdd vss vc trim1 lahtik_cap_unit m=2
