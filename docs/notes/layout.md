@@ -102,7 +102,18 @@ With both leaves extracted at C0 = 142 (a scratch copy of signoff/lahtik.toml wi
 keys, `signoff sim ... trim --corner tt_27c_1v80`, this session) the trim search ends at code 0,
 2.09 % slow (schematic: code 25, 0.063 %), so C0 must come down before the capacitor's layout key
 goes in. That choice is the capacitor's owner's; the array follows by one number (`cap_c0` at the top of
-the script), and the rows' windows, in pF, follow the schematic's new values. Earlier drawings of this session: a track a group (entry 21: +21 %, span 1.492), the tie
+the script), and the rows' windows, in pF, follow the schematic's new values.
+
+**C0 = 122 cells (2026-12-25).** Done: `cap_c0` is 122 and spice/lahtik_cap.spice holds m=122, so
+the array is 9 x 21 (185 active places and 4 spares) in its dummy ring, 16,838 um2
+(`signoff run signoff/lahtik_cap.toml -j 2`: SIGNOFF PASS, DRC clean in Magic and KLayout, LVS
+matched, the planted fault caught). cap_c at tt: 3.474 / 5.244 pF on the schematic, 4.025 / 5.945
+pF extracted (+15.9 / +13.4 %; the rows' windows moved with them), so the drawn first step is
+0.757 % of C and the span 1.477 (1.444 at C0 = 142 on the schematic). The leaf's layout key is in
+signoff/lahtik.toml: every oscillator bench simulates the extracted capacitor. Trim at tt with the
+extracted capacitor and steering leaf (`signoff sim signoff/lahtik.toml trim --corner tt_27c_1v80`,
+same day): code 17, 0.0031 % off 32.768 kHz (the schematic capacitor at C0 = 142: code 18,
+0.023 %, run B). Earlier drawings of this session: a track a group (entry 21: +21 %, span 1.492), the tie
 beside the capacitor (6.1 um a column, 26,963 um2, +19.7 %), tracks the leaf's whole width
 (18,418 um2, +16.8 %). The planted fault
 (`tests/faults/cap_trim_bit_slip.patch`, bit 3's trim net typed as trim2) fails LVS.
