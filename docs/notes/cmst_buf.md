@@ -124,6 +124,28 @@ of the copies'), and flicker noise, which weighs more as B falls. On paper, then
 reached within 330 nA with this architecture's levers alone; the row stands unmet until the noise
 bench and a transient-noise run measure the built decision.
 
+### Transient-noise check of the estimate's band (block bench cmst_trnoise)
+`signoff sim signoff/lahtik.toml cmst_trnoise --corner tt_27c_1v80` (2026-12-25, the first cut's
+comparator, stand-in bias, reltol 1e-4): an ideal triangle of Ic with the loop's slopes at tt
+(0.95 nA/us up, 1.43 nA/us down), 60 cycles, once clean and once with a white current of
+1e-26 A^2/Hz added to Ic by a trnoise source (samples every 50 ns, rndseed 11); each noisy decision
+is paired with the clean one of its cycle (decisions read on clk; out itself, a starved stage, can
+pause near mid-rail for tens of ns).
+
+| crossing | t_d (clean) | rms jitter | estimate sqrt(S_I/(2 t_d))/s | ratio | clean scatter |
+|---|---|---|---|---|---|
+| top (clk falls) | 1.524 us | 74.5 ns | 60.3 ns | 1.24 | 18.7 ns |
+| bottom (clk rises) | 1.606 us | 65.4 ns | 39.0 ns | 1.68 | 2.5 ns |
+
+With 60 crossings each ratio is known to about +-18 % (the clean run's own scatter, from the
+integration, takes the top ratio to about 1.16 if it is independent of the noisy run's). Reading:
+the decision's noise band is B = 1/(2 t_d) at the top within the run's accuracy, but about 2.8 times
+that at the bottom, where the comparator reacts faster to the start of the excess than its whole
+delay suggests. So the noise bench's comparator term (0.45 % with t_d = 1 us for both crossings) is
+low: the bottom crossings weigh 1.7 times more. The band is the model's to take from this bench
+(next issue); the row cycle_jitter stays the model's. At the default reltol 1e-3 the clean run's top
+decisions scattered by 34 ns and the ratios read 1.32 / 1.60.
+
 ## Sizing of the tracking decision (paper, not built)
 
 Integrating decision: from a pre-threshold I_th − δ, the difference Ic − (I_th − δ) is integrated
