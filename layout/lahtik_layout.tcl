@@ -35,7 +35,7 @@ set out [file normalize build/layout]
 # the folder is this script's alone: every run draws its leaves from nothing
 file mkdir $out
 cd $out
-foreach leaf {lahtik_cap lahtik_steer lahtik_buf lahtik_bias} {
+foreach leaf {lahtik_cap lahtik_steer lahtik_buf lahtik_bias lahtik_osc} {
     if {![info exists ::env(LAHTIK_LEAVES)] || [string trim $::env(LAHTIK_LEAVES)] eq "" || $leaf in $::env(LAHTIK_LEAVES)} {
         file delete -force $leaf.mag $leaf.gds
     }
@@ -815,12 +815,129 @@ proc draw_bias {} {
     gds write lahtik_bias.gds
 }
 
+# ===========================================================================================
+# lahtik_osc: the six leaves in two rows about a channel of metal3 lines, one a net
+# (spice/lahtik_osc.spice). Drawn from the leaves' cells (build/layout/LEAF.mag, drawn first).
+# Each leaf port's own metal3 track runs on past its leaf's nearer side edge (a leaf's tracks each
+# have a height of their own, so the run crosses no other net's metal3), to a via3 in the gap
+# beside the leaf; a metal4 line runs from there down (upper row) or up (lower row) to the net's
+# line in the channel, with a via3 onto it. The leaves use no metal above metal3, so the metal4
+# lines cross them and the channel's other lines freely; no two metal4 lines share an x where
+# their heights overlap. The channel's order keeps the full swings (out, clk) apart from the
+# timing node vc and the comparator's input ic, with the rails between them. Ports of the top
+# (vdd vss en trim0..trim5 clk) are labelled on their channel lines at the left end.
+# ===========================================================================================
+set osc_rows {{lahtik_cap lahtik_vccs lahtik_buf} {lahtik_bias lahtik_steer lahtik_cmst}}
+set osc_lines {trim5 trim4 trim3 trim2 trim1 trim0 en vz vbp vg16 vc vdd ic vss out clk}
+array set osc_rename {lahtik_buf,in out}
+# via3 (0.32 contact area) with a metal4 pad of 0.36 and a metal3 pad 0.44 along the track (metal3
+# beyond the contact area by 0.06 in one direction: via3.5)
+proc via3 {x y} {
+    rect metal3 [expr {$x-0.22}] [expr {$y-0.18}] [expr {$x+0.22}] [expr {$y+0.18}]
+    rect metal4 [expr {$x-0.18}] [expr {$y-0.18}] [expr {$x+0.18}] [expr {$y+0.18}]
+    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+# a leaf's bounding box and ports, in um of its own cell: {llx lly urx ury} {name x y ...}
+proc leaf_ports {leaf} {
+    load $leaf
+    select top cell
+    set bb {}
+    foreach v [box values] { lappend bb [expr {$v*0.005}] }
+    set ports {}
+    for {set i [port first]} {$i >= 0} {set i [port $i next]} {
+        set n [port $i name]
+        findlabel $n
+        lassign [box values] x1 y1 x2 y2
+        lappend ports $n [expr {($x1+$x2)*0.0025}] [expr {($y1+$y2)*0.0025}]
+    }
+    return [list $bb $ports]
+}
+proc draw_osc {} {
+    global osc_rows osc_lines osc_rename
+    foreach row $osc_rows { foreach leaf $row { set info($leaf) [leaf_ports $leaf] } }
+    load lahtik_osc
+    # the channel: one line a net at 0.7 um pitch, from y = 0 down
+    set n [llength $osc_lines]
+    set i 0
+    foreach net $osc_lines { set line($net) [expr {-0.7*$i}]; incr i }
+    set ch_top 2.0
+    set ch_bot [expr {-0.7*($n-1) - 2.0}]
+    set verts {}
+    set x0 0.0
+    foreach row $osc_rows up {1 0} {
+        set x $x0
+        foreach leaf $row {
+            lassign $info($leaf) bb ports
+            lassign $bb llx lly urx ury
+            set cx [expr {($llx+$urx)/2.0}]
+            set nl 0; set nr 0
+            foreach {p px py} $ports { if {$px < $cx} { incr nl } else { incr nr } }
+            # the left gap holds its ports' via3s and lines, 0.7 um apart, 1.5 um from either side
+            set gl [expr {$nl ? 3.0 + 0.7*($nl+3) : 0.0}]
+            set gr [expr {3.0 + 0.7*($nr+3)}]
+            set X [expr {$x + $gl}]
+            set Y [expr {$up ? $ch_top + 3.0 : $ch_bot - 3.0 - ($ury - $lly)}]
+            box [um $X] [um $Y] [um $X] [um $Y]
+            getcell $leaf
+            set ox [expr {$X - $llx}]; set oy [expr {$Y - $lly}]
+            set kl 0; set kr 0
+            foreach {p px py} $ports {
+                set net [expr {[info exists osc_rename($leaf,$p)] ? $osc_rename($leaf,$p) : $p}]
+                if {![info exists line($net)]} { error "lahtik_osc: $leaf port $p has no channel line" }
+                set ax [expr {$ox + $px}]; set ay [expr {$oy + $py}]
+                set yl $line($net)
+                if {$px < $cx} {
+                    set vx [expr {$X - 1.5 - 0.7*$kl}]; incr kl
+                    rect metal3 [expr {$vx-0.22}] [expr {$ay-0.18}] $ax [expr {$ay+0.18}]
+                } else {
+                    set vx [expr {$ox + $urx + 1.5 + 0.7*$kr}]; incr kr
+                    rect metal3 $ax [expr {$ay-0.18}] [expr {$vx+0.22}] [expr {$ay+0.18}]
+                }
+                set ya [expr {min($ay,$yl)}]; set yb [expr {max($ay,$yl)}]
+                # no other metal4 line within 0.7 um in x where the heights overlap
+                foreach v $verts {
+                    lassign $v ux uya uyb
+                    if {abs($ux - $vx) < 0.69 && $uya < $yb + 0.5 && $ya < $uyb + 0.5} {
+                        error "lahtik_osc: metal4 lines of $leaf $p and another meet at x = $vx"
+                    }
+                }
+                lappend verts [list $vx $ya $yb]
+                via3 $vx $ay
+                via3 $vx $yl
+                rect metal4 [expr {$vx-0.15}] $ya [expr {$vx+0.15}] $yb
+                lappend reach($net) $vx
+            }
+            set x [expr {$X + ($urx - $llx) + $gr}]
+        }
+    }
+    # the channel's lines, each from its first via3 to its last (the top's ports from x = -2)
+    foreach net $osc_lines {
+        if {![info exists reach($net)]} { error "lahtik_osc: net $net reaches no leaf" }
+        set xa [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.22}]
+        # at least 0.72 um long (met3.6, as a leaf's tracks)
+        set xb [expr {max([tcl::mathfunc::max {*}$reach($net)] + 0.22, $xa + 0.72)}]
+        if {$net in {vdd vss en clk trim0 trim1 trim2 trim3 trim4 trim5}} { set xa [expr {min($xa, -2.0)}] }
+        rect metal3 $xa [expr {$line($net)-0.18}] $xb [expr {$line($net)+0.18}]
+        if {$net in {vdd vss en clk trim0 trim1 trim2 trim3 trim4 trim5}} {
+            pin $net [expr {$xa + 0.18}] $line($net)
+        } else {
+            # inner nets get a label (not a port) so that the extracted netlist keeps their names
+            box [um [expr {$xa+0.08}]] [um [expr {$line($net)-0.1}]] [um [expr {$xa+0.28}]] [um [expr {$line($net)+0.1}]]
+            label $net FreeSans 0.1um 0 0 0 c metal3
+        }
+    }
+    save lahtik_osc
+    gds write lahtik_osc.gds
+}
+
 # LAHTIK_LEAVES (make layout LEAVES="lahtik_cap ..."): draw only these leaves (a planted fault's
 # copy draws only its own; the capacitor alone takes about a minute)
 set leaves {lahtik_cap lahtik_steer lahtik_buf lahtik_bias}
 if {[info exists ::env(LAHTIK_LEAVES)] && [string trim $::env(LAHTIK_LEAVES)] ne ""} { set leaves $::env(LAHTIK_LEAVES) }
 foreach leaf $leaves {
     if {[catch {draw_[string range $leaf 7 end]} err]} { puts "LAYOUT ERROR: $err\n$::errorInfo"; quit -noprompt }
+    # the generator's device cells too, so that lahtik_osc can load each leaf's .mag whole
+    writeall force
     puts "LAYOUT $leaf drawn"
 }
 quit -noprompt
