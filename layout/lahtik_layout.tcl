@@ -35,7 +35,7 @@ set out [file normalize build/layout]
 # the folder is this script's alone: every run draws its leaves from nothing
 file mkdir $out
 cd $out
-foreach leaf {lahtik_cap lahtik_steer lahtik_buf lahtik_bias} {
+foreach leaf {lahtik_cap lahtik_steer lahtik_buf lahtik_bias lahtik_vccs} {
     if {![info exists ::env(LAHTIK_LEAVES)] || [string trim $::env(LAHTIK_LEAVES)] eq "" || $leaf in $::env(LAHTIK_LEAVES)} {
         file delete -force $leaf.mag $leaf.gds
     }
@@ -167,6 +167,11 @@ proc pin {net x y} {
     box [um [expr {$x-0.1}]] [um [expr {$y-0.1}]] [um [expr {$x+0.1}]] [um [expr {$y+0.1}]]
     label $net FreeSans 0.1um 0 0 0 c metal3
     port make
+}
+# a label naming an internal net (not a port)
+proc tag {net x y} {
+    box [um [expr {$x-0.1}]] [um [expr {$y-0.1}]] [um [expr {$x+0.1}]] [um [expr {$y+0.1}]]
+    label $net FreeSans 0.1um 0 0 0 c metal3
 }
 
 # ===========================================================================================
@@ -384,7 +389,9 @@ proc band {y upper lower pnets nnets {gap 0.9} {upper2 {}}} {
 # tracks, spines and port labels of a leaf whose devices span X1..X2
 # FIRST and LAST: nets whose spines stand first and last, an empty slot after the first and before
 # each of the last
-proc finish {x1 x2 ports {first {}} {last {}}} {
+# TAGS: internal nets named by a label (no port) on their first track, so the extracted netlist
+# keeps the names that the benches read (.ic, .save, meas)
+proc finish {x1 x2 ports {first {}} {last {}} {tags {}}} {
     global track
     set nets {}
     foreach {ch cnets} $::chans { foreach n $cnets { if {$n ni $nets && $n ne "-"} { lappend nets $n } } }
@@ -423,6 +430,11 @@ proc finish {x1 x2 ports {first {}} {last {}}} {
     foreach p $ports {
         foreach {ch cnets} $::chans {
             if {$p in $cnets} { pin $p [expr {$tend($ch,$p) - 0.18}] $track($ch,$p); break }
+        }
+    }
+    foreach t $tags {
+        foreach {ch cnets} $::chans {
+            if {$t in $cnets} { tag $t [expr {$tend($ch,$t) - 0.18}] $track($ch,$t); break }
         }
     }
     set ::nchan 0
@@ -815,9 +827,105 @@ proc draw_bias {} {
     gds write lahtik_bias.gds
 }
 
+# ===========================================================================================
+# lahtik_vccs: M13 and its replicas Mf, Mg common-centroid, M16's two strings symmetric
+# (spice/lahtik_vccs.spice)
+# ===========================================================================================
+# Band 1: the copies of vbp (xif, xpt) side by side, the load mirror (xla, xlb) side by side; in
+# the lower row the pair (xma std 32/8, xmb lvt 8/8) side by side in the same orientation, the
+# tail mirror (xtd, xtt), Mg's sink (xgs2, xgs), Ms, the switch, the inverter and the clamps.
+# Band 2: the six W=6 native strings of M13, Mf and Mg (eight segments each, a dummy finger at
+# either end of each stack) in a 2 x 3 common-centroid array, f 13 g over g 13 f, with a one-finger
+# W=6 native dummy at each end of both rows: Mf's, Mg's and M13's centroids all sit at the array's
+# centre, and every string has native strings of the same size on its sides.
+# Bands 3-6: M16, two strings of 220 W=0.42 segments, each as four stacks of 55 (+ two dummy end
+# fingers) on one vertical line, in the rows a b | b a | a b | b a (upper | lower of each band):
+# both strings' centroids at the same point, and each sees the same gradient.
+proc draw_vccs {} {
+    global devbox
+    load lahtik_vccs -silent
+    set up1 {
+        {xif pfet_01v8 3 20 vdd fc vbp}
+        {xpt pfet_01v8 3 20 vdd td vbp}
+        {xla pfet_01v8 4 16 vdd da da}
+        {xlb pfet_01v8 4 16 vdd vgx da}
+        {xifc pfet_01v8_lvt 2 1 fc d vbp}
+        {xip pfet_01v8 0.42 0.5 vdd enb en}
+    }
+    set lo1 {
+        {xma nfet_01v8 32 8 p da vz}
+        {xmb nfet_01v8_lvt 8 8 p vgx vgx}
+        {xtt nfet_01v8 2 8 vss p td}
+        {xtd nfet_01v8 2 8 vss td td}
+        {xgs2 nfet_01v8 1 12 vss gsm td}
+        {xgs nfet_01v8 1 12 gsm vg16 td}
+        {xms nfet_01v8_lvt 4 8 vss b d}
+        {xge nfet_01v8 1 0.5 vdd gd en}
+        {xin nfet_01v8 0.42 0.5 vss enb en}
+        {xcs nfet_01v8 0.42 0.5 vss s enb}
+        {xcb nfet_01v8 0.42 0.5 vss b enb}
+        {xcd nfet_01v8 0.42 0.5 vss d enb}
+        {xct nfet_01v8 0.42 0.5 vss td enb}
+        {xcx nfet_01v8 0.42 0.5 vss vgx enb}
+        {xcg nfet_01v8 0.42 0.5 vss vg16 enb}
+    }
+    # the replicas: {name type w l s d g nf}, NF = 8 segments + 2 dummy end fingers
+    set up2 {
+        {xdu0 nfet_03v3_nvt 6 0.9 vss vss vss}
+        {xmfa nfet_03v3_nvt 6 0.9 b d vss 10}
+        {xm13a nfet_03v3_nvt 6 0.9 s ic vc 10}
+        {xmga nfet_03v3_nvt 6 0.9 vg16 gd vgx 10}
+        {xdu1 nfet_03v3_nvt 6 0.9 vss vss vss}
+    }
+    set lo2 {
+        {xdl0 nfet_03v3_nvt 6 0.9 vss vss vss}
+        {xmgb nfet_03v3_nvt 6 0.9 vg16 gd vgx 10}
+        {xm13b nfet_03v3_nvt 6 0.9 s ic vc 10}
+        {xmfb nfet_03v3_nvt 6 0.9 b d vss 10}
+        {xdl1 nfet_03v3_nvt 6 0.9 vss vss vss}
+    }
+    # M16: string a s -> ma1 -> ma2 -> ma3 -> b, string b s -> mb1 -> mb2 -> mb3 -> b
+    set m16 {
+        {{xm16a1 nfet_03v3_nvt 0.42 0.9 s ma1 vg16 57} {xm16b1 nfet_03v3_nvt 0.42 0.9 s mb1 vg16 57}}
+        {{xm16b2 nfet_03v3_nvt 0.42 0.9 mb1 mb2 vg16 57} {xm16a2 nfet_03v3_nvt 0.42 0.9 ma1 ma2 vg16 57}}
+        {{xm16a3 nfet_03v3_nvt 0.42 0.9 ma2 ma3 vg16 57} {xm16b3 nfet_03v3_nvt 0.42 0.9 mb2 mb3 vg16 57}}
+        {{xm16b4 nfet_03v3_nvt 0.42 0.9 mb3 b vg16 57} {xm16a4 nfet_03v3_nvt 0.42 0.9 ma3 b vg16 57}}
+    }
+    lassign [lay_row $up1 0] ue un ux
+    lassign [lay_row $lo1 0] le ln lx
+    set xmax [expr {max($ux, $lx)}]
+    set xc [expr {$xmax/2.0}]
+    if {"vss" ni $un} { lappend un vss }
+    set y [band 0 $ue $le $un $ln]
+    set y [expr {$y - 1.2}]
+    # the replicas' band: vc (M13's gate, the capacitor's node) with an empty slot either side
+    lassign [lay_row $up2 0 $xc] ue un ux
+    lassign [lay_row $lo2 0 $xc] le ln lx
+    set un [concat [lsearch -all -inline -not $un vc] - vc -]
+    set ln [concat - vc - [lsearch -all -inline -not $ln vc]]
+    set y [band $y $ue $le $un $ln]
+    set y [expr {$y - 1.2}]
+    set xmax [expr {max($xmax, $ux, $lx)}]
+    foreach e [concat $up2 $lo2] { if {[lindex $e 7] ne ""} { nat_ends [lindex $e 0] [lindex $e 3] } }
+    foreach pair $m16 {
+        lassign $pair eu el
+        lassign [lay_row [list $eu] 0 $xc] ue un ux
+        lassign [lay_row [list $el] 0 $xc] le ln lx
+        lappend un vss; lappend ln vss
+        set y [band $y $ue $le $un $ln]
+        set y [expr {$y - 1.2}]
+        set xmax [expr {max($xmax, $ux, $lx)}]
+        nat_ends [lindex $eu 0] [lindex $eu 3]
+        nat_ends [lindex $el 0] [lindex $el 3]
+    }
+    finish 0 $xmax {vdd vss en vbp vc vz ic vg16} {vc} {} {b d vgx td s p da gd fc enb gsm}
+    save lahtik_vccs
+    gds write lahtik_vccs.gds
+}
+
 # LAHTIK_LEAVES (make layout LEAVES="lahtik_cap ..."): draw only these leaves (a planted fault's
 # copy draws only its own; the capacitor alone takes about a minute)
-set leaves {lahtik_cap lahtik_steer lahtik_buf lahtik_bias}
+set leaves {lahtik_cap lahtik_steer lahtik_buf lahtik_bias lahtik_vccs}
 if {[info exists ::env(LAHTIK_LEAVES)] && [string trim $::env(LAHTIK_LEAVES)] ne ""} { set leaves $::env(LAHTIK_LEAVES) }
 foreach leaf $leaves {
     if {[catch {draw_[string range $leaf 7 end]} err]} { puts "LAYOUT ERROR: $err\n$::errorInfo"; quit -noprompt }
