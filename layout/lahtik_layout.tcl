@@ -125,6 +125,11 @@ proc dev {name type pol w l x y side} {
         set pad($name,g1) [list [expr {$ox + (1 - ($nf+1)/2.0)*$pitch}] $yg]
         set pad($name,gn) [list [expr {$ox + ($nf - ($nf+1)/2.0)*$pitch}] $yg]
         set pad($name,g) [list [expr {$ox + ($nf/2 - ($nf+1)/2.0)*$pitch}] $yg]
+        # a stack listed in ::nat_plain has no dummy fingers: s and d are its end pads
+        if {[info exists ::nat_plain] && $name in $::nat_plain} {
+            set pad($name,s) $pad($name,e0)
+            set pad($name,d) $pad($name,e1)
+        }
     }
     return [lindex $devbox($name) 2]
 }
@@ -697,6 +702,13 @@ proc nat_ends {n l} {
         rect metal2 [expr {min($xe,$xi)-0.07}] [expr {$yd-0.07}] [expr {max($xe,$xi)+0.07}] [expr {$yd+0.07}]
     }
 }
+# a stack without dummy fingers (::nat_plain): the strap over all its gates
+proc nat_strap {n l} {
+    global pad
+    set hw [expr {$l/2.0 - 0.02}]
+    lassign $pad($n,g1) xg1 yg; lassign $pad($n,gn) xgn -
+    rect metal1 [expr {$xg1 - $hw}] [expr {$yg-0.115}] [expr {$xgn + $hw}] [expr {$yg+0.115}]
+}
 # place the entries of a row left to right from X0 (0.6 um apart, 2.4 um either side of a pfet
 # with its own well: n-wells of different nets stand 1.27 um apart, nwell.2a); each entry
 # {name type w l s d g ?nf?}; returns {entries-with-centres nets x-end}
@@ -833,11 +845,15 @@ proc draw_bias {} {
 # ===========================================================================================
 # Band 1: the copies of vbp (xif, xpt) side by side, the load mirror (xla, xlb) side by side; in
 # the lower row the pair (xma std 32/8, xmb lvt 8/8) side by side in the same orientation, the
-# tail mirror (xtd, xtt), Mg's sink (xgs2, xgs), Ms, the switch, the inverter and the clamps.
-# Band 2: the six W=6 native strings of M13, Mf and Mg (eight segments each, a dummy finger at
-# either end of each stack) in a 2 x 3 common-centroid array, f 13 g over g 13 f, with a one-finger
+# tail mirror (xtt, xtd), Ms and Mg's sink (xgs2, xgs). xma, one W=32 finger as in the schematic
+# (the kit bins on the finger's width), makes that row 34 um tall; the small devices go to band 2
+# so that the leaf is no wider than band 1's upper row.
+# Band 2: the six W=6 native strings of M13, Mf and Mg (eight segments each on one diffusion,
+# no dummy fingers: see below) in a 2 x 3 common-centroid array, f 13 g over g 13 f, with a one-finger
 # W=6 native dummy at each end of both rows: Mf's, Mg's and M13's centroids all sit at the array's
-# centre, and every string has native strings of the same size on its sides.
+# centre, and every string has native strings of the same size on its sides. The switch, the
+# inverter and the clamps follow in the lower row. vc and ic have a track in the upper channel
+# only, reached by both of M13's strings through one line each.
 # Bands 3-6: M16, two strings of 220 W=0.42 segments, each as four stacks of 55 (+ two dummy end
 # fingers) on one vertical line, in the rows a b | b a | a b | b a (upper | lower of each band):
 # both strings' centroids at the same point, and each sees the same gradient.
@@ -857,9 +873,28 @@ proc draw_vccs {} {
         {xmb nfet_01v8_lvt 8 8 p vgx vgx}
         {xtt nfet_01v8 2 8 vss p td}
         {xtd nfet_01v8 2 8 vss td td}
+        {xms nfet_01v8_lvt 4 8 vss b d}
         {xgs2 nfet_01v8 1 12 vss gsm td}
         {xgs nfet_01v8 1 12 gsm vg16 td}
-        {xms nfet_01v8_lvt 4 8 vss b d}
+    }
+    # the replicas: {name type w l s d g nf}, eight segments, no dummy end fingers: a W=6 dummy
+    # finger is a 25 fF MOS capacitor on its string's end node (ic, s, vg16, gd, b, d), and the
+    # two on ic slowed the oscillator by 2 % (docs/failures.md); every string has the same ends,
+    # so their edges shift M13, Mf and Mg alike
+    set ::nat_plain {xmfa xm13a xmga xmgb xm13b xmfb}
+    set up2 {
+        {xdu0 nfet_03v3_nvt 6 0.9 vss vss vss}
+        {xmfa nfet_03v3_nvt 6 0.9 b d vss 8}
+        {xm13a nfet_03v3_nvt 6 0.9 s ic vc 8}
+        {xmga nfet_03v3_nvt 6 0.9 vg16 gd vgx 8}
+        {xdu1 nfet_03v3_nvt 6 0.9 vss vss vss}
+    }
+    set lo2 {
+        {xdl0 nfet_03v3_nvt 6 0.9 vss vss vss}
+        {xmgb nfet_03v3_nvt 6 0.9 vg16 gd vgx 8}
+        {xm13b nfet_03v3_nvt 6 0.9 s ic vc 8}
+        {xmfb nfet_03v3_nvt 6 0.9 b d vss 8}
+        {xdl1 nfet_03v3_nvt 6 0.9 vss vss vss}
         {xge nfet_01v8 1 0.5 vdd gd en}
         {xin nfet_01v8 0.42 0.5 vss enb en}
         {xcs nfet_01v8 0.42 0.5 vss s enb}
@@ -868,21 +903,6 @@ proc draw_vccs {} {
         {xct nfet_01v8 0.42 0.5 vss td enb}
         {xcx nfet_01v8 0.42 0.5 vss vgx enb}
         {xcg nfet_01v8 0.42 0.5 vss vg16 enb}
-    }
-    # the replicas: {name type w l s d g nf}, NF = 8 segments + 2 dummy end fingers
-    set up2 {
-        {xdu0 nfet_03v3_nvt 6 0.9 vss vss vss}
-        {xmfa nfet_03v3_nvt 6 0.9 b d vss 10}
-        {xm13a nfet_03v3_nvt 6 0.9 s ic vc 10}
-        {xmga nfet_03v3_nvt 6 0.9 vg16 gd vgx 10}
-        {xdu1 nfet_03v3_nvt 6 0.9 vss vss vss}
-    }
-    set lo2 {
-        {xdl0 nfet_03v3_nvt 6 0.9 vss vss vss}
-        {xmgb nfet_03v3_nvt 6 0.9 vg16 gd vgx 10}
-        {xm13b nfet_03v3_nvt 6 0.9 s ic vc 10}
-        {xmfb nfet_03v3_nvt 6 0.9 b d vss 10}
-        {xdl1 nfet_03v3_nvt 6 0.9 vss vss vss}
     }
     # M16: string a s -> ma1 -> ma2 -> ma3 -> b, string b s -> mb1 -> mb2 -> mb3 -> b
     set m16 {
@@ -899,14 +919,24 @@ proc draw_vccs {} {
     set y [band 0 $ue $le $un $ln]
     set y [expr {$y - 1.2}]
     # the replicas' band: vc (M13's gate, the capacitor's node) with an empty slot either side
-    lassign [lay_row $up2 0 $xc] ue un ux
-    lassign [lay_row $lo2 0 $xc] le ln lx
-    set un [concat [lsearch -all -inline -not $un vc] - vc -]
-    set ln [concat - vc - [lsearch -all -inline -not $ln vc]]
+    # (both rows from x = 0: the array's columns line up; the switch, the inverter and the clamps
+    # follow in the lower row)
+    lassign [lay_row $up2 0] ue un ux
+    lassign [lay_row $lo2 0] le ln lx
+    # M13's two strings stand in the same column, so their s, vc and ic lines share one x: the
+    # lower string's run straight on to the upper channel's tracks, and vc (the capacitor's node)
+    # and ic (the comparator's input) need no track in the lower channel and no spine; s, vc and
+    # ic at the bottom of the upper channel, an empty slot either side of vc and ic
+    set rest {}
+    foreach n $un { if {$n ni {vc ic s}} { lappend rest $n } }
+    set un [concat $rest s - vc - ic]
+    set rest {}
+    foreach n $ln { if {$n ni {vc ic s}} { lappend rest $n } }
+    set ln [concat - $rest]
     set y [band $y $ue $le $un $ln]
     set y [expr {$y - 1.2}]
     set xmax [expr {max($xmax, $ux, $lx)}]
-    foreach e [concat $up2 $lo2] { if {[lindex $e 7] ne ""} { nat_ends [lindex $e 0] [lindex $e 3] } }
+    foreach e [concat $up2 $lo2] { if {[lindex $e 7] ne ""} { nat_strap [lindex $e 0] [lindex $e 3] } }
     foreach pair $m16 {
         lassign $pair eu el
         lassign [lay_row [list $eu] 0 $xc] ue un ux
@@ -919,6 +949,7 @@ proc draw_vccs {} {
         nat_ends [lindex $el 0] [lindex $el 3]
     }
     finish 0 $xmax {vdd vss en vbp vc vz ic vg16} {vc} {} {b d vgx td s p da gd fc enb gsm}
+    unset ::nat_plain
     save lahtik_vccs
     gds write lahtik_vccs.gds
 }
