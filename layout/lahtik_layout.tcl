@@ -2,8 +2,8 @@
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #        layout/lahtik_layout.tcl   (from the project's root; `make layout`)
 # Writes build/layout/CELL.mag and CELL.gds for each drawn leaf (lahtik_cap, lahtik_steer,
-# lahtik_buf, lahtik_bias; LAHTIK_LEAVES="..." draws only those named). Nothing here is committed
-# output. lahtik_buf is drawn by the scheme below; lahtik_cap, lahtik_steer and lahtik_bias by its
+# lahtik_buf, lahtik_bias, lahtik_vccs; LAHTIK_LEAVES="..." draws only those named). Nothing here is
+# committed output. lahtik_buf is drawn by the scheme below; the other leaves by its
 # generalisation, `band` (further down), which places devices by their centres in an upper and a
 # lower row.
 #

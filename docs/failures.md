@@ -556,6 +556,42 @@ period that holds the change stretched past the window; the extracted lahtik_ste
 the loop about 3 % slower. Fix: code 0 and code 63 each restart from the settling run's end state
 (75 and 105 us), as trim_step does.
 
+## 33. The drawn lahtik_vccs slowed the oscillator by 6.1 % (trim, tt_27c_1v80, the leaf's layout key in signoff/lahtik.toml; scratch runs of the same deck)
+The first drawing, extracted in the oscillator, moved the trim code from 18 to 3 (0.041 %): the
+period at code 32 read 34.72 us against 32.72 us with the schematic, though the leaf's own DC
+figures were the schematic's (V_h and vg16 - b within 0.1 %). Cause, by swapping the vccs subcircuit
+in copies of the deck (first step of the trim search, code 32): the replicas' W=6 dummy end fingers
+(gate, source and drain on the string's end node) are 25 fF MOS capacitors, two of them on ic, the
+comparator's input, and two each on s, b, d, vg16 and gd: 2 points (34.02 us without them); wiring
+1.9 points (34.08 us without any wiring capacitance; ic then 29 fF, with a track in both of band 2's
+channels and a spine); and 1.6 points that the leaf without wiring or dummies still shows (33.24
+us): the schematic's natives carry ad/as/pd/ps of unshared diffusions, the stacks share theirs (the
+schematic with the drawn values: 33.25 us). Fix: the replica strings have no dummy fingers (all six
+alike, so their edges shift M13, Mf and Mg together); M13's two strings stand in one column and the
+lower one's lines run on to the upper channel, so vc and ic have one short track and no spine (ic
+5.1 fF). Period at code 32 34.03 us (+4.0 %); the trim search ends at code 10, 0.131 % (`signoff sim signoff/lahtik.toml trim --corner
+tt_27c_1v80`; schematic: code 18, 0.023 %). Open: the 1.6 points of the junction
+geometry (the schematic's values are its owner's to change), and about 2 points of wiring (vg16
+carries 240 fF to vss, the poly of M16's 440 gates).
+
+## 34. vccs_drawn on a 2 mV/us ramp judged the ramp, not the drawing (first runs of the bench, tt, schematic and extracted)
+On vh_mismatch's ramp the extracted V_h read 104.31 mV against the schematic's 105.25 (-0.9 %,
+inside a 1 % row by 0.1 mV), and a run ten times slower read 110.07 mV. Cause: M16's gate
+capacitance, driven by the ramp of s, outruns Mg's 0.65 nA sink, so vg16 sits about 6 mV above its
+DC value (g16 about 0.5 % a mV), and the wiring at vg16, s and b moves that lift. Fix: the row is
+taken on a 0.05 mV/us ramp (V_h 110.51 mV on the schematic, within 0.3 % of DC); the lift itself is
+the circuit's (it is in vh_mismatch too, and in the oscillator, whose ramps are faster).
+
+## 35. vccs_drawn as a DC sweep took 375 s in signoff's run (signoff run signoff/lahtik_vccs.toml, tt)
+The same deck and netlist ran in 5 s by hand; in signoff's run each of the 801 points started
+gmin stepping. Fix: the slow ramp (6 s in signoff's run).
+
+## 36. The first drawing of lahtik_vccs was 15,712 um2 (signoff run signoff/lahtik_vccs.toml)
+xma, one W=32 finger as in the schematic, makes band 1's lower row 34 um tall, and the switch, the
+inverter and the six clamps stood beside it, so the leaf was 112.8 um wide for a 78 um row of PMOS
+above. Fix: those devices follow the replica array in band 2's lower row: 99.1 um wide, 13,399 um2.
+The area beside xma (about 2,000 um2) is still empty.
+
 # lahtik_cmst tracking decision, first attempt (docs/notes/cmst_buf.md)
 
 ## D1. Tracking decision: cmst_delay found no threshold, the bias had not started (cmst_delay, tt, first run on the real lahtik_bias)

@@ -2,7 +2,7 @@
 
 `layout/lahtik_layout.tcl` is one Magic Tcl script; `make layout` runs it in batch
 (`magic -dnull -noconsole` with the kit's `sky130A.magicrc`) and it writes `build/layout/CELL.mag`
-and `CELL.gds` (never committed) for lahtik_cap, lahtik_steer, lahtik_buf and lahtik_bias; `make
+and `CELL.gds` (never committed) for lahtik_cap, lahtik_steer, lahtik_buf, lahtik_bias and lahtik_vccs; `make
 layout LEAVES="lahtik_cap"` draws only the leaves named. Every device comes from the kit's generators
 (`magic::gencell sky130::sky130_fd_pr__*`), run once for each kind of device, further copies
 being instances of its cell (`getcell`: the capacitor's 825 devices took 85 s with a generator
@@ -212,8 +212,90 @@ empty. Not tried here: the native stacks two to a band (upper and lower row), M4
 native stacks.
 Picture: `docs/plots/lahtik_bias_layout.png`.
 
+## lahtik_vccs
+Drawn by the bands (six of them), with two additions to the script: a native stack may have no
+dummy end fingers (`::nat_plain`, its strap `nat_strap`: s and d are its end pads), and `finish`
+may name internal nets by a label that is not a port (`tag`). **13,399 um2** (99.1 x 135.3 um;
+`signoff run signoff/lahtik_vccs.toml`, figure lahtik_vccs.area_um2, 2026-12-25). Picture:
+`docs/plots/lahtik_vccs_layout.png`.
+
+Why the matching, from the circuit (spice/lahtik_vccs.spice, docs/notes/vccs_cap.md):
+- **Mf against Mg** sets vg16 - b: b = -V_GS,f(I_f) and vg16 = vgx - V_GS,g, so a threshold
+  difference between them goes one to one into M16's overdrive, and g16 moves about 0.5 % a mV of
+  it (the lowered overdrive), so V_h and the frequency do too. Their area gives sigma of about 1 mV
+  (vh_mismatch's table); a gradient across strings drawn apart would add a systematic offset of the
+  same order that no trim of a single part tracks over temperature. **M13 is their replica**: the
+  bottom of the swing is I2/g16 + V_GS13(I2) - V_GS,f(I_f), so M13 against Mf sets the level of vc
+  (and with it the capacitor's window), and the native's threshold cancels only if they match.
+  Drawn: the six W=6 strings (two a device, eight L=0.9 segments each on one diffusion) in a 2 x 3
+  array, **f 13 g over g 13 f**, columns aligned: Mf's, Mg's and M13's centroids all sit at the
+  array's centre, so a linear gradient in x or y cancels in both differences. A one-finger W=6
+  native dummy (every terminal at vss) stands at each end of both rows, so every string has a
+  native string's ring on both sides.
+- **M16** (two strings of 220 W=0.42 segments in parallel) sets g16, thus V_h: each string is four
+  stacks of 55 segments (57 fingers: a dummy finger at each end, tied as in lahtik_bias), the eight
+  stacks on one vertical line in the rows a b | b a | a b | b a (upper | lower row of bands 3-6).
+  Both strings' centroids coincide, so they carry the same current under a gradient and g16 is the
+  value at the array's centre; every active segment has poly on both sides.
+- **Load mirror xla/xlb** (4/16): side by side in band 1's upper row; their mismatch enters the
+  pair's shift as n*phi_t*dI/I. **The pair xma (std 32/8) and xmb (lvt 8/8)**: different devices
+  that cannot be interleaved, so side by side in band 1's lower row with the same orientation
+  (every device of a row is drawn the same way up): a gradient or an orientation-dependent implant
+  shift reaches both alike. **The copies of vbp xif and xpt** (I_f and the tail, 3/20 each) side by
+  side in band 1's upper row; the tail mirror xtt/xtd side by side.
+
+Layout: band 1 holds the PMOS (xif xpt xla xlb xifc xip) over xma xmb xtt xtd xms xgs2 xgs; xma is
+one W=32 finger as in the schematic (the kit bins on the finger's width), 34 um tall, so that row is
+mostly empty beside the short devices. Band 2 is the replica array, with the switch, the inverter and
+the clamps after it in its lower row (the first drawing had them beside xma in band 1: 112.8 um
+wide, 15,712 um2). M13's two strings stand in one column, so their s, vc and ic lines share an x:
+the lower string's lines run on to the upper channel's tracks, and vc and ic have one short track
+each and no spine (ic 29 fF in the first drawing, 5.1 fF now). Bands 3-6 are M16. The benches'
+internal nets are labelled on their first track (b, d, vgx, td, s, p, da, gd, fc, enb, gsm), so the
+extracted netlist keeps those names (xosc.xvccs.b ... in osc_fixture.inc, osc_settle.ctl,
+osc_state.py; xv.b in vh_mismatch and vccs_drawn).
+
+Checked (`signoff run signoff/lahtik_vccs.toml`, 2026-12-25): **SIGNOFF PASS**. DRC clean in Magic
+and the kit's KLayout deck, LVS matched in netgen (the 440 + 48 native segments as series chains;
+the dummies, all terminals on one net, dropped), extracted with capacitance (909 fF of wiring in
+all: vg16 330 fF, 240 fF of it to vss, the poly between each of M16's 440 gates and its contact
+and the straps, as vz in lahtik_bias; b 73, vgx 78, td 56, d 56, s 47, vc 18.7, ic 5.1 fF). Row
+vccs_drawn (benches/vccs_drawn.sp, the leaf alone, vz and vbp ideal, vc on a 0.05 mV/us ramp, tt):
+V_h **110.479 mV** extracted against 110.51 mV on the schematic (row +-1 %), vg16 - b **433.558 mV**
+against 433.53 mV (row +-1 mV). The planted fault (`tests/faults/vccs_replica_string_slip.patch`,
+Mf's second string's drain on gd) fails LVS.
+
+In the oscillator (`signoff sim signoff/lahtik.toml trim --corner tt_27c_1v80`, 2026-12-25, the
+leaf's layout key in signoff/lahtik.toml, lahtik_steer and lahtik_buf extracted as before):
+the search ends at **code 10, 0.131 %** from 32.768 kHz (32.811 kHz, period 30.478 us), against
+code 18 and 0.023 % with the schematic; the first drawing gave code 3 (0.041 %). So the drawn leaf
+takes 8 codes of the trim's range (about 4 % of frequency), on top of what the capacitor's drawing
+will take (its C +15 %, above). The benches run unchanged with the extracted leaf (its internal
+nets keep their names).
+The period at code 32, from the first step of the trim search (scratch runs of the same deck,
+tt, 27 C, 1.8 V, with the vccs subcircuit swapped): schematic 32.72 us; first drawing 34.72 us
+(+6.1 %); as now 34.03 us (+4.0 %). Of the first drawing's 6.1 %: the W=6 dummy end fingers of the
+replica strings 2 points (each a 25 fF MOS capacitor on its string's end node, two of them on ic;
+removed: the replicas now have no dummy fingers, their edges are the same for all six strings),
+wiring 1.9 points (ic's then 29 fF among it), and 1.6 points that the extracted leaf without any
+wiring or dummy still shows (33.24 us): the schematic's natives carry ad/as/pd/ps of unshared
+diffusions (0.12 um2 / 1.42 um a side at W = 0.42, 1.74 / 12.58 at W = 6) while the stacks share
+theirs (0.061 / 0.71, 0.87 / 6.29); the schematic with the drawn values (scratch) gives 33.25 us.
+That part is the schematic's to take up (its owner's file; spice/lahtik_vccs.spice is unchanged
+here).
+
+The leaf alone on a faster ramp (vh_mismatch's 2 mV/us, the same deck as vccs_drawn otherwise)
+shows why the row is taken on a slow one: M16's gate capacitance, driven by the ramp of s,
+outruns Mg's 0.65 nA sink and lifts vg16 by about 6 mV on the schematic (V_h 105.25 mV against
+110.63 mV at DC), and the first drawing's wiring moved that by another 1 mV (104.31 mV).
+
+Area: the five drawn leaves take 62,367 um2 (cap 18,211, bias 24,185, vccs 13,399, steer 5,858,
+buf 714). In this leaf the channels and spines take about half; band 1's lower row beside xma
+(about 2,000 um2) is empty. Not tried: xma drawn turned (the script places devices upright only),
+M16 in fewer, longer stacks (2 x 110 would make the leaf 135 um wide).
+
 ## The native stacks: the way they are drawn
-- A series stack of native segments (M1, M2, Mc4 here; M16 next): the generator with nf = N draws N gates on one
+- A series stack of native segments (M1, M2, Mc4 in lahtik_bias; M16 in lahtik_vccs): the generator with nf = N draws N gates on one
   diffusion; left unconnected, its inner diffusion pads make a series chain, and Magic extracts N
   devices in series. A scratch cell of nf = 10 (nfet_03v3_nvt W 0.42 L 0.9, gate contacts on top,
   one metal1 strap over the ten gate pads, ports on the two end pads, ring tied on metal1) passed
@@ -222,4 +304,4 @@ Picture: `docs/plots/lahtik_bias_layout.png`.
   1.19 um. In lahtik_bias the same cell runs to 95 fingers (113 um) with a dummy finger at
   each end. With diffcov 0 (no inner contacts) the chain is the same but the ends lose their
   contacts too.
-- Not drawn yet: lahtik_vccs (M16 and the followers) and lahtik_cmst, and lahtik_osc.
+- Not drawn yet: lahtik_cmst and lahtik_osc.
