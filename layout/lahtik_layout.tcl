@@ -978,6 +978,8 @@ proc via3 {x y} {
 }
 # a leaf's bounding box and ports, in um of its own cell: {llx lly urx ury} {name x y ...}
 proc leaf_ports {leaf} {
+    # a leaf is drawn when its draw proc has written its GDS (a .mag alone may be an empty cell)
+    if {![file exists $leaf.gds]} { error "lahtik_osc: $leaf is not drawn (no $leaf.gds)" }
     load $leaf
     select top cell
     set bb {}
