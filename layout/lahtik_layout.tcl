@@ -659,6 +659,113 @@ proc draw_steer {} {
 }
 
 # ===========================================================================================
+# lahtik_cmst: the current comparator (spice/lahtik_cmst.spice, first cut, 41 devices)
+# ===========================================================================================
+# Two bands. Band 1 holds the comparison at ic: the cascoded unit copies I1 and I2 (pfet_01v8
+# W=12 L=20, one finger each as in the schematic: the kit bins on the finger's width) stand
+# D 1 2 D with a tied-off 12/20 dummy at each end, their lvt cascodes (W=4 L=1) D 1 2 D the same
+# beside them, so both copies have the same neighbours and the same wiring and the pair is
+# symmetric about its centre; then the follower xfp and stage 1's load. Its lower row is stage 1,
+# the NMOS follower, the switches and the pull-downs, right-aligned, with the follower xfn under
+# xfp. Band 2 holds the bias chain (vbc, ncb), stage 2's load and the starved logic. ic's tracks
+# stand at the bottom of band 1's upper channel and the top of its lower one (an empty slot and
+# vss or a beyond), its spine first; the full-swing nets b, outi and out stand at the bottom of
+# the lower channels, farthest from ic, and their spines last, behind an empty slot each. Each
+# row's nets have tracks in its own channel (no line crosses a channel), joined by spines.
+# Entries: name type W L s d g (the generator's pads are symmetric). Dummies are tied off whole.
+proc draw_cmst {} {
+    global devbox track
+    file delete -force lahtik_cmst.mag lahtik_cmst.gds
+    load lahtik_cmst -silent
+    set up1 {
+        {xfe pfet_01v8 0.42 0.5 vdd fd enb}
+        {xp1s pfet_01v8 1 10 vdd a vbp}
+        {xdu0 pfet_01v8 12 20 vdd vdd vdd}
+        {xpu1 pfet_01v8 12 20 vdd pc1 vbp}
+        {xpu2 pfet_01v8 12 20 vdd pc2 vbp}
+        {xdu1 pfet_01v8 12 20 vdd vdd vdd}
+        {xdc0 pfet_01v8_lvt 4 1 vdd vdd vdd}
+        {xpc1 pfet_01v8_lvt 4 1 pc1 p1 vbc}
+        {xpc2 pfet_01v8_lvt 4 1 pc2 ic vbc}
+        {xdc1 pfet_01v8_lvt 4 1 vdd vdd vdd}
+        {xfp pfet_01v8_lvt 0.42 0.5 ic vss a}
+        {xca pfet_01v8_lvt 1 1 vdd vdd a}
+    }
+    set lo1 {
+        {xk2s nfet_01v8 1.5 10 vss k2 ncb}
+        {xn4s nfet_01v8 6 10 vss n4 ncb}
+        {xn3s nfet_01v8 6 10 vss n3 ncb}
+        {xcbd nfet_01v8 3 10 vss ncb ncb}
+        {xcbn nfet_01v8 0.42 10 vss vbc ncb}
+        {xenn nfet_01v8 0.42 1 vss enb en}
+        {xn3e nfet_01v8 0.42 0.5 n3 n3a en}
+        {xn3 nfet_01v8 0.42 0.5 n3a outi b}
+        {xn4 nfet_01v8 0.42 0.5 n4 out outi}
+        {xn4pd nfet_01v8 0.42 1 vss out enb}
+        {xk2 nfet_01v8 0.42 0.5 k2 outi out}
+        {xn2 nfet_01v8 0.42 0.5 vss b a}
+        {xdm nfet_01v8 0.42 1 vss dm dm}
+        {xs1b nfet_01v8 0.42 0.5 dm p1 outi}
+        {xs1a nfet_01v8 0.42 0.5 ic p1 b}
+        {xapd nfet_01v8 0.42 1 vss a enb}
+        {xicpd nfet_01v8 0.42 1 vss ic enb}
+        {xn1 nfet_01v8 0.42 1 vss a ic}
+        {xfn nfet_01v8_lvt 0.42 0.5 ic fd a}
+    }
+    set up2 {
+        {xk1s pfet_01v8 1 20 vdd k1 vbp}
+        {xp4s pfet_01v8 12 10 vdd p4 vbp}
+        {xp3s pfet_01v8 12 10 vdd p3 vbp}
+        {xcbr pfet_01v8 0.42 10 vdd ncb vbp}
+        {xcbq pfet_01v8 0.42 10 vdd cbm vbc}
+        {xcbp pfet_01v8 0.42 10 cbm vbc vbc}
+        {xcbu pfet_01v8 0.42 1 vdd vbc en}
+        {xenp pfet_01v8 0.42 1 vdd enb en}
+        {xbpu pfet_01v8 0.42 1 vdd b en}
+        {xp2s pfet_01v8 1 5 vdd b vbp}
+        {xp3e pfet_01v8 0.42 0.5 vdd outi en}
+        {xp3 pfet_01v8 0.42 0.5 p3 outi b}
+        {xp4 pfet_01v8 0.42 0.5 p4 out outi}
+        {xk1 pfet_01v8 0.42 0.5 k1 outi out}
+    }
+    # channels, top to bottom (the first track of an upper channel is nearest its row)
+    set p1 {vdd vbp enb fd pc1 pc2 vbc a p1 vss - ic}
+    set n1 {ic - a p1 dm fd vss enb en vbc ncb n3 n4 k2 n3a - b - outi - out}
+    set p2 {out - outi - b - en enb vdd vbp vbc cbm ncb p3 p4 k1}
+    lassign [lay_row $up1 0] ue1 - ux1
+    lassign [lay_row $lo1 0] - - lw1
+    # band 1's lower row right-aligned under the upper one's end (the ic side)
+    lassign [lay_row $lo1 [expr {$ux1 - $lw1}]] le1 - lx1
+    lassign [lay_row $up2 0] ue2 - ux2
+    set y [band 0 $ue1 $le1 $p1 $n1]
+    set y [band [expr {$y - 1.2}] $ue2 {} $p2 {}]
+    set xmax [expr {max($ux1, $lx1, $ux2)}]
+    # internal nets keep their names in the extracted netlist (the oscillator's benches set and
+    # read xcmst.vbc, xcmst.ncb, xcmst.b): a label on each net's first track, at its first via2
+    set lab {}
+    foreach {ch cnets} $::chans {
+        foreach n $cnets {
+            if {$n in {- vdd vss en vbp ic out} || [dict exists $lab $n]} continue
+            set yt $track($ch,$n)
+            dict set lab $n [list [tcl::mathfunc::min {*}$::trackuse([format %.3f $yt])] $yt]
+        }
+    }
+    finish 0 $xmax {vdd vss en vbp ic out} {ic} {b outi out}
+    dict for {n p} $lab {
+        lassign $p lx ly
+        box [um [expr {$lx-0.1}]] [um [expr {$ly-0.1}]] [um [expr {$lx+0.1}]] [um [expr {$ly+0.1}]]
+        label $n FreeSans 0.1um 0 0 0 c metal3
+    }
+    # vg16: a port not connected inside this revision (spice/lahtik_cmst.spice); a labelled
+    # metal3 pad of its own at the left edge, level with band 1's vbp track
+    set yv $track(1,vbp)
+    rect metal3 -1.8 [expr {$yv-0.18}] -0.9 [expr {$yv+0.18}]
+    pin vg16 -1.35 $yv
+    save lahtik_cmst
+    gds write lahtik_cmst.gds
+}
+
+# ===========================================================================================
 # lahtik_bias: the self-biased reference (spice/lahtik_bias.spice)
 # ===========================================================================================
 # A native series stack is one generator cell of NF fingers on one diffusion (nfet_03v3_nvt
@@ -817,7 +924,7 @@ proc draw_bias {} {
 
 # LAHTIK_LEAVES (make layout LEAVES="lahtik_cap ..."): draw only these leaves (a planted fault's
 # copy draws only its own; the capacitor alone takes about a minute)
-set leaves {lahtik_cap lahtik_steer lahtik_buf lahtik_bias}
+set leaves {lahtik_cap lahtik_steer lahtik_buf lahtik_bias lahtik_cmst}
 if {[info exists ::env(LAHTIK_LEAVES)] && [string trim $::env(LAHTIK_LEAVES)] ne ""} { set leaves $::env(LAHTIK_LEAVES) }
 foreach leaf $leaves {
     if {[catch {draw_[string range $leaf 7 end]} err]} { puts "LAYOUT ERROR: $err\n$::errorInfo"; quit -noprompt }
