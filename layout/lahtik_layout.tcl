@@ -678,8 +678,6 @@ proc draw_cmst {} {
     file delete -force lahtik_cmst.mag lahtik_cmst.gds
     load lahtik_cmst -silent
     set up1 {
-        {xfe pfet_01v8 0.42 0.5 vdd fd enb}
-        {xp1s pfet_01v8 1 10 vdd a vbp}
         {xdu0 pfet_01v8 12 20 vdd vdd vdd}
         {xpu1 pfet_01v8 12 20 vdd pc1 vbp}
         {xpu2 pfet_01v8 12 20 vdd pc2 vbp}
@@ -688,8 +686,10 @@ proc draw_cmst {} {
         {xpc1 pfet_01v8_lvt 4 1 pc1 p1 vbc}
         {xpc2 pfet_01v8_lvt 4 1 pc2 ic vbc}
         {xdc1 pfet_01v8_lvt 4 1 vdd vdd vdd}
-        {xfp pfet_01v8_lvt 0.42 0.5 ic vss a}
+        {xp1s pfet_01v8 1 10 vdd a vbp}
+        {xfe pfet_01v8 0.42 0.5 vdd fd enb}
         {xca pfet_01v8_lvt 1 1 vdd vdd a}
+        {xfp pfet_01v8_lvt 0.42 0.5 ic vss a}
     }
     set lo1 {
         {xk2s nfet_01v8 1.5 10 vss k2 ncb}
@@ -729,8 +729,8 @@ proc draw_cmst {} {
         {xk1 pfet_01v8 0.42 0.5 k1 outi out}
     }
     # channels, top to bottom (the first track of an upper channel is nearest its row)
-    set p1 {vdd vbp enb fd pc1 pc2 vbc a p1 vss - ic}
-    set n1 {ic - a p1 dm fd vss enb en vbc ncb n3 n4 k2 n3a - b - outi - out}
+    set p1 {vdd vbp a enb fd pc1 pc2 vbc p1 vss - ic}
+    set n1 {ic - vss p1 dm fd enb en vbc ncb a n3 n4 k2 n3a - b - outi - out}
     set p2 {out - outi - b - en enb vdd vbp vbc cbm ncb p3 p4 k1}
     lassign [lay_row $up1 0] ue1 - ux1
     lassign [lay_row $lo1 0] - - lw1
