@@ -661,27 +661,34 @@ proc draw_steer {} {
 # ===========================================================================================
 # lahtik_cmst: the current comparator (spice/lahtik_cmst.spice, first cut, 41 devices)
 # ===========================================================================================
-# Two bands. Band 1 holds the comparison at ic: the cascoded unit copies I1 and I2 (pfet_01v8
-# W=12 L=20, one finger each as in the schematic: the kit bins on the finger's width) stand
-# D 1 2 D with a tied-off 12/20 dummy at each end, their lvt cascodes (W=4 L=1) D 1 2 D the same
-# beside them, so both copies have the same neighbours and the same wiring and the pair is
-# symmetric about its centre; then the follower xfp and stage 1's load. Its lower row is stage 1,
-# the NMOS follower, the switches and the pull-downs, right-aligned, with the follower xfn under
-# xfp. Band 2 holds the bias chain (vbc, ncb), stage 2's load and the starved logic. ic's tracks
-# stand at the bottom of band 1's upper channel and the top of its lower one (an empty slot and
-# vss or a beyond), its spine first; the full-swing nets b, outi and out stand at the bottom of
-# the lower channels, farthest from ic, and their spines last, behind an empty slot each. Each
-# row's nets have tracks in its own channel (no line crosses a channel), joined by spines.
+# Two bands. Band 1: its upper row holds the short PMOS, the bias chain (vbc, ncb), stage 2's
+# load and the starved logic at the left, the lvt cascodes of the unit copies D 1 2 D (tied-off
+# dummies at the ends), stage 1's load, xfe, the compensation xca and the follower xfp at the right
+# (the ic side); its lower row holds every NMOS, the starved logic's and the bias's at the left,
+# stage 1, the follower xfn, the switches and the pull-downs right-aligned under the ic side.
+# Band 2 is one row of the tall PMOS: the starve sources of stages 3 and 4, and the unit copies
+# I1 and I2 (pfet_01v8 W=12 L=20, one finger each as in the schematic: the kit bins on the
+# finger's width) D 1 2 D with a tied-off 12/20 dummy at each end, so both copies have the same
+# neighbours and the same wiring and the pair is symmetric about its centre (two one-finger
+# devices have no common centroid in a row). ic's tracks stand at the bottom of band 1's upper
+# channel and the top of its lower one, an empty slot and vss beyond, its spine first; stage 1's
+# output a sits between static nets, away from ic (4.4 fF a-ic when it lay next to ic's slot: the
+# loop's Miller capacitance, which slowed the decision); the full-swing nets b, outi and out stand
+# farthest from ic (the top of the upper channel, the bottom of the lower one), each with an
+# empty slot either side, and their spines last. Each row's nets have tracks in its own channel
+# (no line crosses a channel), joined by spines.
 # Entries: name type W L s d g (the generator's pads are symmetric). Dummies are tied off whole.
 proc draw_cmst {} {
     global devbox track
     file delete -force lahtik_cmst.mag lahtik_cmst.gds
     load lahtik_cmst -silent
     set up1 {
-        {xdu0 pfet_01v8 12 20 vdd vdd vdd}
-        {xpu1 pfet_01v8 12 20 vdd pc1 vbp}
-        {xpu2 pfet_01v8 12 20 vdd pc2 vbp}
-        {xdu1 pfet_01v8 12 20 vdd vdd vdd}
+        {xcbr pfet_01v8 0.42 10 vdd ncb vbp}
+        {xcbq pfet_01v8 0.42 10 vdd cbm vbc}
+        {xcbp pfet_01v8 0.42 10 cbm vbc vbc}
+        {xcbu pfet_01v8 0.42 1 vdd vbc en}
+        {xenp pfet_01v8 0.42 1 vdd enb en}
+        {xk1s pfet_01v8 1 20 vdd k1 vbp}
         {xdc0 pfet_01v8_lvt 4 1 vdd vdd vdd}
         {xpc1 pfet_01v8_lvt 4 1 pc1 p1 vbc}
         {xpc2 pfet_01v8_lvt 4 1 pc2 ic vbc}
@@ -690,37 +697,6 @@ proc draw_cmst {} {
         {xfe pfet_01v8 0.42 0.5 vdd fd enb}
         {xca pfet_01v8_lvt 1 1 vdd vdd a}
         {xfp pfet_01v8_lvt 0.42 0.5 ic vss a}
-    }
-    set lo1 {
-        {xk2s nfet_01v8 1.5 10 vss k2 ncb}
-        {xn4s nfet_01v8 6 10 vss n4 ncb}
-        {xn3s nfet_01v8 6 10 vss n3 ncb}
-        {xcbd nfet_01v8 3 10 vss ncb ncb}
-        {xcbn nfet_01v8 0.42 10 vss vbc ncb}
-        {xenn nfet_01v8 0.42 1 vss enb en}
-        {xn3e nfet_01v8 0.42 0.5 n3 n3a en}
-        {xn3 nfet_01v8 0.42 0.5 n3a outi b}
-        {xn4 nfet_01v8 0.42 0.5 n4 out outi}
-        {xn4pd nfet_01v8 0.42 1 vss out enb}
-        {xk2 nfet_01v8 0.42 0.5 k2 outi out}
-        {xn2 nfet_01v8 0.42 0.5 vss b a}
-        {xdm nfet_01v8 0.42 1 vss dm dm}
-        {xs1b nfet_01v8 0.42 0.5 dm p1 outi}
-        {xs1a nfet_01v8 0.42 0.5 ic p1 b}
-        {xapd nfet_01v8 0.42 1 vss a enb}
-        {xicpd nfet_01v8 0.42 1 vss ic enb}
-        {xn1 nfet_01v8 0.42 1 vss a ic}
-        {xfn nfet_01v8_lvt 0.42 0.5 ic fd a}
-    }
-    set up2 {
-        {xk1s pfet_01v8 1 20 vdd k1 vbp}
-        {xp4s pfet_01v8 12 10 vdd p4 vbp}
-        {xp3s pfet_01v8 12 10 vdd p3 vbp}
-        {xcbr pfet_01v8 0.42 10 vdd ncb vbp}
-        {xcbq pfet_01v8 0.42 10 vdd cbm vbc}
-        {xcbp pfet_01v8 0.42 10 cbm vbc vbc}
-        {xcbu pfet_01v8 0.42 1 vdd vbc en}
-        {xenp pfet_01v8 0.42 1 vdd enb en}
         {xbpu pfet_01v8 0.42 1 vdd b en}
         {xp2s pfet_01v8 1 5 vdd b vbp}
         {xp3e pfet_01v8 0.42 0.5 vdd outi en}
@@ -728,16 +704,82 @@ proc draw_cmst {} {
         {xp4 pfet_01v8 0.42 0.5 p4 out outi}
         {xk1 pfet_01v8 0.42 0.5 k1 outi out}
     }
+    set lo1 {
+        {xn4s nfet_01v8 6 10 vss n4 ncb}
+        {xn3s nfet_01v8 6 10 vss n3 ncb}
+        {xcbd nfet_01v8 3 10 vss ncb ncb}
+        {xcbn nfet_01v8 0.42 10 vss vbc ncb}
+        {xenn nfet_01v8 0.42 1 vss enb en}
+        {xk2s nfet_01v8 1.5 10 vss k2 ncb}
+        {xdm nfet_01v8 0.42 1 vss dm dm}
+        {xs1b nfet_01v8 0.42 0.5 dm p1 outi}
+        {xs1a nfet_01v8 0.42 0.5 ic p1 b}
+        {xicpd nfet_01v8 0.42 1 vss ic enb}
+        {xfn nfet_01v8_lvt 0.42 0.5 ic fd a}
+        {xn1 nfet_01v8 0.42 1 vss a ic}
+        {xapd nfet_01v8 0.42 1 vss a enb}
+        {xn2 nfet_01v8 0.42 0.5 vss b a}
+        {xn3e nfet_01v8 0.42 0.5 n3 n3a en}
+        {xn3 nfet_01v8 0.42 0.5 n3a outi b}
+        {xn4 nfet_01v8 0.42 0.5 n4 out outi}
+        {xn4pd nfet_01v8 0.42 1 vss out enb}
+        {xk2 nfet_01v8 0.42 0.5 k2 outi out}
+    }
+    set up2 {
+        {xp4s pfet_01v8 12 10 vdd p4 vbp}
+        {xp3s pfet_01v8 12 10 vdd p3 vbp}
+        {xdu0 pfet_01v8 12 20 vdd vdd vdd}
+        {xpu1 pfet_01v8 12 20 vdd pc1 vbp}
+        {xpu2 pfet_01v8 12 20 vdd pc2 vbp}
+        {xdu1 pfet_01v8 12 20 vdd vdd vdd}
+    }
     # channels, top to bottom (the first track of an upper channel is nearest its row)
-    set p1 {vdd vbp a enb fd pc1 pc2 vbc p1 vss - ic}
-    set n1 {ic - vss p1 dm fd enb en vbc ncb a n3 n4 k2 n3a - b - outi - out}
-    set p2 {out - outi - b - en enb vdd vbp vbc cbm ncb p3 p4 k1}
+    set p1 {out - outi - b - en a vdd enb vbp k1 vbc cbm ncb p3 p4 pc1 pc2 fd p1 vss -}
+    set n1 {ic - vss p1 dm fd vbc ncb n3 n4 k2 n3a en a_n enb - b_n - outi_n - out_n}
+    set p2 {vdd vbp p4 p3 pc1 pc2}
+    # the lower row's nets a, b, outi and out are named a_n ... on their tracks: each pair is joined
+    # by a metal2 jumper in a gap of both rows between the ic side and the logic (no spine past the
+    # right end: these nets' tracks reach only from their devices to the gap)
+    # jumper order a outi out b: neighbours that swing together (a with outi, out with b), and
+    # b's jumper two places from a's (stage 2 multiplies an a-b capacitance by its gain)
+    set jn {a outi out b}
+    set lo1n {}
+    foreach e $lo1 {
+        foreach k {4 5 6} { if {[lindex $e $k] in $jn} { lset e $k [lindex $e $k]_n } }
+        lappend lo1n $e
+    }
     lassign [lay_row $up1 0] ue1 - ux1
-    lassign [lay_row $lo1 0] - - lw1
-    # band 1's lower row right-aligned under the upper one's end (the ic side)
-    lassign [lay_row $lo1 [expr {$ux1 - $lw1}]] le1 - lx1
+    lassign [lay_row $lo1n 0] le1 - lx1
+    # the gap: after xfp in the upper row and after xn2 in the lower one, at the same x
+    set gap 2.5
+    foreach {rowv last} {ue1 xfp le1 xn2} {
+        foreach e [set $rowv] { lassign $e n t w l xc; if {$n eq $last} { set edge($rowv) [expr {$xc + [width_of $t $l]/2.0}] } }
+    }
+    set dxl [expr {$edge(ue1) - $edge(le1)}]
+    foreach rowv {ue1 le1} {
+        set out {}; set after 0
+        foreach e [set $rowv] {
+            set x [lindex $e 4]
+            if {$rowv eq "le1"} { set x [expr {$x + $dxl}] }
+            if {$after} { set x [expr {$x + $gap}] }
+            lset e 4 $x
+            lappend out $e
+            if {[lindex $e 0] in {xfp xn2}} { set after 1 }
+        }
+        set $rowv $out
+    }
+    set ux1 [expr {$ux1 + $gap}]
+    set lx1 [expr {$lx1 + $dxl + $gap}]
     lassign [lay_row $up2 0] ue2 - ux2
     set y [band 0 $ue1 $le1 $p1 $n1]
+    # the jumpers, 0.8 um apart in the gap (clear of the next device's ring tie)
+    set xj [expr {$edge(ue1) + 0.3}]
+    foreach n $jn {
+        set ya $track(1,$n); set yb $track(2,${n}_n)
+        via2 $xj $ya; via2 $xj $yb
+        rect metal2 [expr {$xj-0.07}] [expr {min($ya,$yb)}] [expr {$xj+0.07}] [expr {max($ya,$yb)}]
+        set xj [expr {$xj + 0.8}]
+    }
     set y [band [expr {$y - 1.2}] $ue2 {} $p2 {}]
     set xmax [expr {max($ux1, $lx1, $ux2)}]
     # internal nets keep their names in the extracted netlist (the oscillator's benches set and
@@ -745,12 +787,12 @@ proc draw_cmst {} {
     set lab {}
     foreach {ch cnets} $::chans {
         foreach n $cnets {
-            if {$n in {- vdd vss en vbp ic out} || [dict exists $lab $n]} continue
+            if {$n in {- vdd vss en vbp ic out} || [string match *_n $n] || [dict exists $lab $n]} continue
             set yt $track($ch,$n)
             dict set lab $n [list [tcl::mathfunc::min {*}$::trackuse([format %.3f $yt])] $yt]
         }
     }
-    finish 0 $xmax {vdd vss en vbp ic out} {ic} {b outi out}
+    finish 0 $xmax {vdd vss en vbp ic out}
     dict for {n p} $lab {
         lassign $p lx ly
         box [um [expr {$lx-0.1}]] [um [expr {$ly-0.1}]] [um [expr {$lx+0.1}]] [um [expr {$ly+0.1}]]
