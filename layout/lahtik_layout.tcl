@@ -715,10 +715,10 @@ proc draw_cmst {} {
         {xs1b nfet_01v8 0.42 0.5 dm p1 outi}
         {xs1a nfet_01v8 0.42 0.5 ic p1 b}
         {xicpd nfet_01v8 0.42 1 vss ic enb}
-        {xfn nfet_01v8_lvt 0.42 0.5 ic fd a}
-        {xn1 nfet_01v8 0.42 1 vss a ic}
         {xapd nfet_01v8 0.42 1 vss a enb}
         {xn2 nfet_01v8 0.42 0.5 vss b a}
+        {xn1 nfet_01v8 0.42 1 vss a ic}
+        {xfn nfet_01v8_lvt 0.42 0.5 ic fd a}
         {xn3e nfet_01v8 0.42 0.5 n3 n3a en}
         {xn3 nfet_01v8 0.42 0.5 n3a outi b}
         {xn4 nfet_01v8 0.42 0.5 n4 out outi}
@@ -750,9 +750,10 @@ proc draw_cmst {} {
     }
     lassign [lay_row $up1 0] ue1 - ux1
     lassign [lay_row $lo1n 0] le1 - lx1
-    # the gap: after xfp in the upper row and after xn2 in the lower one, at the same x
+    # the gap: after xfp in the upper row and after xfn in the lower one, at the same x (the two
+    # followers, both 0.42/0.5, on one vertical line)
     set gap 2.5
-    foreach {rowv last} {ue1 xfp le1 xn2} {
+    foreach {rowv last} {ue1 xfp le1 xfn} {
         foreach e [set $rowv] { lassign $e n t w l xc; if {$n eq $last} { set edge($rowv) [expr {$xc + [width_of $t $l]/2.0}] } }
     }
     set dxl [expr {$edge(ue1) - $edge(le1)}]
@@ -764,7 +765,7 @@ proc draw_cmst {} {
             if {$after} { set x [expr {$x + $gap}] }
             lset e 4 $x
             lappend out $e
-            if {[lindex $e 0] in {xfp xn2}} { set after 1 }
+            if {[lindex $e 0] in {xfp xfn}} { set after 1 }
         }
         set $rowv $out
     }

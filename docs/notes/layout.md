@@ -212,6 +212,81 @@ empty. Not tried here: the native stacks two to a band (upper and lower row), M4
 native stacks.
 Picture: `docs/plots/lahtik_bias_layout.png`.
 
+## lahtik_cmst
+Drawn by the bands of the other leaves (`draw_cmst` in the script, a block of its own), the
+first cut's comparator as it stands (spice/lahtik_cmst.spice, 41 devices, unchanged). Two bands,
+129.7 x 64.0 um, **8,295.6 um2** (`signoff run signoff/lahtik_cmst.toml`, figure
+lahtik_cmst.area_um2, 2026-12-25).
+
+- Band 1, upper row (short PMOS): the bias chain (xcbr, xcbq, xcbp, xcbu, xenp), the keeper's
+  source xk1s, the lvt cascodes of the unit copies D 1 2 D, then the ic side (stage 1's load xp1s,
+  xfe, the compensation xca, the follower xfp), a gap, and the logic's PMOS (xbpu, xp2s, xp3e,
+  xp3, xp4, xk1). Lower row (every NMOS): the starve and bias NMOS, then the ic side (xdm, xs1b,
+  xs1a, xicpd, xapd, stage 2's xn2, stage 1's xn1, the follower xfn) under the upper row's ic
+  side, the same gap, and the logic's NMOS.
+- Band 2, one row of the tall PMOS: the starve sources xp4s and xp3s, and the unit copies I1 and
+  I2 (pfet_01v8 W=12 L=20) as D 1 2 D with a tied-off 12/20 dummy at each end.
+
+Matching, and why:
+- The thresholds are I1 + I2 and I2 (out falls when the current sunk from ic rises above I1 + I2,
+  and rises when it falls below I2), so the ratio of the two cascoded unit copies from vbp sets the
+  hysteresis, and the copies against lahtik_bias's diode and the VCCS's copies set both
+  thresholds. Each copy is one W=12 finger as in the schematic: the kit's models bin on the
+  finger's width, and two W=6 fingers carry 13 % more (entry 20; here the planted fault: 17.28
+  against 15.23 nA). Two one-finger devices cannot share a centroid in a row: D 1 2 D gives both
+  the same neighbours and dummies, wiring of the same kind (their cascode nodes pc1 and pc2 on
+  neighbouring tracks and spines, 33.6 and 28.8 fF: DC nodes, where it does not move the currents)
+  and a pair symmetric about its centre; a linear gradient along
+  the row cancels in I1 + I2 (the upper threshold, to first order) and moves I2 (the lower one) by
+  half of the gradient across one pitch (21.4 um). The cascodes stand D 1 2 D the same (their mismatch is divided by the
+  cascode's gain). Dummies have every terminal at vdd (netgen drops them).
+- The followers xfp and xfn (both 0.42/0.5, gate a, source ic) stand on one vertical line, each
+  at the end of its row's ic side next to the gap, their ic pads on one line and their a lines the
+  same length to their tracks; stage 1's xn1 (gate ic, drain a) stands beside xfn.
+- ic's track is in band 1's lower channel only, its top track, with an empty slot and vss next to
+  it (the upper row's two ic lines cross the upper channel to it), so ic has no spine; stage 1's
+  output a sits between static nets (en, vdd, enb), away from ic and p1 (the loop's gain multiplies
+  an a-ic capacitance: entry 33); the full-swing nets b, outi and out stand farthest from ic (the top
+  of the upper channel, the bottom of the lower one), each with an empty slot either side.
+- a, b, outi and out are joined across the two channels by metal2 jumpers in the gap beside the
+  logic, 0.8 um apart in the order a, outi, out, b (neighbours that swing together), instead of
+  spines past the right end, so their tracks reach only from their devices to the gap.
+- Internal nets are labelled on their first track (vbc, ncb, b, a, enb, cbm, pc1, pc2, p1, dm, fd,
+  p3, p4, outi, n3, n3a, n4, k1, k2), so the extracted netlist keeps them (the oscillator's benches
+  set and read xcmst.vbc, xcmst.ncb and xcmst.b).
+- vg16 is a labelled metal3 pad of its own at the left edge, touching nothing: the schematic's port
+  is not connected inside this revision either, so netgen matches two pins with no devices (LVS
+  "Circuits match uniquely"); in the extracted netlist vg16 is a port with 0.11 fF of its pad.
+
+Checked (`signoff run signoff/lahtik_cmst.toml`, this session, 2026-12-25): SIGNOFF PASS. DRC
+clean in Magic and the kit's KLayout deck, LVS matched in netgen, extracted with capacitance.
+Rows (bench cmst_thresholds: the leaf alone, vbp from a 12/20 diode on 16 nA, ic sunk by an ideal
+current, coarse ramps at 0.2 nA/us, then 0.01 nA/us across 2 nA about each threshold, tt):
+ith_hi 30.851 nA extracted against 30.757 nA on the schematic (+0.31 %), ith_lo 15.223 against
+15.291 nA (-0.44 %), rows +-1 % of the schematic's. The planted fault
+(`tests/faults/cmst_unit_split_fingers.patch`, I2 drawn as two W=6 fingers: LVS still matches)
+fails cmst_threshold_low at 17.28 nA (LVS matches: the parallel fingers merge).
+
+Extracted wiring (fF, all of each net's capacitance in the netlist): a 17.5, b 16.2, outi 18.4,
+out 12.2, ic 19.2 (9.6 of it to vss), p1 27.3, fd 19.1, vbc 49.6, ncb 64.0, vbp 112.7, p3 32.3,
+p4 37.2. Coupling into ic from the full-swing nets: out 0 (Magic extracts none; cthresh 0, the
+smallest coupling in the netlist is 1 aF), outi 0.14 fF, b 0.55 fF; from a 1.98 fF, p1 1.63 fF.
+
+The comparator's edges with this wiring (the oscillator's block bench, `signoff sim
+signoff/lahtik.toml cmst_delay --corner tt_27c_1v80` with a scratch layout key for lahtik_cmst,
+lahtik_buf extracted as in the configuration, against `--schematic`): t_up 3.25 us against 1.29,
+t_down 3.53 against 1.09, i_cmst 77.2 against 72.6 nA, i_buf 18.0 against 6.0 nA (slow edges of
+out through the buffer). Removing the extracted capacitance of a, b, outi and out alone (a
+scratch copy of that run) gives 1.77 / 1.40 us, and of a, b, outi, out, ic, p1 and fd 1.22 / 1.17
+us: the slowdown is the wiring of these seven nets, about 70 ns of t_up for each fF on a. With it
+the trim bench (`signoff sim signoff/lahtik.toml trim --corner tt_27c_1v80`, scratch layout key,
+2026-12-25) ends at code 0, 11.50 % slow (period 34.48 us at code 0; 39.90 us at code 32),
+against code 18 and 0.023 % on the schematic: **lahtik_cmst's layout key is not in
+signoff/lahtik.toml** (entry 35). The earlier drawings of this session: 9,742.9 um2 with a, b,
+outi, out on tracks the leaf's width (a 32 fF, b 45 fF, outi 50 fF; coarse thresholds off by
++1.2 / -0.9 nA), 8,632 um2 with spines for them (trim code 0, 18.8 % slow).
+Picture: `docs/plots/lahtik_cmst_layout.png`.
+
 ## The native stacks: the way they are drawn
 - A series stack of native segments (M1, M2, Mc4 here; M16 next): the generator with nf = N draws N gates on one
   diffusion; left unconnected, its inner diffusion pads make a series chain, and Magic extracts N
@@ -222,4 +297,4 @@ Picture: `docs/plots/lahtik_bias_layout.png`.
   1.19 um. In lahtik_bias the same cell runs to 95 fingers (113 um) with a dummy finger at
   each end. With diffcov 0 (no inner contacts) the chain is the same but the ends lose their
   contacts too.
-- Not drawn yet: lahtik_vccs (M16 and the followers) and lahtik_cmst, and lahtik_osc.
+- Not drawn yet: lahtik_vccs (M16 and the followers) and lahtik_osc (lahtik_cmst: its section above).
