@@ -556,6 +556,53 @@ period that holds the change stretched past the window; the extracted lahtik_ste
 the loop about 3 % slower. Fix: code 0 and code 63 each restart from the settling run's end state
 (75 and 105 us), as trim_step does.
 
+## 33. Layout: the drawn comparator's thresholds read 31.97 / 14.40 nA against 30.76 / 15.28 nA (cmst_thresholds, tt, extracted, first drawings of lahtik_cmst)
+LVS matched and the devices' sizes were the schematic's, yet on the coarse ramp (0.2 nA/us) out
+fell 1.3 nA late and rose 0.9 nA late, and the bench's fine window (+-0.5 nA about the coarse
+value) began past the threshold, so the fine run read the step. The same netlist without its
+capacitors gave the schematic's figures. Cause: stage 1's output a carried 27-32 fF (its load
+xp1s and xfe sat at the far end of the row from the ic side, so a's and fd's tracks ran the
+leaf's width to their spines), and a crossed the followers' dead zone about 6 us late on the
+coarse ramp. With those devices moved beside the ic side a carried 22.8 fF but 4.4 fF of it to
+ic (its track next to ic's empty slot; the stage-1 loop multiplies an a-ic capacitance by its
+gain), and the coarse threshold was still 1.3 nA late. Fix: a's and fd's devices beside the ic
+side, a between static nets (a-ic 2.0 fF, a 17.5 fF in the final drawing); the bench's fine ramps
+start 1.5 nA on the near side of the coarse value.
+Extracted now 30.851 / 15.223 nA (+0.31 / -0.44 %).
+
+## 34. cmst_thresholds read the upper threshold as the lower one on the schematic (tt, schematic)
+With the fine window widened, one schematic run printed ith_lo_na = 30.757 (ratio 1.0000), and a
+second run of the same deck with more vectors saved printed 15.293. Cause: at 0.01 nA/us out came
+back up through vdd/2 for a moment right after its fall at the upper threshold (the decision is
+marginal on so slow a ramp, and the two runs' time steps differed), and `rise=1 td=1u` took that
+glitch. Fix: the lower threshold is looked for from the lower ramp's start (td = 64 us coarse,
+216 us fine); the upper one is the first fall.
+
+## 35. With the drawn lahtik_cmst the trim ends at code 0, 11.6 % slow (trim and cmst_delay, tt, scratch configuration with its layout key) - open
+With the extracted comparator (build/scratch copy of signoff/lahtik.toml with lahtik_cmst's layout
+key, `signoff sim ... trim --corner tt_27c_1v80`) the trim ended at code 0, 18.8 % slow (first
+drawing with spines, 8,632 um2) and 11.61 % slow with the final drawing (period 34.53 us at code 0,
+39.94 us at code 32), against code 18 and 0.023 % on the schematic. The comparator's block bench
+(cmst_delay, same key) reads t_up 3.16 us and t_down 3.53 us against 1.29 and 1.09 us on the
+schematic, i_cmst 77.3 against 72.6 nA, and i_buf 17.6 against 6.0 nA (out's slow edges through the
+buffer). Cause: the first cut's stages are starved (stage 1 about 11 nA with 8 fF of compensation
+on a, stage 2 24 nA, the logic about 30 nA) and sized for gate loads of a few fF, while any drawing
+puts 12-20 fF of wiring on each of a, b, outi and out (a channel track to each row and a line
+across the channels). Without the extracted capacitance of a, b, outi, out, ic, p1 and fd (a scratch
+copy of the extracted run) the delays are 1.22 / 1.17 us, so the rest of the extraction is not the
+cause; a costs about 70 ns of t_up a fF. Layout attempts, each a drawing of this session: tracks
+the leaf's width (b 45, outi 50, out 32 fF; b-outi 18.7 fF side by side), empty slots beside the
+full-swing tracks (b 27, outi 25 fF), all the NMOS in one row with the logic beside the ic side
+and a, b, outi, out joined by jumpers in a gap instead of spines past the right end (a 17.5, b
+16.2, outi 18.4, out 12.2 fF): t_up 3.77 -> 3.16 us, t_down 4.45 -> 3.53 us. Not fixed: the
+comparator's sizes must allow for its wiring (the schematic's owner's choice: stage 2 and the logic
+faster, a's compensation counted with its wiring), and the schematic benches should carry an
+estimate of it. lahtik_cmst's layout key stays out of signoff/lahtik.toml until then.
+
+## 36. The comparator's thresholds rows were refused: a reason read "as above" (signoff validate, lahtik_cmst)
+The same slip as entry 31, on the second row of signoff/lahtik_cmst.toml. Fix: each row gives its
+own reason.
+
 # lahtik_cmst tracking decision, first attempt (docs/notes/cmst_buf.md)
 
 ## D1. Tracking decision: cmst_delay found no threshold, the bias had not started (cmst_delay, tt, first run on the real lahtik_bias)

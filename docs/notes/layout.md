@@ -264,8 +264,8 @@ Rows (bench cmst_thresholds: the leaf alone, vbp from a 12/20 diode on 16 nA, ic
 current, coarse ramps at 0.2 nA/us, then 0.01 nA/us across 2 nA about each threshold, tt):
 ith_hi 30.851 nA extracted against 30.757 nA on the schematic (+0.31 %), ith_lo 15.223 against
 15.291 nA (-0.44 %), rows +-1 % of the schematic's. The planted fault
-(`tests/faults/cmst_unit_split_fingers.patch`, I2 drawn as two W=6 fingers: LVS still matches)
-fails cmst_threshold_low at 17.28 nA (LVS matches: the parallel fingers merge).
+(`tests/faults/cmst_unit_split_fingers.patch`, I2 drawn as two W=6 fingers) fails
+cmst_threshold_low at 17.28 nA; LVS matches it (the parallel fingers merge).
 
 Extracted wiring (fF, all of each net's capacitance in the netlist): a 17.5, b 16.2, outi 18.4,
 out 12.2, ic 19.2 (9.6 of it to vss), p1 27.3, fd 19.1, vbc 49.6, ncb 64.0, vbp 112.7, p3 32.3,
@@ -273,17 +273,20 @@ p4 37.2. Coupling into ic from the full-swing nets: out 0 (Magic extracts none; 
 smallest coupling in the netlist is 1 aF), outi 0.14 fF, b 0.55 fF; from a 1.98 fF, p1 1.63 fF.
 
 The comparator's edges with this wiring (the oscillator's block bench, `signoff sim
-signoff/lahtik.toml cmst_delay --corner tt_27c_1v80` with a scratch layout key for lahtik_cmst,
-lahtik_buf extracted as in the configuration, against `--schematic`): t_up 3.25 us against 1.29,
-t_down 3.53 against 1.09, i_cmst 77.2 against 72.6 nA, i_buf 18.0 against 6.0 nA (slow edges of
+build/scratch/lahtik_cmstkey.toml cmst_delay --corner tt_27c_1v80`, a scratch copy of
+signoff/lahtik.toml with lahtik_cmst's layout key, lahtik_buf extracted as in the configuration,
+against `signoff sim signoff/lahtik.toml cmst_delay --corner tt_27c_1v80 --schematic`; the same
+bench on the configuration as it stands, schematic comparator and extracted buffer, prints
+negative delays: its post script finds 4 falls of out for 3 up ramps, one chatter): t_up 3.16 us against 1.29,
+t_down 3.53 against 1.09, i_cmst 77.3 against 72.6 nA, i_buf 17.6 against 6.0 nA (slow edges of
 out through the buffer). Removing the extracted capacitance of a, b, outi and out alone (a
-scratch copy of that run) gives 1.77 / 1.40 us, and of a, b, outi, out, ic, p1 and fd 1.22 / 1.17
+scratch copy of that run) gives 1.81 / 1.40 us, and of a, b, outi, out, ic, p1 and fd 1.22 / 1.17
 us: the slowdown is the wiring of these seven nets, about 70 ns of t_up for each fF on a. With it
-the trim bench (`signoff sim signoff/lahtik.toml trim --corner tt_27c_1v80`, scratch layout key,
-2026-12-25) ends at code 0, 11.50 % slow (period 34.48 us at code 0; 39.90 us at code 32),
-against code 18 and 0.023 % on the schematic: **lahtik_cmst's layout key is not in
-signoff/lahtik.toml** (entry 35). The earlier drawings of this session: 9,742.9 um2 with a, b,
-outi, out on tracks the leaf's width (a 32 fF, b 45 fF, outi 50 fF; coarse thresholds off by
+the trim bench (`signoff sim build/scratch/lahtik_cmstkey.toml trim --corner tt_27c_1v80`,
+2026-12-25) ends at code 0, 11.61 % slow (period 34.53 us at code 0; 39.94 us at code 32),
+against code 18 and 0.023 % with the schematic comparator (run B): **lahtik_cmst's layout key is not in
+signoff/lahtik.toml** (entry 35). The earlier drawings of this session: 9,581-10,496 um2 with a, b,
+outi, out on tracks the leaf's width (a 27-32 fF, b 27-45 fF, outi 25-50 fF; coarse thresholds off by
 +1.2 / -0.9 nA), 8,632 um2 with spines for them (trim code 0, 18.8 % slow).
 Picture: `docs/plots/lahtik_cmst_layout.png`.
 
