@@ -661,22 +661,25 @@ proc draw_steer {} {
 # ===========================================================================================
 # lahtik_cmst: the current comparator (spice/lahtik_cmst.spice, first cut, 41 devices)
 # ===========================================================================================
-# Two bands. Band 1: its upper row holds the short PMOS, the bias chain (vbc, ncb), stage 2's
-# load and the starved logic at the left, the lvt cascodes of the unit copies D 1 2 D (tied-off
-# dummies at the ends), stage 1's load, xfe, the compensation xca and the follower xfp at the right
-# (the ic side); its lower row holds every NMOS, the starved logic's and the bias's at the left,
-# stage 1, the follower xfn, the switches and the pull-downs right-aligned under the ic side.
-# Band 2 is one row of the tall PMOS: the starve sources of stages 3 and 4, and the unit copies
-# I1 and I2 (pfet_01v8 W=12 L=20, one finger each as in the schematic: the kit bins on the
-# finger's width) D 1 2 D with a tied-off 12/20 dummy at each end, so both copies have the same
-# neighbours and the same wiring and the pair is symmetric about its centre (two one-finger
-# devices have no common centroid in a row). ic's tracks stand at the bottom of band 1's upper
-# channel and the top of its lower one, an empty slot and vss beyond, its spine first; stage 1's
-# output a sits between static nets, away from ic (4.4 fF a-ic when it lay next to ic's slot: the
-# loop's Miller capacitance, which slowed the decision); the full-swing nets b, outi and out stand
-# farthest from ic (the top of the upper channel, the bottom of the lower one), each with an
-# empty slot either side, and their spines last. Each row's nets have tracks in its own channel
-# (no line crosses a channel), joined by spines.
+# Two bands. Band 1: its upper row holds the short PMOS: the bias chain (vbc, ncb) and the
+# keeper's source at the left, the lvt cascodes of the unit copies D 1 2 D (tied-off dummies at
+# the ends), then the ic side (stage 1's load, xfe, the compensation xca, the follower xfp), a gap,
+# and the logic (stage 2's load, stages 3 and 4, the keeper); its lower row holds every NMOS: the
+# starve and bias NMOS at the left, the ic side (switches, pull-downs, stage 2's xn2, stage 1's
+# xn1, the follower xfn) under the upper row's, the same gap, the logic. The followers xfp and
+# xfn stand on one vertical line at the gap. Band 2 is one row of the tall PMOS: the starve
+# sources of stages 3 and 4, and the unit copies I1 and I2 (pfet_01v8 W=12 L=20, one finger each
+# as in the schematic: the kit bins on the finger's width) D 1 2 D with a tied-off 12/20 dummy at
+# each end, so both copies have the same neighbours and the pair is symmetric about its centre
+# (two one-finger devices have no common centroid in a row).
+# Tracks: ic only in band 1's lower channel, its top track (the upper row's two ic lines cross the
+# upper channel to it), with an empty slot and vss beside it, so it needs no spine; stage 1's
+# output a between static nets, away from ic and p1 (the stage-1 loop multiplies an a-ic
+# capacitance by its gain: docs/failures.md, entry 33); the full-swing nets b, outi and out
+# farthest from ic (the top of the upper channel, the bottom of the lower one), with an empty slot
+# either side. a, b, outi and out are joined across the two channels by jumpers in the gap, not by
+# spines past the right end; every other net of both rows has tracks in its row's channel, joined
+# by spines.
 # Entries: name type W L s d g (the generator's pads are symmetric). Dummies are tied off whole.
 proc draw_cmst {} {
     global devbox track
