@@ -263,7 +263,10 @@ clean in Magic and the kit's KLayout deck, LVS matched in netgen, extracted with
 Rows (bench cmst_thresholds: the leaf alone, vbp from a 12/20 diode on 16 nA, ic sunk by an ideal
 current, coarse ramps at 0.2 nA/us, then 0.01 nA/us across 2 nA about each threshold, tt):
 ith_hi 30.851 nA extracted against 30.757 nA on the schematic (+0.31 %), ith_lo 15.223 against
-15.291 nA (-0.44 %), rows +-1 % of the schematic's. The planted fault
+15.291 nA (-0.44 %), rows +-1 % of the schematic's. At the other corners (`signoff sim
+signoff/lahtik_cmst.toml cmst_thresholds --corner ...`, with and without `--schematic`, not rows):
+30.347 / 14.947 nA against 30.236 / 15.028 at ss_0c_1v50, 31.354 / 15.523 against 31.276 / 15.576
+at ff_70c_1v95 (within +0.4 / -0.6 %). The planted fault
 (`tests/faults/cmst_unit_split_fingers.patch`, I2 drawn as two W=6 fingers) fails
 cmst_threshold_low at 17.28 nA; LVS matches it (the parallel fingers merge).
 
