@@ -35,7 +35,7 @@ set out [file normalize build/layout]
 # the folder is this script's alone: every run draws its leaves from nothing
 file mkdir $out
 cd $out
-foreach leaf {lahtik_cap lahtik_steer lahtik_buf lahtik_bias lahtik_vccs lahtik_osc} {
+foreach leaf {lahtik_cap lahtik_steer lahtik_buf lahtik_bias lahtik_vccs lahtik_cmst lahtik_osc} {
     if {![info exists ::env(LAHTIK_LEAVES)] || [string trim $::env(LAHTIK_LEAVES)] eq "" || $leaf in $::env(LAHTIK_LEAVES)} {
         file delete -force $leaf.mag $leaf.gds
     }
@@ -676,6 +676,159 @@ proc draw_steer {} {
 }
 
 # ===========================================================================================
+# lahtik_cmst: the current comparator (spice/lahtik_cmst.spice, first cut, 41 devices)
+# ===========================================================================================
+# Two bands. Band 1: its upper row holds the short PMOS: the bias chain (vbc, ncb) and the
+# keeper's source at the left, the lvt cascodes of the unit copies D 1 2 D (tied-off dummies at
+# the ends), then the ic side (stage 1's load, xfe, the compensation xca, the follower xfp), a gap,
+# and the logic (stage 2's load, stages 3 and 4, the keeper); its lower row holds every NMOS: the
+# starve and bias NMOS at the left, the ic side (switches, pull-downs, stage 2's xn2, stage 1's
+# xn1, the follower xfn) under the upper row's, the same gap, the logic. The followers xfp and
+# xfn stand on one vertical line at the gap. Band 2 is one row of the tall PMOS: the starve
+# sources of stages 3 and 4, and the unit copies I1 and I2 (pfet_01v8 W=12 L=20, one finger each
+# as in the schematic: the kit bins on the finger's width) D 1 2 D with a tied-off 12/20 dummy at
+# each end, so both copies have the same neighbours and the pair is symmetric about its centre
+# (two one-finger devices have no common centroid in a row).
+# Tracks: ic only in band 1's lower channel, its top track (the upper row's two ic lines cross the
+# upper channel to it), with an empty slot and vss beside it, so it needs no spine; stage 1's
+# output a between static nets, away from ic and p1 (the stage-1 loop multiplies an a-ic
+# capacitance by its gain: docs/failures.md, entry 38); the full-swing nets b, outi and out
+# farthest from ic (the top of the upper channel, the bottom of the lower one), with an empty slot
+# either side. a, b, outi and out are joined across the two channels by jumpers in the gap, not by
+# spines past the right end; every other net of both rows has tracks in its row's channel, joined
+# by spines.
+# Entries: name type W L s d g (the generator's pads are symmetric). Dummies are tied off whole.
+proc draw_cmst {} {
+    global devbox track
+    file delete -force lahtik_cmst.mag lahtik_cmst.gds
+    load lahtik_cmst -silent
+    set up1 {
+        {xcbr pfet_01v8 0.42 10 vdd ncb vbp}
+        {xcbq pfet_01v8 0.42 10 vdd cbm vbc}
+        {xcbp pfet_01v8 0.42 10 cbm vbc vbc}
+        {xcbu pfet_01v8 0.42 1 vdd vbc en}
+        {xenp pfet_01v8 0.42 1 vdd enb en}
+        {xk1s pfet_01v8 1 20 vdd k1 vbp}
+        {xdc0 pfet_01v8_lvt 4 1 vdd vdd vdd}
+        {xpc1 pfet_01v8_lvt 4 1 pc1 p1 vbc}
+        {xpc2 pfet_01v8_lvt 4 1 pc2 ic vbc}
+        {xdc1 pfet_01v8_lvt 4 1 vdd vdd vdd}
+        {xp1s pfet_01v8 1 10 vdd a vbp}
+        {xfe pfet_01v8 0.42 0.5 vdd fd enb}
+        {xca pfet_01v8_lvt 1 1 vdd vdd a}
+        {xfp pfet_01v8_lvt 0.42 0.5 ic vss a}
+        {xbpu pfet_01v8 0.42 1 vdd b en}
+        {xp2s pfet_01v8 1 5 vdd b vbp}
+        {xp3e pfet_01v8 0.42 0.5 vdd outi en}
+        {xp3 pfet_01v8 0.42 0.5 p3 outi b}
+        {xp4 pfet_01v8 0.42 0.5 p4 out outi}
+        {xk1 pfet_01v8 0.42 0.5 k1 outi out}
+    }
+    set lo1 {
+        {xn4s nfet_01v8 6 10 vss n4 ncb}
+        {xn3s nfet_01v8 6 10 vss n3 ncb}
+        {xcbd nfet_01v8 3 10 vss ncb ncb}
+        {xcbn nfet_01v8 0.42 10 vss vbc ncb}
+        {xenn nfet_01v8 0.42 1 vss enb en}
+        {xk2s nfet_01v8 1.5 10 vss k2 ncb}
+        {xdm nfet_01v8 0.42 1 vss dm dm}
+        {xs1b nfet_01v8 0.42 0.5 dm p1 outi}
+        {xs1a nfet_01v8 0.42 0.5 ic p1 b}
+        {xicpd nfet_01v8 0.42 1 vss ic enb}
+        {xapd nfet_01v8 0.42 1 vss a enb}
+        {xn2 nfet_01v8 0.42 0.5 vss b a}
+        {xn1 nfet_01v8 0.42 1 vss a ic}
+        {xfn nfet_01v8_lvt 0.42 0.5 ic fd a}
+        {xn3e nfet_01v8 0.42 0.5 n3 n3a en}
+        {xn3 nfet_01v8 0.42 0.5 n3a outi b}
+        {xn4 nfet_01v8 0.42 0.5 n4 out outi}
+        {xn4pd nfet_01v8 0.42 1 vss out enb}
+        {xk2 nfet_01v8 0.42 0.5 k2 outi out}
+    }
+    set up2 {
+        {xp4s pfet_01v8 12 10 vdd p4 vbp}
+        {xp3s pfet_01v8 12 10 vdd p3 vbp}
+        {xdu0 pfet_01v8 12 20 vdd vdd vdd}
+        {xpu1 pfet_01v8 12 20 vdd pc1 vbp}
+        {xpu2 pfet_01v8 12 20 vdd pc2 vbp}
+        {xdu1 pfet_01v8 12 20 vdd vdd vdd}
+    }
+    # channels, top to bottom (the first track of an upper channel is nearest its row)
+    set p1 {out - outi - b - en a vdd enb vbp k1 vbc cbm ncb p3 p4 pc1 pc2 fd p1 vss -}
+    set n1 {ic - vss p1 dm fd vbc ncb n3 n4 k2 n3a en a_n enb - b_n - outi_n - out_n}
+    set p2 {vdd vbp p4 p3 pc1 pc2}
+    # the lower row's nets a, b, outi and out are named a_n ... on their tracks: each pair is joined
+    # by a metal2 jumper in a gap of both rows between the ic side and the logic (no spine past the
+    # right end: these nets' tracks reach only from their devices to the gap)
+    # jumper order a outi out b: neighbours that swing together (a with outi, out with b), and
+    # b's jumper two places from a's (stage 2 multiplies an a-b capacitance by its gain)
+    set jn {a outi out b}
+    set lo1n {}
+    foreach e $lo1 {
+        foreach k {4 5 6} { if {[lindex $e $k] in $jn} { lset e $k [lindex $e $k]_n } }
+        lappend lo1n $e
+    }
+    lassign [lay_row $up1 0] ue1 - ux1
+    lassign [lay_row $lo1n 0] le1 - lx1
+    # the gap: after xfp in the upper row and after xfn in the lower one, at the same x (the two
+    # followers, both 0.42/0.5, on one vertical line)
+    set gap 2.5
+    foreach {rowv last} {ue1 xfp le1 xfn} {
+        foreach e [set $rowv] { lassign $e n t w l xc; if {$n eq $last} { set edge($rowv) [expr {$xc + [width_of $t $l]/2.0}] } }
+    }
+    set dxl [expr {$edge(ue1) - $edge(le1)}]
+    foreach rowv {ue1 le1} {
+        set out {}; set after 0
+        foreach e [set $rowv] {
+            set x [lindex $e 4]
+            if {$rowv eq "le1"} { set x [expr {$x + $dxl}] }
+            if {$after} { set x [expr {$x + $gap}] }
+            lset e 4 $x
+            lappend out $e
+            if {[lindex $e 0] in {xfp xfn}} { set after 1 }
+        }
+        set $rowv $out
+    }
+    set ux1 [expr {$ux1 + $gap}]
+    set lx1 [expr {$lx1 + $dxl + $gap}]
+    lassign [lay_row $up2 0] ue2 - ux2
+    set y [band 0 $ue1 $le1 $p1 $n1]
+    # the jumpers, 0.8 um apart in the gap (clear of the next device's ring tie)
+    set xj [expr {$edge(ue1) + 0.3}]
+    foreach n $jn {
+        set ya $track(1,$n); set yb $track(2,${n}_n)
+        via2 $xj $ya; via2 $xj $yb
+        rect metal2 [expr {$xj-0.07}] [expr {min($ya,$yb)}] [expr {$xj+0.07}] [expr {max($ya,$yb)}]
+        set xj [expr {$xj + 0.8}]
+    }
+    set y [band [expr {$y - 1.2}] $ue2 {} $p2 {}]
+    set xmax [expr {max($ux1, $lx1, $ux2)}]
+    # internal nets keep their names in the extracted netlist (the oscillator's benches set and
+    # read xcmst.vbc, xcmst.ncb, xcmst.b): a label on each net's first track, at its first via2
+    set lab {}
+    foreach {ch cnets} $::chans {
+        foreach n $cnets {
+            if {$n in {- vdd vss en vbp ic out} || [string match *_n $n] || [dict exists $lab $n]} continue
+            set yt $track($ch,$n)
+            dict set lab $n [list [tcl::mathfunc::min {*}$::trackuse([format %.3f $yt])] $yt]
+        }
+    }
+    finish 0 $xmax {vdd vss en vbp ic out}
+    dict for {n p} $lab {
+        lassign $p lx ly
+        box [um [expr {$lx-0.1}]] [um [expr {$ly-0.1}]] [um [expr {$lx+0.1}]] [um [expr {$ly+0.1}]]
+        label $n FreeSans 0.1um 0 0 0 c metal3
+    }
+    # vg16: a port not connected inside this revision (spice/lahtik_cmst.spice); a labelled
+    # metal3 pad of its own at the left edge, level with band 1's vbp track
+    set yv $track(1,vbp)
+    rect metal3 -1.8 [expr {$yv-0.18}] -0.9 [expr {$yv+0.18}]
+    pin vg16 -1.35 $yv
+    save lahtik_cmst
+    gds write lahtik_cmst.gds
+}
+
+# ===========================================================================================
 # lahtik_bias: the self-biased reference (spice/lahtik_bias.spice)
 # ===========================================================================================
 # A native series stack is one generator cell of NF fingers on one diffusion (nfet_03v3_nvt
@@ -1073,7 +1226,7 @@ proc draw_osc {} {
 
 # LAHTIK_LEAVES (make layout LEAVES="lahtik_cap ..."): draw only these leaves (a planted fault's
 # copy draws only its own; the capacitor alone takes about a minute)
-set leaves {lahtik_cap lahtik_steer lahtik_buf lahtik_bias lahtik_vccs lahtik_osc}
+set leaves {lahtik_cap lahtik_steer lahtik_buf lahtik_bias lahtik_vccs lahtik_cmst lahtik_osc}
 if {[info exists ::env(LAHTIK_LEAVES)] && [string trim $::env(LAHTIK_LEAVES)] ne ""} { set leaves $::env(LAHTIK_LEAVES) }
 foreach leaf $leaves {
     if {[catch {draw_[string range $leaf 7 end]} err]} { puts "LAYOUT ERROR: $err\n$::errorInfo"; quit -noprompt }
