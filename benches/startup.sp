@@ -1,8 +1,8 @@
 Lahtik startup: periods from enable, against an independent on-state run
 * Code 32, at the corner's process, supply and temperature. Run 1: supply up, enable rising at
-* 2 us from power-down, 1700 us of transient (at least 40 clk edges; tmax 0.2 us, ample for a 1 %
+* 2 us from power-down, 2100 us of transient (at least 40 clk edges down to 20.5 kHz after a start of 400 us; tmax 0.2 us, ample for a 1 %
 * test). Run 2, independent of the start-up: from the guessed running state (osc_guess.ctl), a
-* settling run (osc_settle.ctl) and 125 us from its end state. benches/startup.py takes the settled
+* settling run (osc_settle.ctl) and 140 us from its end state. benches/startup.py takes the settled
 * period from run 2's whole periods and prints startup.settled_period (the index of the first period
 * of run 1 from which every period is within 1 % of it; the first period starts at the first clk
 * edge) and startup.settled_us (from enable to the start of that period).
@@ -13,7 +13,7 @@ set num_threads=1
 set filetype=binary
 * run 1: from power-down, enable at ten = 2 us (the fixture's default state)
 option temp=$temp
-tran 0.2u 1700u
+tran 0.2u 2100u
 write startup_en.raw
 * run 2: on-state, from the settled end of a settling run
 set tc = $temp
@@ -23,7 +23,7 @@ set settle_raw = startup_on_start.raw
 .include osc_settle.ctl
 reset
 option temp=$tc
-tran 0.1u 125u
+tran 0.1u 140u
 write startup_on.raw
 .endc
 .end

@@ -3,7 +3,7 @@ Lahtik supply: frequency against supply, trim fixed at its 27 C, 1.8 V code
 * starts the search's run (.ic, osc_fixture.inc); one run at code 32 predicts the 27 C, 1.8 V code
 * (trim_predict.ctl); then, at the corner's own temperature, the oscillator runs at 1.8, 1.5 and
 * 1.95 V with that code, each from a settling run of its own at its supply and temperature, from
-* the guessed state of the corner's temperature (osc_guess.ctl). Each run is 125 us: two whole
+* the guessed state of the corner's temperature (osc_guess.ctl). Each run is 140 us: two whole
 * periods after the one that holds its start. Each
 * temperature is set after the reset that precedes its run (a reset restores the netlist's
 * temperature, which is the corner's). benches/supply.py prints supply.sensitivity_pct_per_v, the
@@ -15,7 +15,7 @@ set num_threads=1
 set filetype=binary
 set tcorner = $temp
 set tsettle = 100u
-set tstop = 125u
+set tstop = 140u
 set tmeas = 5u
 * 27 C, 1.8 V: settle, predict the code from code 32
 alterparam vdd=1.8

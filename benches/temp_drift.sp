@@ -5,7 +5,7 @@ Lahtik temp_drift: frequency against temperature, trim fixed at its 27 C code
 * code, each from a settling run of its own at its temperature, from the guessed state of that
 * temperature (osc_guess.ctl holds one for 0, 27 and 70 C: from the 27 C state the second cut's
 * reference starts at 0 C some 50 mV off on vbp and creeps up for more than 300 us). Each run is
-* 125 us: two whole periods after the one that holds its start. Each
+* 140 us: two whole periods after the one that holds its start. Each
 * temperature is set after the reset that precedes its run (a reset restores the netlist's
 * temperature). benches/temp_drift.py prints temp_drift.max_change_pct, the largest change from the
 * 27 C frequency (magnitude, %), and echoes the temperatures it simulated with their frequencies and
@@ -16,7 +16,7 @@ Lahtik temp_drift: frequency against temperature, trim fixed at its 27 C code
 set num_threads=1
 set filetype=binary
 set tsettle = 100u
-set tstop = 125u
+set tstop = 140u
 set tmeas = 5u
 * 27 C: settle, predict the code from code 32, run that code
 set tc = 27

@@ -3,7 +3,7 @@ Lahtik trim: search of the trim code at the corner's process, 27 C, 1.8 V
 * used) starts every later run (.ic, osc_fixture.inc). One run at code 32 predicts the code nearest
 * 1/32.768 kHz (C is (c0_units + code) unit cells, plus small delays: trim_predict.ctl); that
 * code's period predicts again, and the second code and its neighbours are run.
-* Each run is 125 us; benches/trim.py prints trim.error_pct (magnitude) and trim.code from the two
+* Each run is 140 us (two whole periods after the one that holds its start, down to 21 kHz); benches/trim.py prints trim.error_pct (magnitude) and trim.code from the two
 * whole periods after the one that holds each run's start, once the reference current has settled
 * (R7).
 .include osc_fixture.inc
@@ -13,7 +13,7 @@ set num_threads=1
 set filetype=binary
 * run lengths: the settling run, each later run, and the start of the search's window
 set tsettle = 100u
-set tstop = 125u
+set tstop = 140u
 set tmeas = 5u
 set tc = 27
 .include osc_guess.ctl

@@ -1119,8 +1119,14 @@ proc draw_vccs {} {
 # timing node vc and the comparator's input ic, with the rails between them. Ports of the top
 # (vdd vss en trim0..trim5 clk) are labelled on their channel lines at the left end.
 # ===========================================================================================
-set osc_rows {{lahtik_cap lahtik_vccs lahtik_buf} {lahtik_bias lahtik_steer lahtik_cmst}}
-set osc_lines {trim5 trim4 trim3 trim2 trim1 trim0 en vz vbp vg16 vc vdd ic vss out clk}
+# Leaves' ports stand near their tops, so a lower-row leaf (top at the channel) has short metal4
+# lines and an upper-row leaf lines its own height long: the comparator's input ic and its output
+# out (starved stages, slowed by every fF: design failures 40) are in the lower row, in the order
+# vccs, cmst, steer, buf that keeps ic and out between neighbours; the capacitor (vc's wiring adds
+# to the timing capacitance) and the reference (static nets) above.
+set osc_rows {{lahtik_cap lahtik_bias} {lahtik_vccs lahtik_cmst lahtik_steer lahtik_buf}}
+# ("-": an empty slot, beside ic and out: lines at the 0.7 um pitch coupled some 60 fF into each)
+set osc_lines {trim5 trim4 trim3 trim2 trim1 trim0 en vz vbp vg16 vc vdd - - ic - - vss - - out - - clk}
 array set osc_rename {lahtik_buf,in out}
 # via3 (0.32 contact area) with a metal4 pad of 0.36 and a metal3 pad 0.44 along the track (metal3
 # beyond the contact area by 0.06 in one direction: via3.5)
@@ -1153,7 +1159,7 @@ proc draw_osc {} {
     # the channel: one line a net at 0.7 um pitch, from y = 0 down
     set n [llength $osc_lines]
     set i 0
-    foreach net $osc_lines { set line($net) [expr {-0.7*$i}]; incr i }
+    foreach net $osc_lines { if {$net ne "-"} { set line($net) [expr {-0.7*$i}] }; incr i }
     set ch_top 2.0
     set ch_bot [expr {-0.7*($n-1) - 2.0}]
     set verts {}
@@ -1206,6 +1212,7 @@ proc draw_osc {} {
     }
     # the channel's lines, each from its first via3 to its last (the top's ports from x = -2)
     foreach net $osc_lines {
+        if {$net eq "-"} continue
         if {![info exists reach($net)]} { error "lahtik_osc: net $net reaches no leaf" }
         set xa [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.22}]
         # at least 0.72 um long (met3.6, as a leaf's tracks)
