@@ -397,3 +397,40 @@ Picture: `docs/plots/lahtik_cmst_layout.png`.
   each end. With diffcov 0 (no inner contacts) the chain is the same but the ends lose their
   contacts too.
 - Not drawn yet: none of the leaves; lahtik_osc, the whole, is assembled from them (its section below).
+
+## lahtik_osc: the whole, assembled from its leaves
+`draw_osc` (layout/lahtik_layout.tcl) loads each drawn leaf's cell, reads its bounding box and its
+ports (`port first`/`next`, `findlabel`), and places the six leaves in two rows about a channel of
+metal3 lines, one a net. Each leaf port's own metal3 track runs on past its leaf's nearer side
+edge to a via3 in the gap beside the leaf (a leaf's tracks each have a height of their own, so the
+run crosses no other net's metal3), and a metal4 line runs from there into the channel onto its
+net's line. The leaves use no metal above metal3, so the metal4 lines cross them freely; the
+script refuses two metal4 lines closer than 0.7 um where their heights overlap. Ports of the top
+(vdd, vss, en, trim0-trim5, clk) are labelled on their channel lines; the inner nets (vz, vbp, vc,
+ic, vg16, out) carry labels, so the extracted netlist keeps their names. The generator's device
+cells are written with each leaf (`writeall`), so that its .mag loads whole. No router: each net's
+wiring is this one fixed pattern.
+
+Placement, and why: the leaves' ports stand near their tops, so a leaf in the lower row (its top at
+the channel) has metal4 lines a few um long and a leaf in the upper row lines as long as its own
+height. The comparator's input ic and its output out feed starved stages that slow with every fF
+(design failures 40), so the lower row holds lahtik_vccs, lahtik_cmst, lahtik_steer and lahtik_buf
+in that order (ic and out each between neighbours), and the upper row the capacitor (vc's wiring adds to
+the timing capacitance, 4 pF) and the reference (static nets). In the channel, out and clk stand
+apart from vc and ic with the rails between them, and ic and out have two empty slots either side.
+
+Checked (`signoff run signoff/lahtik_osc.toml -j 2`, 2026-12-25): DRC clean in Magic and the kit's
+KLayout deck, LVS of the flattened whole matched in netgen against spice/lahtik_osc.spice with the
+leaves' schematics, extracted with capacitance; area 155,970 um2 (bounding box of the two rows, 2.5
+times the leaves' own 62,000 um2 with lahtik_cmst's 8,296: the rows' heights differ, 185 um for
+the capacitor against 39 um for the steering leaf; against the 0.04 mm2 target). The planted fault
+(`tests/faults/osc_buf_input_on_clk.patch`, the buffer's input strapped to the clk line) fails LVS.
+Extracted wiring of the whole on the nets that set the period: vc 473 fF, ic 72 fF, out 74 fF, vg16
+340 fF. The row (bench osc_drawn: the extracted whole from enable at tt, code 17, mean of the whole
+periods after 480 us): **23.38 kHz**, 28.6 % under 32.768 kHz (row 32.768 kHz +-2 %): not met. The
+same with the channel's lines at 0.7 um and no slots: 22.35 kHz (ic 99 fF, out 91 fF); with the
+capacitor and the vccs in the upper row and the comparator at the right end of the lower: 21.84
+kHz (ic 126 fF, out 100 fF). The drawn comparator alone takes the loop 11.6 % slow (design failures 40),
+the drawn vccs 4 % (design failures 34); the rest is the top's wiring on ic and out and on the
+comparator's own nodes. The fix is the comparator's: stages that drive their wiring (its third
+attempt at the tracking decision is recorded in docs/notes/cmst_buf.md).
