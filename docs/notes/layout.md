@@ -421,8 +421,9 @@ apart from vc and ic with the rails between them, and ic and out have two empty 
 
 Checked (`signoff run signoff/lahtik_osc.toml -j 2`, 2026-12-25): DRC clean in Magic and the kit's
 KLayout deck, LVS of the flattened whole matched in netgen against spice/lahtik_osc.spice with the
-leaves' schematics, extracted with capacitance; area 155,970 um2 (bounding box of the two rows, 2.5
-times the leaves' own 62,000 um2 with lahtik_cmst's 8,296: the rows' heights differ, 185 um for
+leaves' schematics, extracted with capacitance; area 155,970 um2 (bounding box of the two rows, 2.3
+times the leaves' own 69,290 um2: cap 16,838, bias 24,185, vccs 13,399, cmst 8,296, steer 5,858,
+buf 714; the rows' heights differ, 185 um for
 the capacitor against 39 um for the steering leaf; against the 0.04 mm2 target). The planted fault
 (`tests/faults/osc_buf_input_on_clk.patch`, the buffer's input strapped to the clk line) fails LVS.
 Extracted wiring of the whole on the nets that set the period: vc 473 fF, ic 72 fF, out 74 fF, vg16
