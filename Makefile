@@ -16,12 +16,12 @@ BENCH ?= trim
 CORNER ?= tt_27c_1v80
 BLOCK_BENCHES := cap_cv cmst_delay mirrors noise bias_char bias_settle
 
-.PHONY: all test pytest signoff sim blocks pending cut clean layout guess
+.PHONY: all test pytest signoff sim blocks pending cut clean layout guess extracted
 
-all: layout
+all: extracted
 	signoff sim $(CONFIG) trim --corner tt_27c_1v80
 
-test: pytest pending layout signoff
+test: pytest pending layout extracted signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -57,13 +57,19 @@ layout:
 	@grep -q 'LAYOUT ERROR' build/layout.log && { grep -A8 'LAYOUT ERROR' build/layout.log; exit 1; } || true
 	@ls build/layout/*.gds
 
+# the drawn capacitor's extracted netlist in the schematic's form (tools/cap_extracted.py), which
+# signoff/lahtik.toml gives the oscillator's benches (build/extracted; never committed)
+extracted: layout
+	signoff extract signoff/lahtik_cap.toml lahtik_cap > build/extract.log 2>&1 || { tail -20 build/extract.log; exit 1; }
+	$(PYTHON) tools/cap_extracted.py
+
 pending:
 	@echo "== signoff/pending (not met or not built yet)"; cat signoff/pending
 
-sim: layout
+sim: extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-blocks: layout
+blocks: extracted
 	@set -e; for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER); done
 
 # generated bench (the file says so): the bias loop cut
@@ -71,7 +77,7 @@ cut:
 	$(PYTHON) benches/loop_cut.py
 
 # generated bench input (the file says so): the guessed running state at 0, 27 and 70 C
-guess: layout
+guess: extracted
 	$(PYTHON) tools/osc_guess.py
 
 clean:
