@@ -751,3 +751,58 @@ bench (cmst_track, real bias and vg16) ran at all three. Likely cause (not prove
 keeps the integrator armed after a glitch of b, and the charge the ic node gives up when the
 followers swap (Q_ic, about half of C_d*V_trip) can then carry vd to the trip; the stand-in's fixed
 vg16 (0.56 V against 0.536 V at ss and 0.597 V at ff in the loop) moves V_trip too. Open.
+
+# lahtik_cmst tracking decision, third attempt (lahtik_cmst note; recorded)
+
+## D12. The replica's source r0 rang after each reset, and the lower decision tripped before I_u (cmst_track, tt, first run of the attempt)
+cmst_track found no whole cycle. Internal nodes: r0 (the flipped follower that replicates b) swung
+0.09-0.14 V with a period of about 4.5 us after each trip, because the reset puts C_d's charge
+(about 2.5 fC) into r0 and the follower's loop (Ms_r lvt 2/8, gate dr) had two poles of similar
+frequency (dr and r0 with the stack's distributed capacitance); and with the second attempt's
+pre-threshold copies (15.45/20 and 4.7/20) the lower decision tripped before Ic came down to I_u,
+so the bench found no lower crossing. Fix: Ms_r 4/8 and one lvt gate cell on dr (dr dominant; r0
+0.117 / 0.121 V before the upper / lower arming at tt), I2 + d_dn 13.45/20 and I1 - d_up - d_dn 6.7/20.
+
+## D13. Steering the deficit copy by its cascode gates disturbed vbc (scratch ramp bench of lahtik_cmst alone, tt, 1.95 V)
+To keep the mirror's nodes still at arming, its output was steered between vd and vss by two cascodes
+whose gates were switched between vbc and vdd. At 1.95 V the first arming left both gates near vdd,
+ic fell to 0.12 V and out stopped. Cause: vbc is a diode node fed by about 0.6 nA; the gate charge
+(about 1 V on two gates) went into it and lifted it, and every cascoded copy of the block lost its
+current. Fix: back to the second attempt's gating in the copy's source (xmcs on rst); a steered copy
+needs its own low-impedance cascode bias.
+
+## D14. vd's step at arming followed vdd: 8 mV at 1.5 V, 12-17 mV at 1.95 V (scratch ramp bench, tt)
+A third to a half of V_trip (31 mV), larger at the higher supply: the integration at 1.95 V was 0.15 us
+shorter, the main supply term of the first runs (0.98 %/V in cmst_track). Cause: the reset switch
+(0.84/0.3 to r0) and its dummy (0.42/0.3 on rsti) did not balance: the switch leaves less than half of
+its channel on vd, the dummy takes its whole channel from vd, and both scale with vdd - V_th. Fix:
+dummy 0.42/0.15 (its overlaps still equal the switch's vd side): 2.5 / 4 mV on the upper decision at
+1.5 / 1.95 V, 4.4 / 9 mV on the lower one; cmst_track 0.94 %/V, then 0.61 %/V with the faster z node.
+Partly fixed: the lower decision's step still doubles over the range.
+
+## D15. A cross-coupled load on the compare pair made the decision slower (scratch ramp bench, tt)
+Meant to regenerate at the pair: diode loads with cross-coupled NMOS 0.42/1.2 against 0.42/1.5 diodes
+(positive feedback 1.25). vd = vt to z went from 0.62 to 0.92-1.0 us. Cause: the latch's hysteresis
+has to be crossed by vd, whose slope at the trip is only about 0.1 V/us; regeneration then is quick
+but starts late. Fix: back to the mirror load, with the regeneration taken from z (a PMOS on z pulls y
+up while armed) and a smaller z node (lvt 0.42/0.15 pull-down, every gate on z at L = 0.15): 0.49 us.
+
+## D16. The compare does not track over process: 0.64 / 0.48 / 0.26 us at ss / tt / ff (cmst_track) - open
+The decision's share of the ramp is 14.8 / 12.8 / 8.2 % at ss_0c_1v50 / tt / ff_70c_1v95 (the first cut's
+comparator: 11.9 / 14.9 / 18.8 %, which narrows the untrimmed spread; this one widens it). The replica
+holds V_trip/V_h at 0.30-0.31 at all three, and the integration follows T; the compare does not: it is
+the time for the pair's differential current (gm times vd's slope times t) to charge y to the lvt
+pull-down's V_th, about sqrt(2*C_y*V_th/(gm*S)), which follows V_th,lvt and C_y, not C*V_h/I_u, and it
+is about 40 % of each decision. It also carries the temperature term (1.7 points over 0-70 C: the delay
+falls 6 % while T_ramp rises 8 %). Not fixed: a compare that is itself a ratio, or one whose time is a
+small part of the decision at vd's 0.1 V/us, was not found within the block's current (82 nA already,
+against 70).
+
+## D17. startup gave no value at tt: the periods wander by up to 1.8 % (startup, tt_27c_1v80, this netlist) - open
+The oscillator starts and reaches its period in about 12 periods, but from then on the periods go
+30.06-30.98 us around the settled 30.430 us (independent run: 30.370 / 30.535 / 30.386 us), so the bench
+never sees ten periods in a row within 1 %. The first cut's comparator meets the row. cmst_track, with
+ideal steering, does not show it (tt: four periods 30.625-30.655 us; period spread 60-130 ns over the
+corners), so the wander needs the real steering, and its cause was not found. Seen in cmst_track and
+possibly part of it: the replica has not settled between decisions (r0 at arming 0.110-0.111 V before
+the upper decision, 0.116-0.117 V before the lower one; vt - r0 36.7-37.7 and 35.0-36.2 mV). Not fixed.

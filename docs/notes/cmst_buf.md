@@ -377,3 +377,195 @@ goal 3 (no worse than the first cut) on paper; the noise bench was not run on it
 - The replica stack's source at a replica of M16's source (the VCCS's flipped follower), not vss, so
   V_trip/V_h holds over process.
 - A longer integration (C_d) for the noise band, with the pre-threshold moved with it.
+
+## Revision 2, tracking decision: third attempt (recorded)
+
+**Status.** Built on branch s11/track as `spice/lahtik_cmst.spice` and kept as
+`docs/notes/lahtik_cmst_tracking_attempt3.spice`; not merged: `spice/lahtik_cmst.spice` keeps the
+first cut's comparator (the one drawn), and the branch's cmst_delay changes for this netlist (vg16 at
+0.554 V, the triangle reversing 6 us after the threshold) stay on the branch. Attempt 3 of 3 at the tracking decision (design
+review round 2, T2; the first two above). It follows two of the second attempt's "Next" items (the
+replica stack's source at a replica of M16's source; a faster compare whose speed does not follow
+vdd) and not the first (a common-gate conveyor for Q_ic, not built). What it gains, block bench
+cmst_track: V_trip/V_h now holds over process (0.30-0.31 at ss, tt, ff; the second attempt 0.33-0.41),
+and the decision's share of the ramp moves 0.61 %/V over supply (second attempt 1.6, first cut 9.1)
+and 1.71 points over 0-70 C (2.4; first cut: not run). What it does not: the goals (0.2 %/V, 0.3
+points, the same share over process): the vd/vt compare, now 0.26-0.64 us, still does not track, and
+the share is 14.8 / 12.8 / 8.2 % at ss / tt / ff, a spread wider than the second attempt's. In the loop
+at tt: supply_sensitivity 2.73 %/V (first cut's comparator 19.1), temp_drift 4.06 % (4.9), trim at tt
+code 33, 0.090 %; but the trim misses by 8.18 % at ss and 5.93 % at ff (the first cut's comparator: 3.95 %
+and met), startup at tt gives no value (periods wander up to 1.8 %), and the block draws 82 nA against
+70 nA. Not to be merged ("Judgement" below). The sizing below
+started from the second attempt's (its sizes and timeline) and was written alongside this attempt's first
+runs, not wholly before them.
+
+### Principle
+The second attempt's decision is kept: the reference sourced into ic sits at a pre-threshold and is
+switched by out; the first cut's front end (stage 1 holding ic at one V_GS, two low-Vt followers)
+rectifies the net current; b (its sign) arms the integrator; vd integrates the rectified current
+from its reset level; the trip (vd = vt) enables a clocked inverter that drives out = b. Changed:
+
+1. **V_trip from a replica at M16's own operating point.** I_t (0.75 unit) runs through 90 of M16's
+   segments (W=0.42 L=0.9, gate vg16) whose source r0 is a replica of the VCCS's b: a flipped
+   follower like lahtik_vccs's, Mf_r one string of eight W=6 native segments (W/L 6/7.2, half of
+   Mf's 12/7.2) at I_u/8 (Mf's current density), gate vss, so r0 = -V_GS,f = b; Ms_r (lvt 4/8 in
+   triode, gate dr) sinks I_t + I_f. So the stack sees M16's V_GS (vg16 - b) and its body effect,
+   and V_trip = I_t*R90 = (90/110)*(I_t/I1)*(I1/g16) holds a fixed ratio to V_h's first term.
+   Native segments added: 98 (the second attempt: 200; limit about 100).
+2. **The integrator starts at r0.** The reset switch ties vd to r0 (not vss), so vd travels
+   exactly vt - r0 = V_trip, and the compare pair sees vd and vt at the same common mode.
+3. **Compare.** Tail I_u/2 from a cascoded copy (lvt cascode on vbc: the pair's speed does not
+   follow vdd; uncascoded it was one of the supply terms), NMOS mirror 0.42/1.5 to y; z's pull-down
+   is an lvt 0.42/0.15 (y trips it at a lower level, its gate is small), every gate on z at L = 0.15;
+   and regeneration: once z starts to fall, a PMOS on z, in series with a PMOS on rst (armed only),
+   pulls y up, so the last part of the decision snaps.
+4. **Reset charge.** Switch 0.84/0.3 with a 0.42/0.15 dummy on rsti (the second attempt 0.42/0.3
+   with 0.42/0.15): vd's step at arming falls from 8 / 12-17 mV (1.5 / 1.95 V, the 0.42/0.3 dummy)
+   to 2.5 / 4 mV on the upper decision (ramp bench below).
+5. **Pre-thresholds** set for the new integration: I2 + d_dn 13.45/20 copy, I1 - d_up - d_dn 6.7/20.
+
+### Equation, term by term
+With the integrand h + I_k + s_I*t after arming (h: b's hysteresis step, I_k: the mirror's keep-alive),
+Q_ic the charge the ic node gives up while stage 1 slews a across the followers' dead zone (recovered
+through the follower after arming) and Q_inj the reset switch's net charge:
+
+    C_d*V_trip = Q_ic + Q_inj + (h + I_k)*t_int + s_I*t_int^2/2,     s_I = I1*I_ch/(C*V_h)
+    t_d (enters T) = t_arm + t_int + t_cmp - d/s_I
+    t_d/T_ramp: tracked if every term scales with C*V_h/I_u
+
+| term | what sets it | tracks? |
+|---|---|---|
+| C_d*V_trip | lvt gate cells (C's own cell, in vc's window) times I_t*R90 (M16's segments at M16's V_GS) | yes: C_d/C, V_trip/V_h, I_t/I_u are ratios of like devices |
+| h, I_k, d | unit fractions of vbp | yes |
+| s_I, d/s_I | I1, C, V_h | yes (the ramp itself) |
+| Q_ic | ic's capacitance times its dip before arming (upper decision: 0.07 V at tt, 0.10 V at ss, 0.02 V at ff) | no: V_GS levels and stage 1's slew; vdd-independent to first order |
+| Q_inj | reset switch against its dummy | no: follows vdd - V_th |
+| t_arm | stage 1 slews a across the dead zone (cascoded load) | no (process) |
+| t_cmp | pair into y (C_y times an lvt V_th over gm times vd's slope), then z | no: follows V_th,lvt and C_y, not the ramp |
+
+### Sizes and kit numbers (tt, 27 C, 1.8 V)
+| item | size | value (cmst_track, internal nodes, tt) |
+|---|---|---|
+| V_trip | I_t 9/20 copy (0.75 unit), lvt cascode; 90 segments, gate vg16, source r0 | vt - r0 = 30-32 mV 0.2 us before arming (V_h 104 mV: 0.30), 35-38 mV 0.05 us before: vt and r0 are still moving when the integrator arms (D17) |
+| r0 | Mf_r 8 x W=6 L=0.9 natives at I_u/8 (two 3/20 in series, lvt cascode); Ms_r lvt 4/8; one lvt 3/1 cell on dr | 0.117-0.121 V (VCCS's b about 0.12 V) |
+| C_d | three pfet_01v8_lvt 3/1 cells, S/D/B at vdd, plus the node (pair gate 2/2, drains) | about 80-90 fF: C_d*V_trip about 2.7 fC |
+| compare | PMOS pair 2/2, tail 6/20 + lvt cascode (I_u/2), mirror 0.42/1.5, z pull-down lvt 0.42/0.15 | vd = vt to z: 0.48 / 0.51 us (up / down) |
+| reset | NMOS 0.84/0.3 to r0, dummy 0.42/0.15 on rsti | step at arming 2.5-4 mV (up) |
+
+Timeline from the nominal crossing (vc at the level where Ic = 2 I_u or I_u), us, cmst_track with
+internal nodes (mean of the window's cycles):
+
+| corner | decision | armed | vd = vt | z falls | out | integration | compare | V_trip / V_h |
+|---|---|---|---|---|---|---|---|---|
+| tt 27 C 1.8 V | up | -0.31 | +0.31 | +0.79 | +0.80 | 0.62 | 0.48 | 32.2 / 104.3 mV |
+| tt 27 C 1.8 V | down | -0.50 | +0.34 | +0.86 | +0.86 | 0.84 | 0.51 | 30.4 mV |
+| ss 0 C 1.5 V | up | -0.31 | +0.37 | +1.00 | +1.01 | 0.68 | 0.64 | 30.9 / 104.4 mV |
+| ss 0 C 1.5 V | down | -0.52 | +0.58 | +1.22 | +1.22 | 1.11 | 0.64 | 31.4 mV |
+| ff 70 C 1.95 V | up | -0.62 | +0.14 | +0.40 | +0.41 | 0.77 | 0.26 | 35.9 / 118.2 mV |
+| ff 70 C 1.95 V | down | -0.39 | +0.29 | +0.57 | +0.58 | 0.68 | 0.29 | 33.2 mV |
+
+(V_trip: vt - r0 0.2 us before arming.) Reading: the replica holds V_trip/V_h at 0.30-0.31 across the three corners (the fix of item 1
+works); the integration moves with T_up/T_down within the arming's spread; the compare is 2.5 times
+slower at ss than at ff while T is 1.24 times longer, and it is about 40 % of each decision.
+
+### Authority and spread: the delay that enters T over the ramp time (cmst_track)
+`signoff sim signoff/lahtik.toml cmst_track --corner C [--at ...]` (2026-12-25, schematic, this netlist;
+the bench as the second attempt's section describes it: real bias, VCCS and capacitor at code 32, ideal
+steering). weighted = 5/3 t_up + 5/2 t_down; T_ramp = T_up + T_down.
+
+| run | t_up us | t_down us | weighted us | T_ramp us | weighted/T_ramp | period us |
+|---|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V | 0.800 | 0.858 | 3.477 | 27.13 | 12.818 % | 30.625 |
+| tt, 27 C, 1.5 V | 0.850 | 0.833 | 3.500 | 26.91 | 13.006 % | 30.417 |
+| tt, 27 C, 1.95 V | 0.792 | 0.861 | 3.472 | 27.27 | 12.732 % | 30.766 |
+| tt, 0 C, 1.8 V | 0.805 | 0.880 | 3.542 | 26.59 | 13.321 % | 30.147 |
+| tt, 70 C, 1.8 V | 0.790 | 0.806 | 3.333 | 28.71 | 11.609 % | 32.069 |
+| ss, 0 C, 1.5 V | 1.006 | 1.223 | 4.735 | 31.98 | 14.809 % | 36.739 |
+| ff, 70 C, 1.95 V | 0.409 | 0.575 | 2.119 | 25.75 | 8.229 % | 27.898 |
+
+The same bench with this cut's (first-cut) comparator, for comparison: tt 14.921 % (1.5 V 12.251 %,
+1.95 V 16.336 %), ss_0c_1v50 11.868 % (weighted 3.59 us), ff_70c_1v95 18.792 % (4.56 us).
+
+| goal (T2) | this attempt | second attempt | first cut's comparator |
+|---|---|---|---|
+| supply, share of T per volt (tt, 1.5-1.95 V): at most 0.2 %/V | 0.61 %/V | 1.6 %/V | 9.1 %/V |
+| temperature, 0-70 C (tt): at most 0.3 points | 1.71 points | 2.4 points | not run |
+| process (ss / tt / ff, each at its own supply and temperature): the same share | 14.8 / 12.8 / 8.2 % | 11.6 / 9.5 / 5.9 % | 11.9 / 14.9 / 18.8 % |
+
+None met. Versions on the way (cmst_track, tt): with the compare's z node at 1/0.5 and the 0.42/0.3 dummy
+0.98 %/V (14.04 / 13.80 / 13.60 %); with the 0.42/0.15 dummy 0.94 %/V, 2.03 points over 0-70 C,
+16.6 / 14.4 / 10.2 % at ss / tt / ff; with the small z node (this netlist) the table above.
+
+### Block bench against ideal ramps (cmst_delay)
+`signoff sim signoff/lahtik.toml cmst_delay --corner tt_27c_1v80` (2026-12-25; stand-in bias, vg16 now at
+its loop value 0.554 V, the triangle reversing 6 us after the measured threshold: with 2 us it reversed
+before the decision ended, t_up 2.80 us then): slow-ramp thresholds 28.36 / 16.79 nA (the effective
+ones: the integration at 0.01 nA/us included), t_up 2.90 us and t_down 3.11 us from them (max of three
+3.02 / 3.14, spreads 191 / 44 ns), i_cmst 82.0 nA, i_buf 9.0 nA, power-down 0.10 nA, out in power-down
+2.5 uV, clk in power-down 0.4 uV, clk 59.9 % high, ic pin 0.235-0.545 V. Not run at 1.5 / 1.95 V, 0 / 70 C
+or the other corners (the loop bench cmst_track ran there).
+
+### Current (cmst_delay, tt: 82.0 nA; budget 70 nA; over)
+Against the second attempt's 66.4 nA: I_t 12 nA (8.7), the r0 follower's I_u/8 (2 nA, new), the compare's
+tail I_u/2 (5.2 nA): about +8 nA of standing current; the rest (about 7 nA) was not broken down (the
+regenerative z edge and the min-L devices on z are the suspects). Not fixed in this attempt.
+
+### Loop figures (schematic, this netlist, lahtik_buf and lahtik_steer from `make layout`, 2026-12-25)
+- `signoff sim signoff/lahtik.toml supply --corner tt_27c_1v80`: code 32, 33.031 / 32.862 / 32.728 kHz at
+  1.5 / 1.8 / 1.95 V (reference 16.240 / 16.695 / 16.930 nA): 2.73 %/V (limit 1 %/V; the first cut's
+  comparator 19.1 %/V, the second attempt 2.14 %/V at code 37). The decision's own share falls 0.27 points
+  over the range (cmst_track), raising f by about 0.25 %; the loop's f falls 0.92 %, so about -1.2 % over
+  the range is the other blocks' (the second attempt found the same -1.2 %), most of it between 1.8 and
+  1.95 V (-0.41 % in 0.15 V).
+- `signoff sim signoff/lahtik.toml trim --corner tt_27c_1v80`: code 32 32.862 kHz (30.430 us), code 33
+  32.798 kHz: code 33, error 0.090 % (limit 0.5 %; the first cut's comparator put the code at 25).
+- `signoff sim signoff/lahtik.toml temp_drift --corner tt_27c_1v80`: code 32, 33.158 / 32.862 / 31.528 kHz
+  at 0 / 27 / 70 C: 4.06 % (limit 2 %; the first cut's comparator 4.9 %). The decision's share falls
+  1.71 points from 0 to 70 C (cmst_track), raising f by about 1.5 % at 70 C; the rest is the ramps'.
+- `signoff sim signoff/lahtik.toml trim --corner ss_0c_1v50` (27 C, 1.8 V at ss): code 32 26.547 kHz,
+  code 0 30.086 kHz: code 0, error 8.18 % (the first cut's comparator 3.95 % off at code 0, the second
+  attempt 5.50 %). A regression.
+- `signoff sim signoff/lahtik.toml trim --corner ff_70c_1v95` (27 C, 1.8 V at ff): code 32 39.383 kHz,
+  code 63 34.711 kHz: code 63, error 5.93 % (the first cut's comparator meets the row there; the second
+  attempt 9.43 %). A regression of a met row.
+- `signoff sim signoff/lahtik.toml startup --corner tt_27c_1v80`: no value ("the periods never stay
+  within 1 % of the settled period"). The oscillator starts and is near its period after about 12
+  periods (7.59, 44.25, 17.06 ... 29.38, 29.87, 30.11 us), but then the periods wander 30.06-30.98 us
+  against the settled 30.430 us (the independent run's own three: 30.370 / 30.535 / 30.386 us), so a
+  period now and then leaves the 1 % band: a regression of a met row (docs/failures.md D17).
+- Not run: trim_step, startup at ss / ff, the loop at ff_0c_1v50, `make guess` (the oscillator
+  benches started from the first cut's guessed comparator state, ncb and vbc included; they settled).
+  The fixture's node lists (benches/osc_fixture.inc, osc_settle.ctl, osc_state.py, tools/osc_guess.py)
+  name xcmst.vbc, xcmst.ncb and xcmst.b, which this netlist keeps; they were not changed.
+
+### Judgement
+Not to be merged. In the loop at tt it improves supply_sensitivity (2.73 %/V against 19.1 %/V with the
+first cut's comparator; the row's limit is 1 %/V) and temp_drift (4.06 % against 4.9 %; limit 2 %), and
+keeps freq_after_trim at tt (0.090 %, code 33). But startup at tt gives no value (its periods wander by
+up to 1.8 % from one to the next, D17), and it widens the process spread of the untrimmed
+frequency: the trim misses by 8.18 % at ss (the first cut's comparator 3.95 %) and by 5.93 % at ff, where
+the first cut's comparator meets the row; it draws 82 nA against 70 nA; and none of the block's goals
+(T2) is met. This is the third recorded attempt.
+
+What the three attempts show, for the review:
+- A decision whose share of the ramp is the same at every corner leaves the untrimmed spread to the
+  ramps alone (1.42 from ss to ff, docs/failures.md V6), which the trim already cannot cover. The first
+  cut's comparator, whose delay is nearly constant in microseconds, narrows that spread (11.9 % of the
+  ramp at ss, 18.8 % at ff); removing that by tracking needs the ramps' spread closed first, or a wider
+  trim. The decision's tracking and the trim's reach cannot be judged apart.
+- The replica of V_h with its source at a replica of b holds V_trip/V_h at 0.30-0.31 over process with
+  98 native segments: worth keeping in any next decision.
+- What does not track is the compare (vd to z), about 40 % of each decision, 0.26-0.64 us over process,
+  and it carries most of the temperature term. At vd's slope (about 0.1 V/us, set by V_trip of 31 mV over
+  an integration of 0.6-1.1 us) a current-starved compare needs the time for y to reach a V_th; a faster
+  pair costs current the block no longer has.
+- The loop's remaining supply term (-1.2 % of f over 1.5-1.95 V, most of it between 1.8 and 1.95 V) is in
+  the other blocks: with this decision the comparator is no longer the main supply term at tt.
+
+### Next (not done)
+- A compare whose time is a ratio: y's swing set against a replica level at a unit current (not an lvt
+  V_th), so that t_cmp goes as C_y*V/I_u like the integration; or a larger V_trip (a longer stack is
+  not allowed by CI, a larger I_t by the budget).
+- The common-gate conveyor at ic (Q_ic), not built in any attempt.
+- The current: 82 nA; the integrator's standing copies (I_t, I_f, the tail) are 22 nA of it.
+- Before any tracking decision is merged: close the ramps' process spread (V6) or widen the trim.
