@@ -13,16 +13,16 @@ blocks were redesigned (block notes in docs/notes/).
 |---|---|---|
 | R1 capacitor C-V window at 1.5 V, ss, 0 C | block bench `cap_cv` ((1/C)dC/dV_SG at the window's edges, 1.5 and 1.95 V, each corner) | open: the swing now stays at 0.083-0.219 V at every corner (g16_temp), but the lvt gate with its switch is nowhere flat to 1 %/V at 1.5 V: 6.8 / 8.3 %/V tt, 7.8 / 11.2 ss, 5.6 / 6.9 ff at vc = 0.07 / 0.22 V; C moves 3.0-4.2 %/V from 1.5 to 1.95 V (cap_cv, docs/notes/vccs_cap.md section 5). Listed as `swing_window` |
 | R2 temperature compensation needs a knob with authority | `g16_temp` (ramp frequency at 0/27/70 C, each corner), `temp_drift` | superseded by T3's law (below); the first cut's knob variant (M16 of L=0.6 segments) is removed |
-| R3 delay term of the period; comparator delays | block bench `cmst_delay` (t_up, t_down against vdd and temperature) | open: the comparator is still the first cut's (t_up 1.29 us, t_down 1.09 us at tt, cmst_delay with the vg16 port); two attempts at its tracking decision (T2) are recorded, not merged (below) |
+| R3 delay term of the period; comparator delays | block bench `cmst_delay` (t_up, t_down against vdd and temperature) | open: the comparator is still the first cut's (t_up 1.29 us, t_down 1.09 us at tt, schematic); drawn, its starved stages slow with their wiring (3.16 / 3.53 us extracted; the loop 11.6 % slow: design failures 40), so the oscillator's benches keep its schematic; three attempts at its tracking decision (T2) are recorded, not merged |
 | R4 crowbar current of slow edges | `current` prints each block's share | see the README's supply_current row (run A) |
-| R5 trim reach against the mismatch spread | `trim_range` at 40 samples a corner (rows trim_covers_low/high) | unmet at ss (high) and ff (low), run B: sigma_f 1.6-2.9 %; the process spread dominates (case 2) |
+| R5 trim reach against the mismatch spread | `trim_range` at 40 samples a corner (rows trim_covers_low/high) | run D: trim_covers_low met at every corner (ff 32.56 kHz, with C0 cut to 122 cells as drawn), trim_covers_high unmet at ss (27.38 kHz); sigma_f 2.0-3.4 %; the process spread dominates (case 2) |
 | R6 supply in the current ratios | block bench `mirrors` (I_ch, I_dis, their ratio against vdd, against a cascoded unit probe) | met for the steering block's own part: I_ch 0.006-0.007 %/V, I_dis 0.007-0.053 %/V, I_dis/I_ch at most 0.060 %/V at the four corners (mirrors, docs/notes/steer_figures.md); the absolute currents follow the reference (1.0-5.8 %/V with the first cut's bias) |
 | R7 benches that start from a DC operating point pass a dead bias | every operating point is the end of a settling transient (benches/osc_settle.ctl); post scripts exit non-zero unless the reference is alive and settled; planted fault `cut_startup` | in place; the fault now opens the start-up kick's switch (Mks) and fails bias_reaches_operating_point (current_ratio 1.25e-4 at tt, scratch copy; run B runs it at every corner and catches it). Restarts of the benches now start from guessed states by process and temperature (tools/osc_guess.py) at a consistent phase, with the comparator's decision node held (design failures, "Settles from the typical state ..." to "trim_step read 1.03 % at ss") |
 | R8 jitter budget's largest term | block bench `noise` | 0.456 % with the new steering block (charge term 0.076 %), first cut's comparator; the sum on paper reaches 0.114 % with every lever of T1 and 0.090 % only with a 10 us decision too (docs/notes/cmst_buf.md, jitter_sum.py). cycle_jitter is the model's row (next issue) |
 | R9 clock-qualify counter | not built (next issue) | not built |
 | R10 CI time; off-switch leakage | CI's time in the README; cap_cv's leakage at code 0 and 63 | leakage met: 0.0001-0.044 nA at every corner (cap_cv, gmin 1e-15). CI time unmet: run B 43.5 minutes against 30 (README, pending `ci_time`) |
 | case 1 clk_ok at power-up with en high | the logic's bench (next issue) | not built |
-| case 2 trim reach against the spread | `trim_range`, the 31.5 / 34.1 kHz design targets; `f_split` (the ramps' process spread at 27 C, 1.8 V, term by term) | unmet: the untrimmed frequency spreads 1.42 from ss to ff against a trim of about 1.39; f_split traces the ramps' 1.357 to the beta of the W = 0.42 native segment (its width moves 11 % by corner) shared by I_u and g16. Attempt 1 (W = 1.26 natives: 1.071, temperature law better) recorded, not merged: it doubles the loop's computing time (lahtik_vccs and lahtik_cap sizing note, section 8) |
+| case 2 trim reach against the spread | `trim_range`, the 31.5 / 34.1 kHz design targets; `f_split` (the ramps' process spread at 27 C, 1.8 V, term by term) | unmet: the untrimmed frequency spreads 1.42 from ss to ff (code 0: 29.0 against 41.3 kHz with the drawn leaves) against a trim of about 1.39-1.45; a linear 6-bit trim whose first step stays under 0.8 % spans at most 1.50 in C. Attempts: W = 1.26 natives (ramps 1.071; recorded, not merged: it doubles the loop's device evaluations), C0 cut to 122 cells (span 1.477 as drawn; low end met) |
 | case 3 the jitter sum's crossing weights | the noise bench's estimate uses them; the model (next issue) | estimate only |
 | case 4 swing against the capacitor's window | `g16_temp` (window), `cap_cv` | level fixed (0.083-0.101 V bottom, 0.187-0.219 V top at every corner and 0-70 C); flatness open (R1) |
 | T1 jitter levers do not reach 0.1 % | jitter sum on paper (docs/notes/cmst_buf.md), noise bench, block bench `cmst_trnoise` (one seeded transient-noise run of the comparator) | analysed: 0.114 % with every named lever, 0.090 % with a 10 us decision as well; not built (the decision is T2's); attempts: README. The transient-noise check (tt, 2026-12-25): the first cut's comparator turns a white input noise into 1.24 times the estimate's jitter at the top crossing and 1.68 times at the bottom (60 cycles each, about +-18 %), so the noise bench's 0.456 % is low; its band must come from this bench (the model's, next issue) |
