@@ -164,6 +164,10 @@ figure; the C-V target is not met (failures.md, C2).
 
 ## 5. Capacitor and trim
 
+(Since the array was drawn, C0 is 122 cells: the drawn wiring adds about 0.35 pF on vc and 2.7 fF a
+cell, so the drawn C at code 0 is 4.025 pF, the second cut's 4.04, with a first step of 0.757 % and a
+span of 1.477: docs/notes/layout.md, lahtik_cap. The figures below are the schematic's at C0 = 142.)
+
 C(code) = (C0 + code*Cu), every unit with its switch: N0 = 142 cells, first step 1/143 = 0.70 %,
 span 205/142 = 1.444. Unit: pfet_01v8_lvt W = 3 L = 1 (S/D/B at vdd) plus an nfet_01v8 switch
 0.42/1 (gate at vdd when on) and, on units only, a pfet_01v8_hvt 0.42/1 tie: about 27.5 fF a cell
