@@ -132,7 +132,17 @@ CI: `.ci/run` makes a virtual environment in build/venv (apt python3-venv), inst
 matplotlib and pytest there, puts it first on PATH and runs `make test`; it is run with a PATH of
 the system directories only and a HOME that does not exist. The drawn leaves' configurations and
 the whole's run on one core each beside signoff/lahtik.toml; the CI log prints each bench's time
-(tools/bench_times.py). CI_RUN_D_TIME
+(tools/bench_times.py). Run D (`.ci/run` on a fresh clone of commit 984afb1 under /work, PATH of the
+system directories, no HOME) took 2393 s (39.9 minutes; the spec check 2124 s, the planted circuit
+fault 234 s) and ended rc 0: SIGNOFF OPEN for lahtik (lock passed, 10 of 22 rows met, every miss on
+the pending list, the planted fault caught), SIGNOFF PASS for lahtik_buf, lahtik_cap, lahtik_steer,
+lahtik_bias_drawn, lahtik_vccs and lahtik_cmst, SIGNOFF OPEN for lahtik_osc (its row pending).
+Over the 30-minute budget (run B 43.5 minutes, the first session's 49): trim_range's 120 runs are
+9,016 core-seconds (60-106 s a sample against 1 minute), startup 426-552 s a corner, trim_step
+364-371 s, supply 228-253 s, trim 198-235 s, temp_drift 203-234 s against 3 minutes; about 15,200
+core-seconds of simulation in all. The benches simulate the least that gives whole periods, and
+cheaper settings moved the period (design failures 33); the rest is the loop's device count (about
+980 native segments). Not met; listed as `ci_time` in the pending list.
 
 ## Layout of the repository
 

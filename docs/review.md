@@ -20,7 +20,7 @@ blocks were redesigned (block notes in docs/notes/).
 | R7 benches that start from a DC operating point pass a dead bias | every operating point is the end of a settling transient (benches/osc_settle.ctl); post scripts exit non-zero unless the reference is alive and settled; planted fault `cut_startup` | in place; the fault now opens the start-up kick's switch (Mks) and fails bias_reaches_operating_point (current_ratio 1.25e-4 at tt, scratch copy; run B runs it at every corner and catches it). Restarts of the benches now start from guessed states by process and temperature (tools/osc_guess.py) at a consistent phase, with the comparator's decision node held (design failures, "Settles from the typical state ..." to "trim_step read 1.03 % at ss") |
 | R8 jitter budget's largest term | block bench `noise` | 0.456 % with the new steering block (charge term 0.076 %), first cut's comparator; the sum on paper reaches 0.114 % with every lever of T1 and 0.090 % only with a 10 us decision too (docs/notes/cmst_buf.md, jitter_sum.py). cycle_jitter is the model's row (next issue) |
 | R9 clock-qualify counter | not built (next issue) | not built |
-| R10 CI time; off-switch leakage | CI's time in the README; cap_cv's leakage at code 0 and 63 | leakage met: 0.0001-0.044 nA at every corner (cap_cv, gmin 1e-15). CI time unmet: run B 43.5 minutes against 30 (README, pending `ci_time`) |
+| R10 CI time; off-switch leakage | CI's time in the README; cap_cv's leakage at code 0 and 63 | leakage met: 0.0001-0.044 nA at every corner (cap_cv, gmin 1e-15). CI time unmet: run D 39.9 minutes against 30 (run B 43.5; README, pending `ci_time`) |
 | case 1 clk_ok at power-up with en high | the logic's bench (next issue) | not built |
 | case 2 trim reach against the spread | `trim_range`, the 31.5 / 34.1 kHz design targets; `f_split` (the ramps' process spread at 27 C, 1.8 V, term by term) | unmet: the untrimmed frequency spreads 1.42 from ss to ff (code 0: 29.0 against 41.3 kHz with the drawn leaves) against a trim of about 1.39-1.45; a linear 6-bit trim whose first step stays under 0.8 % spans at most 1.50 in C. Attempts: W = 1.26 natives (ramps 1.071; recorded, not merged: it doubles the loop's device evaluations), C0 cut to 122 cells (span 1.477 as drawn; low end met) |
 | case 3 the jitter sum's crossing weights | the noise bench's estimate uses them; the model (next issue) | estimate only |
