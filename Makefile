@@ -5,7 +5,9 @@
 #   make sim BENCH=startup CORNER=ss_0c_1v50     one bench at one corner
 #   make blocks CORNER=tt_27c_1v80    the block benches of the design review (cap_cv, cmst_delay,
 #                                     mirrors, noise, bias_char), one after the other
-#   make layout [LEAVES=lahtik_cap]   draw the leaves (or these) in Magic (layout/lahtik_layout.tcl) into build/layout
+#   make layout [LEAVES=lahtik_cap]   draw the leaves and the whole lahtik_osc (or only those named) in Magic
+#                                     (layout/lahtik_layout.tcl) into build/layout
+#   make extracted                    the drawn capacitor's netlist for the benches (tools/cap_extracted.py)
 #   make cut                          regenerate the bias loop cut
 #   make guess                        regenerate benches/osc_guess.ctl (the running state the
 #                                     oscillator benches settle from) from osc_state runs at tt
@@ -26,9 +28,9 @@ test: pytest pending layout extracted signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn leaves' configurations run on one core each beside the oscillator's (lahtik.toml, on
-# every core), whose mismatch and corner runs keep the machine busy: the leaves' DRC, LVS and
-# extraction are single-threaded and would otherwise add their whole time to CI's. Each log is
+# The drawn leaves' and the whole's configurations run on one core each beside the oscillator's
+# (lahtik.toml, on every core), whose mismatch and corner runs keep the machine busy: their DRC, LVS
+# and extraction are single-threaded and would otherwise add their whole time to CI's. Each log is
 # printed whole, in order, after its run; any verdict that is not 0 fails the target.
 LEAF_CONFIGS = $(filter-out signoff/lahtik.toml signoff/%.limits.toml,$(wildcard signoff/*.toml))
 
@@ -50,7 +52,8 @@ signoff:
 	done; \
 	exit $$status
 
-# the drawn leaves, from the kit's device generators (build/layout/CELL.mag and .gds; never committed)
+# the drawn leaves, from the kit's device generators, and the whole lahtik_osc (build/layout/CELL.mag
+# and .gds; never committed)
 layout:
 	mkdir -p build
 	LAHTIK_LEAVES="$(LEAVES)" magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lahtik_layout.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }

@@ -1,8 +1,10 @@
-# Lahtik layout: Magic Tcl script that draws the leaves from the kit's device generators.
+# Lahtik layout: Magic Tcl script that draws the leaves from the kit's device generators, and the
+# whole lahtik_osc from the leaves.
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #        layout/lahtik_layout.tcl   (from the project's root; `make layout`)
 # Writes build/layout/CELL.mag and CELL.gds for each drawn leaf (lahtik_cap, lahtik_steer,
-# lahtik_buf, lahtik_bias, lahtik_vccs; LAHTIK_LEAVES="..." draws only those named). Nothing here is
+# lahtik_buf, lahtik_bias, lahtik_vccs, lahtik_cmst) and for lahtik_osc, which loads the leaves'
+# cells (draw_osc, at the end); LAHTIK_LEAVES="..." draws only those named. Nothing here is
 # committed output. lahtik_buf is drawn by the scheme below; the other leaves by its
 # generalisation, `band` (further down), which places devices by their centres in an upper and a
 # lower row.
