@@ -1219,15 +1219,11 @@ proc draw_osc {} {
         set xa [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.22}]
         # at least 0.72 um long (met3.6, as a leaf's tracks)
         set xb [expr {max([tcl::mathfunc::max {*}$reach($net)] + 0.22, $xa + 0.72)}]
-        if {$net in {vdd vss en clk trim0 trim1 trim2 trim3 trim4 trim5}} { set xa [expr {min($xa, -2.0)}] }
+        set port [expr {$net in {vdd vss en clk trim0 trim1 trim2 trim3 trim4 trim5}}]
+        if {$port} { set xa [expr {min($xa, -2.0)}] }
         rect metal3 $xa [expr {$line($net)-0.18}] $xb [expr {$line($net)+0.18}]
-        if {$net in {vdd vss en clk trim0 trim1 trim2 trim3 trim4 trim5}} {
-            pin $net [expr {$xa + 0.18}] $line($net)
-        } else {
-            # inner nets get a label (not a port) so that the extracted netlist keeps their names
-            box [um [expr {$xa+0.08}]] [um [expr {$line($net)-0.1}]] [um [expr {$xa+0.28}]] [um [expr {$line($net)+0.1}]]
-            label $net FreeSans 0.1um 0 0 0 c metal3
-        }
+        # the top's ports get a port, inner nets a label (so the extracted netlist keeps their names)
+        if {$port} { pin $net [expr {$xa + 0.18}] $line($net) } else { tag $net [expr {$xa + 0.18}] $line($net) }
     }
     save lahtik_osc
     gds write lahtik_osc.gds
@@ -1239,8 +1235,9 @@ set leaves {lahtik_cap lahtik_steer lahtik_buf lahtik_bias lahtik_vccs lahtik_cm
 if {[info exists ::env(LAHTIK_LEAVES)] && [string trim $::env(LAHTIK_LEAVES)] ne ""} { set leaves $::env(LAHTIK_LEAVES) }
 foreach leaf $leaves {
     if {[catch {draw_[string range $leaf 7 end]} err]} { puts "LAYOUT ERROR: $err\n$::errorInfo"; quit -noprompt }
-    # the generator's device cells too, so that lahtik_osc can load each leaf's .mag whole
-    writeall force
     puts "LAYOUT $leaf drawn"
 }
+# the generator's device cells too, so that a later run of lahtik_osc alone (LEAVES=lahtik_osc) can
+# load each leaf's .mag whole (in this run it finds them in memory)
+writeall force
 quit -noprompt
