@@ -2,7 +2,8 @@
 * .ic parameters (osc_guess.ctl, or an earlier settling run's end), the oscillator runs $tsettle at
 * temperature $tc (tmax 1 us: only its state near the end is used), is written to $settle_raw, and its state
 * at the last time vc rose through 0.12 V (charging, out high: the phase at which every run starts,
-* osc_fixture.inc) is fed back into the .ic parameters, so that every later run starts there
+* osc_fixture.inc) is fed back into the .ic parameters, so that every later run starts there; its last
+* period is left in $tper
 * (a state taken at another phase restarted vg16 some 28 mV off, M16's gate being coupled to its
 * channel, and the first period came out 1.3 % long: design failures,
 * "The first period after each restart came out 1.3 % long"). R7: no DC operating
@@ -18,6 +19,14 @@ tran 0.1u $tsettle 0 1u
 write $settle_raw
 meas tran tphase when v(xosc.vc)=0.12 rise=last
 set tphase = "$&tphase"
+* the settling run's last period, from the rising crossing of vc before that one: the measuring
+* runs' windows are taken from it (osc_window.ctl). If the run holds one crossing only, the
+* measure fails and tper stays at 48 us, the slowest period the fixed windows held (21 kHz)
+let tpl = 48e-6
+let tq = $tphase - 1e-6
+meas tran tprev when v(xosc.vc)=0.12 rise=last to=$&tq
+let tpl = $tphase - tprev
+set tper = "$&tpl"
 meas tran e find v(xosc.vz) at=$tphase
 set e = "$&e"
 alterparam ic_vz = $e

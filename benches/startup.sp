@@ -1,11 +1,12 @@
 Lahtik startup: periods from enable, against an independent on-state run
 * Code 32, at the corner's process, supply and temperature. Run 1: supply up, enable rising at
-* 2 us from power-down, 2100 us of transient (at least 40 clk edges down to 20.5 kHz after a start of 400 us; tmax 0.2 us, ample for a 1 %
-* test). Run 2, independent of the start-up: from the guessed running state (osc_guess.ctl), a
-* settling run (osc_settle.ctl) and 140 us from its end state. benches/startup.py takes the settled
-* period from run 2's whole periods and prints startup.settled_period (the index of the first period
-* of run 1 from which every period is within 1 % of it; the first period starts at the first clk
-* edge) and startup.settled_us (from enable to the start of that period).
+* 2 us from power-down, 2100 us of transient (at least 40 clk edges down to 20.5 kHz after a start
+* of 400 us; tmax 0.2 us, ample for a 1 % test). Run 2, independent of the start-up: from the
+* guessed running state (osc_guess.ctl), a settling run (osc_settle.ctl) and two whole periods from
+* its end state (osc_window.ctl). benches/startup.py takes the settled period from run 2's whole
+* periods and prints startup.settled_period (the index of the first period of run 1 from which
+* every period is within 1 % of it; the first period starts at the first clk edge) and
+* startup.settled_us (from enable to the start of that period).
 .include osc_fixture.inc
 .include trim_code.inc
 .control
@@ -21,9 +22,13 @@ set tsettle = 100u
 .include osc_guess.ctl
 set settle_raw = startup_on_start.raw
 .include osc_settle.ctl
+set cset = 32
+set crun = 32
+set nper = 2
+.include osc_window.ctl
 reset
 option temp=$tc
-tran 0.1u 140u
+tran 0.1u $tstop
 write startup_on.raw
 .endc
 .end

@@ -3,8 +3,9 @@ Lahtik supply: frequency against supply, trim fixed at its 27 C, 1.8 V code
 * starts the search's run (.ic, osc_fixture.inc); one run at code 32 predicts the 27 C, 1.8 V code
 * (trim_predict.ctl); then, at the corner's own temperature, the oscillator runs at 1.8, 1.5 and
 * 1.95 V with that code, each from a settling run of its own at its supply and temperature, from
-* the guessed state of the corner's temperature (osc_guess.ctl). Each run is 140 us: two whole
-* periods after the one that holds its start. Each
+* the guessed state of the corner's temperature (osc_guess.ctl). Each run holds two whole periods
+* after the one that holds its start (osc_window.ctl, from the period of the settling run before
+* it). Each
 * temperature is set after the reset that precedes its run (a reset restores the netlist's
 * temperature, which is the corner's). benches/supply.py prints supply.sensitivity_pct_per_v, the
 * largest change of frequency from its 1.8 V value per volt (magnitude, %/V).
@@ -15,7 +16,6 @@ set num_threads=1
 set filetype=binary
 set tcorner = $temp
 set tsettle = 100u
-set tstop = 140u
 set tmeas = 5u
 * 27 C, 1.8 V: settle, predict the code from code 32
 alterparam vdd=1.8
@@ -23,6 +23,8 @@ set tc = 27
 .include osc_guess.ctl
 set settle_raw = supply_search_start.raw
 .include osc_settle.ctl
+set cset = 32
+set nper = 2
 set cfrom = 32
 set praw = supply_c32.raw
 .include trim_predict.ctl
@@ -34,6 +36,9 @@ alterparam vdd=1.8
 .include osc_guess.ctl
 set settle_raw = supply_1v80_start.raw
 .include osc_settle.ctl
+set cset = $c0
+set crun = $c0
+.include osc_window.ctl
 reset
 option temp=$tcorner
 tran 0.1u $tstop
@@ -42,6 +47,9 @@ alterparam vdd=1.5
 .include osc_guess.ctl
 set settle_raw = supply_1v50_start.raw
 .include osc_settle.ctl
+set cset = $c0
+set crun = $c0
+.include osc_window.ctl
 reset
 option temp=$tcorner
 tran 0.1u $tstop
@@ -50,6 +58,9 @@ alterparam vdd=1.95
 .include osc_guess.ctl
 set settle_raw = supply_1v95_start.raw
 .include osc_settle.ctl
+set cset = $c0
+set crun = $c0
+.include osc_window.ctl
 reset
 option temp=$tcorner
 tran 0.1u $tstop

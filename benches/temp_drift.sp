@@ -4,8 +4,9 @@ Lahtik temp_drift: frequency against temperature, trim fixed at its 27 C code
 * predicts the 27 C code (trim_predict.ctl); then the oscillator runs at 27, 0 and 70 C with that
 * code, each from a settling run of its own at its temperature, from the guessed state of that
 * temperature (osc_guess.ctl holds one for 0, 27 and 70 C: from the 27 C state the second cut's
-* reference starts at 0 C some 50 mV off on vbp and creeps up for more than 300 us). Each run is
-* 140 us: two whole periods after the one that holds its start. Each
+* reference starts at 0 C some 50 mV off on vbp and creeps up for more than 300 us). Each run holds
+* two whole periods after the one that holds its start (osc_window.ctl, from the period of the
+* settling run before it). Each
 * temperature is set after the reset that precedes its run (a reset restores the netlist's
 * temperature). benches/temp_drift.py prints temp_drift.max_change_pct, the largest change from the
 * 27 C frequency (magnitude, %), and echoes the temperatures it simulated with their frequencies and
@@ -16,18 +17,21 @@ Lahtik temp_drift: frequency against temperature, trim fixed at its 27 C code
 set num_threads=1
 set filetype=binary
 set tsettle = 100u
-set tstop = 140u
 set tmeas = 5u
 * 27 C: settle, predict the code from code 32, run that code
 set tc = 27
 .include osc_guess.ctl
 set settle_raw = temp_27_start.raw
 .include osc_settle.ctl
+set cset = 32
+set nper = 2
 set cfrom = 32
 set praw = temp_c32.raw
 .include trim_predict.ctl
 set c0 = $cnext
 alterparam code = $c0
+set crun = $c0
+.include osc_window.ctl
 reset
 option temp=27
 tran 0.1u $tstop
@@ -37,6 +41,9 @@ set tc = 0
 .include osc_guess.ctl
 set settle_raw = temp_0_start.raw
 .include osc_settle.ctl
+set cset = $c0
+set crun = $c0
+.include osc_window.ctl
 reset
 option temp=0
 tran 0.1u $tstop
@@ -45,6 +52,9 @@ set tc = 70
 .include osc_guess.ctl
 set settle_raw = temp_70_start.raw
 .include osc_settle.ctl
+set cset = $c0
+set crun = $c0
+.include osc_window.ctl
 reset
 option temp=70
 tran 0.1u $tstop

@@ -3,7 +3,8 @@ Lahtik trim: search of the trim code at the corner's process, 27 C, 1.8 V
 * used) starts every later run (.ic, osc_fixture.inc). One run at code 32 predicts the code nearest
 * 1/32.768 kHz (C is (c0_units + code) unit cells, plus small delays: trim_predict.ctl); that
 * code's period predicts again, and the second code and its neighbours are run.
-* Each run is 140 us (two whole periods after the one that holds its start, down to 21 kHz); benches/trim.py prints trim.error_pct (magnitude) and trim.code from the two
+* Each run holds two whole periods after the one that holds its start (osc_window.ctl: from the
+* settling run's period at code 32); benches/trim.py prints trim.error_pct (magnitude) and trim.code from the two
 * whole periods after the one that holds each run's start, once the reference current has settled
 * (R7).
 .include osc_fixture.inc
@@ -13,12 +14,13 @@ set num_threads=1
 set filetype=binary
 * run lengths: the settling run, each later run, and the start of the search's window
 set tsettle = 100u
-set tstop = 140u
 set tmeas = 5u
 set tc = 27
 .include osc_guess.ctl
 set settle_raw = trim_start.raw
 .include osc_settle.ctl
+set cset = 32
+set nper = 2
 set cfrom = 32
 set praw = trim_c32.raw
 .include trim_predict.ctl
@@ -32,16 +34,22 @@ let cp = $c2 + 1
 set cm = "$&cm"
 set cp = "$&cp"
 alterparam code = $c2
+set crun = $c2
+.include osc_window.ctl
 reset
 option temp=27
 tran 0.1u $tstop
 write trim_pick0.raw
 alterparam code = $cm
+set crun = $cm
+.include osc_window.ctl
 reset
 option temp=27
 tran 0.1u $tstop
 write trim_pickm.raw
 alterparam code = $cp
+set crun = $cp
+.include osc_window.ctl
 reset
 option temp=27
 tran 0.1u $tstop
