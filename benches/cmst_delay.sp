@@ -3,7 +3,7 @@ cmst_delay: lahtik_cmst decision delays and thresholds, out through lahtik_buf i
 *  sel=1  coarse ramps at 0.2 nA/us find both thresholds roughly;
 *  sel=2  slow ramps at 0.01 nA/us across a 1 nA window give ith_hi_na, ith_lo_na;
 *  sel=3  oscillator-like triangle: up at 0.85 nA/us, down at 1.3 nA/us, each ramp reversing
-*         2 us after the ideal input crosses the threshold met in sel=2; three cycles.
+*         4 us after the ideal input crosses the threshold met in sel=2; three cycles.
 * Power-down is checked at the end of sel=3: en low for 10 us.
 * t_up = out falls through vdd/2 after ic rises through ith_hi; t_down = out rises after ic
 * falls through ith_lo. Every ramp starts below 16 nA, where out high is the only state.
@@ -12,7 +12,7 @@ cmst_delay: lahtik_cmst decision delays and thresholds, out through lahtik_buf i
 .include spice/lahtik_buf.spice
 .param vdd=1.8
 .param sel=1 chi=32 clo=16 fhi=32 flo=16
-.param su=0.85 sd=1.3 trev=2
+.param su=0.85 sd=1.3 trev=4
 * points of the ramps (nA and s), evaluated from the parameters above
 .param hmax={fhi+su*trev} lmin={flo-sd*trev}
 .param tu={1u*(hmax-lmin)/su} td={1u*(hmax-lmin)/sd}
@@ -41,6 +41,12 @@ bref iref 0 V = (sel < 1.5) ? pwl(time, 0,12, 10u,12, 14u,28, 54u,36, 62u,20, 10
 bic ic 0 I = 1n*v(iref)
 * output capacitance of the VCCS (its native follower's drain, estimate) on the ic pin
 cic ic 0 10f
+* the whole's wiring on the comparator's ports (lahtik_osc as drawn, extracted: 72 fF on ic and
+* 74 fF on out beyond the leaves' own; docs/notes/layout.md, lahtik_osc), so that the schematic
+* comparator is judged with the loads its drawing meets; its own internal wiring (a, b, outi, p1,
+* ...) cannot be put on from here: compare with the leaf's layout key (docs/notes/cmst_buf.md)
+cicw ic 0 72f
+coutw out 0 74f
 vhi hth 0 {fhi}
 vlo lth 0 {flo}
 
@@ -78,7 +84,7 @@ alterparam flo=$&f_lo
 alterparam sel=3
 reset
 * end of the triangle plus 10 us of power-down (the same sums as the .param lines)
-let tend = 30e-6 + 3e-6*(f_hi + 0.85*2 - f_lo + 1.3*2)*(1/0.85 + 1/1.3)
+let tend = 30e-6 + 3e-6*(f_hi + 0.85*4 - f_lo + 1.3*4)*(1/0.85 + 1/1.3)
 let tpd1 = tend - 2e-6
 set tend = "$&tend"
 set tpd1 = "$&tpd1"

@@ -14,8 +14,14 @@
 * "Comparator"). Port added in revision 2; the decision is not built yet, so vg16 is not connected
 * inside this revision (docs/notes/cmst_buf.md, "Revision 2").
 * Currents at tt, 27 C, 1.8 V: see the current bench (the I1, I2 copies are the VCCS's Ic and
-* are counted here), starve bias 14 nA, cascode bias 2.3 nA, stage 1 11 nA, stage 2 24 nA
-* while b is low, starved logic only on edges.
+* are counted here), starve bias 14 nA, cascode bias 2.3 nA, stage 1 13 nA, stage 2 24 nA
+* while b is low, the logic only on edges.
+* Revision 2 (wiring, docs/notes/cmst_buf.md "Revision 2: stages sized for their wiring"): the
+* drawing puts 10-20 fF of wiring on a, b, outi and out, and the whole 72 / 74 fF on ic / out.
+* The logic is no longer starved to tens of nA: stages 3 and 4 get starve devices of L = 0.5
+* (hundreds of nA, on edges only), so outi and out move in tens of ns with their wiring; the
+* compensation capacitor on a is removed (a's own wiring, 10-17 fF drawn, is more than the
+* 8 fF it gave); stage 1's load is 3/10 (13 nA). The input is the first cut's.
 .subckt lahtik_cmst vdd vss en vbp vg16 ic out
 
 * enable inverter (en is a full-swing CMOS input, so a plain inverter is fine)
@@ -54,9 +60,10 @@ xs1a p1 b ic vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps
 xs1b p1 outi dm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdm dm dm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* stage 1: NMOS common source, 11 nA PMOS load from vbp (1/10: the narrow-width effect makes
-* it carry 0.7 unit). ic settles where xn1 carries 11 nA: one V_GS, about 0.5 V at any vdd.
-xp1s a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* stage 1: NMOS common source, 13 nA PMOS load from vbp (3/10; 1/10 gave 11 nA: the narrow-width
+* effect). a's time across the dead zone goes as (C_ic*C_a*dV_a/(gm1*slope))^(1/3), so three
+* times the current would buy only 1.4 times the speed; 3/10 is the width the budget allows. ic settles where xn1 carries 11 nA: one V_GS, about 0.5 V at any vdd.
+xp1s a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xn1 a ic vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * followers from a to ic: NMOS lvt supplies the deficit (a = ic + 0.3..0.45 V fits at 1.5 V),
 * PMOS lvt takes the excess (a = ic - 0.1..0.45 V stays above vss at every corner).
@@ -64,10 +71,11 @@ xn1 a ic vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1
 xfe fd enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfn fd a ic vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfp vss a ic vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* compensation of the stage-1/follower loop: about 8 fF of lvt gate (inverted over all of a's
-* swing, S/D/B at vdd) puts its unity gain below the follower pole at ic. With the real VCCS on ic
-* the loop rang across the dead zone and out chattered at the lower threshold (docs/failures.md).
-xca vdd a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* compensation of the stage-1/follower loop: a's own wiring (10-17 fF drawn) and gates. The first
+* cut's 8 fF lvt gate capacitor (xca) is removed: with the real VCCS on ic its loop rang and out
+* chattered at the lower threshold (docs/failures.md entry 4), but the drawn a carries more than
+* that in wiring, and on the schematic bench (82 fF on ic, 0.01-1.3 nA/us) nothing chatters at
+* tt, ss_0c_1v50, ff_70c_1v95 or ff_0c_1v50. Each fF on a costs about 40 ns of t_up.
 xapd a enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xicpd ic enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -77,25 +85,31 @@ xp2s b vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.
 xn2 b a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbpu b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* stage 3: nand(en, b) -> outi, starved to about 30 nA both ways (vbp 12/10, ncb 6/10)
-xp3s p3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=10 ad=3.48 as=3.48 pd=24.6 ps=24.6
+* stage 3: nand(en, b) -> outi, starved (vbp 12/0.5, ncb 6/0.5: a few hundred nA, only while b
+* crosses its middle, about 0.1 us an edge) so that outi with its 18 fF of wiring and the
+* gates of stage 4, xs1b and the keeper moves in about 30 ns (the first cut's 30 nA: 0.6 us drawn)
+xp3s p3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.6 ps=24.6
 xp3 outi b p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp3e outi en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn3 outi b n3a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn3e n3a en n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn3s n3 ncb vss vss sky130_fd_pr__nfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* stage 4: outi -> out (the port: steering switches and lahtik_buf), starved alike; held low in
-* power-down
-xp4s p4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=10 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xn3s n3 ncb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* stage 4: outi -> out (the port: steering switches and lahtik_buf, 12 fF of the leaf's wiring and
+* 74 fF of the whole's), starved to a few hundred nA (vbp 12/0.5, ncb 12/0.5: the NMOS twice as
+* wide, ncb being the weaker bias) so that out crosses vdd/2 in about 0.1 us with 90 fF
+* (the first cut's 30 nA: 2.2 us in the whole); outi's edges are short, so the crossbar charge
+* is small. Held low in power-down.
+xp4s p4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.6 ps=24.6
 xp4 out outi p4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn4 out outi n4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn4s n4 ncb vss vss sky130_fd_pr__nfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xn4s n4 ncb vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.6 ps=24.6
 xn4pd out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* keeper: out feeds back onto outi through starved devices (5.5 nA from vbp, 7 nA from ncb),
-* so outi/out latch once out passes its trip and slow starved edges cannot wobble back
-* (out chattered at tt, 1.95 V without it; docs/notes/cmst_buf.md). Stage 3 overdrives it 4:1.
-xk1s k1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* keeper: out feeds back onto outi through starved devices (1/8 from vbp, 1.5/4 from ncb: a few
+* tens of nA, scaled with stage 3), so outi/out latch once out passes its trip and slow edges
+* cannot wobble back (out chattered at tt, 1.95 V without it; docs/notes/cmst_buf.md). Stage 3
+* overdrives it by about ten (with 1/1 and 1.5/1 it held outi and out stuck low: docs/failures.md).
+xk1s k1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xk1 outi out k1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xk2 outi out k2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xk2s k2 ncb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=10 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xk2s k2 ncb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.44 as=0.44 pd=3.58 ps=3.58
 .ends
