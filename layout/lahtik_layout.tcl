@@ -678,11 +678,11 @@ proc draw_steer {} {
 }
 
 # ===========================================================================================
-# lahtik_cmst: the current comparator (spice/lahtik_cmst.spice, first cut, 41 devices)
+# lahtik_cmst: the current comparator (spice/lahtik_cmst.spice, revision 2, 40 devices)
 # ===========================================================================================
 # Two bands. Band 1: its upper row holds the short PMOS: the bias chain (vbc, ncb) and the
 # keeper's source at the left, the lvt cascodes of the unit copies D 1 2 D (tied-off dummies at
-# the ends), then the ic side (stage 1's load, xfe, the compensation xca, the follower xfp), a gap,
+# the ends), then the ic side (stage 1's load, xfe, the follower xfp), a gap,
 # and the logic (stage 2's load, stages 3 and 4, the keeper); its lower row holds every NMOS: the
 # starve and bias NMOS at the left, the ic side (switches, pull-downs, stage 2's xn2, stage 1's
 # xn1, the follower xfn) under the upper row's, the same gap, the logic. The followers xfp and
@@ -710,14 +710,13 @@ proc draw_cmst {} {
         {xcbp pfet_01v8 0.42 10 cbm vbc vbc}
         {xcbu pfet_01v8 0.42 1 vdd vbc en}
         {xenp pfet_01v8 0.42 1 vdd enb en}
-        {xk1s pfet_01v8 1 20 vdd k1 vbp}
+        {xk1s pfet_01v8 1 8 vdd k1 vbp}
         {xdc0 pfet_01v8_lvt 4 1 vdd vdd vdd}
         {xpc1 pfet_01v8_lvt 4 1 pc1 p1 vbc}
         {xpc2 pfet_01v8_lvt 4 1 pc2 ic vbc}
         {xdc1 pfet_01v8_lvt 4 1 vdd vdd vdd}
-        {xp1s pfet_01v8 1 10 vdd a vbp}
+        {xp1s pfet_01v8 3 10 vdd a vbp}
         {xfe pfet_01v8 0.42 0.5 vdd fd enb}
-        {xca pfet_01v8_lvt 1 1 vdd vdd a}
         {xfp pfet_01v8_lvt 0.42 0.5 ic vss a}
         {xbpu pfet_01v8 0.42 1 vdd b en}
         {xp2s pfet_01v8 1 5 vdd b vbp}
@@ -727,12 +726,12 @@ proc draw_cmst {} {
         {xk1 pfet_01v8 0.42 0.5 k1 outi out}
     }
     set lo1 {
-        {xn4s nfet_01v8 6 10 vss n4 ncb}
-        {xn3s nfet_01v8 6 10 vss n3 ncb}
+        {xn4s nfet_01v8 12 0.5 vss n4 ncb}
+        {xn3s nfet_01v8 6 0.5 vss n3 ncb}
         {xcbd nfet_01v8 3 10 vss ncb ncb}
         {xcbn nfet_01v8 0.42 10 vss vbc ncb}
         {xenn nfet_01v8 0.42 1 vss enb en}
-        {xk2s nfet_01v8 1.5 10 vss k2 ncb}
+        {xk2s nfet_01v8 1.5 4 vss k2 ncb}
         {xdm nfet_01v8 0.42 1 vss dm dm}
         {xs1b nfet_01v8 0.42 0.5 dm p1 outi}
         {xs1a nfet_01v8 0.42 0.5 ic p1 b}
@@ -748,8 +747,8 @@ proc draw_cmst {} {
         {xk2 nfet_01v8 0.42 0.5 k2 outi out}
     }
     set up2 {
-        {xp4s pfet_01v8 12 10 vdd p4 vbp}
-        {xp3s pfet_01v8 12 10 vdd p3 vbp}
+        {xp4s pfet_01v8 12 0.5 vdd p4 vbp}
+        {xp3s pfet_01v8 12 0.5 vdd p3 vbp}
         {xdu0 pfet_01v8 12 20 vdd vdd vdd}
         {xpu1 pfet_01v8 12 20 vdd pc1 vbp}
         {xpu2 pfet_01v8 12 20 vdd pc2 vbp}
