@@ -569,3 +569,105 @@ What the three attempts show, for the review:
 - The common-gate conveyor at ic (Q_ic), not built in any attempt.
 - The current: 82 nA; the integrator's standing copies (I_t, I_f, the tail) are 22 nA of it.
 - Before any tracking decision is merged: close the ramps' process spread (V6) or widen the trim.
+
+# Revision 2: stages sized for their wiring (docs/failures.md entries 40, 42-45)
+
+The first cut's stages were starved for gate loads of a few fF; its drawing puts 12-20 fF of wiring
+on each of a, b, outi and out, and the whole (lahtik_osc) adds 72 fF on ic and 74 fF on out. This
+revision sizes each stage for those loads. The input (the Traff loop of stage 1 and the two lvt
+followers), the bias chain, the unit copies I1 and I2 with their cascodes, the steering switches
+and stage 2 are the first cut's; the thresholds, the hysteresis, power-down and the port list
+(vg16 still not connected) are unchanged.
+
+## Loads (fF; the first drawing's extraction, `signoff run signoff/lahtik_cmst.toml`, and the whole's)
+| net | leaf wiring | whole adds | gates and drains | schematic bench (cmst_delay) |
+|---|---|---|---|---|
+| ic | 19.2 (18.9 in this drawing) | 72 | about 5 | 10 (VCCS stand-in) + 72 |
+| a | 17.5 (15.6 here; the first cut also had xca's 8 fF) | - | about 4 | gates only |
+| b | 16.2 | - | about 2 | gates only |
+| outi | 18.4 | - | about 3 | gates only |
+| out | 12.2 | 74 | lahtik_buf's input, about 2 | 74 |
+
+## Each stage's delay, C*dV/I
+- Stage 4 (out, the port): C ~ 12 + 74 + 2 = 88 fF, dV = vdd/2 = 0.9 V. First cut: starved at
+  about 30 nA, 2.6 us. Revision 2: starve devices 12/0.5 from vbp and 12/0.5 from ncb (L = 0.5
+  instead of 10, the NMOS twice the first cut's width since ncb is the weaker bias): out crosses
+  vdd/2 0.15 us after outi falling and 0.04 us after outi rising (scratch triangle, schematic with
+  the bench's 74 fF), so about 0.5 uA pulling down and 2 uA pulling up, on edges only.
+- Stage 3 (outi): C ~ 18 + 3 = 21 fF, dV = 0.9 V. First cut about 30 nA, 0.63 us. Revision 2: the
+  same 12/0.5 and 6/0.5 starve devices: outi follows b's crossing of its trip by about 40 ns.
+- Keeper: stage 3 must overdrive it; with the starvers of L = 0.5 the keeper moves to 1/8 (vbp)
+  and 1.5/4 (ncb), about a tenth of stage 3 (1/1 and 1.5/1 held outi and out stuck: entry 42).
+- Stage 2 (b): C ~ 16 + 2 = 18 fF, rising on its 24 nA load: 18f*0.9/24n = 0.68 us; falling on xn2,
+  which is exponential in a. Unchanged in this revision, and now the largest logic term of
+  t_down on the drawn leaf (0.71 us from a's crossing to b's, against 0.13 us on the schematic,
+  where b has 2 fF). A faster b costs standing current (the load flows while b is low, half
+  the period): 48 nA would halve it for about +12 nA. Not done (entry 45).
+- Input (a). After the threshold the net current into ic is the ramp, s*t (s = 0.85 nA/us up,
+  1.3 down on the bench; about 1.2 nA/us in the loop). With both followers off, ic moves
+  delta(t) = s*t^2/(2*C_ic); stage 1 turns that into gm1*delta into C_a, so
+    a(t) = gm1*s*t^3/(6*C_ic*C_a),   t_in = (6*C_ic*C_a*dV_a/(gm1*s))^(1/3),
+  with dV_a the travel of a from where it stands at the crossing (0.13-0.15 V: ic less the lvt
+  PMOS follower's V_SG) to stage 2's trip (0.55-0.6 V), about 0.45 V on the way up.
+  gm1 = I_1/(n*U_T) = 13 nA/(1.3*25.9 mV) = 0.39 uS. Schematic bench: C_ic = 87 fF, C_a = 4 fF:
+  t_in = 1.41 us (scratch run: 1.40 us). Drawn leaf on the same bench: C_ic = 106 fF,
+  C_a = 19.6 fF: t_in = 2.57 us (scratch run with the extracted leaf: 2.81 us). The plain current
+  comparator would need ic itself to swing: t = sqrt(2*C_in*dV/s) = 10 us for 87 fF and 0.5 V.
+  The Traff loop keeps ic's swing at delta = s*t_in^2/(2*C_ic) = 10 mV (stage 1's gain turns that
+  into a's 0.45 V); it cannot keep C_ic small, which is the port's wiring: the input's time
+  goes only as the cube root of each term, so current buys little (stage 1 at 3 times the
+  current: 1.4 times faster; the budget allows 1/10 -> 3/10, 11 -> 13 nA), and the wiring of a
+  and ic (C_ic*C_a 6 times the schematic's) makes the drawn leaf's t_in 1.8 times the
+  schematic's. Dropping xca (8 fF) removes the largest part of C_a that is not wiring.
+- Tried and dropped (entries 43, 44): a native deficit follower (narrows the dead zone: t_down
+  0.49 us on the scratch bench, but at ff, 70 C the native conducts at V_GS = -0.35 V and the
+  comparator never switched), and a common-gate device between the port ic and the comparison
+  node (takes the port's 91 fF off the integrating node: 0.5 us off t_up in the whole, but its
+  V_DS is 0.04 V with the port kept at 0.44 V, or the port drops to 0.27-0.3 V, a new operating
+  point for the VCCS's M13).
+
+## Current (tt, 27 C, 1.8 V)
+Standing: I1 + I2 32 nA (the VCCS's Ic, counted here), starve bias 14 nA, cascode bias 2.3 nA,
+stage 1 13 nA (+2 on the first cut), stage 2 24 nA while b is low. The logic draws only on edges;
+with hundreds of nA available its crossbar lasts as long as its input's edge (b's 0.1-0.7 us into
+stage 3, outi's tens of ns into stage 4). cmst_delay (below) reads i_cmst 78.4 nA on the schematic
+and 81.2 nA extracted against 70 nA of the architecture's budget (the first cut: 72.6 nA on the
+earlier bench without the 74 fF on out).
+
+## Supply and corner dependence
+The input's time has no vdd in it (ic at one NMOS V_GS, a between the followers' V_GS); it goes
+with gm1 (I_u/(n*U_T)) and with the followers' and xn2's thresholds through dV_a. The logic's
+terms C*(vdd/2)/I were the first cut's supply term (out alone 2.6 us in the whole); they are now
+tens of ns, except stage 2's rise, C_b*(vdd/2)/I_2, which grows with vdd (0.57 / 0.68 / 0.74 us at
+1.5 / 1.8 / 1.95 V with its wiring).
+
+## Bench: cmst_delay with the whole's port wiring
+benches/cmst_delay.sp carries the whole's 72 fF on ic and 74 fF on out (cicw, coutw), and its
+triangle reverses 4 us after the measured threshold instead of 2 (the drawn comparator's decision
+takes longer than 2 us, and a ramp that turns back before the decision ends measures the turn).
+The leaf's own wiring (a, b, outi, p1, fd) cannot be put on from outside the subcircuit: the
+extracted leaf is run through a scratch copy of signoff/lahtik.toml with lahtik_cmst's layout key
+(build/scratch/lahtik_cmstkey.toml, not committed).
+
+## Figures (2026-12-25, this netlist and this drawing)
+`signoff sim signoff/lahtik.toml cmst_delay --corner C` (schematic comparator, extracted lahtik_buf)
+and `signoff sim build/scratch/lahtik_cmstkey.toml cmst_delay --corner tt_27c_1v80` (extracted):
+
+| run | t_up us | t_down us | weighted us | ith_hi / ith_lo nA | i_cmst nA | i_buf nA | pd nA | chatter |
+|---|---|---|---|---|---|---|---|---|
+| tt_27c_1v80, schematic | 1.749 | 1.355 | 6.30 | 30.78 / 15.28 | 78.4 | 10.0 | 0.26 | none |
+| ss_0c_1v50, schematic | 2.171 | 1.388 | 7.09 | 30.27 / 14.99 | 83.7 | 7.4 | 0.21 | none |
+| ff_70c_1v95, schematic | 1.349 | 1.277 | 5.44 | 31.30 / 15.57 | 75.6 | 15.1 | 0.28 | none |
+| ff_0c_1v50, schematic | 1.361 | 1.239 | 5.37 | 30.75 / 15.27 | 81.6 | 7.4 | 0.24 | none |
+| tt_27c_1v80, extracted | 3.114 | 2.961 | 12.59 | 31.08 / 15.08 | 81.2 | 9.7 | 0.38 | none |
+
+(weighted = 5/3 t_up + 5/2 t_down; "none": the post script paired every edge of out with its
+ramp, three cycles.) The extracted leaf is 78 % (t_up) and 119 % (t_down) slower than the
+schematic on this bench: the aim of 10 % is **not met**. The first cut's extracted leaf on the
+earlier bench (10 fF on ic, nothing on out) read 3.16 / 3.53 us; on this bench, with the whole's
+loads, a scratch triangle of the first cut reads 3.35 / 3.54 us on the schematic (against
+1.75 / 1.36 us for this revision on the same scratch triangle).
+
+Leaf sign-off, `signoff run signoff/lahtik_cmst.toml -j 1`: SIGNOFF PASS (DRC, LVS, extraction),
+thresholds 30.831 / 15.237 nA extracted (rows 30.45-31.06 / 15.14-15.44), the planted fault
+(I2 as two W = 6 fingers) caught at 17.29 nA; 8,022 um2.
