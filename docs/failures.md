@@ -643,7 +643,7 @@ marginal on so slow a ramp, and the two runs' time steps differed), and `rise=1 
 glitch. Fix: the lower threshold is looked for from the lower ramp's start (td = 64 us coarse,
 216 us fine); the upper one is the first fall.
 
-## 40. With the drawn lahtik_cmst the trim ends at code 0, 11.6 % slow (trim and cmst_delay, tt, scratch configuration with its layout key) - open
+## 40. With the drawn lahtik_cmst the trim ends at code 0, 11.6 % slow (trim and cmst_delay, tt, scratch configuration with its layout key) - partly fixed (revision 2: entries 42-45)
 With the extracted comparator (build/scratch copy of signoff/lahtik.toml with lahtik_cmst's layout
 key, `signoff sim ... trim --corner tt_27c_1v80`) the trim ended at code 0, 18.8 % slow (first
 drawing with spines, 8,632 um2) and 11.61 % slow with the final drawing (period 34.53 us at code 0,
@@ -667,6 +667,37 @@ estimate of it. lahtik_cmst's layout key stays out of signoff/lahtik.toml until 
 ## 41. The comparator's thresholds rows were refused: a reason read "as above" (signoff validate, lahtik_cmst)
 The same slip as entry 31, on the second row of signoff/lahtik_cmst.toml. Fix: each row gives its
 own reason.
+
+## 42. Revision 2: the keeper held outi and out stuck low (scratch triangle of lahtik_cmst, tt, schematic)
+With stages 3 and 4 starved by L = 0.5 devices, the keeper's sources scaled with them (1/1 from
+vbp, 1.5/1 from ncb) held outi high and out low after the first decision: out fell once and never
+rose (one fall, no rise, i_buf 0.7 nA). Cause: ncb is the weaker bias, so stage 3's NMOS path
+(6/0.5 from ncb) did not overdrive a 1/1 PMOS keeper source from vbp. Fix: keeper sources 1/8
+(vbp) and 1.5/4 (ncb), about a tenth of stage 3.
+
+## 43. Revision 2: a native deficit follower stopped the comparator at ff, 70 C (scratch triangle, ff_70c_1v95)
+An nfet_03v3_nvt follower (0.42/0.9) in place of the lvt NMOS follower narrows the dead zone
+(a's high level ic + 0.1 V instead of ic + 0.3-0.45 V): t_down 0.49 us against 1.33 us at tt on the
+scratch triangle with the whole's loads. At ff, 70 C, 1.95 V out never switched. Cause: the native
+conducts at V_GS = -0.35 V (a held at ic less the PMOS follower's V_SG), so it sourced nA into
+ic in the excess state and moved both thresholds out of the ramp. Fix: the lvt follower stays.
+
+## 44. Revision 2: a common-gate device before the comparison node gained little (scratch triangle, tt, the whole's loads)
+A common-gate NMOS (2/1) between the port ic and an inner node icx takes the port's 91 fF off the
+node that integrates the ramp (the cascode's lag is C*n*U_T/Ic = 0.1-0.25 us). t_up fell by
+0.5 us in the whole, t_down by 0.05 us. With its gate from a replica diode stacked on ncb the port
+stays at 0.44 V, but the device's V_DS is then 0.04 V (triode); with its gate at 0.75-0.8 V the
+port drops to 0.27-0.30 V, a new operating point for the VCCS's M13. Cause: the integrating node
+keeps 20 fF of its own, and the input's time goes as the cube root of C_ic. Not built.
+
+## 45. Revision 2: the drawn leaf still 78 % / 119 % slower than its schematic (cmst_delay, tt, schematic and extracted) - open
+With the whole's 72 / 74 fF on ic / out on the bench, the schematic reads t_up 1.75 us and t_down
+1.36 us, the extracted leaf 3.11 / 2.96 us (aim: within about 10 %). Cause: (1) the input: its
+time goes as (C_ic*C_a)^(1/3), and the drawing multiplies C_ic*C_a by about 6 (a 4 -> 19.6 fF,
+ic 87 -> 106 fF): 1.4 -> 2.8 us to a's crossing; (2) stage 2: b's 16 fF of wiring on its 24 nA
+load adds 0.6 us to t_down. Not fixed: a's and b's wiring in the drawing (their tracks reach from
+the ic side to the logic across the gap) and stage 2's load (48 nA would halve (2) for about
++12 nA of average current, over the budget with this revision's 78-81 nA).
 
 # lahtik_cmst tracking decision, first attempt (docs/notes/cmst_buf.md)
 
