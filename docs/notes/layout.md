@@ -307,9 +307,15 @@ M16 in fewer, longer stacks (2 x 110 would make the leaf 135 um wide).
 
 ## lahtik_cmst
 Drawn by the bands of the other leaves (`draw_cmst` in the script, a block of its own), the
-first cut's comparator as it stands (spice/lahtik_cmst.spice, 41 devices, unchanged). Two bands,
-129.7 x 64.0 um, **8,295.6 um2** (`signoff run signoff/lahtik_cmst.toml`, figure
-lahtik_cmst.area_um2, 2026-12-25).
+first cut's comparator as it stood (41 devices). Two bands, 129.7 x 64.0 um, **8,295.6 um2**
+(`signoff run signoff/lahtik_cmst.toml`, figure lahtik_cmst.area_um2, 2026-12-25).
+Revision 2 (docs/notes/cmst_buf.md, "Revision 2: stages sized for their wiring"): the same
+placement with the new sizes (starve devices xp3s, xp4s, xn3s, xn4s at L = 0.5, keeper sources
+1/8 and 1.5/4, stage 1's load 3/10) and without the compensation capacitor xca (40 devices):
+**8,022.1 um2**; SIGNOFF PASS (DRC, LVS, extraction, thresholds 30.831 / 15.237 nA extracted,
+the planted fault caught at 17.29 nA; `signoff run signoff/lahtik_cmst.toml -j 1`, 2026-12-25).
+Extracted wiring (fF): a 15.6, b 16.2, outi 18.4, out 12.2, ic 18.9, p1 26.8, fd 18.5. The
+figures below this paragraph are the first cut's.
 
 - Band 1, upper row (short PMOS): the bias chain (xcbr, xcbq, xcbp, xcbu, xenp), the keeper's
   source xk1s, the lvt cascodes of the unit copies D 1 2 D, then the ic side (stage 1's load xp1s,
