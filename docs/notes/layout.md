@@ -319,7 +319,7 @@ figures below this paragraph are the first cut's.
 
 - Band 1, upper row (short PMOS): the bias chain (xcbr, xcbq, xcbp, xcbu, xenp), the keeper's
   source xk1s, the lvt cascodes of the unit copies D 1 2 D, then the ic side (stage 1's load xp1s,
-  xfe, the compensation xca, the follower xfp), a gap, and the logic's PMOS (xbpu, xp2s, xp3e,
+  xfe, the follower xfp; the first cut also had the compensation xca there), a gap, and the logic's PMOS (xbpu, xp2s, xp3e,
   xp3, xp4, xk1). Lower row (every NMOS): the starve and bias NMOS, then the ic side (xdm, xs1b,
   xs1a, xicpd, xapd, stage 2's xn2, stage 1's xn1, the follower xfn) under the upper row's ic
   side, the same gap, and the logic's NMOS.
