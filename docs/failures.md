@@ -663,6 +663,10 @@ and a, b, outi, out joined by jumpers in a gap instead of spines past the right 
 comparator's sizes must allow for its wiring (the schematic's owner's choice: stage 2 and the logic
 faster, a's compensation counted with its wiring), and the schematic benches should carry an
 estimate of it. lahtik_cmst's layout key stays out of signoff/lahtik.toml until then.
+Revision 2 (docs/notes/cmst_buf.md, "Revision 2: stages sized for their wiring"): the logic
+starved at hundreds of nA, no compensation capacitor, stage 1 at 13 nA. With it the trim (same
+scratch configuration, tt) ends at code 0, 3.25 % slow (37.43 / 31.54 us at code 32 / 0), and the
+whole drawn reads 27.32 kHz at code 17 (osc_drawn, row 32.113-33.423 kHz). Still open: entry 45.
 
 ## 41. The comparator's thresholds rows were refused: a reason read "as above" (signoff validate, lahtik_cmst)
 The same slip as entry 31, on the second row of signoff/lahtik_cmst.toml. Fix: each row gives its

@@ -671,3 +671,14 @@ loads, a scratch triangle of the first cut reads 3.35 / 3.54 us on the schematic
 Leaf sign-off, `signoff run signoff/lahtik_cmst.toml -j 1`: SIGNOFF PASS (DRC, LVS, extraction),
 thresholds 30.831 / 15.237 nA extracted (rows 30.45-31.06 / 15.14-15.44), the planted fault
 (I2 as two W = 6 fingers) caught at 17.29 nA; 8,022 um2.
+
+The loop with the drawn comparator (scratch copy build/scratch/lahtik_cmstkey.toml, the leaf's
+layout key added; `signoff sim build/scratch/lahtik_cmstkey.toml trim --corner tt_27c_1v80`,
+2026-12-25): code 32 37.434 us (26.714 kHz), code 0 31.541 us (31.705 kHz): the trim ends at code 0,
+**3.25 % slow** (the first cut drawn: code 0, 11.61 % slow, 34.53 / 39.94 us at code 0 / 32; the
+schematic comparator today: code 10, 0.052 %). Not in range: lahtik_cmst's layout key stays out of
+signoff/lahtik.toml.
+
+The whole drawn (`signoff run signoff/lahtik_osc.toml -j 1`, 2026-12-25): DRC, LVS, extraction and
+its planted fault pass; osc_drawn_frequency **27.320 kHz** at code 17 (the first cut 23.38 kHz;
+row 32.113-33.423 kHz): still open.
