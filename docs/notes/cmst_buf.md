@@ -682,3 +682,10 @@ signoff/lahtik.toml.
 The whole drawn (`signoff run signoff/lahtik_osc.toml -j 1`, 2026-12-25): DRC, LVS, extraction and
 its planted fault pass; osc_drawn_frequency **27.320 kHz** at code 17 (the first cut 23.38 kHz;
 row 32.113-33.423 kHz): still open.
+
+Current bench with the drawn comparator (`signoff sim build/scratch/lahtik_cmstkey.toml current
+--corner tt_27c_1v80`, 2026-12-25): cmst 84.4 nA (run D, the first cut's schematic: 79.4; budget
+70), bias 54.4, steer 87.9 (run D 127.5), vccs 21.5, buf 11.6 (run D 27.6), cap 0.1: the whole
+260.0 nA (run D 310.6; limit 330). The comparator grows by 5.0 nA. The buffer's and the steering's
+shares fall with out's faster edges (less crossbar in their inputs); the bench runs at its own
+code, so part of the difference may be the slower loop's (not separated).
