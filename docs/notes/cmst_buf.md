@@ -689,3 +689,9 @@ Current bench with the drawn comparator (`signoff sim build/scratch/lahtik_cmstk
 260.0 nA (run D 310.6; limit 330). The comparator grows by 5.0 nA. The buffer's and the steering's
 shares fall with out's faster edges (less crossbar in their inputs); the bench runs at its own
 code, so part of the difference may be the slower loop's (not separated).
+
+Supply with the drawn comparator (`signoff sim build/scratch/lahtik_cmstkey.toml supply --corner
+tt_27c_1v80`, 2026-12-25): code 2, 32.004 / 31.346 / 30.997 kHz at 1.5 / 1.8 / 1.95 V (reference
+16.223 / 16.672 / 16.891 nA): **7.43 %/V** (limit 1 %/V; the row read 18.41 %/V with the first
+cut's schematic comparator). Not run: supply with this revision's schematic comparator
+(signoff/lahtik.toml as it stands), temp_drift, trim at ss / ff.
