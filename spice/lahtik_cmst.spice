@@ -62,7 +62,8 @@ xdm dm dm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=
 
 * stage 1: NMOS common source, 13 nA PMOS load from vbp (3/10; 1/10 gave 11 nA: the narrow-width
 * effect). a's time across the dead zone goes as (C_ic*C_a*dV_a/(gm1*slope))^(1/3), so three
-* times the current would buy only 1.4 times the speed; 3/10 is the width the budget allows. ic settles where xn1 carries 11 nA: one V_GS, about 0.5 V at any vdd.
+* times the current would buy only 1.4 times the speed; 3/10 is the width the budget allows.
+* ic settles where xn1 carries stage 1's current: one V_GS, about 0.5 V at any vdd.
 xp1s a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xn1 a ic vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * followers from a to ic: NMOS lvt supplies the deficit (a = ic + 0.3..0.45 V fits at 1.5 V),
