@@ -4,7 +4,10 @@ Lahtik bias_char: block bench of lahtik_bias (no row): vz and I_u over temperatu
 * (benches/bias_char.py). First, at the corner's temperature: supply sweep 1.5, 1.8, 1.95 V, then en
 * low at the corner's supply (power-down current); last, at the corner's supply: temperature sweep
 * 0, 27, 70 C (option temp; the post script echoes the temperatures and currents). At each point it
-* also prints M4's V_DS - V_DSsat (the kit model's vdsat; design review round 2, T8). I_u is the probe of benches/osc_fixture.inc (ideal buffer of vbp onto a
+* also prints M4's V_DS - V_DSsat (design review round 2, T8): V_DS = v(xb.d4) - v(xb.x), two nets
+* that the schematic and the extracted netlist both keep (the extracted netlist numbers its devices,
+* so no @m...[vds] or [vdsat] is saved: docs/failures.md, 30), and V_DSsat from the weak-inversion
+* law in benches/bias_char.py. I_u is the probe of benches/osc_fixture.inc (ideal buffer of vbp onto a
 * 12/20 pfet_01v8 gate, drain at 0.9 V) on its own supply vsp; the block current is i(vs) alone.
 .include ../spice/lahtik_bias.spice
 vs vdd 0 dc {vdd}
@@ -28,7 +31,6 @@ vpr2 vddp pr2 0.9
 set num_threads=1
 set filetype=binary
 save v(vz) v(vbp) i(vpr) i(vpr2) i(vs) v(xb.x) v(xb.d4)
-save @m.xb.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xb.xm4.msky130_fd_pr__nfet_01v8[vdsat]
 let vsup_corner = @vs[dc]
 set vcorner = "$&vsup_corner"
 alter vs dc = 1.5

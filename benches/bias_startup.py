@@ -5,14 +5,39 @@ Reads bias_startup.raw (one transient, three copies of lahtik_bias: (a) supply r
 current i(vpr*) averaged over the last 5 % of the run.
   current_ratio: the worse of I_a/I_c and I_b/I_c (the one furthest from 1).
   kick_na: |drain current| of the kick device Mkh (the start-up branch: Mkh in series with its
-    switches, dt and en) over the last 5 %, largest of the three, in nA.
+    switches, dt and en) over the last 5 %, largest of the three, in nA, read on the deck's replicas
+    of Mkh: i(vk*) - i(vk*0), a replica at the cell's own dt and vbp less its twin with the gate off
+    (the drain junction's leakage), which must have Mkh's size in spice/lahtik_bias.spice or the
+    script fails.
   Also printed (no row): when each of runs a and b came within 1 % of its end value for good.
 R7: exits non-zero unless the on-state run (c) is alive (> 2 nA) and settled (its mean over the last
 5 % within 2 % of its mean over the 10 % before), so a dead or drifting bias is never a figure."""
 
+import re
+from pathlib import Path
+
 import numpy as np
 
 from biaspost import fail, load, real, settled_end, show, tail_mean
+
+# the replicas must be Mkh: same device and size as in the cell (a resized kick would else be read
+# on the old size)
+ROOT = Path(__file__).resolve().parents[1]
+CELL = (ROOT / "spice" / "lahtik_bias.spice").read_text()
+DECK = (ROOT / "benches" / "bias_startup.sp").read_text()
+
+
+def _size(pattern: str, text: str, what: str) -> list:
+    found = re.findall(pattern, text, flags=re.M | re.I)
+    if not found:
+        fail(f"{what} not found")
+    return found
+
+
+mkh = _size(r"^xmkh\s+vbp\s+dt\s+ks\s+vss\s+(\S+)\s+w=(\S+)\s+l=(\S+)", CELL, "Mkh in spice/lahtik_bias.spice")
+replicas = _size(r"^xk[abc]0?\s+\S+\s+\S+\s+\S+\s+0\s+(\S+)\s+w=(\S+)\s+l=(\S+)", DECK, "the replicas of Mkh in the deck")
+if len(replicas) != 6 or any(r != mkh[0] for r in replicas):
+    fail(f"the deck's replicas of Mkh {replicas} are not Mkh {mkh[0]}: copy Mkh's size into benches/bias_startup.sp")
 
 data = load("bias_startup.raw", "transient")
 t = real(data, "time")
@@ -27,11 +52,8 @@ i_c = settled_end(t, real(data, "i(vprc)"), "on-state run")
 ratios = [current["a"] / i_c, current["b"] / i_c]
 print(f"# ratios: power-up {ratios[0]:.5f}, enable {ratios[1]:.5f}")
 ratio = max(ratios, key=lambda r: abs(r - 1))
-kicks = []
-for run in "abc":
-    name = f"@m.xb{run}.xmkh.msky130_fd_pr__nfet_01v8[id]"
-    name = f"i({name})" if f"i({name})" in data else name   # ngspice writes saved @ vectors as i(...)
-    kicks.append(abs(tail_mean(t, real(data, name))))
+# Mkh's replica less its twin with the gate off (the drain junction's leakage, not the branch's)
+kicks = [abs(tail_mean(t, real(data, f"i(vk{run})") - real(data, f"i(vk{run}0)"))) for run in "abc"]
 print(f"# start-up branch current at the end: " + ", ".join(f"{k * 1e9:.4g} nA" for k in kicks))
 for run, start in (("a", 0.0), ("b", 20e-6)):
     # on a 0.5 us grid, averaged over 10 us: the trapezoidal rule leaves a point-to-point ringing of

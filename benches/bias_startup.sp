@@ -12,6 +12,22 @@ Lahtik bias_startup: the self-biased reference reached from power-up and from en
 * benches/bias_startup.py prints bias_startup.current_ratio (the worse of (a)/(c), (b)/(c)) and
 * bias_startup.kick_na (the drain current of the kick device Mkh at the end of each run, largest
 * of three).
+* The kick current is read on replicas of Mkh in the bench (xka, xkb, xkc below), never on the
+* cell's own device: the extracted netlist keeps the nets but numbers its devices, and one missing
+* @m vector makes ngspice write nothing (docs/failures.md, 30). Each replica is Mkh's device and
+* size (W=1 L=20, spice/lahtik_bias.spice; benches/bias_startup.py checks that they agree), its gate
+* and drain driven by ideal buffers of the cell's nets dt and vbp, its source and bulk at vss. Mkh's
+* source ks reaches vss through the switch Mks, on (gate at en) and carrying only the kick, so ks
+* sits within microvolts of vss (7e-11 V in runs a and c at tt); in run b it rings +-0.4 mV from one
+* time point to the next under the trapezoidal rule (its mean under 10 uV), and a replica whose
+* source followed it read the ringing's displacement current (+-53 nA) instead of the kick (scratch
+* run of this bench, tt). A replica's drain current also holds its drain junction's leakage to the
+* bulk (8.5e-4 nA at tt, 0.84 V), which is not the branch's current: a second replica of each (xka0,
+* xkb0, xkc0) at the same drain voltage with its gate at vss - 0.5 V (channel off by six decades)
+* carries that leakage alone, and the post script takes the difference. In a single-device scratch
+* run at this end state (tt, 0 / 27 / 70 C) the difference equals the kit model's own [id] of Mkh to
+* within 0.1 %. A difference of supply currents (a or b against c) would miss a kick that never
+* turned off in any run, c's too.
 .include ../spice/lahtik_bias.spice
 
 * (a) power-up: supply ramp from 0, en follows the supply
@@ -69,12 +85,34 @@ xlc7 0 vbpc vddc vddc sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58
 xlc8 0 vbpc vddc vddc sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xlc9 0 vbpc vddc vddc sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
+* replicas of the kick device Mkh (vbp to vss, gate dt), one a run, and each one's twin with its
+* gate off: i(vk*) - i(vk*0) is the channel current of Mkh
+vkoff koff 0 -0.5
+eka_d kda 0 vbpa 0 1
+eka_g kga 0 xba.dt 0 1
+vka kda kdra 0
+xka kdra kga 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vka0 kda kdra0 0
+xka0 kdra0 koff 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+ekb_d kdb 0 vbpb 0 1
+ekb_g kgb 0 xbb.dt 0 1
+vkb kdb kdrb 0
+xkb kdrb kgb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vkb0 kdb kdrb0 0
+xkb0 kdrb0 koff 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+ekc_d kdc 0 vbpc 0 1
+ekc_g kgc 0 xbc.dt 0 1
+vkc kdc kdrc 0
+xkc kdrc kgc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vkc0 kdc kdrc0 0
+xkc0 kdrc0 koff 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 .control
 set num_threads=1
 set filetype=binary
 save i(vpra) i(vprb) i(vprc) v(vza) v(vzb) v(vzc) v(vbpa) v(vbpb) v(vbpc) i(vsa) i(vsb) i(vsc)
 save v(xba.dt) v(xbb.dt) v(xbc.dt)
-save @m.xba.xmkh.msky130_fd_pr__nfet_01v8[id] @m.xbb.xmkh.msky130_fd_pr__nfet_01v8[id] @m.xbc.xmkh.msky130_fd_pr__nfet_01v8[id]
+save i(vka) i(vkb) i(vkc) i(vka0) i(vkb0) i(vkc0)
 tran 1u 1m
 write bias_startup.raw
 .endc
