@@ -5,10 +5,10 @@ Reads bias_startup.raw (one transient, three copies of lahtik_bias: (a) supply r
 current i(vpr*) averaged over the last 5 % of the run.
   current_ratio: the worse of I_a/I_c and I_b/I_c (the one furthest from 1).
   kick_na: |drain current| of the kick device Mkh (the start-up branch: Mkh in series with its
-    switches, dt and en) over the last 5 %, largest of the three, in nA, read on the deck's replicas
-    of Mkh: i(vk*) - i(vk*0), a replica at the cell's own dt and vbp less its twin with the gate off
-    (the drain junction's leakage), which must have Mkh's size in spice/lahtik_bias.spice or the
-    script fails.
+    switches, dt and en) over the last 5 % (trapezoidal average), largest of the three, in nA,
+    read on the deck's replicas of Mkh: i(vk*) - i(vk*0), a replica at the cell's own dt and vbp
+    less its twin with the gate off (the drain junction's leakage), which must have Mkh's size in
+    spice/lahtik_bias.spice or the script fails.
   Also printed (no row): when each of runs a and b came within 1 % of its end value for good.
 R7: exits non-zero unless the on-state run (c) is alive (> 2 nA) and settled (its mean over the last
 5 % within 2 % of its mean over the 10 % before), so a dead or drifting bias is never a figure."""
@@ -52,8 +52,19 @@ i_c = settled_end(t, real(data, "i(vprc)"), "on-state run")
 ratios = [current["a"] / i_c, current["b"] / i_c]
 print(f"# ratios: power-up {ratios[0]:.5f}, enable {ratios[1]:.5f}")
 ratio = max(ratios, key=lambda r: abs(r - 1))
-# Mkh's replica less its twin with the gate off (the drain junction's leakage, not the branch's)
-kicks = [abs(tail_mean(t, real(data, f"i(vk{run})") - real(data, f"i(vk{run}0)"))) for run in "abc"]
+# Mkh's replica less its twin with the gate off (the drain junction's leakage, not the branch's),
+# averaged over the last 5 % by the trapezoidal rule, not point by point: the replicas' terminals are
+# driven by ideal sources, and a capacitance between two ideal sources keeps, under the trapezoidal
+# rule, an undamped current that changes sign at every time point (+-37 nA in run b of the
+# extracted leaf at tt, after the en edge moved dt and vbp). Its trapezoidal integral is C times the
+# voltage's change, so that average holds the channel current alone (1.259e-5 nA in all three runs,
+# schematic and extracted, at tt; the point mean read 7.3e-1 nA in that run b: design failures 42).
+trapezoid = getattr(np, "trapezoid", None) or np.trapz
+tail = t >= t[-1] - 0.05 * (t[-1] - t[0])
+kicks = []
+for run in "abc":
+    kick = real(data, f"i(vk{run})") - real(data, f"i(vk{run}0)")
+    kicks.append(abs(trapezoid(kick[tail], t[tail]) / (t[tail][-1] - t[tail][0])))
 print(f"# start-up branch current at the end: " + ", ".join(f"{k * 1e9:.4g} nA" for k in kicks))
 for run, start in (("a", 0.0), ("b", 20e-6)):
     # on a 0.5 us grid, averaged over 10 us: the trapezoidal rule leaves a point-to-point ringing of
