@@ -2,7 +2,7 @@
 
 Reads bias_startup.raw (one transient, three copies of lahtik_bias: (a) supply ramp with en high,
 (b) en edge with the supply up, (c) on-state start from .ic). Each reference current is the probe
-current i(vpr*) averaged over the last 5 % of the run.
+current i(vpr*) averaged over the last 5 % of the run by the trapezoidal rule (see below).
   current_ratio: the worse of I_a/I_c and I_b/I_c (the one furthest from 1).
   kick_na: |drain current| of the kick device Mkh (the start-up branch: Mkh in series with its
     switches, dt and en) over the last 5 % (trapezoidal average), largest of the three, in nA,
@@ -43,34 +43,42 @@ data = load("bias_startup.raw", "transient")
 t = real(data, "time")
 if t[-1] < 500e-6:
     fail(f"the run ended at {t[-1] * 1e6:.1f} us, short of the 500 us that start-up needs")
-current = {run: tail_mean(t, real(data, f"i(vpr{run})")) for run in "abc"}
+# Every current is read on a device whose terminals are driven by ideal sources (the probes' gates
+# by the buffers e*, their drains by the 0 V sources; the kick's replicas below), and a capacitance
+# between two ideal sources keeps, under the trapezoidal rule, an undamped current that changes sign
+# at every time point: after the en edge of run b it stays at +-36 % of the probe current to the
+# end of the run in the extracted leaf (+-0.1 % on the schematic, tt), and a mean of the points
+# read 0.7 % off (design failures 42). Its trapezoidal integral is C times the voltage's change, so
+# every average here is the trapezoidal one, and the settling curves are taken on the means of
+# neighbouring points, where that ringing cancels.
+trapezoid = getattr(np, "trapezoid", None) or np.trapz
+tail = t >= t[-1] - 0.05 * (t[-1] - t[0])
+
+
+def tail_average(y: np.ndarray) -> float:
+    """Trapezoidal mean of y over the last 5 % of the run."""
+    return float(trapezoid(y[tail], t[tail]) / (t[tail][-1] - t[tail][0]))
+
+
+current = {run: tail_average(real(data, f"i(vpr{run})")) for run in "abc"}
 for run in "abc":
     print(f"# run {run}: reference {current[run] * 1e9:.4f} nA, vz {tail_mean(t, real(data, f'v(vz{run})')):.4f} V, "
           f"vbp {tail_mean(t, real(data, f'v(vbp{run})')):.4f} V")
-# (c) is the yardstick: alive, and settled against the window just before the tail
-i_c = settled_end(t, real(data, "i(vprc)"), "on-state run")
+# (c) is the yardstick: alive, and settled against the window just before the tail (R7)
+settled_end(t, real(data, "i(vprc)"), "on-state run")
+i_c = current["c"]
 ratios = [current["a"] / i_c, current["b"] / i_c]
 print(f"# ratios: power-up {ratios[0]:.5f}, enable {ratios[1]:.5f}")
 ratio = max(ratios, key=lambda r: abs(r - 1))
-# Mkh's replica less its twin with the gate off (the drain junction's leakage, not the branch's),
-# averaged over the last 5 % by the trapezoidal rule, not point by point: the replicas' terminals are
-# driven by ideal sources, and a capacitance between two ideal sources keeps, under the trapezoidal
-# rule, an undamped current that changes sign at every time point (+-37 nA in run b of the
-# extracted leaf at tt, after the en edge moved dt and vbp). Its trapezoidal integral is C times the
-# voltage's change, so that average holds the channel current alone (1.259e-5 nA in all three runs,
-# schematic and extracted, at tt; the point mean read 7.3e-1 nA in that run b: design failures 42).
-trapezoid = getattr(np, "trapezoid", None) or np.trapz
-tail = t >= t[-1] - 0.05 * (t[-1] - t[0])
-kicks = []
-for run in "abc":
-    kick = real(data, f"i(vk{run})") - real(data, f"i(vk{run}0)")
-    kicks.append(abs(trapezoid(kick[tail], t[tail]) / (t[tail][-1] - t[tail][0])))
+# Mkh's replica less its twin with the gate off (the drain junction's leakage, not the branch's)
+kicks = [abs(tail_average(real(data, f"i(vk{run})") - real(data, f"i(vk{run}0)"))) for run in "abc"]
 print(f"# start-up branch current at the end: " + ", ".join(f"{k * 1e9:.4g} nA" for k in kicks))
+t_mid = (t[1:] + t[:-1]) / 2
 for run, start in (("a", 0.0), ("b", 20e-6)):
-    # on a 0.5 us grid, averaged over 10 us: the trapezoidal rule leaves a point-to-point ringing of
-    # about +-1.5 % in the probe current at tt that is not in the circuit (its mean is steady)
+    # means of neighbouring points (the ringing above cancels), on a 0.5 us grid, averaged over 10 us
+    y = real(data, f"i(vpr{run})")
     grid = np.arange(start, t[-1], 0.5e-6)
-    i = np.convolve(np.interp(grid, t, real(data, f"i(vpr{run})")), np.ones(20) / 20, mode="valid")
+    i = np.convolve(np.interp(grid, t_mid, (y[1:] + y[:-1]) / 2), np.ones(20) / 20, mode="valid")
     ends = grid[19:]
     away = abs(i / current[run] - 1) > 0.01
     last = ends[away][-1] if away.any() else start
