@@ -26,8 +26,10 @@ Lahtik bias_startup: the self-biased reference reached from power-up and from en
 * xkb0, xkc0) at the same drain voltage with its gate at vss - 0.5 V (channel off by six decades)
 * carries that leakage alone, and the post script takes the difference. In a single-device scratch
 * run at this end state (tt, 0 / 27 / 70 C) the difference equals the kit model's own [id] of Mkh to
-* within 0.1 %. A difference of supply currents (a or b against c) would miss a kick that never
-* turned off in any run, c's too.
+* within 0.1 %. The replica reads what Mkh carries with ks at vss, which holds while Mks is on (en
+* high at the end of every run); with Mks open (a fault) it reads what the kick would carry, more
+* than the branch's current, never less. A difference of supply currents (a or b against c) would
+* miss a kick that never turned off in any run, c's too.
 .include ../spice/lahtik_bias.spice
 
 * (a) power-up: supply ramp from 0, en follows the supply
