@@ -530,16 +530,23 @@ this. Fix: trim_step restarts a run for each code from the settling run's end st
 operating point solves the cells' gates with vc, and takes the whole period after the one that
 holds the restart.
 
-## 30. bias_char and bias_startup failed on the extracted lahtik_bias (bias_char, tt_27c_1v80, scratch configuration with the leaf's layout key)
+## 30. bias_char and bias_startup failed on the extracted lahtik_bias (bias_char, tt_27c_1v80, scratch configuration with the leaf's layout key) - mended
 The run ended with "Error during 'write': no writable vector found" at every point, and no figure.
 Cause: both benches save an operating-point vector of one device by its schematic name
 (`@m.xb.xm4.msky130_fd_pr__nfet_01v8[vds]`, `[vdsat]`; `@m.xba.xmkh...[id]`); the extracted netlist
 keeps the schematic's net names but numbers its devices (X0 ... X543: M4 is X173, Mkh X393), and
-one missing vector in a `save` list makes ngspice write nothing. Fix (scratch only, this session):
-copies of the two benches with the extracted names put in gave the figures (docs/notes/layout.md,
-lahtik_bias). Open: before lahtik_bias's layout key goes into signoff/lahtik.toml, the benches need
-M4's V_DS from nodes (v(xb.d4) - v(xb.x), both kept) and a V_DSsat and a kick current that do not
-name a device, or the rows bias_reaches_operating_point and bias_startup_disconnects read nothing.
+one missing vector in a `save` list makes ngspice write nothing. Fix: no bias bench names a device
+of the cell. bias_char takes M4's V_DS as v(xb.d4) - v(xb.x) (both nets kept; the same figure as
+[vds] to 0.01 mV) and its V_DSsat from the EKV law U_T (2 sqrt(IC + 1/4) + 3), about 4 U_T in weak
+inversion, with IC from I_u and M4's specific current (2.7 uA, a scratch gm/I_D sweep of M4 in the
+kit; benches/bias_char.py): the kit model's vdsat was 1.5 U_T, so the margins read about 64 mV
+lower than before for the same V_DS. bias_startup reads the kick on bench replicas of Mkh (its
+device and size, checked against the cell by the post script) at the cell's own dt and vbp, less a
+twin with its gate off that carries the drain junction's leakage: the same figure as [id] at all
+four corners (1.26e-5, 1.02e-6, 2.30e-4, 3.16e-6 nA). The planted fault cut_startup now patches the
+drawing too (Mks's gate on enb in both, `build = "make layout LEAVES=lahtik_bias"`): a schematic-only
+patch leaves the extracted leaf, which the benches simulate, as it was. lahtik_bias's layout key is
+in signoff/lahtik.toml (docs/notes/layout.md, lahtik_bias).
 
 ## 31. The drawn bias's vz row was refused: its reason read "as above" (signoff validate, lahtik_bias_drawn)
 signoff refused the configuration: "the row bias_drawn_vz leaves corners out, so it needs a
@@ -667,6 +674,23 @@ estimate of it. lahtik_cmst's layout key stays out of signoff/lahtik.toml until 
 ## 41. The comparator's thresholds rows were refused: a reason read "as above" (signoff validate, lahtik_cmst)
 The same slip as entry 31, on the second row of signoff/lahtik_cmst.toml. Fix: each row gives its
 own reason.
+
+## 42. On the extracted bias, bias_startup read the enable run 0.7 % low and the kick at 0.73 nA (bias_startup, tt_27c_1v80, extracted, this session's first runs with the layout key)
+current_ratio read 0.99302 (schematic 1.00004), settle_us_b 521 us (402) and kick_na 0.7305 nA
+against 1.26e-5 nA on the schematic, all from run b (the en edge at 20 us); runs a and c agreed to
+1e-4. Cause: numerical, not the circuit. Each current is read on a device whose terminals are
+driven by ideal sources (the probe's gate by the buffer e*, its drain by a 0 V source; the kick's
+replicas), and a capacitance between two ideal sources keeps, under the trapezoidal rule, an
+undamped current that changes sign at every time point: after the en edge it stayed at +-36 % of
+the probe current to the end of the run in the extracted leaf (+-0.08 % on the schematic), and
++-37 nA in the kick's replica. A mean over the last 51 points kept 0.7 % of it. The extracted
+leaf's earlier scratch runs (docs/notes/layout.md: current_ratio 0.9930 and settle_us_b 520.5 us,
+put down to vz's wiring) had the same cause, and at ff the point means read 1.0056 (ff_70c_1v95)
+and 1.0045 (ff_0c_1v50), half the row's margin. Fix (benches/bias_startup.py): every average is
+the trapezoidal one, whose integral of such a current is C times the voltage's change, and the
+settling curves are taken on the means of neighbouring points: extracted 1.00003 / 1.00029 /
+1.00001 / 1.00001 at tt / ss / ff_70c_1v95 / ff_0c_1v50 against the schematic's 1.00003 / 1.00024 /
+1.00000 / 1.00001, settle_us_b 409.5 us at tt (402), kick_na 1.259e-5 nA in every run.
 
 # lahtik_cmst tracking decision, first attempt (docs/notes/cmst_buf.md)
 
