@@ -19,6 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from biaspost import fail, load, real, settled_end, show, tail_mean
+from biaspost import tail_average as _tail_average
 
 # the replicas must be Mkh: same device and size as in the cell (a resized kick would else be read
 # on the old size)
@@ -44,20 +45,17 @@ t = real(data, "time")
 if t[-1] < 500e-6:
     fail(f"the run ended at {t[-1] * 1e6:.1f} us, short of the 500 us that start-up needs")
 # Every current is read on a device whose terminals are driven by ideal sources (the probes' gates
-# by the buffers e*, their drains by the 0 V sources; the kick's replicas below), and a capacitance
-# between two ideal sources keeps, under the trapezoidal rule, an undamped current that changes sign
-# at every time point: after the en edge of run b it stays at +-36 % of the probe current to the
-# end of the run in the extracted leaf (+-0.1 % on the schematic, tt), and a mean of the points
-# read 0.7 % off (design failures 42). Its trapezoidal integral is C times the voltage's change, so
-# every average here is the trapezoidal one, and the settling curves are taken on the means of
+# by the buffers e*, their drains by the 0 V sources; the kick's replicas), whose current rings
+# from one time point to the next under the trapezoidal rule (biaspost.window_average): after the en
+# edge of run b it stays at +-36 % of the probe current to the end of the run in the extracted leaf
+# (+-0.08 % on the schematic, tt), and a mean of the points read 0.7 % off (design failures 42).
+# So every average here is the trapezoidal one, and the settling curves are taken on the means of
 # neighbouring points, where that ringing cancels.
-trapezoid = getattr(np, "trapezoid", None) or np.trapz
-tail = t >= t[-1] - 0.05 * (t[-1] - t[0])
 
 
 def tail_average(y: np.ndarray) -> float:
     """Trapezoidal mean of y over the last 5 % of the run."""
-    return float(trapezoid(y[tail], t[tail]) / (t[tail][-1] - t[tail][0]))
+    return _tail_average(t, y)
 
 
 current = {run: tail_average(real(data, f"i(vpr{run})")) for run in "abc"}
