@@ -10,8 +10,8 @@ reference current cancels from the period; the frequency goes as mu_n*phi_t of t
 6-bit capacitor trim and an enable are pins; power-down opens every native branch. This is the
 second cut (issue 7, Revision 2 of the architecture): every block on transistors, every leaf drawn
 (lahtik_bias, lahtik_steer, lahtik_cap, lahtik_vccs, lahtik_cmst, lahtik_buf) and the whole lahtik_osc
-assembled from them; the oscillator's benches simulate the extracted buf, steer, cap and vccs (bias
-and cmst schematic: signoff/pending, `layout`); no period model, clock-qualify logic or datasheet
+assembled from them; the oscillator's benches simulate the extracted buf, steer, cap, vccs and bias
+(cmst schematic: signoff/pending, `layout`); no period model, clock-qualify logic or datasheet
 yet.
 
 ```

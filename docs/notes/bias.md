@@ -142,7 +142,10 @@ corner's supply):
 | ss_0c_1v50 | **0.44 %/V** (unmet; first cut 0.45) | 148 / 150 / 150 | 148 / 159 / 178 | 0.549 / 0.555 / 0.567 | 13.69 / 13.76 / 14.15 | 45.8 nA | 0.032 nA |
 
 M4's margin is lowest at 0 C (about 150 mV, 6 phi_t above the model's V_DSsat); the first cut had
-V_DS4 = 58 mV in all at ff, 0 C, 1.8 V.
+V_DS4 = 58 mV in all at ff, 0 C, 1.8 V. (Since 2026-12-25 bias_char reads M4's V_DS from the nets d4
+and x and its V_DSsat from the EKV law, about 4 U_T, not the kit model's vdsat of about 1.5 U_T: the
+same V_DS gives margins about 60 mV lower, 89-108 mV at the four corners; docs/notes/layout.md,
+lahtik_bias.)
 
 bias_mismatch, tt_27c_1v80, 40 samples (`signoff sim signoff/lahtik.toml bias_mismatch --corner
 tt_27c_1v80 --samples 40`): sigma(V_x) 0.378 mV on a mean of 80.22 mV,

@@ -197,24 +197,60 @@ the J mirror's right dummy tied as a fifth cell of Mp0) fails LVS (xmp0c W=24 ag
 Extracted wiring: vz carries 368 fF (254 fF of it to vss: the poly between each of the 490
 native gates and its contact, and the strap), vbp 192 fF, g3 126 fF.
 
-Extracted in the oscillator's own benches at tt (a scratch copy of signoff/lahtik.toml with
-`layout = "build/layout/lahtik_bias.gds"` under lahtik_bias, `signoff sim ... --corner
-tt_27c_1v80`, this session, against the schematic's runs of the same benches this session):
-bias_char I_u at fixed V_SD 16.685 nA (schematic 16.68), vz 0.4973 V (0.4973), block 54.40 nA
-(54.38), M4's V_DS - V_DSsat 161.9 mV (161.9), dI_u/dvdd at fixed V_SD 0.34 %/V (0.32),
-power-down 0.041 nA (0.044); bias_startup current_ratio 0.9930 (1.0003), settle_us_a 418 us
-(409), settle_us_b 520.5 us (399), kick_na 1.26e-5 (1.26e-5). The start from enable is slower:
-vz, pulled down by Mn2's 4 nA alone, carries about a third more capacitance with its wiring.
-bias_startup extracted at the other corners (same scratch configuration; the schematic's figures
-from docs/notes/bias.md, "Runs (second cut, schematic)"): current_ratio 0.99683 at ss_0c_1v50
-(1.00026), 1.00449 at ff_0c_1v50 (1.00001), 1.00559 at ff_70c_1v95 (1.00001); settle_us_a / b
-481 / 501.5, 368 / 326, 375.5 / 331 us (459 / 450, 359 / 350, 369 / 361). The row
-bias_reaches_operating_point (0.99-1.01) is met at all four corners, with about half of its
-margin gone at ff: after 1 ms the three starts still differ by up to 0.56 %.
-Both benches read M4's and Mkh's operating point by their schematic names (`@m.xb.xm4...`,
-`@m.xba.xmkh...`), which the extracted netlist does not keep (its devices are X0, X1 ...): as they
-stand they fail on the extracted leaf ("no writable vector found"); the scratch runs used copies
-with the extracted names (X173, X393) put in (docs/failures.md, entry 30).
+**Keyed (this session, 2026-12-25):** `layout = "build/layout/lahtik_bias.gds"` stands under
+lahtik_bias in signoff/lahtik.toml, so every bench of the oscillator simulates the extracted leaf.
+No bias bench names a device of the cell any more (the extracted netlist numbers its devices:
+design failures 30): bias_char reads M4's V_DS as v(xb.d4) - v(xb.x) and takes V_DSsat from the EKV
+law U_T (2 sqrt(IC + 1/4) + 3) (about 4 U_T here, 104 mV at 27 C) instead of the kit model's vdsat
+(39.6 mV at tt, 27 C), so its margins read about 64 mV lower than the earlier records for the same
+V_DS; bias_startup reads the kick on bench replicas of Mkh at the cell's nets dt and vbp, less a
+twin with its gate off (the drain junction's leakage). On the way, every current of bias_startup
+and bias_loop is now averaged by the trapezoidal rule: the probes' currents ring from one time
+point to the next under the trapezoidal rule, up to +-99 % in the extracted leaf, and the means of
+the points had read the enable run 0.7 % low (design failures 42). The slower start from enable
+that the scratch runs below found on the extracted leaf was that ringing, not vz's wiring.
+
+Extracted against schematic, the same benches, one run each (`signoff sim signoff/lahtik.toml
+BENCH --corner C`, and the same with `--schematic`, 2026-12-25, in this order of corners: tt_27c_1v80,
+ss_0c_1v50, ff_70c_1v95, ff_0c_1v50):
+
+| figure | tt | ss | ff_70c_1v95 | ff_0c_1v50 |
+|---|---|---|---|---|
+| bias_startup.current_ratio | 1.00003 (1.00003) | 1.00029 (1.00024) | 1.00001 (1.00000) | 1.00001 (1.00001) |
+| bias_startup.kick_na | 1.259e-5 (1.259e-5) | 1.024e-6 (1.029e-6) | 2.300e-4 (2.300e-4) | 3.157e-6 (3.157e-6) |
+| bias_startup.settle_us_a / _b | 418 / 409.5 (409 / 402) | 473.5 / 458.5 (459 / 449.5) | 375.5 / 367 (368.5 / 363) | 369 / 354.5 (358.5 / 349.5) |
+| bias_loop.margin_db | LOOPTT | LOOPSS | LOOPFF70 | LOOPFF0 |
+| bias_char I_u, V_SD 0.9 V, 1.8 V (nA) | 16.685 (16.680) | 14.118 (14.113) | 19.910 (19.912) | 19.380 (19.376) |
+| bias_char vz, 1.8 V (V) | 0.49726 (0.49725) | 0.55150 (0.55149) | 0.45154 (0.45152) | 0.43816 (0.43815) |
+| bias_char block, 1.8 V (nA) | 54.40 (54.38) | 45.81 (45.80) | 65.04 (65.05) | 63.11 (63.09) |
+| bias_char M4 V_DS, 1.5 / 1.8 / 1.95 V (mV) | 199.6 / 201.4 / 201.7 (same) | 183.5 / 185.9 / 186.2 (same) | 224.7 / 226.1 / 226.4 (same) | 186.6 / 188.6 / 188.9 (same) |
+| bias_char M4 V_DS - V_DSsat at 0 / 27 / 70 C (mV) | 92.9 / 97.6 / 106.7 (same) | 89.1 / 94.4 / 104.3 (same) | 94.4 / 99.0 / 107.7 (same) | 92.1 / 97.0 / 106.0 (same) |
+| bias_char dI_u/dvdd, V_SD fixed (%/V) | 0.339 (0.319) | 0.467 (0.443) | 0.247 (0.230) | 0.392 (0.374) |
+| bias_char power-down (nA) | 0.041 (0.044) | 0.028 (0.032) | 0.076 (0.080) | 0.034 (0.037) |
+
+The extracted figures are the schematic's to within 0.04 % (currents, vz, V_DS), 5e-5 in the
+current ratio and 0.5 % in the kick. Three differ more. The settling from a start takes 4-15 us
+(1-3 %) longer: the wiring's capacitance (vz 368 fF, vbp 192 fF, g3 126 fF) on nodes that small
+currents charge. I_u's supply sensitivity at fixed V_SD is about 0.02 %/V higher at every corner: I_u moves
+about 1.5 pA more from 1.5 to 1.95 V, the size of a junction's leakage, and the power-down current,
+all junction leakage, is 2.5-4 pA lower; the extracted devices carry the drawn diffusions' areas and
+perimeters, not the schematic's estimates; not traced further. At ss the extracted 0.467 %/V is
+further over the bias's 0.4 %/V block figure (signoff/pending, bias_budget). bias_loop's loop gain
+is that of its cut copy, made from the schematic (benches/bias_loop_cut.inc): with the key in, the
+running cell whose operating point the cut copy must match is the extracted one, but the extracted
+wiring is not in T(f). |T| is largest at DC (1 Hz) at every corner, with no peaking, so the
+capacitance moves only its roll-off; LOOPX
+
+The oscillator with the drawn bias (the key in, lahtik_cmst still schematic):
+`signoff sim signoff/lahtik.toml trim --corner tt_27c_1v80`: TRIMFIG; `signoff sim
+signoff/lahtik.toml startup --corner ss_0c_1v50`: STARTFIG. Planted fault
+(tests/faults/cut_startup.patch, now in the drawing too: Mks's gate on enb): FAULTFIG.
+
+The record before the key (scratch runs of the earlier session, a copy of signoff/lahtik.toml with
+the key and copies of the benches with the extracted device names X173 and X393): bias_char I_u
+at fixed V_SD 16.685 nA (schematic 16.68), M4's V_DS - V_DSsat by the kit's vdsat 161.9 mV (161.9);
+bias_startup current_ratio 0.9930 at tt, 0.99683 at ss, 1.00449 at ff_0c_1v50, 1.00559 at
+ff_70c_1v95 and settle_us_b 520.5 us at tt: the point means of design failures 42.
 Area: the four drawn leaves take 48,970 um2 (cap 18,211, bias 24,185, steer 5,858, buf 714)
 against the whole oscillator's target of 0.04 mm2, before lahtik_vccs and lahtik_cmst. In
 lahtik_bias the channels and spines take most of it, and band 1's lower row is as tall as M4
