@@ -690,7 +690,12 @@ and 1.0045 (ff_0c_1v50), half the row's margin. Fix (benches/bias_startup.py): e
 the trapezoidal one, whose integral of such a current is C times the voltage's change, and the
 settling curves are taken on the means of neighbouring points: extracted 1.00003 / 1.00029 /
 1.00001 / 1.00001 at tt / ss / ff_70c_1v95 / ff_0c_1v50 against the schematic's 1.00003 / 1.00024 /
-1.00000 / 1.00001, settle_us_b 409.5 us at tt (402), kick_na 1.259e-5 nA in every run.
+1.00000 / 1.00001, settle_us_b 409.5 us at tt (402), kick_na 1.259e-5 nA in every run. bias_loop
+had the same trap: its transient's probe rang by up to +-99 % on the extracted leaf, and the
+reference it compares with the cut copy's operating point read 1.95 % high at ss (R7 allows 2 %);
+biaspost.settled_end now takes trapezoidal means (bias_loop, bias_startup's R7 check and
+bias_mismatch's I_u), and the two agree to 0.01 %. The schematic's bias_mismatch figures did not
+move (sigma(I_u)/I_u 1.853 %, 40 samples at tt, as recorded).
 
 # lahtik_cmst tracking decision, first attempt (docs/notes/cmst_buf.md)
 

@@ -219,7 +219,7 @@ ss_0c_1v50, ff_70c_1v95, ff_0c_1v50):
 | bias_startup.current_ratio | 1.00003 (1.00003) | 1.00029 (1.00024) | 1.00001 (1.00000) | 1.00001 (1.00001) |
 | bias_startup.kick_na | 1.259e-5 (1.259e-5) | 1.024e-6 (1.029e-6) | 2.300e-4 (2.300e-4) | 3.157e-6 (3.157e-6) |
 | bias_startup.settle_us_a / _b | 418 / 409.5 (409 / 402) | 473.5 / 458.5 (459 / 449.5) | 375.5 / 367 (368.5 / 363) | 369 / 354.5 (358.5 / 349.5) |
-| bias_loop.margin_db | LOOPTT | LOOPSS | LOOPFF70 | LOOPFF0 |
+| bias_loop.margin_db | 5.8353 (5.8346) | 5.7953 (5.7948) | 5.9602 (5.9606) | 5.7570 (5.7566) |
 | bias_char I_u, V_SD 0.9 V, 1.8 V (nA) | 16.685 (16.680) | 14.118 (14.113) | 19.910 (19.912) | 19.380 (19.376) |
 | bias_char vz, 1.8 V (V) | 0.49726 (0.49725) | 0.55150 (0.55149) | 0.45154 (0.45152) | 0.43816 (0.43815) |
 | bias_char block, 1.8 V (nA) | 54.40 (54.38) | 45.81 (45.80) | 65.04 (65.05) | 63.11 (63.09) |
@@ -231,20 +231,32 @@ ss_0c_1v50, ff_70c_1v95, ff_0c_1v50):
 The extracted figures are the schematic's to within 0.04 % (currents, vz, V_DS), 5e-5 in the
 current ratio and 0.5 % in the kick. Three differ more. The settling from a start takes 4-15 us
 (1-3 %) longer: the wiring's capacitance (vz 368 fF, vbp 192 fF, g3 126 fF) on nodes that small
-currents charge. I_u's supply sensitivity at fixed V_SD is about 0.02 %/V higher at every corner: I_u moves
-about 1.5 pA more from 1.5 to 1.95 V, the size of a junction's leakage, and the power-down current,
-all junction leakage, is 2.5-4 pA lower; the extracted devices carry the drawn diffusions' areas and
+currents charge. I_u's supply sensitivity at fixed V_SD is about 0.02 %/V
+higher at every corner: I_u moves about 1.5 pA more from 1.5 to 1.95 V, the size of a junction's
+leakage, and the power-down current, all junction leakage, is 2.5-4 pA lower; the extracted devices carry the drawn diffusions' areas and
 perimeters, not the schematic's estimates; not traced further. At ss the extracted 0.467 %/V is
 further over the bias's 0.4 %/V block figure (signoff/pending, bias_budget). bias_loop's loop gain
 is that of its cut copy, made from the schematic (benches/bias_loop_cut.inc): with the key in, the
 running cell whose operating point the cut copy must match is the extracted one, but the extracted
 wiring is not in T(f). |T| is largest at DC (1 Hz) at every corner, with no peaking, so the
-capacitance moves only its roll-off; LOOPX
+capacitance moves only its roll-off. A scratch cut of the extracted
+netlist (the same rule, the diode's cells found by their drains on vbp; the tt run's run.sp with
+that cut in place of the committed one) gave 5.8347 dB at tt, its -3 dB point at about 9 kHz
+against about 10 kHz (the sweep's 20 points a decade). Cutting the extracted netlist in the bench
+itself (a command bench on $SIGNOFF_NETLIST) is not done. The transient's reference now agrees
+with the cut copy's operating point to 0.01 % (it read up to 1.95 % apart at ss, the R7 check's
+limit being 2 %, before the trapezoidal means of design failures 42).
 
-The oscillator with the drawn bias (the key in, lahtik_cmst still schematic):
-`signoff sim signoff/lahtik.toml trim --corner tt_27c_1v80`: TRIMFIG; `signoff sim
-signoff/lahtik.toml startup --corner ss_0c_1v50`: STARTFIG. Planted fault
-(tests/faults/cut_startup.patch, now in the drawing too: Mks's gate on enb): FAULTFIG.
+The oscillator with the drawn bias (the key in, lahtik_cmst still schematic; 2026-12-25):
+`signoff sim signoff/lahtik.toml trim --corner tt_27c_1v80` ends at code 10, 0.047 % (32.7525 kHz,
+period 30.532 us; run D with the bias schematic: code 10, 0.052 %); `signoff sim signoff/lahtik.toml
+startup --corner ss_0c_1v50` settles in period 12 at 405.6 us (run D: 12, 409.3 us). The planted
+fault tests/faults/cut_startup.patch is now in the drawing too (Mks's gate on enb in both, and
+`build = "make layout LEAVES=lahtik_bias"`): in `signoff run signoff/lahtik.toml --only faults -j 1`
+the patched copy was drawn again, extracted with Mks's gate on enb, and bias_reaches_operating_point
+failed at all four corners (current_ratio 7.4e-5 to 1.5e-4); the run's clean half, which runs the
+whole specification on an unpatched copy, was stopped after 6 minutes (it is CI's work), so the
+faults check itself did not finish here.
 
 The record before the key (scratch runs of the earlier session, a copy of signoff/lahtik.toml with
 the key and copies of the benches with the extracted device names X173 and X393): bias_char I_u
