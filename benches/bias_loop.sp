@@ -8,6 +8,11 @@ Lahtik bias_loop: loop gain of the self-biased reference at its operating point
 * Both references are read with a probe (ideal buffer of vbp onto a 12/20 pfet_01v8 gate, drain at
 * vss: a drain held at 0.9 V forward-biases its junction while the supply ramps from 0): the cut copy's current at its operating point must be within
 * 2 % of the transient's (R7).
+* With lahtik_bias's layout key (signoff/lahtik.toml) the running cell xb is the extracted leaf while
+* the cut copy is made from the schematic's text: T(f) is the schematic's loop at the drawn cell's
+* operating point, without the wiring's capacitance. |T| is largest at DC with no peaking, and a
+* scratch cut of the extracted netlist gave the same margin to 0.001 dB at tt with its roll-off at
+* about 9 kHz against 10 kHz (docs/notes/layout.md, lahtik_bias).
 .include ../spice/lahtik_bias.spice
 .include bias_loop_cut.inc
 
