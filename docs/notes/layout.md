@@ -247,6 +247,13 @@ itself (a command bench on $SIGNOFF_NETLIST) is not done. The transient's refere
 with the cut copy's operating point to 0.01 % (it read up to 1.95 % apart at ss, the R7 check's
 limit being 2 %, before the trapezoidal means of design failures 42).
 
+Mismatch (`signoff sim signoff/lahtik.toml bias_mismatch --corner tt_27c_1v80 --samples 200 -j 1`,
+and with `--schematic`; each netlist draws its own devices' samples, so the two compare only as
+statistics, each sigma +-5 %): sigma(V_x)/V_x 0.464 % extracted against 0.477 %, sigma(I_u)/I_u
+2.04 % against 1.94 %, sigma(vz) 4.96 mV against 4.42 mV. With 40 samples the extracted read
+0.527 % for V_x (the schematic 0.471 %, as recorded): sampling, as the 200 show. The vz and I_u
+differences are within about 1.6 of their standard errors; not traced further.
+
 The oscillator with the drawn bias (the key in, lahtik_cmst still schematic; 2026-12-25):
 `signoff sim signoff/lahtik.toml trim --corner tt_27c_1v80` ends at code 10, 0.047 % (32.7525 kHz,
 period 30.532 us; run D with the bias schematic: code 10, 0.052 %); `signoff sim signoff/lahtik.toml
