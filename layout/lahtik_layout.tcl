@@ -59,8 +59,10 @@ proc via1 {x y} {
 # via2 (0.28 contact area), metal2 0.38 long along the vertical line only (via2.4a: 0.085 in one
 # direction) and a metal3 pad 0.36 as wide as a track (met3.4)
 proc via2 {x y} {
-    # every via2 stands on a track: its x marks how far the track must reach
+    # every via2 stands on a track: its x marks how far the track must reach (and, for the net
+    # being wired (::tnet), how far that net's part of a shared slot must reach)
     lappend ::trackuse([format %.3f $y]) $x
+    if {[info exists ::tnet]} { lappend ::trackuse_n([format %.3f $y],$::tnet) $x }
     rect metal2 [expr {$x-0.14}] [expr {$y-0.19}] [expr {$x+0.14}] [expr {$y+0.19}]
     rect metal3 [expr {$x-0.18}] [expr {$y-0.18}] [expr {$x+0.18}] [expr {$y+0.18}]
     rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
@@ -139,6 +141,8 @@ proc dev {name type pol w l x y side} {
 # tie PAD of a device to the track at height TY: via1 on the pad, metal2 to the track, via2
 proc tie {p ty} {
     lassign $p x y
+    # each line is recorded (x, its y span, its net) so that a leaf's own jumpers can keep clear
+    lappend ::m2lines [list $x $y $ty [expr {[info exists ::tnet] ? $::tnet : "?"}]]
     via1 $x $y
     if {$y > $ty} { rect metal2 [expr {$x-0.07}] $ty [expr {$x+0.07}] $y } else { rect metal2 [expr {$x-0.07}] $y [expr {$x+0.07}] $ty }
     via2 $x $ty
@@ -151,8 +155,85 @@ proc tracks {ch ytop nets} {
     global track
     set y $ytop
     # "-": an empty slot (a sensitive track kept 1.04 um from its neighbours)
-    foreach n $nets { if {$n ne "-"} { set track($ch,$n) $y }; set y [expr {$y - 0.7}] }
+    # "p|q": a shared slot, nets whose spans along x do not meet (lahtik_cmst; `finish` checks)
+    foreach n $nets {
+        set sl [split $n |]
+        if {[llength $sl] > 1} { set ::shared([format %.3f $y]) $sl }
+        foreach m $sl { if {$m ne "-"} { set track($ch,$m) $y } }
+        set y [expr {$y - 0.7}]
+    }
     return $y
+}
+# the nets of a channel's list, shared slots split
+proc slot_nets {nets} { set o {}; foreach n $nets { foreach m [split $n |] { lappend o $m } }; return $o }
+# metal2 rectangles of a recorded line {x y_pad y_track net}: the line, the via1 pad, the via2 pad
+proc m2_rects {l} {
+    lassign $l x y ty
+    return [list [list [expr {$x-0.07}] [expr {min($y,$ty)}] [expr {$x+0.07}] [expr {max($y,$ty)}]] \
+        [list [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]] \
+        [list [expr {$x-0.14}] [expr {$ty-0.19}] [expr {$x+0.14}] [expr {$ty+0.19}]]]
+}
+# the x's of net N's recorded lines
+proc line_xs {n} { set o {}; foreach l $::m2lines { if {[lindex $l 3] eq $n} { lappend o [lindex $l 0] } }; return $o }
+# jumper NET YU YL NETS_U NETS_L: a metal2 jumper from NET's track at YU (upper channel) to its
+# track at YL (lower channel), where the upper row's lines (net in NETS_U) and the lower row's
+# (NETS_L) end; at the x that adds the least track to either, and 0.14 um (met2.2) clear of every
+# other net's recorded line and pad; KEEP "l" keeps the lower track as it is (the jumper within its
+# span: the upper track reaches over to it), KEEP {XA XB} keeps the jumper between XA and XB (clear
+# of the nets that share its slots). Returns the x.
+proc jumper {yu yl nu nl {keep ""}} {
+    set mine {}; set xu {}; set xl {}
+    # (the net's own lines count too, except where the jumper stands on one: their via2s would
+    # stand too close, via2.2)
+    set own {}
+    foreach l $::m2lines {
+        lassign $l x y ty n
+        if {$n eq $nu} { lappend xu $x } elseif {$n eq $nl} { lappend xl $x }
+        if {$n in [list $nu $nl]} { lappend own $l } else { lappend mine {*}[m2_rects $l] }
+    }
+    set ua [tcl::mathfunc::min {*}$xu]; set ub [tcl::mathfunc::max {*}$xu]
+    set la [tcl::mathfunc::min {*}$xl]; set lb [tcl::mathfunc::max {*}$xl]
+    set cands {}
+    for {set x [expr {min($ua,$la)}]} {$x <= max($ub,$lb) + 1e-6} {set x [expr {$x + 0.05}]} {
+        set x [grid5 $x]
+        set cost [expr {max(0, $ua-$x) + max(0, $x-$ub) + max(0, $la-$x) + max(0, $x-$lb)}]
+        if {$keep eq "l"} { set ka $la; set kb $lb } elseif {[llength $keep] == 2} { lassign $keep ka kb } else { set ka -1e9; set kb 1e9 }
+        if {$x < $ka - 1e-6 || $x > $kb + 1e-6} continue
+        lappend cands [list $cost $x]
+    }
+    foreach c [lsort -real -index 0 [lsort -real -index 1 $cands]] {
+        lassign $c cost x
+        # the jumper's line and its two via2 pads
+        set jr [list [list [expr {$x-0.07}] $yl [expr {$x+0.07}] $yu] \
+            [list [expr {$x-0.14}] [expr {$yl-0.19}] [expr {$x+0.14}] [expr {$yl+0.19}]] \
+            [list [expr {$x-0.14}] [expr {$yu-0.19}] [expr {$x+0.14}] [expr {$yu+0.19}]]]
+        set ok 1
+        set others $mine
+        foreach l $own { if {abs([lindex $l 0] - $x) > 1e-3} { lappend others {*}[m2_rects $l] } }
+        foreach r $others {
+            lassign $r a b c d
+            foreach q $jr {
+                lassign $q e f g h
+                if {$a < $g + 0.14 && $c > $e - 0.14 && $b < $h + 0.14 && $d > $f - 0.14} { set ok 0; break }
+            }
+            if {!$ok} break
+        }
+        if {!$ok} continue
+        set ::tnet $nu; via2 $x $yu
+        set ::tnet $nl; via2 $x $yl
+        unset ::tnet
+        rect metal2 [expr {$x-0.07}] $yl [expr {$x+0.07}] $yu
+        # the jumper is a line of both nets for the jumpers after it
+        lappend ::m2lines [list $x $yl $yu "jumper:$nu"]
+        return $x
+    }
+    error "no room for a jumper of $nu"
+}
+# the x's of the via2s on net N's track at Y (its part of the slot, if the slot is shared)
+proc track_xs {n y} {
+    set k [format %.3f $y]
+    if {[info exists ::shared($k)]} { return $::trackuse_n($k,$n) }
+    return $::trackuse($k)
 }
 proc track_wires {ch x1 x2 nets} {
     global track
@@ -361,6 +442,7 @@ proc band {y upper lower pnets nnets {gap 0.9} {upper2 {}}} {
     set cp [incr ::nchan]; set cn [incr ::nchan]
     set y2 [tracks $cp [expr {$yb - $gap}] $pnets]
     set y3 [tracks $cn $y2 $nnets]
+    set pnets [slot_nets $pnets]; set nnets [slot_nets $nnets]
     lappend ::chans $cp $pnets $cn $nnets
     set yt [expr {$y3 + 0.7 - $gap}]
     set hl [row $lower $yt top]
@@ -375,6 +457,7 @@ proc band {y upper lower pnets nnets {gap 0.9} {upper2 {}}} {
                 # "-": a local net that the caller wires itself
                 if {$net eq "-"} continue
                 set ch [expr {$net in $ownnets ? $own : $other}]
+                set ::tnet $net
                 if {$term eq "g"} {
                     lassign $pad($n,g) gx gy
                     if {$l < 0.45} { set gy [expr {$gy + ($side eq "top" ? 0.05 : -0.05)}] }
@@ -385,12 +468,14 @@ proc band {y upper lower pnets nnets {gap 0.9} {upper2 {}}} {
             # ::ring_net(NAME): a ring (an own well's) tied to another net
             if {[info exists ::ring_net($n)]} { set rn $::ring_net($n) }
             set ch [expr {$rn in $ownnets ? $own : $other}]
+            set ::tnet $rn
             lassign $devbox($n) bx1 by1 bx2 by2
             # the ring's tie at its left corner on the channel side (right corner if listed)
             set bx [expr {[info exists ::ring_right] && $n in $::ring_right ? $bx2 : $bx1}]
             if {$side eq "bottom"} { tie [list $bx $by1] $track($ch,$rn) } else { tie [list $bx $by2] $track($ch,$rn) }
         }
     }
+    unset -nocomplain ::tnet
     return [expr {$yt - $hl}]
 }
 # tracks, spines and port labels of a leaf whose devices span X1..X2
@@ -415,7 +500,9 @@ proc finish {x1 x2 ports {first {}} {last {}} {tags {}}} {
         set ys {}
         foreach {ch cnets} $::chans { if {$n in $cnets} { lappend ys $track($ch,$n) } }
         if {[llength $ys] < 2} continue
+        set ::tnet $n
         foreach y $ys { via2 $xs $y }
+        unset ::tnet
         rect metal2 [expr {$xs-0.07}] [tcl::mathfunc::min {*}$ys] [expr {$xs+0.07}] [tcl::mathfunc::max {*}$ys]
         set xs [expr {$xs + 0.7}]
     }
@@ -426,12 +513,22 @@ proc finish {x1 x2 ports {first {}} {last {}} {tags {}}} {
         foreach n $cnets {
             if {$n eq "-"} continue
             set y $track($ch,$n)
-            set xu $::trackuse([format %.3f $y])
+            set xu [track_xs $n $y]
             set xa [expr {[tcl::mathfunc::min {*}$xu] - 0.18}]
             # at least 0.72 um long: a lone via2's pad is under metal3's minimum area (met3.6)
             set xb [expr {max([tcl::mathfunc::max {*}$xu] + 0.18, $xa + 0.72)}]
             rect metal3 $xa [expr {$y-0.18}] $xb [expr {$y+0.18}]
             set tend($ch,$n) $xb
+            lappend spans([format %.3f $y]) [list $xa $xb $n]
+        }
+    }
+    # the nets of a shared slot must stand 0.3 um apart along it (met3.2)
+    foreach k [array names spans] {
+        set sp [lsort -real -index 0 $spans($k)]
+        for {set i 1} {$i < [llength $sp]} {incr i} {
+            lassign [lindex $sp [expr {$i-1}]] - b1 n1
+            lassign [lindex $sp $i] a2 - n2
+            if {$a2 - $b1 < 0.3} { error "shared slot at y = $k: $n1 and $n2 meet (x = $b1, $a2)" }
         }
     }
     foreach p $ports {
@@ -447,6 +544,9 @@ proc finish {x1 x2 ports {first {}} {last {}} {tags {}}} {
     set ::nchan 0
     set ::chans {}
     array unset ::trackuse
+    array unset ::trackuse_n
+    array unset ::shared
+    set ::m2lines {}
 }
 
 # ===========================================================================================
@@ -680,130 +780,119 @@ proc draw_steer {} {
 # ===========================================================================================
 # lahtik_cmst: the current comparator (spice/lahtik_cmst.spice, revision 2, 40 devices)
 # ===========================================================================================
-# Two bands. Band 1: its upper row holds the short PMOS: the bias chain (vbc, ncb) and the
-# keeper's source at the left, the lvt cascodes of the unit copies D 1 2 D (tied-off dummies at
-# the ends), then the ic side (stage 1's load, xfe, the follower xfp), a gap,
-# and the logic (stage 2's load, stages 3 and 4, the keeper); its lower row holds every NMOS: the
-# starve and bias NMOS at the left, the ic side (switches, pull-downs, stage 2's xn2, stage 1's
-# xn1, the follower xfn) under the upper row's, the same gap, the logic. The followers xfp and
-# xfn stand on one vertical line at the gap. Band 2 is one row of the tall PMOS: the starve
-# sources of stages 3 and 4, and the unit copies I1 and I2 (pfet_01v8 W=12 L=20, one finger each
-# as in the schematic: the kit bins on the finger's width) D 1 2 D with a tied-off 12/20 dummy at
-# each end, so both copies have the same neighbours and the pair is symmetric about its centre
-# (two one-finger devices have no common centroid in a row).
-# Tracks: ic only in band 1's lower channel, its top track (the upper row's two ic lines cross the
-# upper channel to it), with an empty slot and vss beside it, so it needs no spine; stage 1's
-# output a between static nets, away from ic and p1 (the stage-1 loop multiplies an a-ic
-# capacitance by its gain: docs/failures.md, entry 38); the full-swing nets b, outi and out
-# farthest from ic (the top of the upper channel, the bottom of the lower one), with an empty slot
-# either side. a, b, outi and out are joined across the two channels by jumpers in the gap, not by
-# spines past the right end; every other net of both rows has tracks in its row's channel, joined
-# by spines.
-# Entries: name type W L s d g (the generator's pads are symmetric). Dummies are tied off whole.
+# Three bands. Band 1 holds every device of the decision and the logic, in the order of their
+# nets, so that a, b, outi, out and ic each reach only across their own devices: its upper row (PMOS)
+# the lvt cascodes of the unit copies D 1 2 D, the follower xfp, stage 1's load xp1s, xfe, stage
+# 2's load and pull-up, then stages 3 and 4 and the keeper with their starve sources beside them;
+# its lower row (NMOS) the ic side (xicpd, the follower xfn right under xfp, stage 1's xn1, xapd,
+# stage 2's xn2), the steering switches and the dummy diode, then the logic's NMOS with their
+# starve devices. Band 2 is the unit copies I1 and I2 (pfet_01v8 W=12 L=20, one finger each as in
+# the schematic: the kit bins on the finger's width) D 1 2 D with a tied-off 12/20 dummy at each
+# end, so both copies have the same neighbours and the pair is symmetric about its centre (two
+# one-finger devices have no common centroid in a row). Band 3 is the bias chain (vbc, ncb, enb).
+# Band 1's channels, and why: a net of both rows (a, b, ic, outi, out, p1, fd) has a track in each
+# channel, the two next to the channels' boundary (a nearest, then b, then ic and outi), joined by
+# a metal2 jumper where it adds the least track (`jumper`); the static nets stand nearest the rows
+# and every other net's lines cross them, so the rows are no farther apart than the static nets and
+# five slots of these need. Nets whose spans along the row do not meet share a slot (a with out, ic
+# with fd and outi, b with p1; the local nets p3, p4, k1 and dm, n3, n3a, n4, k2 nearest their rows).
+# Static nets (vdd, vss, vbp, vbc, ncb, pc1, pc2, en, enb) are joined across bands by spines past
+# the right end. The first drawing of revision 2 (a row of the whole leaf's PMOS over one of its
+# NMOS, 47 slots between them, a, b, outi and out joined by jumpers in a gap) put 15.6 fF on a,
+# 16.2 on b, 18.4 on outi, 12.2 on out and 18.9 on ic.
+# Entries: name type W L s d g (the generator's pads are symmetric: s is the left pad). Dummies
+# are tied off whole.
 proc draw_cmst {} {
     global devbox track
     file delete -force lahtik_cmst.mag lahtik_cmst.gds
     load lahtik_cmst -silent
     set up1 {
-        {xcbr pfet_01v8 0.42 10 vdd ncb vbp}
-        {xcbq pfet_01v8 0.42 10 vdd cbm vbc}
-        {xcbp pfet_01v8 0.42 10 cbm vbc vbc}
-        {xcbu pfet_01v8 0.42 1 vdd vbc en}
-        {xenp pfet_01v8 0.42 1 vdd enb en}
-        {xk1s pfet_01v8 1 8 vdd k1 vbp}
         {xdc0 pfet_01v8_lvt 4 1 vdd vdd vdd}
         {xpc1 pfet_01v8_lvt 4 1 pc1 p1 vbc}
         {xpc2 pfet_01v8_lvt 4 1 pc2 ic vbc}
         {xdc1 pfet_01v8_lvt 4 1 vdd vdd vdd}
-        {xp1s pfet_01v8 3 10 vdd a vbp}
-        {xfe pfet_01v8 0.42 0.5 vdd fd enb}
         {xfp pfet_01v8_lvt 0.42 0.5 ic vss a}
+        {xp1s pfet_01v8 3 10 a vdd vbp}
+        {xfe pfet_01v8 0.42 0.5 vdd fd enb}
         {xbpu pfet_01v8 0.42 1 vdd b en}
-        {xp2s pfet_01v8 1 5 vdd b vbp}
+        {xp2s pfet_01v8 1 5 b vdd vbp}
+        {xp3 pfet_01v8 0.42 0.5 outi p3 b}
+        {xp3s pfet_01v8 12 0.5 p3 vdd vbp}
         {xp3e pfet_01v8 0.42 0.5 vdd outi en}
-        {xp3 pfet_01v8 0.42 0.5 p3 outi b}
+        {xp4s pfet_01v8 12 0.5 vdd p4 vbp}
         {xp4 pfet_01v8 0.42 0.5 p4 out outi}
-        {xk1 pfet_01v8 0.42 0.5 k1 outi out}
+        {xk1 pfet_01v8 0.42 0.5 outi k1 out}
+        {xk1s pfet_01v8 1 8 k1 vdd vbp}
     }
     set lo1 {
-        {xn4s nfet_01v8 12 0.5 vss n4 ncb}
-        {xn3s nfet_01v8 6 0.5 vss n3 ncb}
-        {xcbd nfet_01v8 3 10 vss ncb ncb}
-        {xcbn nfet_01v8 0.42 10 vss vbc ncb}
-        {xenn nfet_01v8 0.42 1 vss enb en}
-        {xk2s nfet_01v8 1.5 4 vss k2 ncb}
-        {xdm nfet_01v8 0.42 1 vss dm dm}
-        {xs1b nfet_01v8 0.42 0.5 dm p1 outi}
-        {xs1a nfet_01v8 0.42 0.5 ic p1 b}
         {xicpd nfet_01v8 0.42 1 vss ic enb}
-        {xapd nfet_01v8 0.42 1 vss a enb}
-        {xn2 nfet_01v8 0.42 0.5 vss b a}
-        {xn1 nfet_01v8 0.42 1 vss a ic}
         {xfn nfet_01v8_lvt 0.42 0.5 ic fd a}
-        {xn3e nfet_01v8 0.42 0.5 n3 n3a en}
-        {xn3 nfet_01v8 0.42 0.5 n3a outi b}
+        {xn1 nfet_01v8 0.42 1 vss a ic}
+        {xapd nfet_01v8 0.42 1 a vss enb}
+        {xn2 nfet_01v8 0.42 0.5 b vss a}
+        {xs1a nfet_01v8 0.42 0.5 ic p1 b}
+        {xs1b nfet_01v8 0.42 0.5 p1 dm outi}
+        {xdm nfet_01v8 0.42 1 dm vss dm}
+        {xn3 nfet_01v8 0.42 0.5 outi n3a b}
+        {xn3e nfet_01v8 0.42 0.5 n3a n3 en}
+        {xn3s nfet_01v8 6 0.5 n3 vss ncb}
+        {xn4s nfet_01v8 12 0.5 vss n4 ncb}
         {xn4 nfet_01v8 0.42 0.5 n4 out outi}
-        {xn4pd nfet_01v8 0.42 1 vss out enb}
-        {xk2 nfet_01v8 0.42 0.5 k2 outi out}
+        {xn4pd nfet_01v8 0.42 1 out vss enb}
+        {xk2 nfet_01v8 0.42 0.5 outi k2 out}
+        {xk2s nfet_01v8 1.5 4 k2 vss ncb}
     }
     set up2 {
-        {xp4s pfet_01v8 12 0.5 vdd p4 vbp}
-        {xp3s pfet_01v8 12 0.5 vdd p3 vbp}
         {xdu0 pfet_01v8 12 20 vdd vdd vdd}
         {xpu1 pfet_01v8 12 20 vdd pc1 vbp}
         {xpu2 pfet_01v8 12 20 vdd pc2 vbp}
         {xdu1 pfet_01v8 12 20 vdd vdd vdd}
     }
-    # channels, top to bottom (the first track of an upper channel is nearest its row)
-    set p1 {out - outi - b - en a vdd enb vbp k1 vbc cbm ncb p3 p4 pc1 pc2 fd p1 vss -}
-    set n1 {ic - vss p1 dm fd vbc ncb n3 n4 k2 n3a en a_n enb - b_n - outi_n - out_n}
-    set p2 {vdd vbp p4 p3 pc1 pc2}
-    # the lower row's nets a, b, outi and out are named a_n ... on their tracks: each pair is joined
-    # by a metal2 jumper in a gap of both rows between the ic side and the logic (no spine past the
-    # right end: these nets' tracks reach only from their devices to the gap)
-    # jumper order a outi out b: neighbours that swing together (a with outi, out with b), and
-    # b's jumper two places from a's (stage 2 multiplies an a-b capacitance by its gain)
-    set jn {a outi out b}
+    set up3 {
+        {xcbr pfet_01v8 0.42 10 vdd ncb vbp}
+        {xcbq pfet_01v8 0.42 10 vdd cbm vbc}
+        {xcbp pfet_01v8 0.42 10 cbm vbc vbc}
+        {xcbu pfet_01v8 0.42 1 vdd vbc en}
+        {xenp pfet_01v8 0.42 1 vdd enb en}
+    }
+    set lo3 {
+        {xcbd nfet_01v8 3 10 vss ncb ncb}
+        {xcbn nfet_01v8 0.42 10 vss vbc ncb}
+        {xenn nfet_01v8 0.42 1 vss enb en}
+    }
+    # band 1's channels, top to bottom: the upper one from its row down, the lower one down to its
+    # row; the nets of both rows are named X_n on the lower row's side
+    set jn {a out b ic outi p1 fd}
+    set p1 {a|b|out ic|fd|outi p1|p3|p4|k1 vdd vbp vbc pc1 pc2 en enb vss}
+    set n1 {enb en vss ncb p1_n|dm|n3a|n3|n4|k2 ic_n|outi_n b_n|fd_n a_n|out_n}
+    set p2 {vdd vbp pc1 pc2}
+    set p3 {cbm vdd vbp vbc ncb en enb}
+    set n3 {enb en vbc ncb vss}
     set lo1n {}
     foreach e $lo1 {
         foreach k {4 5 6} { if {[lindex $e $k] in $jn} { lset e $k [lindex $e $k]_n } }
         lappend lo1n $e
     }
     lassign [lay_row $up1 0] ue1 - ux1
-    lassign [lay_row $lo1n 0] le1 - lx1
-    # the gap: after xfp in the upper row and after xfn in the lower one, at the same x (the two
-    # followers, both 0.42/0.5, on one vertical line)
-    set gap 2.5
-    foreach {rowv last} {ue1 xfp le1 xfn} {
-        foreach e [set $rowv] { lassign $e n t w l xc; if {$n eq $last} { set edge($rowv) [expr {$xc + [width_of $t $l]/2.0}] } }
-    }
-    set dxl [expr {$edge(ue1) - $edge(le1)}]
-    foreach rowv {ue1 le1} {
-        set out {}; set after 0
-        foreach e [set $rowv] {
-            set x [lindex $e 4]
-            if {$rowv eq "le1"} { set x [expr {$x + $dxl}] }
-            if {$after} { set x [expr {$x + $gap}] }
-            lset e 4 $x
-            lappend out $e
-            if {[lindex $e 0] in {xfp xfn}} { set after 1 }
-        }
-        set $rowv $out
-    }
-    set ux1 [expr {$ux1 + $gap}]
-    set lx1 [expr {$lx1 + $dxl + $gap}]
+    # the lower row: the follower xfn right under xfp (the two followers on one vertical line,
+    # their ic and a lines the same length to their tracks)
+    foreach e $ue1 { if {[lindex $e 0] eq "xfp"} { set xfp [lindex $e 4] } }
+    set x0 0
+    foreach e $lo1n { lassign $e n t w l; if {$n eq "xfn"} break; set x0 [expr {$x0 + [width_of $t $l] + 0.6}] }
+    set x0 [expr {$xfp - [width_of nfet_01v8_lvt 0.5]/2.0 - $x0}]
+    lassign [lay_row $lo1n $x0] le1 - lx1
     lassign [lay_row $up2 0] ue2 - ux2
+    lassign [lay_row $up3 0] ue3 - ux3
+    lassign [lay_row $lo3 0] le3 - lx3
     set y [band 0 $ue1 $le1 $p1 $n1]
-    # the jumpers, 0.8 um apart in the gap (clear of the next device's ring tie)
-    set xj [expr {$edge(ue1) + 0.3}]
-    foreach n $jn {
-        set ya $track(1,$n); set yb $track(2,${n}_n)
-        via2 $xj $ya; via2 $xj $yb
-        rect metal2 [expr {$xj-0.07}] [expr {min($ya,$yb)}] [expr {$xj+0.07}] [expr {max($ya,$yb)}]
-        set xj [expr {$xj + 0.8}]
-    }
+    # the jumpers of the nets of both rows, the nearest the boundary first
+    # p1's lower track stays as it is and fd's jumper stands left of b's lower track (the nets
+    # that share their slots); the upper tracks reach over
+    set keep [dict create p1 l fd [list 0 [expr {[tcl::mathfunc::min {*}[line_xs b_n]] - 0.8}]]]
+    foreach n $jn { jumper $track(1,$n) $track(2,${n}_n) $n ${n}_n [expr {[dict exists $keep $n] ? [dict get $keep $n] : ""}] }
     set y [band [expr {$y - 1.2}] $ue2 {} $p2 {}]
-    set xmax [expr {max($ux1, $lx1, $ux2)}]
+    set y [band [expr {$y - 1.2}] $ue3 $le3 $p3 $n3]
+    set xmax [expr {max($ux1, $lx1, $ux2, $ux3, $lx3)}]
     # internal nets keep their names in the extracted netlist (the oscillator's benches set and
     # read xcmst.vbc, xcmst.ncb, xcmst.b): a label on each net's first track, at its first via2
     set lab {}
@@ -811,7 +900,7 @@ proc draw_cmst {} {
         foreach n $cnets {
             if {$n in {- vdd vss en vbp ic out} || [string match *_n $n] || [dict exists $lab $n]} continue
             set yt $track($ch,$n)
-            dict set lab $n [list [tcl::mathfunc::min {*}$::trackuse([format %.3f $yt])] $yt]
+            dict set lab $n [list [tcl::mathfunc::min {*}[track_xs $n $yt]] $yt]
         }
     }
     finish 0 $xmax {vdd vss en vbp ic out}
