@@ -194,8 +194,9 @@ proc jumper {yu yl nu nl {keep ""}} {
     set ua [tcl::mathfunc::min {*}$xu]; set ub [tcl::mathfunc::max {*}$xu]
     set la [tcl::mathfunc::min {*}$xl]; set lb [tcl::mathfunc::max {*}$xl]
     set cands {}
-    for {set x [expr {min($ua,$la)}]} {$x <= max($ub,$lb) + 1e-6} {set x [expr {$x + 0.05}]} {
-        set x [grid5 $x]
+    set xs [concat $xu $xl]
+    for {set x [expr {min($ua,$la)}]} {$x <= max($ub,$lb) + 1e-6} {set x [expr {$x + 0.05}]} { lappend xs [grid5 $x] }
+    foreach x $xs {
         set cost [expr {max(0, $ua-$x) + max(0, $x-$ub) + max(0, $la-$x) + max(0, $x-$lb)}]
         if {$keep eq "l"} { set ka $la; set kb $lb } elseif {[llength $keep] == 2} { lassign $keep ka kb } else { set ka -1e9; set kb 1e9 }
         if {$x < $ka - 1e-6 || $x > $kb + 1e-6} continue
@@ -888,8 +889,13 @@ proc draw_cmst {} {
     # the jumpers of the nets of both rows, the nearest the boundary first
     # p1's lower track stays as it is and fd's jumper stands left of b's lower track (the nets
     # that share their slots); the upper tracks reach over
-    set keep [dict create p1 l fd [list 0 [expr {[tcl::mathfunc::min {*}[line_xs b_n]] - 0.8}]]]
-    foreach n $jn { jumper $track(1,$n) $track(2,${n}_n) $n ${n}_n [expr {[dict exists $keep $n] ? [dict get $keep $n] : ""}] }
+    # a's jumper stands under stage 1's long load xp1s (no upper line there), on xn1's drain line,
+    # away from ic's jumper and the followers' ic lines (stage 1 multiplies an a-ic capacitance)
+    set xn1d [lindex [lsort -real [line_xs a_n]] 1]
+    set keep [dict create p1 l fd [list 0 [expr {[tcl::mathfunc::min {*}[line_xs b_n]] - 0.8}]] a [list $xn1d $xn1d]]
+    set jx {}
+    foreach n $jn { lappend jx $n [jumper $track(1,$n) $track(2,${n}_n) $n ${n}_n [expr {[dict exists $keep $n] ? [dict get $keep $n] : ""}]] }
+    puts "lahtik_cmst: jumpers at x = $jx; rows [format %.2f [expr {[lindex $::track(1,a) 0] - [lindex $::track(2,a_n) 0]}]] um apart between a's tracks"
     set y [band [expr {$y - 1.2}] $ue2 {} $p2 {}]
     set y [band [expr {$y - 1.2}] $ue3 $le3 $p3 $n3]
     set xmax [expr {max($ux1, $lx1, $ux2, $ux3, $lx3)}]
