@@ -1220,7 +1220,15 @@ proc draw_vccs {} {
 # out (starved stages, slowed by every fF: design failures 40) are in the lower row, in the order
 # vccs, cmst, steer, buf that keeps ic and out between neighbours; the capacitor (vc's wiring adds
 # to the timing capacitance) and the reference (static nets) above.
-set osc_rows {{lahtik_cap lahtik_bias} {lahtik_vccs lahtik_cmst lahtik_steer lahtik_buf}}
+# The lower row is vccs (mirrored), cmst, buf, steer (mirrored): vccs's ic port stands at its far
+# side (its M13 array) and steer's out at its far end, so drawn upright they put a leaf's width
+# of channel line on ic and on out (72 and 74 fF in the whole); mirrored, each faces the comparator
+# or the buffer across a gap.
+set osc_rows {{lahtik_cap lahtik_bias} {lahtik_vccs lahtik_cmst lahtik_buf lahtik_steer}}
+set osc_flip {lahtik_vccs lahtik_steer}
+# nets whose ports in the lower row go straight up to the channel on metal4 from their label (a
+# via3 on the port's own track), with no metal3 run to the leaf's side
+set osc_direct {ic out}
 # ("-": an empty slot, beside ic and out: lines at the 0.7 um pitch coupled some 60 fF into each)
 set osc_lines {trim5 trim4 trim3 trim2 trim1 trim0 en vz vbp vg16 vc vdd - - ic - - vss - - out - - clk}
 array set osc_rename {lahtik_buf,in out}
@@ -1249,8 +1257,20 @@ proc leaf_ports {leaf} {
     return [list $bb $ports]
 }
 proc draw_osc {} {
-    global osc_rows osc_lines osc_rename
-    foreach row $osc_rows { foreach leaf $row { set info($leaf) [leaf_ports $leaf] } }
+    global osc_rows osc_lines osc_rename osc_flip osc_direct
+    foreach row $osc_rows {
+        foreach leaf $row {
+            set info($leaf) [leaf_ports $leaf]
+            # a mirrored leaf (flipped about its bounding box's centre): its ports at llx + urx - x
+            if {$leaf in $osc_flip} {
+                lassign $info($leaf) bb ports
+                lassign $bb llx - urx
+                set pm {}
+                foreach {p px py} $ports { lappend pm $p [expr {$llx + $urx - $px}] $py }
+                set info($leaf) [list $bb $pm]
+            }
+        }
+    }
     load lahtik_osc
     # the channel: one line a net at 0.7 um pitch, from y = 0 down
     set n [llength $osc_lines]
@@ -1275,6 +1295,7 @@ proc draw_osc {} {
             set Y [expr {$up ? $ch_top + 3.0 : $ch_bot - 3.0 - ($ury - $lly)}]
             box [um $X] [um $Y] [um $X] [um $Y]
             getcell $leaf
+            if {$leaf in $osc_flip} { sideways }
             set ox [expr {$X - $llx}]; set oy [expr {$Y - $lly}]
             set kl 0; set kr 0
             foreach {p px py} $ports {
@@ -1282,7 +1303,10 @@ proc draw_osc {} {
                 if {![info exists line($net)]} { error "lahtik_osc: $leaf port $p has no channel line" }
                 set ax [expr {$ox + $px}]; set ay [expr {$oy + $py}]
                 set yl $line($net)
-                if {$px < $cx} {
+                if {!$up && $net in $osc_direct} {
+                    # straight up from the label
+                    set vx $ax
+                } elseif {$px < $cx} {
                     set vx [expr {$X - 1.5 - 0.7*$kl}]; incr kl
                     rect metal3 [expr {$vx-0.22}] [expr {$ay-0.18}] $ax [expr {$ay+0.18}]
                 } else {
