@@ -703,6 +703,35 @@ load adds 0.6 us to t_down. Not fixed: a's and b's wiring in the drawing (their 
 the ic side to the logic across the gap) and stage 2's load (48 nA would halve (2) for about
 +12 nA of average current, over the budget with this revision's 78-81 nA).
 
+## 46. Redraw of lahtik_cmst: a still 11.2 fF and a-ic up from 1.98 to 2.46 fF (signoff run signoff/lahtik_cmst.toml, tt, first redraw)
+The first redraw put the decision and the logic in one band and gave each net of both rows (a, b,
+ic, outi, out, p1, fd) one pair of tracks at the boundary of the two channels, with the static
+nets (vdd, vbp, vbc, pc1, pc2, en, enb, vss, ncb and the local nets) nearest the rows: a 11.2, b
+11.9, outi 17.1, out 8.7, ic 11.3 fF (from 15.6, 16.2, 18.4, 12.2, 18.9), and a-ic 2.46 fF.
+Cause: every line of a net of both rows crossed all the static slots of its channel (9 above,
+5 below: 8-9 um a line, 45 um of metal2 on a), and the follower xfp's ic and a lines, 0.395 um
+apart, ran side by side the whole way. Fix: those nets' tracks next to their rows (lines of
+1-2 um), the static nets in the middle, one metal2 jumper a net across it (a 8.0, a-ic 1.40 fF),
+and a's jumper moved under xp1s, away from ic's jumper and the followers' ic lines (a 7.75, a-ic
+1.12 fF).
+
+## 47. Redraw of lahtik_cmst: DRC met2.2 and via2.2 at the jumpers (signoff run signoff/lahtik_cmst.toml, drc)
+12 metal2 spacings and 2 via2 spacings at x = 11.2 and 13.7 um. Cause: the jumper's placement
+kept clear of other nets' lines only, and put ic's and fd's jumpers 0.25 um from a line of their
+own net, whose via2 pads then stood too close without merging. Fix: a net's own lines count too,
+except the one the jumper stands on (the same x).
+
+## 48. The drawn comparator still 52 % / 78 % slower than its schematic (cmst_delay, tt, scratch configuration with its layout key) - open
+After the redraw (entries 46, 47) cmst_delay reads t_up 2.659 us and t_down 2.407 us against the
+schematic's 1.749 / 1.355 us (the previous drawing: 3.114 / 2.961 us); the trim ends at code 8,
+0.255 % (previous: code 0, 3.25 % slow). Cause: the seven nets' remaining wiring, a's most:
+without the extracted C of a, b, ic, outi, out, p1 and fd the drawn leaf reads 1.741 / 1.356 us,
+and without a's alone 1.889 / 1.891 us (a scratch copy of the run). a's 7.75 fF are its jumper
+across the 12.6 um between the rows, two tracks, six via stacks and the devices' own contacts,
+against about 4 fF of gates. Not fixed: fewer static slots between the rows (left spines for
+vbc, pc1, pc2; static nets spined on opposite ends sharing a slot: about 3.5 um off every
+jumper) is the next step in the drawing; the rest is the schematic's (entry 45).
+
 # lahtik_cmst tracking decision, first attempt (docs/notes/cmst_buf.md)
 
 ## D1. Tracking decision: cmst_delay found no threshold, the bias had not started (cmst_delay, tt, first run on the real lahtik_bias)

@@ -306,91 +306,98 @@ buf 714). In this leaf the channels and spines take about half; band 1's lower r
 M16 in fewer, longer stacks (2 x 110 would make the leaf 135 um wide).
 
 ## lahtik_cmst
-Drawn by the bands of the other leaves (`draw_cmst` in the script, a block of its own), the
-first cut's comparator as it stood (41 devices). Two bands, 129.7 x 64.0 um, **8,295.6 um2**
-(`signoff run signoff/lahtik_cmst.toml`, figure lahtik_cmst.area_um2, 2026-12-25).
-Revision 2 (docs/notes/cmst_buf.md, "Revision 2: stages sized for their wiring"): the same
-placement with the new sizes (starve devices xp3s, xp4s, xn3s, xn4s at L = 0.5, keeper sources
-1/8 and 1.5/4, stage 1's load 3/10) and without the compensation capacitor xca (40 devices):
-**8,022.1 um2**; SIGNOFF PASS (DRC, LVS, extraction, thresholds 30.831 / 15.237 nA extracted,
-the planted fault caught at 17.29 nA; `signoff run signoff/lahtik_cmst.toml -j 1`, 2026-12-25).
-Extracted wiring (fF): a 15.6, b 16.2, outi 18.4, out 12.2, ic 18.9, p1 26.8, fd 18.5. The
-figures below this paragraph are the first cut's.
+Drawn by the bands of the other leaves (`draw_cmst` in the script, a block of its own), revision 2
+of the comparator (40 devices, spice/lahtik_cmst.spice). Three bands, 96.0 x 76.7 um, **7,353.6
+um2** (`signoff run signoff/lahtik_cmst.toml -j 1`, figure lahtik_cmst.area_um2, 2026-12-25).
+Picture: `docs/plots/lahtik_cmst_layout.png`.
 
-- Band 1, upper row (short PMOS): the bias chain (xcbr, xcbq, xcbp, xcbu, xenp), the keeper's
-  source xk1s, the lvt cascodes of the unit copies D 1 2 D, then the ic side (stage 1's load xp1s,
-  xfe, the follower xfp; the first cut also had the compensation xca there), a gap, and the logic's PMOS (xbpu, xp2s, xp3e,
-  xp3, xp4, xk1). Lower row (every NMOS): the starve and bias NMOS, then the ic side (xdm, xs1b,
-  xs1a, xicpd, xapd, stage 2's xn2, stage 1's xn1, the follower xfn) under the upper row's ic
-  side, the same gap, and the logic's NMOS.
-- Band 2, one row of the tall PMOS: the starve sources xp4s and xp3s, and the unit copies I1 and
-  I2 (pfet_01v8 W=12 L=20) as D 1 2 D with a tied-off 12/20 dummy at each end.
+Why this drawing: the input's decision time goes as (C_ic*C_a*dV_a/(gm1*slope))^(1/3), and the
+logic's edges as C*dV/I, so every fF of wiring on a, b, outi, out and ic is time
+(docs/notes/cmst_buf.md, "Revision 2"); the previous drawing (a PMOS row of the whole leaf over
+its NMOS row, 47 track slots between them, the nets of both rows joined by jumpers in a gap)
+put 15.6 fF on a.
 
-Matching, and why:
+- **Band 1 holds every device of the decision and the logic**, left to right in the order of
+  their nets, so that each of a, b, outi, out and ic reaches only across its own devices. Upper
+  row (PMOS): the lvt cascodes of the unit copies D 1 2 D (the copies' drains p1 and ic on their
+  inner side), the follower xfp, stage 1's load xp1s (its drain a next to xfp's gate), xfe,
+  stage 2's xbpu and xp2s (their b pads facing), then stage 3 and 4 with the starve sources beside
+  the devices they feed (xp3 xp3s xp3e xp4s xp4 xk1 xk1s). Lower row (NMOS): xicpd, the follower
+  xfn right under xfp (the two followers on one vertical line, their ic and a lines the same
+  length), xn1, xapd, stage 2's xn2 (a four devices, 8.6 um), the steering switches xs1a, xs1b
+  and the dummy diode, then the logic's NMOS with their starve devices. Band 2 is the unit copies
+  (below), band 3 the bias chain (vbc, ncb, enb).
+- **Band 1's channels: the nets of both rows nearest the rows, the static nets in the middle.**
+  a, b, ic, outi, out, p1 and fd have a track in each channel, in the slot next to its row (a
+  with b and out in the upper channel's first slot, a with out in the lower channel's last), so
+  each terminal's line is 1-2 um long; the two tracks of a net are joined by one metal2 jumper
+  across the middle (`jumper`: at the x that adds the least track, 0.14 um clear of every other
+  net's line and pad; a's stands under xp1s's long gate, on xn1's drain line, 5 um from ic's:
+  stage 1 multiplies an a-ic capacitance, entry 38). The static nets (vdd, vss, vbp, vbc, pc1,
+  pc2, en, enb, ncb) are crossed by nothing but these seven jumpers, and join the other bands by
+  spines past the right end. The layout log prints the jumpers' x and the rows' distance
+  (12.6 um between a's tracks).
+- **Shared slots** (an extension of `tracks` and `finish`: "p|q" in a channel's list): nets
+  whose spans along the row do not meet share a slot; `via2` records each net's own reach, and
+  `finish` refuses two nets of a slot closer than 0.3 um (met3.2). Upper channel: a|b|out,
+  ic|fd|outi, p1|p3|p4|k1; lower: p1|dm|n3a|n3|n4|k2, ic|outi, b|fd, a|out. The local nets of
+  two neighbours (p3, p4, k1, n3, n3a, n4, k2, dm) so take no slot of their own.
+- Band 2: the unit copies I1 and I2 (pfet_01v8 W=12 L=20) D 1 2 D with a tied-off 12/20 dummy
+  at each end, as before; their drains pc1 and pc2 reach band 1's cascodes by spines.
+
+Matching, and why (unchanged by the redraw):
 - The thresholds are I1 + I2 and I2 (out falls when the current sunk from ic rises above I1 + I2,
   and rises when it falls below I2), so the ratio of the two cascoded unit copies from vbp sets the
   hysteresis, and the copies against lahtik_bias's diode and the VCCS's copies set both
   thresholds. Each copy is one W=12 finger as in the schematic: the kit's models bin on the
-  finger's width, and two W=6 fingers carry 13 % more (entry 20; here the planted fault: 17.28
-  against 15.23 nA). Two one-finger devices cannot share a centroid in a row: D 1 2 D gives both
-  the same neighbours and dummies, wiring of the same kind (their cascode nodes pc1 and pc2 on
-  neighbouring tracks and spines, 33.6 and 28.8 fF: DC nodes, where it does not move the currents)
-  and a pair symmetric about its centre; a linear gradient along
-  the row cancels in I1 + I2 (the upper threshold, to first order) and moves I2 (the lower one) by
-  half of the gradient across one pitch (21.4 um). The cascodes stand D 1 2 D the same (their mismatch is divided by the
+  finger's width, and two W=6 fingers carry 13 % more (entry 20; here the planted fault). Two
+  one-finger devices cannot share a centroid in a row: D 1 2 D gives both the same neighbours and
+  dummies, wiring of the same kind (pc1 and pc2 on neighbouring tracks and spines: DC nodes) and a
+  pair symmetric about its centre; a linear gradient along the row cancels in I1 + I2 (the upper
+  threshold, to first order) and moves I2 (the lower one) by half of the gradient across one
+  pitch (22.0 um). The cascodes stand D 1 2 D the same (their mismatch is divided by the
   cascode's gain). Dummies have every terminal at vdd (netgen drops them).
-- The followers xfp and xfn (both 0.42/0.5, gate a, source ic) stand on one vertical line, each
-  at the end of its row's ic side next to the gap, their ic pads on one line and their a lines the
-  same length to their tracks; stage 1's xn1 (gate ic, drain a) stands beside xfn.
-- ic's track is in band 1's lower channel only, its top track, with an empty slot and vss next to
-  it (the upper row's two ic lines cross the upper channel to it), so ic has no spine; stage 1's
-  output a sits between static nets (en, vdd, enb), away from ic and p1 (the loop's gain multiplies
-  an a-ic capacitance: entry 38); the full-swing nets b, outi and out stand farthest from ic (the top
-  of the upper channel, the bottom of the lower one), each with an empty slot either side.
-- a, b, outi and out are joined across the two channels by metal2 jumpers in the gap beside the
-  logic, 0.8 um apart in the order a, outi, out, b (neighbours that swing together), instead of
-  spines past the right end, so their tracks reach only from their devices to the gap.
 - Internal nets are labelled on their first track (vbc, ncb, b, a, enb, cbm, pc1, pc2, p1, dm, fd,
-  p3, p4, outi, n3, n3a, n4, k1, k2), so the extracted netlist keeps them (the oscillator's benches
-  set and read xcmst.vbc, xcmst.ncb and xcmst.b).
+  p3, p4, outi, n3, n3a, n4, k1, k2), so the extracted netlist keeps them (the oscillator's
+  benches set and read xcmst.vbc, xcmst.ncb and xcmst.b).
 - vg16 is a labelled metal3 pad of its own at the left edge, touching nothing: the schematic's port
-  is not connected inside this revision either, so netgen matches two pins with no devices (LVS
-  "Circuits match uniquely"); in the extracted netlist vg16 is a port with 0.11 fF of its pad.
+  is not connected inside this revision either, so netgen matches two pins with no devices.
 
-Checked (`signoff run signoff/lahtik_cmst.toml`, this session, 2026-12-25): SIGNOFF PASS. DRC
-clean in Magic and the kit's KLayout deck, LVS matched in netgen, extracted with capacitance.
-Rows (bench cmst_thresholds: the leaf alone, vbp from a 12/20 diode on 16 nA, ic sunk by an ideal
-current, coarse ramps at 0.2 nA/us, then 0.01 nA/us across 2 nA about each threshold, tt):
-ith_hi 30.851 nA extracted against 30.757 nA on the schematic (+0.31 %), ith_lo 15.223 against
-15.291 nA (-0.44 %), rows +-1 % of the schematic's. At the other corners (`signoff sim
-signoff/lahtik_cmst.toml cmst_thresholds --corner ...`, with and without `--schematic`, not rows):
-30.347 / 14.947 nA against 30.236 / 15.028 at ss_0c_1v50, 31.354 / 15.523 against 31.276 / 15.576
-at ff_70c_1v95 (within +0.4 / -0.6 %). The planted fault
-(`tests/faults/cmst_unit_split_fingers.patch`, I2 drawn as two W=6 fingers) fails
-cmst_threshold_low at 17.28 nA; LVS matches it (the parallel fingers merge).
+Checked (`signoff run signoff/lahtik_cmst.toml -j 1`, 2026-12-25): **SIGNOFF PASS**. DRC clean in
+Magic and the kit's KLayout deck, LVS matched in netgen, extracted with capacitance; thresholds
+(bench cmst_thresholds, tt) THRESHOLDS_NEW; the planted fault (`tests/faults/cmst_unit_split_fingers.patch`,
+I2 drawn as two W=6 fingers; remade for this drawing, the old one applied only with fuzz) fails
+cmst_threshold_low at FAULT_NEW.
 
-Extracted wiring (fF, all of each net's capacitance in the netlist): a 17.5, b 16.2, outi 18.4,
-out 12.2, ic 19.2 (9.6 of it to vss), p1 27.3, fd 19.1, vbc 49.6, ncb 64.0, vbp 112.7, p3 32.3,
-p4 37.2. Coupling into ic from the full-swing nets: out 0 (Magic extracts none; cthresh 0, the
-smallest coupling in the netlist is 1 aF), outi 0.14 fF, b 0.55 fF; from a 1.98 fF, p1 1.63 fF.
+Extracted wiring (fF, all of each net's capacitance in the leaf's netlist), previous drawing ->
+this one: **a 15.6 -> 7.75, b 16.2 -> 9.32, outi 18.4 -> 14.4, out 12.2 -> 6.72, ic 18.9 ->
+9.68**, p1 26.8 -> 9.10, fd 18.5 -> 5.74; a-ic 1.98 -> 1.12 fF. enb rose 33.9 -> 54.5 fF (27.7 fF
+of it to en: their tracks side by side in band 3 and their spines; static nets, moved only at
+enable).
 
-The comparator's edges with this wiring (the oscillator's block bench, `signoff sim
-build/scratch/lahtik_cmstkey.toml cmst_delay --corner tt_27c_1v80`, a scratch copy of
-signoff/lahtik.toml with lahtik_cmst's layout key, lahtik_buf extracted as in the configuration,
-against `signoff sim signoff/lahtik.toml cmst_delay --corner tt_27c_1v80 --schematic`; the same
-bench on the configuration as it stands, schematic comparator and extracted buffer, prints
-negative delays: its post script finds 4 falls of out for 3 up ramps, one chatter): t_up 3.16 us against 1.29,
-t_down 3.53 against 1.09, i_cmst 77.3 against 72.6 nA, i_buf 17.6 against 6.0 nA (slow edges of
-out through the buffer). Removing the extracted capacitance of a, b, outi and out alone (a
-scratch copy of that run) gives 1.81 / 1.40 us, and of a, b, outi, out, ic, p1 and fd 1.22 / 1.17
-us: the slowdown is the wiring of these seven nets, about 70 ns of t_up for each fF on a. With it
-the trim bench (`signoff sim build/scratch/lahtik_cmstkey.toml trim --corner tt_27c_1v80`,
-2026-12-25) ends at code 0, 11.61 % slow (period 34.53 us at code 0; 39.94 us at code 32),
-against code 18 and 0.023 % with the schematic comparator (run B): **lahtik_cmst's layout key is not in
-signoff/lahtik.toml** (entry 40). The earlier drawings of this session: 9,581-10,496 um2 with a, b,
-outi, out on tracks the leaf's width (a 27-32 fF, b 27-45 fF, outi 25-50 fF; coarse thresholds off by
-+1.2 / -0.9 nA), 8,632 um2 with spines for them (trim code 0, 18.8 % slow).
-Picture: `docs/plots/lahtik_cmst_layout.png`.
+The comparator's edges with this wiring (`signoff sim build/scratch/lahtik_cmstkey.toml cmst_delay
+--corner tt_27c_1v80`, a scratch copy of signoff/lahtik.toml with `layout =
+"build/layout/lahtik_cmst.gds"` under lahtik_cmst, lahtik_buf extracted as in the configuration,
+2026-12-25), against the schematic's 1.749 / 1.355 us (`signoff sim signoff/lahtik.toml
+cmst_delay --corner tt_27c_1v80 --schematic`, docs/notes/cmst_buf.md):
+
+| drawing | t_up (us) | t_down (us) | i_cmst (nA) |
+|---|---|---|---|
+| previous (one PMOS row over one NMOS row, 47 slots) | 3.114 | 2.961 | 81.2 |
+| band 1, nets of both rows nearest the rows, jumpers across (this drawing) | **2.659** | **2.407** | 79.9 |
+| this drawing without the extracted C of a, b, ic, outi, out, p1, fd (scratch) | 1.741 | 1.356 | 78.4 |
+
+The rest of the extraction costs nothing: the remaining 0.9 / 1.05 us are these seven nets'
+wiring, a's most (without a's 8 fF alone, in the second drawing: 1.889 / 1.891 us; its 1.4 fF to
+ic alone cost 0.155 us of t_up, as much as its 3.5 fF to vss). The trim bench with the same
+scratch configuration (`signoff sim build/scratch/lahtik_cmstkey.toml trim --corner tt_27c_1v80`,
+2026-12-25) ends at **code 8, 0.255 %** from 32.768 kHz (the previous drawing: code 0, 3.25 % slow;
+the schematic comparator: TRIM_SCHEM): the leaf's layout key could now go into
+signoff/lahtik.toml (not done here: that file is the lead's).
+Not tried: left spines for the cascodes' static nets (vbc, pc1, pc2) and a slot shared by two
+static nets spined on opposite ends, which would take about five slots (3.5 um) off every
+jumper; the logic's tall starve devices (xn4s, W=12) make band 1's lower row 13 um tall, which
+costs area, not wiring.
 
 ## The native stacks: the way they are drawn
 - A series stack of native segments (M1, M2, Mc4 in lahtik_bias; M16 in lahtik_vccs): the generator with nf = N draws N gates on one
