@@ -1206,7 +1206,8 @@ proc draw_vccs {} {
 # ===========================================================================================
 # lahtik_osc: the six leaves in two rows about a channel of metal3 lines, one a net
 # (spice/lahtik_osc.spice). Drawn from the leaves' cells (build/layout/LEAF.mag, drawn first).
-# Each leaf port's own metal3 track runs on past its leaf's nearer side edge (a leaf's tracks each
+# Each leaf port's own metal3 track (but ic's and out's in the lower row, `osc_direct`, which go
+# straight up from their labels) runs on past its leaf's nearer side edge (a leaf's tracks each
 # have a height of their own, so the run crosses no other net's metal3), to a via3 in the gap
 # beside the leaf; a metal4 line runs from there down (upper row) or up (lower row) to the net's
 # line in the channel, with a via3 onto it. The leaves use no metal above metal3, so the metal4
@@ -1217,9 +1218,8 @@ proc draw_vccs {} {
 # ===========================================================================================
 # Leaves' ports stand near their tops, so a lower-row leaf (top at the channel) has short metal4
 # lines and an upper-row leaf lines its own height long: the comparator's input ic and its output
-# out (starved stages, slowed by every fF: design failures 40) are in the lower row, in the order
-# vccs, cmst, steer, buf that keeps ic and out between neighbours; the capacitor (vc's wiring adds
-# to the timing capacitance) and the reference (static nets) above.
+# out (every fF on them is decision time: design failures 40, 48) are in the lower row; the
+# capacitor (vc's wiring adds to the timing capacitance) and the reference (static nets) above.
 # The lower row is vccs (mirrored), cmst, buf, steer (mirrored): vccs's ic port stands at its far
 # side (its M13 array) and steer's out at its far end, so drawn upright they put a leaf's width
 # of channel line on ic and on out (72 and 74 fF in the whole); mirrored, each faces the comparator

@@ -426,13 +426,40 @@ wiring is this one fixed pattern.
 
 Placement, and why: the leaves' ports stand near their tops, so a leaf in the lower row (its top at
 the channel) has metal4 lines a few um long and a leaf in the upper row lines as long as its own
-height. The comparator's input ic and its output out feed starved stages that slow with every fF
-(design failures 40), so the lower row holds lahtik_vccs, lahtik_cmst, lahtik_steer and lahtik_buf
-in that order (ic and out each between neighbours), and the upper row the capacitor (vc's wiring adds to
-the timing capacitance, 4 pF) and the reference (static nets). In the channel, out and clk stand
-apart from vc and ic with the rails between them, and ic and out have two empty slots either side.
+height. The comparator's input ic and its output out slow the decision and the logic with every fF
+(design failures 40, 45, 48), so the lower row holds lahtik_vccs, lahtik_cmst, lahtik_buf and
+lahtik_steer in that order, with **lahtik_vccs and lahtik_steer mirrored** (`osc_flip`: Magic's
+`sideways`, about the leaf's bounding box; their ports read at llx + urx - x): vccs's ic port
+stands at its M13 array, 25 um from its left edge, and steer's out at its right end, so upright
+each put a leaf's width of channel line on its net; mirrored, vccs's ic faces the comparator's ic
+and steer's out faces the buffer's input, both across one gap. **ic and out go straight up**
+(`osc_direct`): in the lower row their ports take a via3 on the port's own track at its label and
+a metal4 line to the channel, with no metal3 run to the leaf's side. The upper row holds the
+capacitor (vc's wiring adds to the timing capacitance, 4 pF) and the reference (static nets). In
+the channel, out and clk stand apart from vc and ic with the rails between them, and ic and out
+have two empty slots either side; every channel line reaches only from its first via3 to its
+last.
 
-Checked (`signoff run signoff/lahtik_osc.toml -j 2`, 2026-12-25): DRC clean in Magic and the kit's
+Wiring of the whole on the period's nets (fF, the whole's extracted netlist, `signoff run
+signoff/lahtik_osc.toml -j 1 --only pex`, 2026-12-25; each net's capacitance, its leaves' part
+included):
+
+| whole | ic | out | vc | vg16 | clk |
+|---|---|---|---|---|---|
+| previous leaf, leaves upright in the order vccs cmst steer buf | 71.8 | 74.0 | 472.9 | 339.5 | 57.4 |
+| this leaf, the same draw_osc | 44.5 | 72.6 | 467.4 | - | - |
+| this leaf, vccs and steer mirrored, vccs cmst buf steer, ic and out straight up | **29.7** | **56.1** | 436.5 | 358.1 | 40.9 |
+
+Of out's 56.1 fF about 29 fF are inside the leaves (the comparator's 6.7, the steering leaf's
+14.6, the buffer's input 7.9 to its n1); vg16 (M16's gate, a DC node held by its replica) gains
+19 fF, mostly 13.8 fF to vbp, its neighbour in the channel, whose line now runs beside it across
+the mirrored vccs. The metal4 check (no two metal4 lines closer than 0.7 um where their heights
+overlap) holds with the straight lines.
+
+Checked (`signoff run signoff/lahtik_osc.toml -j 1`, 2026-12-25): OSC_RESULT
+
+The first assembly (leaves upright in the order vccs cmst steer buf, every port run to a side gap;
+`signoff run signoff/lahtik_osc.toml -j 2`, 2026-12-25, the comparator's first cut): DRC clean in Magic and the kit's
 KLayout deck, LVS of the flattened whole matched in netgen against spice/lahtik_osc.spice with the
 leaves' schematics, extracted with capacitance; area 155,970 um2 (bounding box of the two rows, 2.3
 times the leaves' own 69,290 um2: cap 16,838, bias 24,185, vccs 13,399, cmst 8,296, steer 5,858,
@@ -447,4 +474,5 @@ capacitor and the vccs in the upper row and the comparator at the right end of t
 kHz (ic 126 fF, out 100 fF). The drawn comparator alone takes the loop 11.6 % slow (design failures 40),
 the drawn vccs 4 % (design failures 34); the rest is the top's wiring on ic and out and on the
 comparator's own nodes. The fix is the comparator's: stages that drive their wiring (its third
-attempt at the tracking decision is recorded in docs/notes/cmst_buf.md).
+attempt at the tracking decision is recorded in docs/notes/cmst_buf.md). With revision 2 of the
+comparator and its previous drawing the row read 27.32 kHz at code 17 (design failures 40).
