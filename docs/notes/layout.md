@@ -365,9 +365,10 @@ Matching, and why (unchanged by the redraw):
 
 Checked (`signoff run signoff/lahtik_cmst.toml -j 1`, 2026-12-25): **SIGNOFF PASS**. DRC clean in
 Magic and the kit's KLayout deck, LVS matched in netgen, extracted with capacitance; thresholds
-(bench cmst_thresholds, tt) THRESHOLDS_NEW; the planted fault (`tests/faults/cmst_unit_split_fingers.patch`,
+(bench cmst_thresholds, tt) ith_hi 30.793 nA and ith_lo 15.268 nA extracted, against the
+schematic's 30.757 / 15.291 nA (rows +-1 %); the planted fault (`tests/faults/cmst_unit_split_fingers.patch`,
 I2 drawn as two W=6 fingers; remade for this drawing, the old one applied only with fuzz) fails
-cmst_threshold_low at FAULT_NEW.
+cmst_threshold_low at 17.32 nA; LVS matches it (the parallel fingers merge).
 
 Extracted wiring (fF, all of each net's capacitance in the leaf's netlist), previous drawing ->
 this one: **a 15.6 -> 7.75, b 16.2 -> 9.32, outi 18.4 -> 14.4, out 12.2 -> 6.72, ic 18.9 ->
@@ -456,7 +457,15 @@ Of out's 56.1 fF about 29 fF are inside the leaves (the comparator's 6.7, the st
 the mirrored vccs. The metal4 check (no two metal4 lines closer than 0.7 um where their heights
 overlap) holds with the straight lines.
 
-Checked (`signoff run signoff/lahtik_osc.toml -j 1`, 2026-12-25): OSC_RESULT
+Checked (`signoff run signoff/lahtik_osc.toml -j 1`, 2026-12-25, this drawing): DRC clean in Magic
+and the kit's KLayout deck, LVS of the flattened whole matched, extracted with capacitance, the
+planted fault caught; area **146,020 um2** (155,970 with the first assembly; the comparator leaf is
+96 um wide instead of 130); SIGNOFF OPEN on its one row: osc_drawn (the extracted
+whole from enable, tt, code 17) reads **30.18 kHz** (mean of 4 whole periods after 480 us), against
+27.32 kHz with the previous drawing of the comparator and the previous assembly, row 32.113-33.423
+kHz: still 7.9 % slow at code 17. The row's code is the schematic's trim result; the whole
+drawn needs a lower code (the trim bench with only the comparator, capacitor, vccs, steering leaf
+and buffer extracted ends at code 8, above).
 
 The first assembly (leaves upright in the order vccs cmst steer buf, every port run to a side gap;
 `signoff run signoff/lahtik_osc.toml -j 2`, 2026-12-25, the comparator's first cut): DRC clean in Magic and the kit's
