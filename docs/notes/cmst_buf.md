@@ -660,6 +660,7 @@ and `signoff sim build/scratch/lahtik_cmstkey.toml cmst_delay --corner tt_27c_1v
 | ff_70c_1v95, schematic | 1.349 | 1.277 | 5.44 | 31.30 / 15.57 | 75.6 | 15.1 | 0.28 | none |
 | ff_0c_1v50, schematic | 1.361 | 1.239 | 5.37 | 30.75 / 15.27 | 81.6 | 7.4 | 0.24 | none |
 | tt_27c_1v80, extracted | 3.114 | 2.961 | 12.59 | 31.08 / 15.08 | 81.2 | 9.7 | 0.38 | none |
+| tt_27c_1v80, extracted, redrawn leaf (docs/notes/layout.md, lahtik_cmst) | 2.659 | 2.407 | 10.45 | 30.85 / 15.26 | 79.9 | 10.1 | 0.43 | none |
 
 (weighted = 5/3 t_up + 5/2 t_down; "none": the post script paired every edge of out with its
 ramp, three cycles.) The extracted leaf is 78 % (t_up) and 119 % (t_down) slower than the
@@ -682,6 +683,15 @@ signoff/lahtik.toml.
 The whole drawn (`signoff run signoff/lahtik_osc.toml -j 1`, 2026-12-25): DRC, LVS, extraction and
 its planted fault pass; osc_drawn_frequency **27.320 kHz** at code 17 (the first cut 23.38 kHz;
 row 32.113-33.423 kHz): still open.
+
+The leaf redrawn (same day; docs/notes/layout.md, lahtik_cmst and lahtik_osc; design failures
+46-48): a 7.75, b 9.32, outi 14.4, out 6.72, ic 9.68 fF of wiring (from 15.6, 16.2, 18.4, 12.2,
+18.9), 7,354 um2. cmst_delay extracted at tt 2.659 / 2.407 us (row above; the aim of 10 % is still
+not met: 52 % / 78 %); without the wiring of a, b, ic, outi, out, p1 and fd 1.741 / 1.356 us. The
+trim with the same scratch configuration ends at **code 8, 0.255 %**; the whole drawn, with vccs
+and steer mirrored and ic and out straight up (ic 29.7, out 56.1 fF in the whole), reads
+**30.18 kHz** at code 17 (row 32.113-33.423 kHz): still open. The paragraphs above are the
+previous drawing's.
 
 Current bench with the drawn comparator (`signoff sim build/scratch/lahtik_cmstkey.toml current
 --corner tt_27c_1v80`, 2026-12-25): cmst 84.4 nA (run D, the first cut's schematic: 79.4; budget
