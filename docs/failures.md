@@ -724,7 +724,8 @@ except the one the jumper stands on (the same x).
 ## 48. The drawn comparator still 52 % / 78 % slower than its schematic (cmst_delay, tt, scratch configuration with its layout key) - open
 After the redraw (entries 46, 47) cmst_delay reads t_up 2.659 us and t_down 2.407 us against the
 schematic's 1.749 / 1.355 us (the previous drawing: 3.114 / 2.961 us); the trim ends at code 8,
-0.255 % (previous: code 0, 3.25 % slow). Cause: the seven nets' remaining wiring, a's most:
+0.255 % (previous: code 0, 3.25 % slow; the schematic comparator, same configuration otherwise:
+code 30, 0.015 %, so the drawn comparator still takes 22 codes, about 15 % of the period). Cause: the seven nets' remaining wiring, a's most:
 without the extracted C of a, b, ic, outi, out, p1 and fd the drawn leaf reads 1.741 / 1.356 us,
 and without a's alone 1.889 / 1.891 us (a scratch copy of the run). a's 7.75 fF are its jumper
 across the 12.6 um between the rows, two tracks, six via stacks and the devices' own contacts,

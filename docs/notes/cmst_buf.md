@@ -688,7 +688,8 @@ The leaf redrawn (same day; docs/notes/layout.md, lahtik_cmst and lahtik_osc; de
 46-48): a 7.75, b 9.32, outi 14.4, out 6.72, ic 9.68 fF of wiring (from 15.6, 16.2, 18.4, 12.2,
 18.9), 7,354 um2. cmst_delay extracted at tt 2.659 / 2.407 us (row above; the aim of 10 % is still
 not met: 52 % / 78 %); without the wiring of a, b, ic, outi, out, p1 and fd 1.741 / 1.356 us. The
-trim with the same scratch configuration ends at **code 8, 0.255 %**; the whole drawn, with vccs
+trim with the same scratch configuration ends at **code 8, 0.255 %** (the schematic comparator,
+signoff/lahtik.toml, the same day: code 30, 0.015 %); the whole drawn, with vccs
 and steer mirrored and ic and out straight up (ic 29.7, out 56.1 fF in the whole), reads
 **30.18 kHz** at code 17 (row 32.113-33.423 kHz): still open. The paragraphs above are the
 previous drawing's.

@@ -393,8 +393,10 @@ wiring, a's most (without a's 8 fF alone, in the second drawing: 1.889 / 1.891 u
 ic alone cost 0.155 us of t_up, as much as its 3.5 fF to vss). The trim bench with the same
 scratch configuration (`signoff sim build/scratch/lahtik_cmstkey.toml trim --corner tt_27c_1v80`,
 2026-12-25) ends at **code 8, 0.255 %** from 32.768 kHz (the previous drawing: code 0, 3.25 % slow;
-the schematic comparator: TRIM_SCHEM): the leaf's layout key could now go into
-signoff/lahtik.toml (not done here: that file is the lead's).
+the schematic comparator, `signoff sim signoff/lahtik.toml trim --corner
+tt_27c_1v80` the same day: code 30, 0.015 %). So the trim now has the drawn comparator in range
+(its layout key could go into signoff/lahtik.toml; not done here, that file is the lead's), but
+the drawn comparator still takes 22 codes, about 15 % of the period, against the schematic's.
 Not tried: left spines for the cascodes' static nets (vbc, pc1, pc2) and a slot shared by two
 static nets spined on opposite ends, which would take about five slots (3.5 um) off every
 jumper; the logic's tall starve devices (xn4s, W=12) make band 1's lower row 13 um tall, which
