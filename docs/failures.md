@@ -709,28 +709,6 @@ ic 87 -> 106 fF): 1.4 -> 2.8 us to a's crossing; (2) stage 2: b's 16 fF of wirin
 load adds 0.6 us to t_down. Not fixed: a's and b's wiring in the drawing (their tracks reach from
 the ic side to the logic across the gap) and stage 2's load (48 nA would halve (2) for about
 +12 nA of average current, over the budget with this revision's 78-81 nA).
-## 49. On the extracted bias, bias_startup read the enable run 0.7 % low and the kick at 0.73 nA (bias_startup, tt_27c_1v80, extracted, this session's first runs with the layout key)
-current_ratio read 0.99302 (schematic 1.00004), settle_us_b 521 us (402) and kick_na 0.7305 nA
-against 1.26e-5 nA on the schematic, all from run b (the en edge at 20 us); runs a and c agreed to
-1e-4. Cause: numerical, not the circuit. Each current is read on a device whose terminals are
-driven by ideal sources (the probe's gate by the buffer e*, its drain by a 0 V source; the kick's
-replicas), and a capacitance between two ideal sources keeps, under the trapezoidal rule, an
-undamped current that changes sign at every time point: after the en edge it stayed at +-36 % of
-the probe current to the end of the run in the extracted leaf (+-0.08 % on the schematic), and
-+-37 nA in the kick's replica. A mean over the last 51 points kept 0.7 % of it. The extracted
-leaf's earlier scratch runs (docs/notes/layout.md: current_ratio 0.9930 and settle_us_b 520.5 us,
-put down to vz's wiring) had the same cause, and at ff the point means read 1.0056 (ff_70c_1v95)
-and 1.0045 (ff_0c_1v50), half the row's margin. Fix (benches/bias_startup.py): every average is
-the trapezoidal one, whose integral of such a current is C times the voltage's change, and the
-settling curves are taken on the means of neighbouring points: extracted 1.00003 / 1.00029 /
-1.00001 / 1.00001 at tt / ss / ff_70c_1v95 / ff_0c_1v50 against the schematic's 1.00003 / 1.00024 /
-1.00000 / 1.00001, settle_us_b 409.5 us at tt (402), kick_na 1.259e-5 nA in every run. bias_loop
-had the same trap: its transient's probe rang by up to +-99 % on the extracted leaf, and the
-reference it compares with the cut copy's operating point read 1.95 % high at ss (R7 allows 2 %);
-biaspost.settled_end now takes trapezoidal means (bias_loop, bias_startup's R7 check and
-bias_mismatch's I_u), and the two agree to 0.01 %. The schematic's bias_mismatch figures did not
-move (sigma(I_u)/I_u 1.853 %, 40 samples at tt, as recorded).
-
 ## 46. Redraw of lahtik_cmst: a still 11.2 fF and a-ic up from 1.98 to 2.46 fF (signoff run signoff/lahtik_cmst.toml, tt, first redraw)
 The first redraw put the decision and the logic in one band and gave each net of both rows (a, b,
 ic, outi, out, p1, fd) one pair of tracks at the boundary of the two channels, with the static
@@ -760,6 +738,28 @@ across the 12.6 um between the rows, two tracks, six via stacks and the devices'
 against about 4 fF of gates. Not fixed: fewer static slots between the rows (left spines for
 vbc, pc1, pc2; static nets spined on opposite ends sharing a slot: about 3.5 um off every
 jumper) is the next step in the drawing; the rest is the schematic's (entry 45).
+
+## 49. On the extracted bias, bias_startup read the enable run 0.7 % low and the kick at 0.73 nA (bias_startup, tt_27c_1v80, extracted, this session's first runs with the layout key)
+current_ratio read 0.99302 (schematic 1.00004), settle_us_b 521 us (402) and kick_na 0.7305 nA
+against 1.26e-5 nA on the schematic, all from run b (the en edge at 20 us); runs a and c agreed to
+1e-4. Cause: numerical, not the circuit. Each current is read on a device whose terminals are
+driven by ideal sources (the probe's gate by the buffer e*, its drain by a 0 V source; the kick's
+replicas), and a capacitance between two ideal sources keeps, under the trapezoidal rule, an
+undamped current that changes sign at every time point: after the en edge it stayed at +-36 % of
+the probe current to the end of the run in the extracted leaf (+-0.08 % on the schematic), and
++-37 nA in the kick's replica. A mean over the last 51 points kept 0.7 % of it. The extracted
+leaf's earlier scratch runs (docs/notes/layout.md: current_ratio 0.9930 and settle_us_b 520.5 us,
+put down to vz's wiring) had the same cause, and at ff the point means read 1.0056 (ff_70c_1v95)
+and 1.0045 (ff_0c_1v50), half the row's margin. Fix (benches/bias_startup.py): every average is
+the trapezoidal one, whose integral of such a current is C times the voltage's change, and the
+settling curves are taken on the means of neighbouring points: extracted 1.00003 / 1.00029 /
+1.00001 / 1.00001 at tt / ss / ff_70c_1v95 / ff_0c_1v50 against the schematic's 1.00003 / 1.00024 /
+1.00000 / 1.00001, settle_us_b 409.5 us at tt (402), kick_na 1.259e-5 nA in every run. bias_loop
+had the same trap: its transient's probe rang by up to +-99 % on the extracted leaf, and the
+reference it compares with the cut copy's operating point read 1.95 % high at ss (R7 allows 2 %);
+biaspost.settled_end now takes trapezoidal means (bias_loop, bias_startup's R7 check and
+bias_mismatch's I_u), and the two agree to 0.01 %. The schematic's bias_mismatch figures did not
+move (sigma(I_u)/I_u 1.853 %, 40 samples at tt, as recorded).
 
 # lahtik_cmst tracking decision, first attempt (docs/notes/cmst_buf.md)
 
