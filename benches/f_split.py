@@ -4,7 +4,8 @@ vc at Ic = I_u and 2 I_u (the thresholds I2 and I1 + I2, K_I = 1) gives V_h, the
 swing; g16 = I_u / (V_DS16 at 2 I_u - at I_u); M13's term = V_h - I_u/g16; C = mean i/(dv/dt) over the
 swing (code 0); f_r = 6 I_u / (5 C V_h). Overdrives are V_GS - vth of one native segment (the model's
 own vth, body effect included): M16's segment at b (source b) and at s, the reference's M1 segment at
-its source. Exits non-zero if the bias has not settled before the ramp (0.5 mV on vz).
+x (its drain end, where M2's source sits: names that every stack has, xm16a22 ending at b and
+xm1_1 starting at x). Exits non-zero if the bias has not settled before the ramp (0.5 mV on vz).
 """
 import numpy as np
 
@@ -50,11 +51,11 @@ mid = 0.5 * (lo + hi)
 bb = on_ramp("v(xv.b)", mid)
 vg16 = at_b("v(vg16)")
 vgx = at_b("v(xv.vgx)")
-vth16b = on_ramp(dev("xv.xm16a38.xs10.msky130_fd_pr__nfet_03v3_nvt", "vth"), mid)
+vth16b = on_ramp(dev("xv.xm16a22.xs10.msky130_fd_pr__nfet_03v3_nvt", "vth"), mid)
 vth16s = on_ramp(dev("xv.xm16a1.xs1.msky130_fd_pr__nfet_03v3_nvt", "vth"), mid)
 vth16m = on_ramp(dev("xv.xm16a12.xs1.msky130_fd_pr__nfet_03v3_nvt", "vth"), mid)
-vthref = at_b(dev("xbias.xm1_29.xs10.msky130_fd_pr__nfet_03v3_nvt", "vth"))
-vsref = at_b("v(xbias.s)")
+vthref = at_b(dev("xbias.xm1_1.xs1.msky130_fd_pr__nfet_03v3_nvt", "vth"))
+vsref = at_b("v(xbias.x)")
 vthf = on_ramp(dev("xv.xmf.xsa8.msky130_fd_pr__nfet_03v3_nvt", "vth"), mid)
 vthg = at_b(dev("xv.xmg.xsa8.msky130_fd_pr__nfet_03v3_nvt", "vth"))
 vth13 = on_ramp(dev("xv.xm13.xsa8.msky130_fd_pr__nfet_03v3_nvt", "vth"), mid)

@@ -5,8 +5,9 @@ For each temperature (0, 27, 70 C) and for the VCCS under test and the first cut
   g16 = I_u / (V_DS16 at 2 I_u - V_DS16 at I_u), C = mean of i/(dv/dt) over the swing,
   f_r = 6 I_u / (5 C V_h), the frequency of the ramps alone (K = 4, K_I = 1, no comparator delays).
 Prints the change of f_r, g16/C, I_u, V_h and C from 27 C (%), so the compensation is seen without
-the comparator, and the terms of the first cut's drift. Exits non-zero if the bias is not settled
-before the ramp (vz over 300-350 us against 350-400 us, 0.5 mV) or a threshold is not crossed.
+the comparator, and the terms of the first cut's drift (only where the first cut's Ic crosses both
+thresholds). Exits non-zero if the bias is not settled before the ramp (vz over 900-950 us against
+950-1000 us, 0.5 mV) or the VCCS under test does not cross a threshold.
 """
 import numpy as np
 
@@ -18,6 +19,8 @@ TEMPS = (0, 27, 70)
 
 def thresholds(vc, ic, i_u, name):
     if ic[0] > i_u or ic[-1] < 2 * i_u:
+        if name == "fc":
+            return None
         fail(f"{name}: Ic does not cross I_u and 2 I_u on the ramp ({ic[0] * 1e9:.3g} to {ic[-1] * 1e9:.3g} nA)")
     return float(np.interp(i_u, ic, vc)), float(np.interp(2 * i_u, ic, vc))
 
@@ -26,7 +29,7 @@ res = {}
 for temp in TEMPS:
     d = load(f"g16_temp_{temp}.raw")
     t = vector(d, "time")
-    a, b, ramp = (t > 300e-6) & (t < 350e-6), (t > 350e-6) & (t < 400e-6), t > 410e-6
+    a, b, ramp = (t > 900e-6) & (t < 950e-6), (t > 950e-6) & (t < 1000e-6), t > 1010e-6
     vz = vector(d, "v(vz)")
     if abs(np.mean(vz[a]) - np.mean(vz[b])) > 0.5e-3 or np.mean(vz[b]) < 0.2:
         fail(f"{temp} C: the bias is not settled before the ramp (vz {np.mean(vz[a]):.4f}, {np.mean(vz[b]):.4f} V)")
@@ -36,7 +39,11 @@ for temp in TEMPS:
     r = {"i_vccs": float(np.mean(vector(d, "i(vsv)")[b])), "i_u": i_u, "vz": float(np.mean(vz[b])), "vg16": float(np.mean(vector(d, "v(vg16)")[b]))}
     for key, src, s_node, b_node in (("new", "i(vic)", "v(xv.s)", "v(xv.b)"), ("fc", "i(vicf)", "v(xfc.s)", None)):
         ic = -vector(d, src)[ramp]
-        lo, hi = thresholds(vc, ic, i_u, key)
+        th = thresholds(vc, ic, i_u, key)
+        if th is None:
+            r[key] = None
+            continue
+        lo, hi = th
         vds = vector(d, s_node)[ramp] - (vector(d, b_node)[ramp] if b_node else 0.0)
         g16 = i_u / (float(np.interp(hi, vc, vds)) - float(np.interp(lo, vc, vds)))
         swing = (vc >= lo) & (vc <= hi)
@@ -46,8 +53,11 @@ for temp in TEMPS:
     res[temp] = r
     print(f"# {temp} C: vz {r['vz']:.4f} V, vg16 {r['vg16']:.4f} V, b {r['b']:.4f} V, I_u {i_u * 1e9:.3f} nA; "
           f"new: vc {r['new']['lo']:.4f}-{r['new']['hi']:.4f} V, g16 {r['new']['g16'] * 1e9:.1f} nS, C {r['new']['c'] * 1e12:.3f} pF, "
-          f"f_r {r['new']['fr'] * 1e-3:.3f} kHz; first cut: vc {r['fc']['lo']:.4f}-{r['fc']['hi']:.4f} V, g16 {r['fc']['g16'] * 1e9:.1f} nS, "
-          f"f_r {r['fc']['fr'] * 1e-3:.3f} kHz")
+          f"f_r {r['new']['fr'] * 1e-3:.3f} kHz; first cut: " + (f"vc {r['fc']['lo']:.4f}-{r['fc']['hi']:.4f} V, g16 {r['fc']['g16'] * 1e9:.1f} nS, "
+          f"f_r {r['fc']['fr'] * 1e-3:.3f} kHz" if r['fc'] else "Ic does not reach 2 I_u on the ramp"))
+
+
+FC = all(res[t]["fc"] for t in TEMPS)
 
 
 def change(get, temp):
@@ -68,8 +78,10 @@ for temp in (0, 70):
     show(f"iu_change_{temp}_pct", change(lambda r: r["i_u"], temp))
     show(f"vh_change_{temp}_pct", change(lambda r: r["new"]["vh"], temp))
     show(f"c_change_{temp}_pct", change(lambda r: r["new"]["c"], temp))
-    show(f"fc_fr_change_{temp}_pct", change(lambda r: r["fc"]["fr"], temp))
-    show(f"fc_g16_change_{temp}_pct", change(lambda r: r["fc"]["g16"], temp))
+    if FC:
+        show(f"fc_fr_change_{temp}_pct", change(lambda r: r["fc"]["fr"], temp))
+        show(f"fc_g16_change_{temp}_pct", change(lambda r: r["fc"]["g16"], temp))
 show("i_vccs_27_na", res[27]["i_vccs"] * 1e9)
 show("fr_max_change_pct", max(abs(change(lambda r: r["new"]["fr"], t)) for t in (0, 70)))
-show("fc_fr_max_change_pct", max(abs(change(lambda r: r["fc"]["fr"], t)) for t in (0, 70)))
+if FC:
+    show("fc_fr_max_change_pct", max(abs(change(lambda r: r["fc"]["fr"], t)) for t in (0, 70)))
