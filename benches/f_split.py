@@ -51,7 +51,10 @@ mid = 0.5 * (lo + hi)
 bb = on_ramp("v(xv.b)", mid)
 vg16 = at_b("v(vg16)")
 vgx = at_b("v(xv.vgx)")
-vth16b = on_ramp(dev("xv.xm16a22.xs10.msky130_fd_pr__nfet_03v3_nvt", "vth"), mid)
+# M16's segment at b: the last segment of its last group (22 groups in two strings, or 18 in one); the
+# instance that the netlist lacks reads 0
+vth16b = [on_ramp(dev(f"xv.xm16a{g}.xs10.msky130_fd_pr__nfet_03v3_nvt", "vth"), mid) for g in (22, 18)]
+vth16b = vth16b[0] if vth16b[0] != 0 else vth16b[1]
 vth16s = on_ramp(dev("xv.xm16a1.xs1.msky130_fd_pr__nfet_03v3_nvt", "vth"), mid)
 vth16m = on_ramp(dev("xv.xm16a12.xs1.msky130_fd_pr__nfet_03v3_nvt", "vth"), mid)
 vthref = at_b(dev("xbias.xm1_1.xs1.msky130_fd_pr__nfet_03v3_nvt", "vth"))
