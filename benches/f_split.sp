@@ -12,8 +12,8 @@ Lahtik f_split: the process spread of the ramps' frequency f_r = 6 I_u/(5 C V_h)
 * parts (I_u/g16 and M13's term), C at code 0, the reference's and M16's overdrives (V_GS - V_th of
 * one segment, from the model's own vth: the reference's at M1's segment at x, M16's at b, the last
 * group's last segment, xm16a22 in two strings of 22 groups or xm16a18 in one string of 18: ngspice reads
-* an instance that the netlist lacks as 0, and the post takes the one that is not), M16's body term at b, the std/lvt shift vz - vgx, Mg/Mf's
-* offset, and the capacitor's |V_t|.
+* an instance that the netlist lacks as 0, and the post takes xm16a22 where it exists), M16's body term
+* at b, the std/lvt shift vz - vgx, Mg/Mf's offset, and the capacitor's |V_t|.
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 xbias vdd 0 en vz vbp lahtik_bias

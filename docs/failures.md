@@ -374,6 +374,51 @@ are met (current_ratio 1.0021, margin 5.88 dB) but both benches break the 3-minu
 Not diagnosed; leads: the kit's native bin for W = 1-4 um (where W = 1.26 falls) near zero supply,
 or B14's mechanism (a junction forward-biased during the ramp) on the larger stacks.
 
+V11-V16 are the third attempt at the process spread (every native on a W = 0.84 segment), built on a
+branch and recorded, not merged (lahtik_vccs and lahtik_cap sizing note, section 9, "Status").
+
+## V11. g16_temp could not read a W = 0.84 reference (g16_temp, all four corners, scratch variant of attempt 3)
+At 70 C vz was still moving 0.6 mV over the 50 us before the ramp (400 us of settling from vz 0.58 V;
+the reference settles at 0.39-0.43 V), and the first cut's VCCS, whose M16 has its gate at vz, no
+longer reached 2 I_u on the ramp, which stopped the post. Cause: the bench's settle and guess were the
+W = 0.42 reference's (V8 fixed f_split only). Fix: 1000 us from vz 0.47 V, and the first cut's figures
+printed only where its Ic crosses both thresholds; main's netlists read +0.74 / -2.53 % at tt in the new
+bench (+0.77 / -2.54 % before).
+
+## V12. f_split failed on main's netlists: "no writable vector found" (f_split, tt_27c_1v80)
+The save list named the first attempt's stacks (M16's group xm16a38, M1's xm1_29), which main's
+netlists lack, and ngspice refused the write. A missing instance can also read 0 without a word: M16
+of 18 groups gave its segment at b a vth of 0. Fix: M1's segment at x (xm1_1.xs1, in every stack) for
+the reference's overdrive, and M16's segment at b read from xm16a22 (two strings of 22 groups) or
+xm16a18 (one string of 18), the post taking xm16a22 where it exists.
+
+## V13. M16 alone on W = 0.84 spread V_h 1.35 over process and broke the temperature law (f_split, g16_temp, scratch variant B1)
+With the reference on W = 0.42: f_r ff/ss 1.021, but V_h 80 / 108 mV at ss / ff, the bottom of the
+swing 0.071 V at ss, 0 C (the sink needs 0.08 V), and the ramps moved 5.7 / 6.7 / 4.0 / 3.6 % over
+0-70 C at tt / ss / ff / ff_0c_1v50. Cause: the W = 0.84 segment's threshold is 27.6 / 45.9 / 11.5 mV
+below the W = 0.42 one's, so M16's overdrive gains 46 mV at ss and 12 at ff: it cancels the beta spread
+through g16 and moves the law's operating point by corner. Fix: the reference on the same segment.
+
+## V14. Every native on W = 0.84 at the same W/L left ss's code 0 at 34.1 kHz (trim_range, ss_0c_1v50 at 27 C, 1.8 V, scratch variant A0c)
+Ramps 1.138, loop 1.214, but ss's code 0 under the 34.9 kHz bound (ff's code 63 29.5 kHz, 1.4 kHz of
+margin), and the reference needed 980 segments (1,249 in the oscillator). Cause: the level (V_h 108 mV
+with I_u held at 16.1 nA by K0) sat low, and the same W/L at twice the width doubles the segments.
+Fix: the reference at 0.8 of its W/L (K0 17.8) and M16 one string of 180 segments: ss 35.56 kHz, ff
+30.36 kHz, 1,019 segments.
+
+## V15. trim_range at ss 20-33 % slower with 4 % more native segments (trim_range, ss_0c_1v50 at 27 C, 1.8 V, main and attempt in turn) - open
+49.0-52.6 s against 58.6-65.7 s a run (ff: 60.0 against 63.4 s). Cause (ngspice's rusage on a scratch
+copy of the deck): the same load time an iteration, more iterations: the windows are fixed in time and
+the oscillator at ss now runs 17 % faster, so each holds 17 % more edges; a settle repeated from the
+settled state still took 25 % more, so the guessed state is not the cause. Open: it follows from
+raising ss's frequency, which the rows need.
+
+## V16. The std/lvt pair's tail out of saturation at ff, 0 C, 1.5 V with the W = 0.84 reference (scratch operating point) - open
+The tail node p sits at 27 mV (main 83 mV): vz is 0.354 V there and the std input device takes about
+0.33 V. The tail (2/8, weak inversion) carries about 70 % of I_u/4; the law is little moved (the shift
+is at equal current in both devices; g16_temp at ff_0c_1v50 -2.04 / +0.29 %), but the OTA has no
+headroom there. Open: a wider std input device (lower V_GS) moves D and the law with it; not tried.
+
 # Issue 7: benches, CI and layout
 
 ## 15. CI took 59 minutes against 30 (CI run of issue 2)

@@ -104,6 +104,20 @@ extreme corners as run (ff, 70 C, 1.95 V against ss, 0 C, 1.5 V): 18.65/15.17 = 
 20.14/13.69 = 1.47).
 
 
+## Native segment W = 0.84 um at 0.8 of the W/L (third attempt at the spread): recorded, not merged
+
+Built and measured on a branch; the netlist is kept as `docs/notes/lahtik_bias_w084_attempt3.spice`
+and `spice/lahtik_bias.spice` keeps the W = 0.42 natives (the drawn leaf's). Figures, cost and why it
+was not merged: lahtik_vccs and lahtik_cap sizing note, section 9. For this block: M1, M2 and Mc4 on a
+W = 0.84 L = 0.9 segment (the kit's wide native bin: V_th 35 / 69 / 0.4 mV at tt / ss / ff, 27 C, the
+W >= 1 um values; beta 1.08 from ss to ff on one segment against 1.41 at W = 0.42), M1 140 and M2 590
+segments (0.8 of the second cut's W/L at twice the width; N1/N2 14/59), Mc4 60 (the same W/L), and K0
+17.8 (M4 17.8/8) to hold I_u: 16.21 / 14.84 / 17.66 nA at tt / ss / ff, 27 C, 1.8 V (1.189 from ss to
+ff; second cut 1.376), V_x 68 mV, vz 0.388 / 0.424 / 0.353 V, the overdrive at x 273 mV at every
+corner (f_split). M4's V_DS 0.15-0.19 V over the four corners (second cut 0.18-0.23); bias_startup
+met at ss_0c_1v50 and ff_0c_1v50 (0.9986, 1.0001), settling 40-80 us later (vz carries 1.8 pF of
+native gate); the block's own benches run 57-81 % longer (790 native segments against 490).
+
 ## Runs (second cut, schematic)
 
 | bench, figure | limit | tt_27c_1v80 | ss_0c_1v50 | ff_70c_1v95 | ff_0c_1v50 |

@@ -401,3 +401,186 @@ above 34.1 (design margin) and 32.768; ff, code 63: 30.07 * 1.06 = 31.9 kHz, und
 code 33 (f taken as A/(142 + code + 9.3) through the two figures). The loop is slower to simulate: 3.5-4.5 min
 a nominal trim_range run on one thread (about 2 min with the W = 0.42 natives, run A's estimate).
 Not run: trim_range with 40 samples, trim_step, temp_drift, supply, startup with this netlist.
+
+## 9. Process spread, third attempt (natives on a W = 0.84 segment, recorded: not in this cut's netlists)
+
+**Status.** Built and measured on a branch of this issue (schematic lahtik_bias and lahtik_vccs); its
+netlists are kept as `docs/notes/lahtik_bias_w084_attempt3.spice` and
+`docs/notes/lahtik_vccs_w084_attempt3.spice`, and `spice/` still holds the W = 0.42 natives. At 27 C,
+1.8 V it takes the loop's code-0 ratio ff/ss from 1.408 to 1.199 (trim_range, nominal) and puts ss's
+code 0 at 35.56 kHz and ff's code 63 at 30.36 kHz, both inside the rows' 3-sigma bounds; the ramps'
+temperature law is better at every corner; the oscillator's native segments go from 979 to 1,019.
+Not merged here: the drawn lahtik_bias and lahtik_vccs are W = 0.42 stacks, and until both are drawn
+again the oscillator benches would pair this reference with the drawn W = 0.42 VCCS (the threshold
+offset of B1 below); trim_range at ss and bias_startup grow by more than the 15 % aimed at (bias_startup at tt 3.5
+times: cost below); and the 40-sample loop runs were not made. Attempt 3 of 3 at freq_after_trim and
+trim_covers_high (signoff/pending).
+
+**Target.** The trim is chosen at 27 C, 1.8 V at each process; nominal (27 C, 1.8 V) the loop must give
+f(code 0) >= 32.768/(1 - 3 sigma_f) at ss and f(code 63) <= 32.768/(1 + 3 sigma_f) at ff: 34.9 and
+30.9 kHz at sigma_f 2 %, 35.1 kHz (ss, run D's 2.2 %) and 30.6 kHz (ff at 2.4 %). Main's netlists in
+the same bench (schematic lahtik_vccs, build/ copy of the configuration without its layout key):
+ss code 0 30.39 kHz, ff code 0 / 63 42.78 / 30.62 kHz; the trim spans 1.397 at ff, so the loop's
+code-0 ratio ff/ss must be at most 30.9 * 1.397 / 34.9 = 1.24, and the level must sit between the two
+bounds. The loop's ratio is the ramps' (f_split) times about 1.04-1.07 (the first cut's comparator).
+
+**Equation.** From section 8, with a = M13's term and w = a/V_h (0.33-0.35):
+
+    f_r ~ I_u^w * g16^(1 - w),    g16 = beta16*(V_ov16 - V_DS16/2),
+    V_ov16 = V_ov,b - D + (V_th,ref - V_th16)         (the last term: a threshold offset between segments)
+
+so g16 carries two thirds of the spread. The reference's self-cascode in strong inversion (M2 saturated
+from x, M1 in triode below it, one gate; u = M2's pinch-off voltage above x, V_x fixed by K0):
+
+    beta1 * V_x * (2u + V_x) = (I1/I2) * beta2 * (u - delta)^2,   I2 = beta2 * (u - delta)^2 / (2n)
+
+(delta = (V_th2 - V_th1)/n), which gives u ~ beta1/beta2 at fixed V_x, so I_u ~ beta1^2/beta2, and
++0.47 % of I2 per mV of delta; and I_u ~ (V_x - 0.2 phi_t)^2, V_x = phi_t ln(J K0): K0 is the knob
+that holds I_u when the natives' W/L changes.
+
+**Kit numbers** (scratch deck, one native segment L = 0.9, model vth at V_SB = 0 and the current at
+V_GS - vth = 0.3 V, V_DS = 50 mV; tt / ss / ff):
+
+| W (um) | vth 0 C (mV) | vth 27 C | vth 70 C | current at 27 C (uA/um) | ff/ss |
+|---|---|---|---|---|---|
+| 0.42 | 89.5 / 141.8 / 39.2 | 62.3 / 114.8 / 11.9 | 19.0 / 71.9 / -31.5 | 3.30 / 2.76 / 3.88 | 1.408 |
+| 0.84 | 61.6 / 95.9 / 27.2 | 34.7 / 68.9 / 0.4 | -8.1 / 26.0 / -42.2 | 4.00 / 3.85 / 4.16 | 1.081 |
+| 1.26 | 62.8 / 95.0 / 30.6 | 36.3 / 68.5 / 4.1 | -6.0 / 26.2 / -38.2 | 4.02 / 3.98 / 4.08 | 1.025 |
+
+W = 0.84 already sits with W >= 1: same threshold (within 1-4 mV at every corner and temperature), the
+same current a micron. The offset vth(0.42) - vth(0.84) is 27.6 / 45.9 / 11.5 mV at tt / ss / ff and
+does not move with temperature (27.9 / 45.9 / 12.0 at 0 C, 27.1 / 45.9 / 10.8 at 70 C). In the
+circuit M16's beta (f_split's g16/(V_ov - V_DS/2)) spreads 1.395 at W = 0.42, 1.164-1.168 at 0.84 and
+1.104 at 1.26 (attempt 1) from ss to ff: more than the single segment's, but the order holds.
+
+**Levers weighed** (f_split: f_r ff/ss at 27 C, 1.8 V; g16_temp: the ramps' largest change over 0-70 C
+at tt / ss / ff / ff_0c_1v50, %; native segments of the whole oscillator; scratch variants of this
+branch, `signoff sim` on a build/ copy of the configuration pointing at each variant, 2026-12-25):
+
+| variant | f_r ff/ss | g16_temp max | natives | verdict |
+|---|---|---|---|---|
+| main (W = 0.42 everywhere) | 1.357 | 2.53 / 2.27 / 2.60 / 2.09 | 979 | the problem |
+| B1: M16 alone on W = 0.84 (one string of 220), Mg at I_u/12 | 1.021 | 5.67 / 6.74 / 4.00 / 3.58 | 759 | struck: the threshold offset (+46 mV at ss, +12 at ff) is M16's overdrive too: V_h 80 / 108 mV at ss / ff, bottom 0.071 V at ss, 0 C, the law off by 3-4 points |
+| A0c: every native on W = 0.84 at the same W/L (M1 180, M2 740, Mc4 60, M16 220), K0 24, Mg at I_u/20 | 1.138 | 2.11 / 2.39 / 1.78 / 1.36 | 1,249 | loop: ss code 0 34.11 kHz (under 34.9), ff code 63 29.54; 270 segments more |
+| A1: as A0 with M1 on W = 1.26 (270) | 1.091 | not run | 1,339 | I_u flattened through u (beta1/beta2 moves 6 %): the reference's overdrive moves 333 / 321 / 309 mV at ss / tt / ff and M16's with it, the same hazard as B1 at half its size; over budget |
+| **chosen**: every native on W = 0.84 at 0.8 of main's W/L (M1 140, M2 590, Mc4 60), K0 17.8; M16 one string of 180; Mg at I_u/20 | **1.133** | **1.08 / 0.99 / 1.53 / 2.04** | **1,019** | below |
+
+Why 0.8 of the W/L: at W = 0.84 and main's W/L the reference needs 920 segments. With 0.8 of it
+(S2 x 1.25 against main, N1/N2 14/59 against 9/37) the natives carry I2 at a lower inversion: i_x
+down by 0.8, V_x from 80 to 68 mV (K0 26 -> 17.8, the I_u knob), the reference's overdrive at x from
+336 to 273 mV and vz from 0.497 to 0.388 V at tt. M16's overdrive falls with it (343 -> 282 mV), so
+g16 a square falls and M16 needs fewer squares for the same g16: 180 segments (W/L 0.84/162) instead
+of 440. The lower overdrive also moved the temperature law towards compensation, with Mg at a fifth of
+Mf's current (a sixth left the full-W/L A0b 2.4-2.7 % under-compensated at 70 C). M16's length sets
+V_h and with it the level: 18 groups put ss's code 0 and ff's code 63 about equally inside their bounds.
+
+**Split** (f_split, `signoff sim build/scratch/{main,att}.toml f_split --corner C --at vdd=1.8 --at
+temp=27`, C = tt_27c_1v80, ss_0c_1v50, ff_70c_1v95; tt / ss / ff, ratio ff/ss):
+
+| term | main | ff/ss | attempt 3 | ff/ss |
+|---|---|---|---|---|
+| f_r (kHz, code 0) | 41.22 / 35.19 / 47.76 | **1.357** | 44.78 / 42.02 / 47.62 | **1.133** |
+| I_u (nA) | 16.10 / 13.65 / 18.78 | 1.376 | 16.21 / 14.84 / 17.66 | 1.189 |
+| g16 (nS) | 211.9 / 181.0 / 245.3 | 1.356 | 235.3 / 222.4 / 248.3 | 1.116 |
+| V_h (mV) | 113.3 / 112.5 / 114.1 | 1.014 | 105.0 / 102.4 / 107.6 | 1.051 |
+| I_u/g16 / M13's term (mV) | 76.0 / 75.4 / 76.5; 37.3 / 37.1 / 37.5 | | 68.9 / 66.7 / 71.1; 36.1 / 35.7 / 36.5 | |
+| C at code 0 (pF) | 4.138 / 4.138 / 4.136 | | 4.139 / 4.139 / 4.136 | |
+| vz (V) | 0.497 / 0.556 / 0.442 | | 0.388 / 0.424 / 0.353 | |
+| reference's overdrive at x (mV) | 336.5 / 341.9 / 332.4 | | 273.0 / 273.8 / 272.1 | |
+| M16's overdrive at b (mV) | 342.5 / 347.0 / 339.1 | | 282.1 / 286.2 / 278.2 | |
+| M16's beta (uA/V^2) | 0.717 / 0.603 / 0.841 | 1.395 | 0.982 / 0.909 / 1.058 | 1.164 |
+| bottom / top of the swing (V) | 0.094 / 0.207 (tt) | | 0.087 / 0.192 (tt) | |
+
+(The reference's overdrive is now read at M1's segment at x, the name every stack has; section 8's
+table read it at s.) The overdrives stay flat over process (+-4 mV): no offset between M16's segment
+and the reference's. What is left is beta: 1.19 in I_u, 1.16 in M16.
+
+**The loop** (trim_range, nominal, `signoff sim build/scratch/{main,att}.toml trim_range --corner C
+--samples 0 --at vdd=1.8 --at temp=27`; f at code 0 / code 63, kHz):
+
+| process | main | attempt 3 | bound |
+|---|---|---|---|
+| ss_0c_1v50 | 30.39 / 21.89 | **35.56** / 25.66 | code 0 >= 34.9 (35.1 at run D's sigma 2.2 %) |
+| ff_70c_1v95 | 42.78 / 30.62 | 42.63 / **30.36** | code 63 <= 30.9 (30.6 at sigma 2.4 %) |
+| code-0 ratio ff/ss | 1.408 | **1.199** | at most about 1.24 |
+
+Against the rows: nominal, both bounds hold at sigma_f 2 % (margins 1.9 % at ss, 1.8 % at ff) and at
+run D's sigmas (1.4 % and 0.6 %). Thin: the level is set by M16's length (one group moves f about
+2.5 %), and the drawn W = 0.42 VCCS made the loop 4 % slower than its schematic (design failures 34): a
+drawn W = 0.84 VCCS that did the same would put ss's code 0 near 34.1 kHz, so the level must be set
+again after the drawing (about 1.5 groups shorter). Not run: trim_range with 40 samples, trim, trim_step,
+temp_drift, supply, startup with this netlist.
+
+**Temperature** (g16_temp, `signoff sim build/scratch/{main,att}.toml g16_temp --corner C`, the corner's
+supply, code 32; the bench now settles 1000 us: design failures V11; change of f_r from 27 C at
+0 / 70 C, %):
+
+| corner | main | max | attempt 3 | max |
+|---|---|---|---|---|
+| tt_27c_1v80 | +0.74 / -2.53 | 2.53 | -1.08 / -0.61 | **1.08** |
+| ss_0c_1v50 | +0.38 / -2.27 | 2.27 | -0.73 / -0.99 | **0.99** |
+| ff_70c_1v95 | +0.68 / -2.60 | 2.60 | -1.53 / -0.18 | **1.53** |
+| ff_0c_1v50 | +0.09 / -2.09 | 2.09 | -2.04 / +0.29 | **2.04** |
+
+The law holds because no threshold offset enters M16's overdrive (the segments share one bin); its
+operating point moved with the lower inversion and Mg at a fifth. Window (g16_temp): bottom
+0.083-0.096 V at every corner, 0-70 C (main 0.089-0.104), 0.084 V at ff, 0 C against the sink's 0.08 V
+(main 0.090); top 0.186-0.207 V (main 0.200-0.224). VCCS current 21.5 / 19.5 / 23.4 / 23.3 nA (main
+21.5 / 18.0 / 25.2 / 25.1).
+
+Headroom moved with vz (scratch operating points, the f_split deck at each corner's temperature and
+supply): M4's V_DS (d4 - x) 0.166 / 0.154 / 0.185 / 0.154 V at tt / ss_0c_1v50 / ff_70c_1v95 /
+ff_0c_1v50 (main 0.20 / 0.18 / 0.23 / 0.19), still above 6 phi_t; vbp - d4 0.26 V at ss, 0 C, 1.5 V.
+The std/lvt pair's tail node p (vz minus the std device's V_GS) sits at 70 / 58 / 101 / 27 mV (main
+155 / 157 / 174 / 83 mV): at ff, 0 C, 1.5 V the tail (2/8, weak inversion) is in triode at about one
+phi_t and carries about 70 % of I_u/4. The pair's shift is taken at equal current in both devices, so
+the law moves little (g16_temp at ff_0c_1v50 includes it), but the OTA's tail has no margin there:
+open (a wider std input device lowers its V_GS and moves D; not tried).
+
+**Mismatch** (vh_mismatch, `signoff sim build/scratch/{main,att}.toml vh_mismatch --corner tt_27c_1v80
+--samples 40 -j 1`, the attempt with `--at vzv=0.38834 --at vbpv=0.83491`, its own reference's tt
+values; thresholds at the bench's 15.58 nA): sigma(V_h) 1.23 mV on 98.3 mV, **1.25 %** (main 1.16 mV on
+106.2 mV, 1.10 %); sigma of vg16 1.35 mV (1.34), of the bottom 1.70 mV (1.68). M16's V_th spreads less
+(0.9 mV on 136 um^2 at the W = 0.84 width factor, against 1.0 mV), but its lower overdrive makes g16
+move more a mV. The run at the bench's default vz (0.4984 V, main's reference) reads 0.38 mV on 71 mV:
+the wrong operating point for this VCCS, not a figure.
+
+**Start-up** (bias_startup, the bench includes spice/lahtik_bias.spice, so each side was run with its
+netlist in spice/): ss_0c_1v50 current_ratio 0.9986, settled 495.5 / 505.5 us (power-up / enable;
+main 1.0003, 459 / 449.5 us); ff_0c_1v50 1.0001, 438 / 429 us (main 1.0000, 358.5 / 349.5 us); the
+kick 1.0e-6 and 3.2e-6 nA (main the same); tt_27c_1v80 1.0001, 472 / 464 us (main 1.0003, 409 / 399 us).
+vz carries 1.8 pF of native gate (0.55 pF in main), pulled
+down by Mn2 alone: the reference settles 40-80 us later.
+
+**Cost** (wall time of each run above, one ngspice at a time on the shared machine, 2026-12-25; main /
+attempt, s):
+
+| bench | main | attempt 3 | change |
+|---|---|---|---|
+| f_split tt / ss / ff | 15.0 / 14.9 / 14.9 | 13.1 / 14.8 / 14.2 | -3 % |
+| g16_temp tt / ss / ff / ff_0c | 34.0 / 33.5 / 35.4 / 35.9 | 36.6 / 37.6 / 36.9 / 32.4 | +4 % |
+| trim_range ss (three runs each) | 49.5 / 49.0 / 52.6 | 65.7 / 64.3; 58.6 (K0 17.5) | +20-33 % |
+| trim_range ff | 60.0; 57 | 63.4 | +6-11 % |
+| bias_startup ss_0c / ff_0c / tt | 17.3 / 36.3 / 58.2 | 31.3 / 57.0 / 205.5 | +57-81 %; tt x3.5 |
+| vh_mismatch, 40 samples | 76.7 | 45.7 | -40 % |
+
+The native count grows 4 % (979 -> 1,019: the reference 490 -> 790, M16 440 -> 180). trim_range grows
+with the frequency, not with the count: its windows are fixed (100 us settle, 75 us at code 0, 105 us
+at code 63), and at ss the oscillator now runs 17 % faster, so each window holds 17 % more edges; at ff,
+where the frequency did not move, the run grows 6 %. ngspice's counters on a scratch copy of the ss deck
+(K0 17.5 variant, `rusage`): the same load time an iteration (1.65 ms), 36 % more iterations in the
+settle and 25 % more in a settle repeated from the settled state (so the guessed state, osc_guess.ctl,
+is not the cause), 10 % and 6 % more in the code-0 and code-63 windows. Any fix that brings ss's
+frequency up costs this at ss. The reference's own benches grow with its segment count (+61 %):
+bias_startup 57-81 % at ss and ff, 3.5 times at tt (3.4 minutes, over the 3-minute budget of a bench:
+the power-up crawl of V10 in part; the W = 1.26 attempt took 21 minutes there).
+
+**What merging needs.** Both drawn leaves drawn again (layout/lahtik_layout.tcl): lahtik_bias with M1 140,
+M2 590 and Mc4 60 segments of W = 0.84 (the drawn stacks are W = 0.42: 90, 370, 30) and M4 17.8/8;
+lahtik_vccs with M16 one stack of 180 W = 0.84 segments (drawn: two of 220 at W = 0.42) and Mg's sink
+two 1/10; their leaf configurations' figures (lahtik_bias_drawn: I_u 16.1 nA and vz 0.497 V become 16.2
+nA and 0.388 V). Then the level set again on the drawn VCCS (M16's length), osc_guess.ctl regenerated
+(`make guess`), and the 40-sample trim_range, trim, temp_drift, supply and startup runs. Until the
+drawings exist the schematic netlists cannot go into spice/: the oscillator benches would simulate the
+drawn W = 0.42 VCCS against a W = 0.84 reference, whose threshold offset (27.6 / 45.9 / 11.5 mV) is
+B1's in reverse.
