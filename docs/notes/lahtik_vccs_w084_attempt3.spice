@@ -131,7 +131,7 @@ xlb vgx da vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8
 * Mg: replica of Mf, follower from vgx to vg16, sunk by I_u/20 (a 1/20 copy of td: two 1/10 in series, the
 * kit's nfet_01v8 bins end below L = 32): vg16 = vgx + b + n*phi_t*ln 5 (Mg at a fifth of Mf's current) - Mg's
 * body effect (source near 0.46 V against Mf's 0.1 V). A sixth left the W = 0.84 natives at their full W/L
-* 2.4-2.7 % under-compensated at 70 C, a fifth 1.8-2.4 % (g16_temp, scratch); with the reference 0.8 of that
+* 1.7-2.7 % under-compensated at 70 C, a fifth 1.4-2.4 % (g16_temp, scratch); with the reference 0.8 of that
 * W/L (lower inversion, lower overdrive) a fifth leaves the ramps within 2.1 % at every corner (g16_temp)
 xmg gd vgx vg16 vss lahtik_vccs_nat4
 xgs vg16 td gsm vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58

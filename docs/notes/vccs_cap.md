@@ -412,8 +412,8 @@ code 0 at 35.56 kHz and ff's code 63 at 30.36 kHz, both inside the rows' 3-sigma
 temperature law is better at every corner; the oscillator's native segments go from 979 to 1,019.
 Not merged here: the drawn lahtik_bias and lahtik_vccs are W = 0.42 stacks, and until both are drawn
 again the oscillator benches would pair this reference with the drawn W = 0.42 VCCS (the threshold
-offset of B1 below); trim_range at ss and bias_startup grow by more than the 15 % aimed at (bias_startup at tt 3.5
-times: cost below); and the 40-sample loop runs were not made. Attempt 3 of 3 at freq_after_trim and
+offset of B1 below); trim_range at ss and bias_startup grow by more than the 15 % aimed at
+(bias_startup at tt 3.5 times: cost below); and the loop runs with mismatch are not all made. Attempt 3 of 3 at freq_after_trim and
 trim_covers_high (signoff/pending).
 
 **Target.** The trim is chosen at 27 C, 1.8 V at each process; nominal (27 C, 1.8 V) the loop must give
@@ -468,10 +468,11 @@ branch, `signoff sim` on a build/ copy of the configuration pointing at each var
 Why 0.8 of the W/L: at W = 0.84 and main's W/L the reference needs 920 segments. With 0.8 of it
 (S2 x 1.25 against main, N1/N2 14/59 against 9/37) the natives carry I2 at a lower inversion: i_x
 down by 0.8, V_x from 80 to 68 mV (K0 26 -> 17.8, the I_u knob), the reference's overdrive at x from
-336 to 273 mV and vz from 0.497 to 0.388 V at tt. M16's overdrive falls with it (343 -> 282 mV), so
-g16 a square falls and M16 needs fewer squares for the same g16: 180 segments (W/L 0.84/162) instead
-of 440. The lower overdrive also moved the temperature law towards compensation, with Mg at a fifth of
-Mf's current (a sixth left the full-W/L A0b 2.4-2.7 % under-compensated at 70 C). M16's length sets
+336 to 273 mV and vz from 0.497 to 0.388 V at tt. M16's overdrive falls with it (343 -> 282 mV), and
+M16 is one string of 180 segments (W/L 0.84/162, 193 squares against the two W = 0.42 strings' 236):
+g16 235 nS at tt (212 in main), V_h 105 mV (113). The lower overdrive also moved the temperature law
+towards compensation, with Mg at a fifth of Mf's current (at the full W/L a sixth left the ramps
+1.7-2.7 % under-compensated at 70 C, a fifth 1.4-2.4 %: scratch variants A0b, A0c). M16's length sets
 V_h and with it the level: 18 groups put ss's code 0 and ff's code 63 about equally inside their bounds.
 
 **Split** (f_split, `signoff sim build/scratch/{main,att}.toml f_split --corner C --at vdd=1.8 --at
@@ -505,10 +506,10 @@ and the reference's. What is left is beta: 1.19 in I_u, 1.16 in M16.
 | code-0 ratio ff/ss | 1.408 | **1.199** | at most about 1.24 |
 
 Against the rows: nominal, both bounds hold at sigma_f 2 % (margins 1.9 % at ss, 1.8 % at ff) and at
-run D's sigmas (1.4 % and 0.6 %). Thin: the level is set by M16's length (one group moves f about
-2.5 %), and the drawn W = 0.42 VCCS made the loop 4 % slower than its schematic (design failures 34): a
+run D's sigmas (1.4 % and 0.6 %). Thin: the level is set by M16's length (one group of ten moves f about
+3.5 %), and the drawn W = 0.42 VCCS made the loop 4 % slower than its schematic (design failures 34): a
 drawn W = 0.84 VCCS that did the same would put ss's code 0 near 34.1 kHz, so the level must be set
-again after the drawing (about 1.5 groups shorter). Not run: trim_range with 40 samples, trim, trim_step,
+again after the drawing (about one group shorter). Not run: trim_range with 40 samples, trim, trim_step,
 temp_drift, supply, startup with this netlist.
 
 **Temperature** (g16_temp, `signoff sim build/scratch/{main,att}.toml g16_temp --corner C`, the corner's
