@@ -374,7 +374,7 @@ are met (current_ratio 1.0021, margin 5.88 dB) but both benches break the 3-minu
 Not diagnosed; leads: the kit's native bin for W = 1-4 um (where W = 1.26 falls) near zero supply,
 or B14's mechanism (a junction forward-biased during the ramp) on the larger stacks.
 
-V11-V16 are the third attempt at the process spread (every native on a W = 0.84 segment), built on a
+V11-V17 are the third attempt at the process spread (every native on a W = 0.84 segment), built on a
 branch and recorded, not merged (lahtik_vccs and lahtik_cap sizing note, section 9, "Status").
 
 ## V11. g16_temp could not read a W = 0.84 reference (g16_temp, all four corners, scratch variant of attempt 3)
@@ -418,6 +418,14 @@ The tail node p sits at 27 mV (main 83 mV): vz is 0.354 V there and the std inpu
 0.33 V. The tail (2/8, weak inversion) carries about 70 % of I_u/4; the law is little moved (the shift
 is at equal current in both devices; g16_temp at ff_0c_1v50 -2.04 / +0.29 %), but the OTA has no
 headroom there. Open: a wider std input device (lower V_GS) moves D and the law with it; not tried.
+
+## V17. With the W = 0.84 natives the loop's mismatch spread at ff is 3.4 %, and trim_covers_low is missed (trim_range, ff_70c_1v95 at 27 C, 1.8 V, 40 samples) - open
+Code 63: 30.51 kHz mean, sigma 1.03 kHz (3.36 %), mean + 3 sigma 33.59 kHz against 32.768; code 0
+sigma 4.11 %. At ss the same netlists give 1.77 % (mean - 3 sigma 33.61 kHz, trim_covers_high met).
+Not one outlier (2.98 % without the highest sample). Cause not found: candidates are the std/lvt pair's
+tail with little headroom at ff (V16), and the reference's lower V_x (68 mV against 80: each mV of
+M3/M4 offset moves I_u more). Main's netlists were not run in the same 40-sample bench (run D, extracted
+VCCS: about 2.4 % at ff). Open: vh_mismatch and bias_mismatch at ff on this netlist, to split it.
 
 # Issue 7: benches, CI and layout
 

@@ -408,12 +408,14 @@ Not run: trim_range with 40 samples, trim_step, temp_drift, supply, startup with
 netlists are kept as `docs/notes/lahtik_bias_w084_attempt3.spice` and
 `docs/notes/lahtik_vccs_w084_attempt3.spice`, and `spice/` still holds the W = 0.42 natives. At 27 C,
 1.8 V it takes the loop's code-0 ratio ff/ss from 1.408 to 1.199 (trim_range, nominal) and puts ss's
-code 0 at 35.56 kHz and ff's code 63 at 30.36 kHz, both inside the rows' 3-sigma bounds; the ramps'
+code 0 at 35.56 kHz and ff's code 63 at 30.36 kHz, both inside the rows' bounds at sigma_f 2 % (with 40
+samples ss meets trim_covers_high, 33.61 kHz; ff's sigma is 3.4 % and trim_covers_low is missed); the ramps'
 temperature law is better at every corner; the oscillator's native segments go from 979 to 1,019.
 Not merged here: the drawn lahtik_bias and lahtik_vccs are W = 0.42 stacks, and until both are drawn
 again the oscillator benches would pair this reference with the drawn W = 0.42 VCCS (the threshold
 offset of B1 below); trim_range at ss and bias_startup grow by more than the 15 % aimed at
-(bias_startup at tt 3.5 times: cost below); and the loop runs with mismatch are not all made. Attempt 3 of 3 at freq_after_trim and
+(bias_startup at tt 3.5 times: cost below); and with 40 samples the ff corner's spread (3.4 %) misses trim_covers_low
+(ss's meets trim_covers_high). Attempt 3 of 3 at freq_after_trim and
 trim_covers_high (signoff/pending).
 
 **Target.** The trim is chosen at 27 C, 1.8 V at each process; nominal (27 C, 1.8 V) the loop must give
@@ -509,8 +511,17 @@ Against the rows: nominal, both bounds hold at sigma_f 2 % (margins 1.9 % at ss,
 run D's sigmas (1.4 % and 0.6 %). Thin: the level is set by M16's length (one group of ten moves f about
 3.5 %), and the drawn W = 0.42 VCCS made the loop 4 % slower than its schematic (design failures 34): a
 drawn W = 0.84 VCCS that did the same would put ss's code 0 near 34.1 kHz, so the level must be set
-again after the drawing (about one group shorter). Not run: trim_range with 40 samples, trim, trim_step,
-temp_drift, supply, startup with this netlist.
+again after the drawing (about one group shorter). With mismatch (`signoff sim build/scratch/attn.toml trim_range --corner ss_0c_1v50 --samples 40 -j 1
+--at vdd=1.8 --at temp=27`, the netlists from docs/notes, 2,220 s of wall time, 55 s a sample): ss's
+code 0 35.50 kHz mean, sigma 0.63 kHz (1.77 %), mean - 3 sigma **33.61 kHz** against 32.768: the row
+trim_covers_high is met at ss on the schematic (run D: 27.38 kHz, not met); code 63 25.63 kHz, mean +
+3 sigma 26.95 kHz (trim_covers_low met at ss too). At ff (`... --corner ff_70c_1v95 --samples 40 -j 1 ...`,
+2,843 s, 71 s a sample) the spread is twice ss's: code 63 30.51 kHz mean, sigma 1.03 kHz (3.36 %), mean
++ 3 sigma **33.59 kHz**: trim_covers_low **missed** at ff (run D met it); code 0 42.87 kHz, sigma 4.11 %.
+Not one outlier (without the highest sample, sigma 2.98 % and 33.16 kHz). Cause not found (design
+failures V17); main's netlists were not run with 40 samples in this bench (run D, extracted VCCS: sigma
+about 2.4 % at ff). Not run: trim, trim_step (so
+freq_after_trim itself), temp_drift, supply, startup with this netlist.
 
 **Temperature** (g16_temp, `signoff sim build/scratch/{main,att}.toml g16_temp --corner C`, the corner's
 supply, code 32; the bench now settles 1000 us: design failures V11; change of f_r from 27 C at
