@@ -6,13 +6,13 @@
 *   i_f1 = i_x*(1 + (I1/I2)*(N1/N2)), i_x = i_f2 = i_r1, so a PTAT V_x fixes i_x and the current
 *   I2 = I_SH*S2*i_x goes as mu*Cox*phi_t^2 (the native's specific current).
 *   M3 (diode) and M4 (source at x), standard NMOS in weak inversion, make
-*   V_x = phi_t*ln(J*K0) in deep weak inversion, J = I3/I4 = 1/2, K0 = S4/S3 = 26 (about 80 mV at tt).
-*   Mn1 (standard-Vt diode, fed by Mn2, a copy of M3) sets y = vz + V_GS(Mn1), about 0.49 V above
+*   V_x = phi_t*ln(J*K0) in deep weak inversion, J = I3/I4 = 1/2, K0 = S4/S3 = 17.8 (about 68 mV at tt).
+*   Mn1 (standard-Vt diode, fed by Mn2, a copy of M3) sets y = vz + V_GS(Mn1), about 0.47 V above
 *   the gate, so M2 saturates (a native's plain diode connection would not ensure it).
 *   Mp0, the PMOS diode, carries I4 and gives vbp; a 12/20 copy at vbp carries the unit current I_u.
 *   Mc4, M4's cascode, is a native stack with its gate at vz: M4's drain d4 = vz - V_GS(Mc4) sits
-*   at a difference of two natives' overdrives, about 0.26-0.30 V at every corner, so M4 keeps
-*   V_DS >= 0.18 V and stays saturated (docs/notes/bias.md, "M4's headroom").
+*   at a difference of two natives' overdrives, about 0.22-0.26 V at every corner, so M4 keeps
+*   V_DS >= 0.15 V (6 phi_t) and stays saturated (docs/notes/bias.md, "M4's headroom").
 * I_u knob: M4's width (K0). Nothing else is to be moved to change I_u.
 * Start-up: while the flag dt is high, Mkh pulls vbp down (a few hundred nA) and Mbo pushes a copy
 *   of the PMOS side's current into g3; dt falls, and the series switches Mkh/Msb open, once the
@@ -24,21 +24,29 @@
 *   cascode nodes cy, c3 are pulled to vss, vbp and d4 to vdd; x and s are held through the natives
 *   (V_GS = 0) from y, so nothing floats.
 * Natives: the kit bins nfet_03v3_nvt only to L = 0.908 um, so M1, M2 and Mc4 are series stacks of
-*   the same W=0.42 L=0.9 segment as the VCCS's M16 (ten a group below), so vz tracks M16's inversion.
+*   the same W=0.84 L=0.9 segment as the VCCS's M16 (ten a group below), so vz tracks M16's inversion.
+*   W=0.84, not the kit's narrowest 0.42: the native's width moves -/+45 nm at ss/ff (sw_activecd), which
+*   at W=0.42 spreads the beta that I_u and g16 share by 1.40 and the frequency by 1.36 from ss to ff;
+*   at W=0.84 the ramps spread 1.13 (f_split). W=0.84 sits in the kit's wide native bin: its V_th is the
+*   W >= 1 um one (35 / 69 / 0.4 mV at tt / ss / ff, 27 C, against 62 / 115 / 12 at W=0.42), the same
+*   as M16's segment, so no threshold offset enters M16's overdrive or the temperature law. The
+*   stacks are 0.8 of the W=0.42 reference's W/L at twice its width (590 + 140 segments, not 740 + 180):
+*   the natives sit about 60 mV lower in inversion (vz 0.388 V at tt), K0 holds I_u (docs/notes/vccs_cap.md,
+*   section 9).
 * Ports: vdd vss en vz vbp
 
-* ten native segments in series, one gate: W=0.42, L_total = 9 um
+* ten native segments in series, one gate: W=0.84, L_total = 9 um
 .subckt lahtik_bias_nat10 d g s b
-xs1 d g n1 b sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs2 n1 g n2 b sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs3 n2 g n3 b sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs4 n3 g n4 b sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs5 n4 g n5 b sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs6 n5 g n6 b sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs7 n6 g n7 b sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs8 n7 g n8 b sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs9 n8 g n9 b sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs10 n9 g s b sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs1 d g n1 b sky130_fd_pr__nfet_03v3_nvt w=0.84 l=0.9 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs2 n1 g n2 b sky130_fd_pr__nfet_03v3_nvt w=0.84 l=0.9 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs3 n2 g n3 b sky130_fd_pr__nfet_03v3_nvt w=0.84 l=0.9 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs4 n3 g n4 b sky130_fd_pr__nfet_03v3_nvt w=0.84 l=0.9 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs5 n4 g n5 b sky130_fd_pr__nfet_03v3_nvt w=0.84 l=0.9 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs6 n5 g n6 b sky130_fd_pr__nfet_03v3_nvt w=0.84 l=0.9 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs7 n6 g n7 b sky130_fd_pr__nfet_03v3_nvt w=0.84 l=0.9 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs8 n7 g n8 b sky130_fd_pr__nfet_03v3_nvt w=0.84 l=0.9 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs9 n8 g n9 b sky130_fd_pr__nfet_03v3_nvt w=0.84 l=0.9 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs10 n9 g s b sky130_fd_pr__nfet_03v3_nvt w=0.84 l=0.9 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends lahtik_bias_nat10
 
 .subckt lahtik_bias vdd vss en vz vbp
@@ -67,32 +75,37 @@ xmp3b c3 vbp p3a p3a sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 
 xmcy y vbp cy vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmc3 g3 vbp c3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* --- PTAT pair, weak inversion: V_x = V_S4 - V_S3, about 80 mV at tt
+* --- PTAT pair, weak inversion: V_x = V_S4 - V_S3, about 68 mV at tt (80 mV with K0 = 26)
 * M3: diode, two 5/20 in series (S = 1/8, 200 um^2): sigma(V_T) about 0.25 mV against 0.84 mV for the
-* first cut's 2/8 (T4); its smaller S raises K0 to 26 and V_x by about 12 mV (M3 nears moderate
+* first cut's 2/8 (T4); its smaller S raised K0 (26 then) and V_x by about 12 mV (M3 nears moderate
 * inversion), and the natives were re-ratioed (M2 40 -> 37 groups) to keep vz at 0.497 V (tt)
 xm3a g3 g3 m3m vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm3b m3m g3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* M4: W/L 26/8 (208 um^2, sigma 0.23 mV); source at x, drain at the PMOS diode through Mc4. I_u knob.
-xm4 d4 g3 x vss sky130_fd_pr__nfet_01v8 w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58
-* Mc4: M4's cascode, native, 3 groups (30 segments, W/L 0.42/27), gate vz: d4 = vz - V_GS(Mc4) =
-* 0.26-0.30 V at the four corners, so M4 has V_DS 0.18-0.23 V (>= 7 phi_t) and vbp - d4 >= 0.2 V at
-* 1.5 V, ss. The first cut's lvt Mc4 (gate vz too) left M4 58 mV at ff, 0 C and 0.3 mV in a second
-* stable state at 0.53 nA (ff, 0 C, 1.5 V: docs/failures.md, B11): an lvt V_GS does not track vz.
+* M4: W/L 17.8/8 (142 um^2, sigma 0.29 mV); source at x, drain at the PMOS diode through Mc4. I_u knob:
+* 26 with the W=0.42 stacks; 17.8 brings I_u back to 16.2 nA at tt with the W=0.84 stacks (f_split).
+xm4 d4 g3 x vss sky130_fd_pr__nfet_01v8 w=17.8 l=8 ad=5.16 as=5.16 pd=36.18 ps=36.18
+* Mc4: M4's cascode, native, 6 groups (60 segments, W/L 0.84/54 = 0.42/27), gate vz: d4 = vz - V_GS(Mc4)
+* = 0.22-0.26 V at the four corners, so M4 has V_DS 0.15-0.19 V (>= 6 phi_t) and vbp - d4 = 0.26 V at
+* 1.5 V, ss, 0 C (scratch operating points of this attempt). The first cut's lvt Mc4 (gate vz too) left
+* M4 58 mV at ff, 0 C and 0.3 mV in a second stable state at 0.53 nA (ff, 0 C, 1.5 V: docs/failures.md,
+* B11): an lvt V_GS does not track vz.
 xmc4_1 vbp vz c4n1 vss lahtik_bias_nat10
 xmc4_2 c4n1 vz c4n2 vss lahtik_bias_nat10
-xmc4_3 c4n2 vz d4 vss lahtik_bias_nat10
+xmc4_3 c4n2 vz c4n3 vss lahtik_bias_nat10
+xmc4_4 c4n3 vz c4n4 vss lahtik_bias_nat10
+xmc4_5 c4n4 vz c4n5 vss lahtik_bias_nat10
+xmc4_6 c4n5 vz d4 vss lahtik_bias_nat10
 
 * --- level shift: Mn1 diode from y to vz, fed by Mn2 (copy of M3 at 1/2: about 4 nA)
 * Mn1: W=4 L=2, weak inversion at 4 nA: y = vz + about 0.49 V, M2 keeps about 0.4 V of V_DS
 xmn1 y y vz vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Mn2: two 2.5/20 in series (M3's string at half its W): the only pull-down of vz (about 1.5 pF of
-* native gate with M16), I3/2 (docs/failures.md, S1)
+* Mn2: two 2.5/20 in series (M3's string at half its W): the only pull-down of vz (about 1.8 pF of
+* native gate on the W=0.84 stacks, 0.55 pF on the W=0.42 ones), I3/2 (docs/failures.md, S1)
 xmn2a vz g3 n2m vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.73 as=0.73 pd=6.08 ps=6.08
 xmn2b n2m g3 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.73 as=0.73 pd=6.08 ps=6.08
 
 * --- native self-cascode, gate vz
-* M2: 370 segments (W/L = 0.42/333), saturated: carries I2 (about 15 nA)
+* M2: 590 segments (W/L = 0.84/531), saturated: carries I2 (about 15 nA)
 xm2_1 y vz m2n1 vss lahtik_bias_nat10
 xm2_2 m2n1 vz m2n2 vss lahtik_bias_nat10
 xm2_3 m2n2 vz m2n3 vss lahtik_bias_nat10
@@ -129,8 +142,30 @@ xm2_33 m2n32 vz m2n33 vss lahtik_bias_nat10
 xm2_34 m2n33 vz m2n34 vss lahtik_bias_nat10
 xm2_35 m2n34 vz m2n35 vss lahtik_bias_nat10
 xm2_36 m2n35 vz m2n36 vss lahtik_bias_nat10
-xm2_37 m2n36 vz x vss lahtik_bias_nat10
-* M1: 90 segments (W/L = 0.42/81), triode: carries I2 + I4; with M2 it sets i_f1/i_x and vz = 0.497 V (tt)
+xm2_37 m2n36 vz m2n37 vss lahtik_bias_nat10
+xm2_38 m2n37 vz m2n38 vss lahtik_bias_nat10
+xm2_39 m2n38 vz m2n39 vss lahtik_bias_nat10
+xm2_40 m2n39 vz m2n40 vss lahtik_bias_nat10
+xm2_41 m2n40 vz m2n41 vss lahtik_bias_nat10
+xm2_42 m2n41 vz m2n42 vss lahtik_bias_nat10
+xm2_43 m2n42 vz m2n43 vss lahtik_bias_nat10
+xm2_44 m2n43 vz m2n44 vss lahtik_bias_nat10
+xm2_45 m2n44 vz m2n45 vss lahtik_bias_nat10
+xm2_46 m2n45 vz m2n46 vss lahtik_bias_nat10
+xm2_47 m2n46 vz m2n47 vss lahtik_bias_nat10
+xm2_48 m2n47 vz m2n48 vss lahtik_bias_nat10
+xm2_49 m2n48 vz m2n49 vss lahtik_bias_nat10
+xm2_50 m2n49 vz m2n50 vss lahtik_bias_nat10
+xm2_51 m2n50 vz m2n51 vss lahtik_bias_nat10
+xm2_52 m2n51 vz m2n52 vss lahtik_bias_nat10
+xm2_53 m2n52 vz m2n53 vss lahtik_bias_nat10
+xm2_54 m2n53 vz m2n54 vss lahtik_bias_nat10
+xm2_55 m2n54 vz m2n55 vss lahtik_bias_nat10
+xm2_56 m2n55 vz m2n56 vss lahtik_bias_nat10
+xm2_57 m2n56 vz m2n57 vss lahtik_bias_nat10
+xm2_58 m2n57 vz m2n58 vss lahtik_bias_nat10
+xm2_59 m2n58 vz x vss lahtik_bias_nat10
+* M1: 140 segments (W/L = 0.84/126), triode: carries I2 + I4; with M2 it sets i_f1/i_x and vz = 0.388 V (tt)
 xm1_1 x vz m1n1 vss lahtik_bias_nat10
 xm1_2 m1n1 vz m1n2 vss lahtik_bias_nat10
 xm1_3 m1n2 vz m1n3 vss lahtik_bias_nat10
@@ -139,7 +174,12 @@ xm1_5 m1n4 vz m1n5 vss lahtik_bias_nat10
 xm1_6 m1n5 vz m1n6 vss lahtik_bias_nat10
 xm1_7 m1n6 vz m1n7 vss lahtik_bias_nat10
 xm1_8 m1n7 vz m1n8 vss lahtik_bias_nat10
-xm1_9 m1n8 vz s vss lahtik_bias_nat10
+xm1_9 m1n8 vz m1n9 vss lahtik_bias_nat10
+xm1_10 m1n9 vz m1n10 vss lahtik_bias_nat10
+xm1_11 m1n10 vz m1n11 vss lahtik_bias_nat10
+xm1_12 m1n11 vz m1n12 vss lahtik_bias_nat10
+xm1_13 m1n12 vz m1n13 vss lahtik_bias_nat10
+xm1_14 m1n13 vz s vss lahtik_bias_nat10
 * Msw: power-down switch of the native branch, W=2 L=0.5: on-resistance drop under 0.1 mV at 30 nA
 xmsw s en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

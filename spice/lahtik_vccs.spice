@@ -19,22 +19,24 @@
 * Power-down (en low): vbp is at vdd, so every copy is off; td, vgx, vg16, d, b and s are pulled to
 * vss, Mg's drain is opened by a standard switch; no native branch conducts and nothing floats.
 * Natives: the kit bins nfet_03v3_nvt only to L = 0.908 um: long natives are series stacks of equal
-* L = 0.9 segments with one gate. M16 uses the W = 0.42 segment of the reference's M1/M2, so its
-* threshold follows vz across process; M13, Mf and Mg use one wider segment (W = 6), so that
+* L = 0.9 segments with one gate. M16 uses the W = 0.84 segment of the reference's M1/M2, so its
+* threshold follows vz across process and its beta spreads as the reference's (I_u/g16, and V_h, stay
+* put over process; the W = 0.42 segment's beta moved 1.40x from ss to ff, the W = 0.84 one's 1.17x:
+* f_split, docs/notes/vccs_cap.md, section 9); M13, Mf and Mg use one wider segment (W = 6), so that
 * V_GS,f stays below zero (b above vss) at ss, 0 C.
 
-* ten W=0.42 L=0.9 native segments in series, one gate (M16)
+* ten W=0.84 L=0.9 native segments in series, one gate (M16)
 .subckt lahtik_vccs_nat10 d g s b
-xs1 d g n1 b sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs2 n1 g n2 b sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs3 n2 g n3 b sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs4 n3 g n4 b sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs5 n4 g n5 b sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs6 n5 g n6 b sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs7 n6 g n7 b sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs8 n7 g n8 b sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs9 n8 g n9 b sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs10 n9 g s b sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs1 d g n1 b sky130_fd_pr__nfet_03v3_nvt w=0.84 l=0.9 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs2 n1 g n2 b sky130_fd_pr__nfet_03v3_nvt w=0.84 l=0.9 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs3 n2 g n3 b sky130_fd_pr__nfet_03v3_nvt w=0.84 l=0.9 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs4 n3 g n4 b sky130_fd_pr__nfet_03v3_nvt w=0.84 l=0.9 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs5 n4 g n5 b sky130_fd_pr__nfet_03v3_nvt w=0.84 l=0.9 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs6 n5 g n6 b sky130_fd_pr__nfet_03v3_nvt w=0.84 l=0.9 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs7 n6 g n7 b sky130_fd_pr__nfet_03v3_nvt w=0.84 l=0.9 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs8 n7 g n8 b sky130_fd_pr__nfet_03v3_nvt w=0.84 l=0.9 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs9 n8 g n9 b sky130_fd_pr__nfet_03v3_nvt w=0.84 l=0.9 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs10 n9 g s b sky130_fd_pr__nfet_03v3_nvt w=0.84 l=0.9 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends lahtik_vccs_nat10
 
 * two parallel strings of eight W=6 L=0.9 native segments, one gate: W/L = 12/7.2 = 6/3.6 (M13 and its
@@ -68,11 +70,13 @@ xin enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 * M13: native follower (W/L = 12/7.2 = 1.7, two strings of eight W=6 L=0.9 segments): weak inversion at Ic = 16-32 nA, so its
 * V_GS term in V_h is n*phi_t*ln 2 (about 24 mV); the level term cancels against Mf
 xm13 ic vc s vss lahtik_vccs_nat4
-* M16: two parallel strings of 22 groups of ten W=0.42 L=0.9 segments (W/L = 0.84/198 = 0.42/99),
-* gate vg16, from s to b: g16 about 240 nS at tt, so I1/g16 is about 0.065 V and V_h about 0.106 V
-* with M13's term (g16_temp), V_DS 0.06-0.13 V against a pinch-off near 0.35 V. 440 segments,
-* 166 um^2 of gate: sigma of V_th about 1 mV; the lowered overdrive (about 0.2 V) makes g16 move
-* about 0.5 % a mV, so the stack is four times the 110 segments that set g16 (vh_mismatch)
+* M16: one string of 18 groups of ten W=0.84 L=0.9 segments (W/L = 0.84/162 = 0.42/81), gate vg16,
+* from s to b: g16 about 235 nS at tt (27 C, 1.8 V), so I1/g16 is about 0.069 V and V_h about 0.105 V
+* with M13's term (f_split), V_DS 0.06-0.13 V against a pinch-off near 0.3 V. Shorter than the W = 0.42
+* strings' 0.42/99: the reference's lower inversion lowers M16's overdrive with it, and the length
+* sets V_h and so the untrimmed frequency, centred between ss's code 0 and ff's code 63 (trim_range).
+* 180 segments, 136 um^2 of gate: sigma of V_th about 0.9 mV (the kit's width factor 1.76 at W = 0.84
+* against 2.18 at 0.42); g16 moves about 0.5 % a mV of its gate (vh_mismatch)
 xm16a1 s vg16 m16a1 vss lahtik_vccs_nat10
 xm16a2 m16a1 vg16 m16a2 vss lahtik_vccs_nat10
 xm16a3 m16a2 vg16 m16a3 vss lahtik_vccs_nat10
@@ -90,33 +94,7 @@ xm16a14 m16a13 vg16 m16a14 vss lahtik_vccs_nat10
 xm16a15 m16a14 vg16 m16a15 vss lahtik_vccs_nat10
 xm16a16 m16a15 vg16 m16a16 vss lahtik_vccs_nat10
 xm16a17 m16a16 vg16 m16a17 vss lahtik_vccs_nat10
-xm16a18 m16a17 vg16 m16a18 vss lahtik_vccs_nat10
-xm16a19 m16a18 vg16 m16a19 vss lahtik_vccs_nat10
-xm16a20 m16a19 vg16 m16a20 vss lahtik_vccs_nat10
-xm16a21 m16a20 vg16 m16a21 vss lahtik_vccs_nat10
-xm16a22 m16a21 vg16 b vss lahtik_vccs_nat10
-xm16b1 s vg16 m16b1 vss lahtik_vccs_nat10
-xm16b2 m16b1 vg16 m16b2 vss lahtik_vccs_nat10
-xm16b3 m16b2 vg16 m16b3 vss lahtik_vccs_nat10
-xm16b4 m16b3 vg16 m16b4 vss lahtik_vccs_nat10
-xm16b5 m16b4 vg16 m16b5 vss lahtik_vccs_nat10
-xm16b6 m16b5 vg16 m16b6 vss lahtik_vccs_nat10
-xm16b7 m16b6 vg16 m16b7 vss lahtik_vccs_nat10
-xm16b8 m16b7 vg16 m16b8 vss lahtik_vccs_nat10
-xm16b9 m16b8 vg16 m16b9 vss lahtik_vccs_nat10
-xm16b10 m16b9 vg16 m16b10 vss lahtik_vccs_nat10
-xm16b11 m16b10 vg16 m16b11 vss lahtik_vccs_nat10
-xm16b12 m16b11 vg16 m16b12 vss lahtik_vccs_nat10
-xm16b13 m16b12 vg16 m16b13 vss lahtik_vccs_nat10
-xm16b14 m16b13 vg16 m16b14 vss lahtik_vccs_nat10
-xm16b15 m16b14 vg16 m16b15 vss lahtik_vccs_nat10
-xm16b16 m16b15 vg16 m16b16 vss lahtik_vccs_nat10
-xm16b17 m16b16 vg16 m16b17 vss lahtik_vccs_nat10
-xm16b18 m16b17 vg16 m16b18 vss lahtik_vccs_nat10
-xm16b19 m16b18 vg16 m16b19 vss lahtik_vccs_nat10
-xm16b20 m16b19 vg16 m16b20 vss lahtik_vccs_nat10
-xm16b21 m16b20 vg16 m16b21 vss lahtik_vccs_nat10
-xm16b22 m16b21 vg16 b vss lahtik_vccs_nat10
+xm16a18 m16a17 vg16 b vss lahtik_vccs_nat10
 * --- level of the swing: flipped follower at b
 * If: I_u/4 (3/20 copy of vbp), lvt cascode with its gate at vbp (no bias branch; V_SD of the copy
 * about 0.5 V), so I_f and with it b do not follow vdd. I_f = I2/4 sets the bottom of the swing at
@@ -144,13 +122,14 @@ xmb vgx vgx p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 p
 * mirror load (4/16 PMOS): forces I_b = I_a, so the shift is that of the pair at equal current
 xla da da vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlb vgx da vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Mg: replica of Mf, follower from vgx to vg16, sunk by I_u/24 (a 1/24 copy of td: two 1/12 in series, the
-* kit's nfet_01v8 bins end below L = 32): vg16 = vgx + b
-* + n*phi_t*ln 6 (Mg at a sixth of Mf's current; an eighth left tt 1 point under-compensated) - Mg's body effect (source near 0.45 V against
-* Mf's 0.1 V): about vgx + b - 0.02 V
+* Mg: replica of Mf, follower from vgx to vg16, sunk by I_u/20 (a 1/20 copy of td: two 1/10 in series, the
+* kit's nfet_01v8 bins end below L = 32): vg16 = vgx + b + n*phi_t*ln 5 (Mg at a fifth of Mf's current) - Mg's
+* body effect (source near 0.46 V against Mf's 0.1 V). A sixth left the W = 0.84 natives at their full W/L
+* 1.7-2.7 % under-compensated at 70 C, a fifth 1.4-2.4 % (g16_temp, scratch); with the reference 0.8 of that
+* W/L (lower inversion, lower overdrive) a fifth leaves the ramps within 2.1 % at every corner (g16_temp)
 xmg gd vgx vg16 vss lahtik_vccs_nat4
-xgs vg16 td gsm vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgs2 gsm td vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgs vg16 td gsm vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgs2 gsm td vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Mg's power-down switch (the native conducts at V_GS = 0)
 xge gd en vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
