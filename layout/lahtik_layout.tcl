@@ -928,7 +928,7 @@ proc draw_cmst {} {
 # lahtik_bias: the self-biased reference (spice/lahtik_bias.spice)
 # ===========================================================================================
 # A native series stack is one generator cell of NF fingers on one diffusion (nfet_03v3_nvt
-# W=0.42 L=0.9, gate contacts on top): its inner diffusion pads are left open, so Magic extracts
+# W=0.84 L=0.9, gate contacts on top): its inner diffusion pads are left open, so Magic extracts
 # NF devices in series. Its two end fingers are dummies: the end pad, the end finger's gate and
 # the pad inside it are one node (metal1 from the end pad over the end gate's contact, a metal2
 # stub to the inner pad), a device with gate, source and drain on one net (netgen drops it), so
@@ -1010,7 +1010,7 @@ proc draw_bias {} {
         {xdn0 nfet_01v8 5 20 vss vss vss}
         {xm3a nfet_01v8 5 20 m3m g3 g3}
         {xmn2a nfet_01v8 2.5 20 n2m vz g3}
-        {xm4 nfet_01v8 26 8 x d4 g3}
+        {xm4 nfet_01v8 17.8 8 x d4 g3}
         {xmn2b nfet_01v8 2.5 20 vss n2m g3}
         {xm3b nfet_01v8 5 20 vss m3m g3}
         {xdn1 nfet_01v8 5 20 vss vss vss}
@@ -1018,7 +1018,7 @@ proc draw_bias {} {
     }
     # Band 2. Upper row: the strings' lower cells 0b 3b 0d under 0a 3a 0c, each in its own well,
     # dummies at the ends; the flag's copy Mpd, the power-up capacitor, the inverters' and the
-    # clamps' pfets. Lower row: Mc4 (30 native segments), the kick, the level shift, the switch,
+    # clamps' pfets. Lower row: Mc4 (60 native segments), the kick, the level shift, the switch,
     # the latch and the clamps.
     set up2 {
         {xdp2 pfet_01v8 12 20 vdd vdd vdd}
@@ -1035,7 +1035,7 @@ proc draw_bias {} {
         {xcd4 pfet_01v8 0.42 0.5 vdd d4 en}
     }
     set lo2 {
-        {xmc4 nfet_03v3_nvt 0.42 0.9 vbp d4 vz 32}
+        {xmc4 nfet_03v3_nvt 0.84 0.9 vbp d4 vz 62}
         {xmkh nfet_01v8 1 20 ks vbp dt}
         {xmks nfet_01v8 0.42 0.5 vss ks en}
         {xmsb nfet_01v8 0.42 0.5 g3 bo dt}
@@ -1051,14 +1051,15 @@ proc draw_bias {} {
         {xcc3 nfet_01v8 0.42 0.5 vss c3 enb}
     }
     # Bands 3-7: the self-cascode, one native stack a band, each with a dummy finger at either
-    # end, all centred on one vertical line: M1 (90 segments, x to s) in the middle, M2 (370, y to
-    # x) in two stacks above and two below it, so M1's and M2's centroids coincide
+    # end, all centred on one vertical line: M1 (140 segments, x to s) in the middle, M2 (590, y
+    # to x) in stacks of 147, 148, 148 and 147, two above and two below it, so M1's and M2's
+    # centroids coincide
     set nat {
-        {xm2a nfet_03v3_nvt 0.42 0.9 y m2a vz 94}
-        {xm2b nfet_03v3_nvt 0.42 0.9 m2a m2b vz 95}
-        {xm1 nfet_03v3_nvt 0.42 0.9 x s vz 92}
-        {xm2c nfet_03v3_nvt 0.42 0.9 m2b m2c vz 95}
-        {xm2d nfet_03v3_nvt 0.42 0.9 m2c x vz 94}
+        {xm2a nfet_03v3_nvt 0.84 0.9 y m2a vz 149}
+        {xm2b nfet_03v3_nvt 0.84 0.9 m2a m2b vz 150}
+        {xm1 nfet_03v3_nvt 0.84 0.9 x s vz 142}
+        {xm2c nfet_03v3_nvt 0.84 0.9 m2b m2c vz 150}
+        {xm2d nfet_03v3_nvt 0.84 0.9 m2c x vz 149}
     }
     set xmax 0
     set y 0
@@ -1074,11 +1075,14 @@ proc draw_bias {} {
         set natc [expr {max($natc, $ux/2.0)}]
     }
     foreach e $lo2 { if {[lindex $e 7] ne ""} { nat_ends [lindex $e 0] [lindex $e 3] } }
+    # a native band has no upper row: its first track stands 0.4 um under the row above it (only
+    # that row's rings and diffusions are there, nothing on metal2 or metal3) and its stack 0.5 um
+    # under its last track
+    set y [expr {$y + 1.2}]
     foreach e $nat {
         lassign [lay_row [list $e] 0 $natc] le ln lx
         lappend ln vss
-        set y [band $y {} $le {} $ln]
-        set y [expr {$y - 1.2}]
+        set y [band [expr {$y + 0.1}] {} $le {} $ln 0.5]
         set xmax [expr {max($xmax, $lx)}]
         nat_ends [lindex $e 0] [lindex $e 3]
     }
