@@ -806,6 +806,16 @@ biaspost.settled_end now takes trapezoidal means (bias_loop, bias_startup's R7 c
 bias_mismatch's I_u), and the two agree to 0.01 %. The schematic's bias_mismatch figures did not
 move (sigma(I_u)/I_u 1.853 %, 40 samples at tt, as recorded).
 
+## 50. Redraw of lahtik_bias on W = 0.84 natives: the planted fault cut_startup applied only with fuzz 2 (`patch --dry-run -p1 < tests/faults/cut_startup.patch`, 2026-12-25)
+After draw_bias was changed for the W = 0.84 netlist (M1 140, M2 590, Mc4 60 segments, M4 17.8/8),
+the patch's first hunk (Mks's gate on enb in the drawing) still applied, but only with fuzz 2 at an
+offset of 94 lines: its leading context was Mc4's old line ({xmc4 ... 0.42 0.9 ... 32}). A fault
+patch that applies by fuzz may land on a line it was not written for, or fail where the patch is
+applied strictly. Cause: the fault's context names a line of the drawing that the redraw changed.
+Fix: the patch remade for the same slip from the new script and netlist (its statement unchanged),
+and it now applies with no offset or fuzz. The leaf's own fault (bias_mirror_dummy_active) touches
+band 1's upper row, which did not change, and applies as it was (offset only).
+
 # lahtik_cmst tracking decision, first attempt (docs/notes/cmst_buf.md)
 
 ## D1. Tracking decision: cmst_delay found no threshold, the bias had not started (cmst_delay, tt, first run on the real lahtik_bias)

@@ -153,30 +153,41 @@ Picture: `docs/plots/lahtik_steer_layout.png`.
 ## lahtik_bias
 Drawn by the bands of lahtik_cap and lahtik_steer, with two additions to the script: a device may
 be a native series stack (one generator cell of NF fingers, `::dev_nf`), and a pfet may stand in a
-well of its own tied to its source (`::own_well`, `::ring_net`). Seven bands, 184.2 x 131.3 um,
-**24,185 um2** (`signoff run signoff/lahtik_bias_drawn.toml`, figure lahtik_bias.area_um2).
+well of its own tied to its source (`::own_well`, `::ring_net`). Seven bands, 196.5 x 114.7 um,
+**22,538 um2** (`signoff run signoff/lahtik_bias_drawn.toml -j 1`, figure lahtik_bias.area_um2,
+2026-12-25), for the netlist of the W = 0.84 natives (spice/lahtik_bias.spice: M1 140, M2 590 and
+Mc4 60 segments of W = 0.84 L = 0.9, M4 17.8/8; docs/notes/vccs_cap.md, section 9). The drawing of
+the W = 0.42 netlist (M1 90, M2 370, Mc4 30 segments, M4 26/8) was 184.2 x 131.3 um, 24,185 um2.
+What moved: the five native stacks are 142-150 fingers (170-180 um) instead of 92-95 (111-114 um),
+wider than band 2's upper row (167.5 um), so the leaf is 12.3 um wider; M4 is 8.2 um shorter, and
+so is band 1; and each native band (no upper row) now has its first track 0.4 um under the row
+above it and its stack 0.5 um under its last track (0.9 + 1.2 um and 0.9 um before: only rings
+and diffusions stand over those tracks, nothing on metal2 or metal3), 1.7 um less a band, 5.5 um
+in all. Mc4's stack (62 fingers, 75 um) stays in band 2's lower row.
 
 Matching scheme:
-- The native self-cascode: one band a stack, five stacks centred on one vertical line, M1 (90
-  segments, x to s) in the middle and M2 (370 segments, y to x) as four stacks of 92, 93, 93 and
-  92 segments, two above M1 and two below in that order, so the centroids of M1 and M2 coincide
-  in both directions and each sees the same gradient. Mc4 (M4's cascode, 30 segments) is a sixth
-  stack, in the lower row of band 2. A stack is the generator's nfet_03v3_nvt W=0.42 L=0.9 with
-  NF = N + 2 fingers on one diffusion, gate contacts on top, as the scratch cell of ten segments
-  below: its inner diffusion pads are left open, so Magic extracts N + 2 devices in series; the
-  active gates are joined by a metal1 strap over their contacts; the two end fingers are dummies,
-  each with its gate, its outer pad and the pad inside it on one node (metal1 from the end pad
-  over the end gate's contact, a metal2 stub to the inner pad, which is the stack's terminal), so
-  every active segment has a poly neighbour on both sides and the dummy carries nothing (netgen
-  drops a device whose terminals are all on one net). The chain between stacks runs on the
-  channels' tracks and a spine a node past the right end (the bands' own wiring).
+- The native self-cascode: one band a stack, five stacks centred on one vertical line, M1 (140
+  segments, x to s) in the middle and M2 (590 segments, y to x) as four stacks of 147, 148, 148
+  and 147 segments, two above M1 and two below in that order, so the centroids of M1 and M2
+  coincide in both directions and each sees the same gradient. Mc4 (M4's cascode, 60 segments)
+  is a sixth stack, in the lower row of band 2. A stack is the generator's nfet_03v3_nvt W=0.84
+  L=0.9 with NF = N + 2 fingers on one diffusion, gate contacts on top (the segment of
+  `lahtik_bias_nat10`, ten of which make a group in the netlist: the groups are not drawn as
+  such, the chain is the same): its inner diffusion pads are left open, so Magic extracts N + 2
+  devices in series; the active gates are joined by a metal1 strap over their contacts; the two
+  end fingers are dummies, each with its gate, its outer pad and the pad inside it on one node
+  (metal1 from the end pad over the end gate's contact, a metal2 stub to the inner pad, which is
+  the stack's terminal), so every active segment has a poly neighbour on both sides and the dummy
+  carries nothing (netgen drops a device whose terminals are all on one net). The chain between
+  stacks runs on the channels' tracks and a spine a node past the right end (the bands' own
+  wiring).
 - The J mirror: the strings' upper cells (source at vdd, 12/20) stand D 0a 3a 0c D in band 1's
   upper row, Mp3's cell at the centroid of Mp0's two, and the lower cells 0b 3b 0d right under
   them in band 2, each in a well of its own tied to its source (p0a, p3a, p0c: bulk at source as
   in the schematic), 2.4 um from any other well (nwell.2a), with a dummy 12/20 in a vdd well at
   each end. J = 1/2 then holds under a linear gradient across the row.
 - M3/M4: band 1's lower row stands D 3a 2a 4 2b 3b D (nfet_01v8 5/20 dummies at vss): M3's two
-  cells and M3's copy Mn2's two either side of M4 (26/8, one finger as in the schematic: the kit
+  cells and M3's copy Mn2's two either side of M4 (17.8/8, one finger as in the schematic: the kit
   bins on the finger's width), so M3's centroid and M4's coincide; Mnd (M3's copy into the flag)
   follows.
 - Dummies are tied off whole (gate, source and drain on one net) and are not in the schematic
@@ -186,16 +197,39 @@ Matching scheme:
   well's ring to its source net.
 - Ports vdd, vss, en, vz, vbp labelled on their metal3 tracks.
 
-Checked (`signoff run signoff/lahtik_bias_drawn.toml`, this session): SIGNOFF PASS. DRC clean in
-Magic and the kit's KLayout deck, LVS matched in netgen against spice/lahtik_bias.spice (all 490
-native segments as devices; the J-mirror's nets p0a and p0c are symmetric, so the extracted
-netlist keeps layout names for them), extracted with capacitance. Row (bench bias_drawn: the leaf
-alone, en rising at 5 us, I_u into a 12/20 copy at V_SD 0.5 V, mean over 500-600 us, tt): I_u
-16.108 nA extracted against 16.103 nA on the schematic (+0.03 %, row +-2 %), vz 0.49726 V
-against 0.49724 V (row +-5 mV). The planted fault (`tests/faults/bias_mirror_dummy_active.patch`,
-the J mirror's right dummy tied as a fifth cell of Mp0) fails LVS (xmp0c W=24 against 12).
-Extracted wiring: vz carries 368 fF (254 fF of it to vss: the poly between each of the 490
-native gates and its contact, and the strap), vbp 192 fF, g3 126 fF.
+Checked (`signoff run signoff/lahtik_bias_drawn.toml -j 1`, 2026-12-25, 34 s): SIGNOFF PASS. DRC
+clean in Magic and the kit's KLayout deck, LVS matched in netgen against spice/lahtik_bias.spice
+(826 devices: all 790 native segments and the 36 others; 5 ports), extracted with capacitance
+(1,898 fF of wiring). Row (bench bias_drawn: the leaf alone, en rising at 5 us, I_u into a 12/20
+copy at V_SD 0.5 V, mean over 500-600 us, tt): I_u 16.216 nA extracted against 16.210 nA on the
+schematic (+0.04 %, row +-2 %), vz 0.38837 V against 0.38834 V (row +-5 mV); the schematic's
+figures are `signoff sim signoff/lahtik_bias_drawn.toml bias_drawn --corner tt_27c_1v80
+--schematic` (22 s), and the rows are now centred on them (they were the W = 0.42 design's
+16.103 nA and 0.49724 V; the tolerances are unchanged). The planted fault
+(`tests/faults/bias_mirror_dummy_active.patch`, the J mirror's right dummy tied as a fifth cell
+of Mp0) fails LVS (xmp0a and xmp0c W=24 against 12). Extracted wiring: vz carries 542 fF (372 fF
+of it to vss: the poly between each of the 790 native gates and its contact, and the straps),
+vbp 193 fF, g3 119 fF (the W = 0.42 drawing: 368, 192, 126 fF).
+
+With signoff/lahtik.toml as it is (lahtik_bias keyed to this drawing), one run each, 2026-12-25:
+`signoff sim signoff/lahtik.toml bias_startup --corner tt_27c_1v80` (54 s): current_ratio 1.00012
+(row bias_reaches_operating_point 0.99-1.01, met), settle_us_a / _b 452 / 486 us (power-up /
+enable), kick_na 1.259e-5 nA (row bias_startup_disconnects, met); section 9's schematic run of the
+same netlist read 1.0001 and 472 / 464 us (205.5 s), the W = 0.42 drawing 1.00003 and 418 / 409.5 us.
+`signoff sim signoff/lahtik.toml bias_char --corner ss_0c_1v50` (41 s): vz 0.42451 / 0.42491 /
+0.42502 V and I_u 14.922 / 15.371 / 15.593 nA at 1.5 / 1.8 / 1.95 V (15.354 / 15.371 / 15.377 nA at
+fixed V_SD, 0.328 %/V), block current 49.72 / 49.82 / 49.85 nA, M4's V_DS 154.4 / 155.1 / 155.3 mV,
+V_DS - V_DSsat 60.0 / 61.8 / 66.1 mV at 0 / 27 / 70 C, power-down 0.040 nA (the W = 0.42 drawing at
+ss, 1.8 V: vz 0.55150 V, I_u 14.118 nA at V_SD 0.9 V, block 45.81 nA, V_DS 185.9 mV, margin 89.1 /
+94.4 / 104.3 mV, 0.467 %/V). M4's margin falls by about 30 mV with vz (d4 = vz - V_GS(Mc4)); V_DS
+stays over 0.15 V (6 phi_t), as section 9 sized it. The block current at ss is over the bias's
+45 nA budget, as the W = 0.42 design's was at tt (54.40 nA; signoff/pending, bias_budget). Not run
+on this drawing: the other corners, the --schematic twins, bias_loop, bias_mismatch and the
+oscillator's benches.
+
+The figures and the table below, down to the area paragraph, are the record of the W = 0.42
+drawing (its netlist, before section 9 of docs/notes/vccs_cap.md); they were not run again for
+this drawing except where the paragraph above says so.
 
 **Keyed (this session, 2026-12-25):** `layout = "build/layout/lahtik_bias.gds"` stands under
 lahtik_bias in signoff/lahtik.toml, so every bench of the oscillator simulates the extracted leaf.
@@ -276,7 +310,13 @@ lahtik_bias the channels and spines take most of it, and band 1's lower row is a
 (26 um wide, 27.4 um tall) while its other cells are 6.4 um tall: about 3,000 um2 beside M4 is
 empty. Not tried here: the native stacks two to a band (upper and lower row), M4 beside the
 native stacks.
-Picture: `docs/plots/lahtik_bias_layout.png`.
+In the W = 0.84 drawing (22,538 um2) M4 is 9.4 um wide and 19.4 um tall, so about 2,000 um2
+beside it is empty; the native stacks (180 um) overhang band 2's upper row by 6.2 um on each side,
+which leaves about 1,100 um2 empty beside bands 1 and 2. Looked at and not drawn: two stacks a band (about 900 um2 less, but M1
+alone in the middle band would stand about 2 um off M2's centroid, and a third stack split to
+correct it costs the saving in tracks).
+Picture: `docs/plots/lahtik_bias_layout.png` (the W = 0.84 drawing; `/opt/eda/bin/python3
+tools/layout_png.py build/layout/lahtik_bias.gds docs/plots/lahtik_bias_layout.png`, 2026-12-25).
 
 ## lahtik_vccs
 Drawn by the bands (six of them), with two additions to the script: a native stack may have no
@@ -464,8 +504,8 @@ costs area, not wiring.
   one metal1 strap over the ten gate pads, ports on the two end pads, ring tied on metal1) passed
   DRC (Magic and KLayout) and matched `lahtik_bias_nat10` in netgen (a scratch configuration of
   kind analog, an earlier session): 13.2 x 2.8 um, 37.5 um2 for ten segments, a finger pitch of
-  1.19 um. In lahtik_bias the same cell runs to 95 fingers (113 um) with a dummy finger at
-  each end. With diffcov 0 (no inner contacts) the chain is the same but the ends lose their
+  1.19 um. In lahtik_bias the same cell, at W 0.84, runs to 150 fingers (180 um) with a dummy
+  finger at each end (95 fingers, 113 um, in the W = 0.42 drawing). With diffcov 0 (no inner contacts) the chain is the same but the ends lose their
   contacts too.
 - Not drawn yet: none of the leaves; lahtik_osc, the whole, is assembled from them (its section below).
 
