@@ -312,7 +312,7 @@ empty. Not tried here: the native stacks two to a band (upper and lower row), M4
 native stacks.
 In the W = 0.84 drawing (22,538 um2) M4 is 9.4 um wide and 19.4 um tall, so about 2,000 um2
 beside it is empty; the native stacks (180 um) overhang band 2's upper row by 6.2 um on each side,
-which leaves about 1,100 um2 empty beside bands 1 and 2. Looked at and not drawn: two stacks a band (about 900 um2 less, but M1
+which leaves about 1,100 um2 empty beside bands 1 and 2. Estimated and not drawn: two stacks a band (about 900 um2 less, but M1
 alone in the middle band would stand about 2 um off M2's centroid, and a third stack split to
 correct it costs the saving in tracks).
 Picture: `docs/plots/lahtik_bias_layout.png` (the W = 0.84 drawing; `/opt/eda/bin/python3
