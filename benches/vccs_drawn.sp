@@ -1,10 +1,12 @@
 Lahtik vccs_drawn: lahtik_vccs alone, its swing V_h and the level shift vg16 - b on a slow ramp, tt
 * The drawn leaf's own row (signoff simulates its extracted netlist). vz and vbp from ideal
-* sources at the values lahtik_bias settles to at tt, 27 C, 1.8 V (g16_temp: vz 0.4984 V, vbp
-* 0.8372 V), as vh_mismatch; ic held at 0.5 V; vc ramped from 0 to 0.4 V over 8 ms (0.05 mV/us,
-* within 0.3 % of DC: 110.63 mV at DC on the schematic). V_h = vc(Ic = 2 I_u)
+* sources at the values the W = 0.84 lahtik_bias (spice/, attempt 3 of the process spread) settles
+* to at tt, 27 C, 1.8 V (vz 0.38834 V, vbp 0.83491 V: docs/notes/vccs_cap.md section 9, as its
+* vh_mismatch run; the W = 0.42 reference's 0.4984 / 0.8372 V put this VCCS at the wrong operating
+* point, V_h 71 mV); ic held at 0.5 V; vc ramped from 0 to 0.4 V over 8 ms (0.05 mV/us,
+* within 0.3 % of DC: 110.63 mV at DC on the W = 0.42 schematic). V_h = vc(Ic = 2 I_u)
 * - vc(Ic = I_u) with I_u = 15.58 nA is I_u/g16 + M13's n*phi_t*ln 2: it follows every one of the
-* extracted M16's 440 segments and M13's strings. vg16 - b at the bottom of the swing follows Mf
+* extracted M16's 180 segments and M13's strings. vg16 - b at the bottom of the swing follows Mf
 * against Mg and the std/lvt pair.
 * Slow, not at vh_mismatch's 2 mV/us: there M16's gate capacitance, driven by the ramp of s,
 * outruns Mg's 0.65 nA sink and lifts vg16 by about 6 mV (V_h 105.3 mV against 110.6 at DC on the
@@ -12,7 +14,7 @@ Lahtik vccs_drawn: lahtik_vccs alone, its swing V_h and the level shift vg16 - b
 * rate, not the drawing. (A DC sweep gives the same figures in 5 s here, but took 375 s in signoff's
 * run, with gmin stepping at each of its points.)
 * Prints vccs_drawn.vh_mv, vccs_drawn.bottom_v and vccs_drawn.vgb_mv.
-.param vzv=0.4984 vbpv=0.8372
+.param vzv=0.38834 vbpv=0.83491
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 vz vz 0 {vzv}

@@ -1089,7 +1089,7 @@ proc draw_bias {} {
 }
 
 # ===========================================================================================
-# lahtik_vccs: M13 and its replicas Mf, Mg common-centroid, M16's two strings symmetric
+# lahtik_vccs: M13 and its replicas Mf, Mg common-centroid, M16's string folded into stacks
 # (spice/lahtik_vccs.spice)
 # ===========================================================================================
 # Band 1: the copies of vbp (xif, xpt) side by side, the load mirror (xla, xlb) side by side; in
@@ -1103,11 +1103,20 @@ proc draw_bias {} {
 # centre, and every string has native strings of the same size on its sides. The switch, the
 # inverter and the clamps follow in the lower row. vc and ic have a track in the upper channel
 # only, reached by both of M13's strings through one line each.
-# Bands 3-6: M16, two strings of 220 W=0.42 segments, each as four stacks of 55 (+ two dummy end
-# fingers) on one vertical line, in the rows a b | b a | a b | b a (upper | lower of each band):
-# both strings' centroids at the same point, and each sees the same gradient.
+# Bands 3-4: M16, one string of W=0.84 L=0.9 native segments (the count is `m16_segs` at the top
+# of draw_vccs, 160-180 as the frequency is placed), folded into the fewest stacks no wider than
+# band 1's upper row (three of 54-60 for 160-180; counts differ by one at most), each with a dummy
+# finger at either end, all centred on one vertical line: the first two stacks as band 3's upper
+# and lower rows, the third as band 4's lower row (a fourth would be its upper row). The string runs
+# s -> m16n1 -> m16n2 -> b, the stacks turned in turn (left pad s, right pad m16n1 | right pad
+# m16n1, left pad m16n2 | left pad m16n2, right pad b), so each joint's two lines stand at the same
+# end. One string: no second string to match; a linear gradient shifts every segment of it, and
+# g16 is the value at the stacks' centre.
 proc draw_vccs {} {
     global devbox
+    # M16's segments (spice/lahtik_vccs.spice: 18 groups of ten): the one number that places the
+    # frequency; any count from 160 to 180, a multiple of ten or not
+    set m16_segs 180
     load lahtik_vccs -silent
     set up1 {
         {xif pfet_01v8 3 20 vdd fc vbp}
@@ -1123,8 +1132,8 @@ proc draw_vccs {} {
         {xtt nfet_01v8 2 8 vss p td}
         {xtd nfet_01v8 2 8 vss td td}
         {xms nfet_01v8_lvt 4 8 vss b d}
-        {xgs2 nfet_01v8 1 12 vss gsm td}
-        {xgs nfet_01v8 1 12 gsm vg16 td}
+        {xgs2 nfet_01v8 1 10 vss gsm td}
+        {xgs nfet_01v8 1 10 gsm vg16 td}
     }
     # the replicas: {name type w l s d g nf}, eight segments, no dummy end fingers: a W=6 dummy
     # finger is a 25 fF MOS capacitor on its string's end node (ic, s, vg16, gd, b, d), and the
@@ -1153,13 +1162,6 @@ proc draw_vccs {} {
         {xcx nfet_01v8 0.42 0.5 vss vgx enb}
         {xcg nfet_01v8 0.42 0.5 vss vg16 enb}
     }
-    # M16: string a s -> ma1 -> ma2 -> ma3 -> b, string b s -> mb1 -> mb2 -> mb3 -> b
-    set m16 {
-        {{xm16a1 nfet_03v3_nvt 0.42 0.9 s ma1 vg16 57} {xm16b1 nfet_03v3_nvt 0.42 0.9 s mb1 vg16 57}}
-        {{xm16b2 nfet_03v3_nvt 0.42 0.9 mb1 mb2 vg16 57} {xm16a2 nfet_03v3_nvt 0.42 0.9 ma1 ma2 vg16 57}}
-        {{xm16a3 nfet_03v3_nvt 0.42 0.9 ma2 ma3 vg16 57} {xm16b3 nfet_03v3_nvt 0.42 0.9 mb2 mb3 vg16 57}}
-        {{xm16b4 nfet_03v3_nvt 0.42 0.9 mb3 b vg16 57} {xm16a4 nfet_03v3_nvt 0.42 0.9 ma3 b vg16 57}}
-    }
     lassign [lay_row $up1 0] ue un ux
     lassign [lay_row $lo1 0] le ln lx
     set xmax [expr {max($ux, $lx)}]
@@ -1186,16 +1188,37 @@ proc draw_vccs {} {
     set y [expr {$y - 1.2}]
     set xmax [expr {max($xmax, $ux, $lx)}]
     foreach e [concat $up2 $lo2] { if {[lindex $e 7] ne ""} { nat_strap [lindex $e 0] [lindex $e 3] } }
-    foreach pair $m16 {
-        lassign $pair eu el
-        lassign [lay_row [list $eu] 0 $xc] ue un ux
+    # M16: the fewest stacks (K) whose widest (ceil(N/K) segments and two dummy fingers) is no
+    # wider than band 1's upper row; stack k (0..K-1) joins node k to node k+1 (s, m16n1, ..., b),
+    # even stacks with node k on their left pad, odd ones on their right
+    set nmax [expr {int(floor(([lindex [lay_row $up1 0] 2] - 1.34)/1.19)) - 2}]
+    set k [expr {($m16_segs + $nmax - 1)/$nmax}]
+    set nodes [list s]
+    for {set i 1} {$i < $k} {incr i} { lappend nodes m16n$i }
+    lappend nodes b
+    set stacks {}
+    for {set i 0} {$i < $k} {incr i} {
+        # the first (N mod K) stacks take one segment more
+        set ns [expr {$m16_segs/$k + ($i < $m16_segs % $k ? 1 : 0)}]
+        set na [lindex $nodes $i]; set nb [lindex $nodes [expr {$i+1}]]
+        if {$i % 2} { lassign [list $nb $na] na nb }
+        lappend stacks [list xm16s$i nfet_03v3_nvt 0.84 0.9 $na $nb vg16 [expr {$ns + 2}]]
+    }
+    # two stacks a band (upper and lower row), the last band's upper row empty if K is odd
+    if {$k % 2} { set stacks [linsert $stacks end-1 {}] }
+    foreach {eu el} $stacks {
+        set ue {}; set un {}
+        if {$eu ne {}} {
+            lassign [lay_row [list $eu] 0 $xc] ue un ux
+            lappend un vss
+            set xmax [expr {max($xmax, $ux)}]
+        }
         lassign [lay_row [list $el] 0 $xc] le ln lx
-        lappend un vss; lappend ln vss
+        lappend ln vss
         set y [band $y $ue $le $un $ln]
         set y [expr {$y - 1.2}]
-        set xmax [expr {max($xmax, $ux, $lx)}]
-        nat_ends [lindex $eu 0] [lindex $eu 3]
-        nat_ends [lindex $el 0] [lindex $el 3]
+        set xmax [expr {max($xmax, $lx)}]
+        foreach e [list $eu $el] { if {$e ne {}} { nat_ends [lindex $e 0] [lindex $e 3] } }
     }
     finish 0 $xmax {vdd vss en vbp vc vz ic vg16} {vc} {} {b d vgx td s p da gd fc enb gsm}
     unset ::nat_plain
