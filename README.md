@@ -81,7 +81,7 @@ docs/notes/layout.md, pictures in docs/plots):
 | lahtik_cap | 16,838 | C at code 0 / 63: 4.025 / 5.945 pF extracted | SIGNOFF PASS |
 | lahtik_steer | 5,857.9 | I_dis/I_ch 1.4270, I_ch 30.90 nA | SIGNOFF PASS |
 | lahtik_bias | 24,185 | I_u, vz | SIGNOFF PASS |
-| lahtik_vccs | 13,399 | V_h 110.48 mV, vg16 - b 433.56 mV | SIGNOFF PASS |
+| lahtik_vccs | 10,369 | V_h 101.37 mV, vg16 - b 339.10 mV (W = 0.84 netlist) | SIGNOFF PASS |
 | lahtik_cmst | 8,296 | thresholds 30.85 / 15.22 nA | SIGNOFF PASS |
 | lahtik_osc (the whole) | 155,970 (bounding box; the leaves 69,290) | frequency at code 17: 23.38 kHz against 32.768 +-2 % | SIGNOFF OPEN (row pending) |
 

@@ -279,11 +279,15 @@ native stacks.
 Picture: `docs/plots/lahtik_bias_layout.png`.
 
 ## lahtik_vccs
-Drawn by the bands (six of them), with two additions to the script: a native stack may have no
+Drawn by the bands (four of them), with two additions to the script: a native stack may have no
 dummy end fingers (`::nat_plain`, its strap `nat_strap`: s and d are its end pads), and `finish`
-may name internal nets by a label that is not a port (`tag`). **13,399 um2** (99.1 x 135.3 um;
-`signoff run signoff/lahtik_vccs.toml`, figure lahtik_vccs.area_um2, 2026-12-25). Picture:
-`docs/plots/lahtik_vccs_layout.png`.
+may name internal nets by a label that is not a port (`tag`). This drawing is of the W = 0.84
+netlist (spice/lahtik_vccs.spice, attempt 3 of the process spread, docs/notes/vccs_cap.md section
+9): M16 one string of 180 W = 0.84 L = 0.9 segments, Mg's sink two nfet_01v8 1/10 in series.
+**10,369 um2** (96.3 x 107.7 um; `signoff run signoff/lahtik_vccs.toml -j 1`, figure
+lahtik_vccs.area_um2, 2026-12-25), against 13,399 um2 (99.1 x 135.3 um) for the W = 0.42
+drawing's eight stacks of two strings. Picture: `docs/plots/lahtik_vccs_layout.png`
+(tools/layout_png.py from the built GDS).
 
 Why the matching, from the circuit (spice/lahtik_vccs.spice, docs/notes/vccs_cap.md):
 - **Mf against Mg** sets vg16 - b: b = -V_GS,f(I_f) and vg16 = vgx - V_GS,g, so a threshold
@@ -297,12 +301,18 @@ Why the matching, from the circuit (spice/lahtik_vccs.spice, docs/notes/vccs_cap
   array, **f 13 g over g 13 f**, columns aligned: Mf's, Mg's and M13's centroids all sit at the
   array's centre, so a linear gradient in x or y cancels in both differences. A one-finger W=6
   native dummy (every terminal at vss) stands at each end of both rows, so every string has a
-  native string's ring on both sides.
-- **M16** (two strings of 220 W=0.42 segments in parallel) sets g16, thus V_h: each string is four
-  stacks of 55 segments (57 fingers: a dummy finger at each end, tied as in lahtik_bias), the eight
-  stacks on one vertical line in the rows a b | b a | a b | b a (upper | lower row of bands 3-6).
-  Both strings' centroids coincide, so they carry the same current under a gradient and g16 is the
-  value at the array's centre; every active segment has poly on both sides.
+  native string's ring on both sides. (Unchanged from the W = 0.42 drawing.)
+- **M16** (one string of 180 W=0.84 segments) sets g16, thus V_h. Its segment count is one number
+  at the top of `draw_vccs` (`m16_segs`), because the frequency is placed by it after the drawing
+  (160 to 180, a multiple of ten or not). The string is folded into the fewest stacks no wider than
+  band 1's upper row (85.1 um: at most 68 segments a stack), so three for any count from 160 to 180,
+  their counts differing by one at most (60 / 60 / 60 at 180; 55 / 55 / 55 at 165; 58 / 58 / 57 at
+  173), each with a dummy finger at either end (tied as in lahtik_bias), all centred on one
+  vertical line: band 3's upper and lower rows and band 4's lower row. The stacks are turned in
+  turn (s on the left of the first, its joint to the second on the right of both, the second's
+  joint to the third on the left of both), so each joint's lines stand at one end. One string has
+  no partner to match: a linear gradient moves its segments about their mean, and g16 is the value
+  at the stacks' centre; every active segment has poly on both sides.
 - **Load mirror xla/xlb** (4/16): side by side in band 1's upper row; their mismatch enters the
   pair's shift as n*phi_t*dI/I. **The pair xma (std 32/8) and xmb (lvt 8/8)**: different devices
   that cannot be interleaved, so side by side in band 1's lower row with the same orientation
@@ -310,55 +320,68 @@ Why the matching, from the circuit (spice/lahtik_vccs.spice, docs/notes/vccs_cap
   shift reaches both alike. **The copies of vbp xif and xpt** (I_f and the tail, 3/20 each) side by
   side in band 1's upper row; the tail mirror xtt/xtd side by side.
 
-Layout: band 1 holds the PMOS (xif xpt xla xlb xifc xip) over xma xmb xtt xtd xms xgs2 xgs; xma is
-one W=32 finger as in the schematic (the kit bins on the finger's width), 34 um tall, so that row is
-mostly empty beside the short devices. Band 2 is the replica array, with the switch, the inverter and
-the clamps after it in its lower row (the first drawing had them beside xma in band 1: 112.8 um
-wide, 15,712 um2). M13's two strings stand in one column, so their s, vc and ic lines share an x:
-the lower string's lines run on to the upper channel's tracks, and vc and ic have one short track
-each and no spine (ic 29 fF in the first drawing, 5.1 fF now). Bands 3-6 are M16. The benches'
-internal nets are labelled on their first track (b, d, vgx, td, s, p, da, gd, fc, enb, gsm), so the
-extracted netlist keeps those names (xosc.xvccs.b ... in osc_fixture.inc, osc_settle.ctl,
-osc_state.py; xv.b in vh_mismatch and vccs_drawn).
+Layout: band 1 holds the PMOS (xif xpt xla xlb xifc xip) over xma xmb xtt xtd xms xgs2 xgs (Mg's
+sink, 1/10 each); xma is one W=32 finger as in the schematic (the kit bins on the finger's width),
+34 um tall, so that row is mostly empty beside the short devices. Band 2 is the replica array, with
+the switch, the inverter and the clamps after it in its lower row (the first drawing had them beside
+xma in band 1: 112.8 um wide, 15,712 um2). M13's two strings stand in one column, so their s, vc and
+ic lines share an x: the lower string's lines run on to the upper channel's tracks, and vc and ic
+have one short track each and no spine. Bands 3-4 are M16 (the W = 0.42 drawing took four bands
+for its eight stacks: 27.6 um of height less). The benches' internal nets are labelled on their
+first track (b, d, vgx, td, s, p, da, gd, fc, enb, gsm), so the extracted netlist keeps those names
+(xosc.xvccs.b ... in osc_fixture.inc, osc_settle.ctl, osc_state.py; xv.b in vh_mismatch and
+vccs_drawn).
 
-Checked (`signoff run signoff/lahtik_vccs.toml`, 2026-12-25): **SIGNOFF PASS**. DRC clean in Magic
-and the kit's KLayout deck, LVS matched in netgen (the 440 + 48 native segments as series chains;
-the dummies, all terminals on one net, dropped), extracted with capacitance (909 fF of wiring in
-all: vg16 330 fF, 240 fF of it to vss, the poly between each of M16's 440 gates and its contact
-and the straps, as vz in lahtik_bias; b 73, vgx 78, td 56, d 56, s 47, vc 18.7, ic 5.1 fF). Row
-vccs_drawn (benches/vccs_drawn.sp, the leaf alone, vz and vbp ideal, vc on a 0.05 mV/us ramp, tt):
-V_h **110.479 mV** extracted against 110.51 mV on the schematic (row +-1 %), vg16 - b **433.558 mV**
-against 433.53 mV (row +-1 mV). The planted fault (`tests/faults/vccs_replica_string_slip.patch`,
-Mf's second string's drain on gd) fails LVS.
+Checked (`signoff run signoff/lahtik_vccs.toml -j 1`, 2026-12-25, m16_segs 180): **SIGNOFF PASS**.
+DRC clean in Magic and the kit's KLayout deck, LVS matched in netgen (257 devices a side: M16's 180
+and the replicas' 48 native segments as series chains; the dummies, all terminals on one net,
+dropped), extracted with capacitance (668 fF of wiring in all, 909 fF in the W = 0.42 drawing:
+vg16 170 fF (330), the poly between M16's 180 gates and their contact and the straps; b 64 (73),
+vgx 78, td 55, d 56, s 32 (47), gd 37, vc 18.7, ic 5.1 fF). Row vccs_drawn (benches/vccs_drawn.sp,
+the leaf alone, vz and vbp ideal at the W = 0.84 reference's tt values 0.38834 / 0.83491 V, vc on a
+0.05 mV/us ramp, tt): V_h **101.369 mV** extracted against 101.382 mV on the schematic (row +-1 %),
+vg16 - b **339.095 mV** against 339.084 mV (row +-1 mV). The planted fault
+(`tests/faults/vccs_replica_string_slip.patch`, Mf's second string's drain on gd; its hunk moved to
+today's lines) fails LVS. With m16_segs 165 and 173 (scratch draws, `make layout
+LEAVES=lahtik_vccs`, `signoff run signoff/lahtik_vccs.toml --only drc -j 1`, 2026-12-25) the
+leaf is DRC-clean in both decks and keeps its area (the stacks are narrower than band 1); LVS then
+finds the count it was given (221 native segments at 173 against the netlist's 228), as it should
+until spice/ is set to the same count.
 
-In the oscillator (`signoff sim signoff/lahtik.toml trim --corner tt_27c_1v80`, 2026-12-25, the
-leaf's layout key in signoff/lahtik.toml, lahtik_steer and lahtik_buf extracted as before):
-the search ends at **code 10, 0.131 %** from 32.768 kHz (32.811 kHz, period 30.478 us), against
-code 18 and 0.023 % with the schematic; the first drawing gave code 3 (0.041 %). So the drawn leaf
-takes 8 codes of the trim's range (about 4 % of frequency), on top of what the capacitor's drawing
-will take (its C +15 %, above). The benches run unchanged with the extracted leaf (its internal
-nets keep their names).
+Not run with this drawing: the oscillator with the extracted leaf (trim, trim_range). The W = 0.42
+drawing (below) made the loop about 4 % slower than its schematic at code 32 (wiring, dummies and
+the stacks' shared diffusions); this one has 27 % less wiring capacitance and vg16's halved, but
+its effect on the loop is not measured, and the level (M16's count) is to be set against it.
+
+The W = 0.42 drawing, in the oscillator (`signoff sim signoff/lahtik.toml trim --corner
+tt_27c_1v80`, 2026-12-25, the leaf's layout key in signoff/lahtik.toml, lahtik_steer and
+lahtik_buf extracted as before): the search ended at **code 10, 0.131 %** from 32.768 kHz (32.811
+kHz, period 30.478 us), against code 18 and 0.023 % with the schematic; the first drawing gave
+code 3 (0.041 %). So that drawn leaf took 8 codes of the trim's range (about 4 % of frequency), on
+top of what the capacitor's drawing will take (its C +15 %, above).
 The period at code 32, from the first step of the trim search (scratch runs of the same deck,
 tt, 27 C, 1.8 V, with the vccs subcircuit swapped): schematic 32.72 us; first drawing 34.72 us
-(+6.1 %); as now 34.03 us (+4.0 %). Of the first drawing's 6.1 %: the W=6 dummy end fingers of the
-replica strings 2 points (each a 25 fF MOS capacitor on its string's end node, two of them on ic;
-removed: the replicas now have no dummy fingers, their edges are the same for all six strings),
-wiring 1.9 points (ic's then 29 fF among it), and 1.6 points that the extracted leaf without any
-wiring or dummy still shows (33.24 us): the schematic's natives carry ad/as/pd/ps of unshared
-diffusions (0.12 um2 / 1.42 um a side at W = 0.42, 1.74 / 12.58 at W = 6) while the stacks share
-theirs (0.061 / 0.71, 0.87 / 6.29); the schematic with the drawn values (scratch) gives 33.25 us.
-That part is the schematic's to take up (its owner's file; spice/lahtik_vccs.spice is unchanged
-here).
+(+6.1 %); the W = 0.42 drawing 34.03 us (+4.0 %). Of the first drawing's 6.1 %: the W=6 dummy end
+fingers of the replica strings 2 points (each a 25 fF MOS capacitor on its string's end node, two
+of them on ic; removed: the replicas now have no dummy fingers, their edges are the same for all
+six strings), wiring 1.9 points (ic's then 29 fF among it), and 1.6 points that the extracted leaf
+without any wiring or dummy still shows (33.24 us): the schematic's natives carry ad/as/pd/ps of
+unshared diffusions (0.12 um2 / 1.42 um a side at W = 0.42, 1.74 / 12.58 at W = 6) while the stacks
+share theirs (0.061 / 0.71, 0.87 / 6.29); the schematic with the drawn values (scratch) gave 33.25
+us. That part is the schematic's to take up (its owner's file; spice/lahtik_vccs.spice is unchanged
+here; its W = 0.84 segments still carry unshared values, 0.24 um2 / 2.26 um a side).
 
-The leaf alone on a faster ramp (vh_mismatch's 2 mV/us, the same deck as vccs_drawn otherwise)
-shows why the row is taken on a slow one: M16's gate capacitance, driven by the ramp of s,
-outruns Mg's 0.65 nA sink and lifts vg16 by about 6 mV on the schematic (V_h 105.25 mV against
-110.63 mV at DC), and the first drawing's wiring moved that by another 1 mV (104.31 mV).
+The W = 0.42 leaf alone on a faster ramp (vh_mismatch's 2 mV/us, the same deck as vccs_drawn
+otherwise) showed why the row is taken on a slow one: M16's gate capacitance, driven by the ramp of
+s, outran Mg's 0.65 nA sink and lifted vg16 by about 6 mV on the schematic (V_h 105.25 mV against
+110.63 mV at DC), and the first drawing's wiring moved that by another 1 mV (104.31 mV). Not rerun
+with the W = 0.84 leaf.
 
-Area: the five drawn leaves take 62,367 um2 (cap 18,211, bias 24,185, vccs 13,399, steer 5,858,
-buf 714). In this leaf the channels and spines take about half; band 1's lower row beside xma
-(about 2,000 um2) is empty. Not tried: xma drawn turned (the script places devices upright only),
-M16 in fewer, longer stacks (2 x 110 would make the leaf 135 um wide).
+Area: this leaf 10,369 um2 (the leaves' sum and the whole's in the lahtik_osc section below are
+those with the W = 0.42 drawing, 13,399 um2: lahtik_osc not drawn again here). In this leaf the channels and spines take about half;
+band 1's lower row beside xma (about 2,000 um2) is empty. Not tried: xma drawn turned (the script
+places devices upright only), M16's stacks in that empty corner beside xma (they would need lines
+of their own past band 1's short devices: not the bands' scheme).
 
 ## lahtik_cmst
 Drawn by the bands of the other leaves (`draw_cmst` in the script, a block of its own), revision 2
