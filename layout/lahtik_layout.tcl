@@ -1105,9 +1105,9 @@ proc draw_bias {} {
 # only, reached by both of M13's strings through one line each.
 # Bands 3-4: M16, one string of W=0.84 L=0.9 native segments (the count is `m16_segs` at the top
 # of draw_vccs, 160-180 as the frequency is placed), folded into the fewest stacks no wider than
-# band 1's upper row (three of 54-60 for 160-180; counts differ by one at most), each with a dummy
+# band 1's upper row (three of 53-60 for 160-180; counts differ by one at most), each with a dummy
 # finger at either end, all centred on one vertical line: the first two stacks as band 3's upper
-# and lower rows, the third as band 4's lower row (a fourth would be its upper row). The string runs
+# and lower rows, the third as band 4's lower row (four would fill both its rows). The string runs
 # s -> m16n1 -> m16n2 -> b, the stacks turned in turn (left pad s, right pad m16n1 | right pad
 # m16n1, left pad m16n2 | left pad m16n2, right pad b), so each joint's two lines stand at the same
 # end. One string: no second string to match; a linear gradient shifts every segment of it, and
