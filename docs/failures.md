@@ -806,6 +806,21 @@ biaspost.settled_end now takes trapezoidal means (bias_loop, bias_startup's R7 c
 bias_mismatch's I_u), and the two agree to 0.01 %. The schematic's bias_mismatch figures did not
 move (sigma(I_u)/I_u 1.853 %, 40 samples at tt, as recorded).
 
+## 51. The drawn W = 0.84 lahtik_vccs makes the loop 4.1-4.4 % slower at code 0 (trim_range, nominal, 27 C, 1.8 V, tt and ss, scratch configurations) - open
+With M16 one string of 180 W = 0.84 segments drawn in three stacks (the leaf's own rows met: V_h
+101.369 mV extracted against 101.382 mV, vg16 - b 339.095 against 339.084 mV), the loop with the
+extracted leaf against the schematic one, everything else the same (`signoff sim
+build/scratch/vccsw_{drawn,sch}.toml trim_range --corner C --samples 0 --at vdd=1.8 --at temp=27`,
+copies of signoff/lahtik.toml with lahtik_bias's layout key dropped, and lahtik_vccs's too for the
+schematic run; 2026-12-25): tt code 0 / 63 36.547 / 26.516 kHz against 38.117 / 27.251 (-4.12 /
+-2.70 %); ss_0c_1v50 33.124 / 24.166 against 34.643 / 24.963 (-4.38 / -3.19 %). At ss code 0 is
+then under the 34.9 kHz that freq_after_trim needs. Cause: not split here; the W = 0.42 drawing
+showed the same size (design failures 34: wiring, and the stacks' shared diffusions against the
+schematic's unshared ad/as/pd/ps), and this drawing has less wiring (668 fF against 909, vg16 170
+fF against 330). Fix (open): the level is set by M16's count after the drawing, as planned in the
+vccs_cap note (section 9): one group of ten moves f about 3.5 %, so about 15 segments fewer
+(`m16_segs` at the top of draw_vccs and spice/lahtik_vccs.spice together; 165 draws DRC-clean).
+
 # lahtik_cmst tracking decision, first attempt (docs/notes/cmst_buf.md)
 
 ## D1. Tracking decision: cmst_delay found no threshold, the bias had not started (cmst_delay, tt, first run on the real lahtik_bias)

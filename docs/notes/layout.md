@@ -348,10 +348,15 @@ leaf is DRC-clean in both decks and keeps its area (the stacks are narrower than
 finds the count it was given (221 native segments at 173 against the netlist's 228), as it should
 until spice/ is set to the same count.
 
-Not run with this drawing: the oscillator with the extracted leaf (trim, trim_range). The W = 0.42
-drawing (below) made the loop about 4 % slower than its schematic at code 32 (wiring, dummies and
-the stacks' shared diffusions); this one has 27 % less wiring capacitance and vg16's halved, but
-its effect on the loop is not measured, and the level (M16's count) is to be set against it.
+In the loop (trim_range, nominal, 27 C, 1.8 V, `signoff sim build/scratch/vccsw_{drawn,sch}.toml
+trim_range --corner C --samples 0 --at vdd=1.8 --at temp=27`, copies of signoff/lahtik.toml without
+lahtik_bias's layout key (the W = 0.84 reference as schematic), the second without this leaf's too;
+2026-12-25): the drawn leaf makes the loop slower, code 0 / 63 at tt 36.547 / 26.516 kHz against
+38.117 / 27.251 (-4.12 / -2.70 %), at ss_0c_1v50 33.124 / 24.166 against 34.643 / 24.963 (-4.38 /
+-3.19 %): about what the W = 0.42 drawing took (below), though this one has 27 % less wiring
+capacitance and half of vg16's. ss's code 0 then falls under 34.9 kHz: the level (m16_segs, about
+15 segments fewer) is to be set against the drawn leaf (design failures 51). Not run with this
+drawing: trim, trim_range with mismatch, the other oscillator benches.
 
 The W = 0.42 drawing, in the oscillator (`signoff sim signoff/lahtik.toml trim --corner
 tt_27c_1v80`, 2026-12-25, the leaf's layout key in signoff/lahtik.toml, lahtik_steer and
