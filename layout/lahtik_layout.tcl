@@ -1120,7 +1120,7 @@ proc draw_vccs {} {
     global devbox
     # M16's segments (spice/lahtik_vccs.spice: 18 groups of ten): the one number that places the
     # frequency; any count from 160 to 180, a multiple of ten or not
-    set m16_segs 180
+    set m16_segs 170
     load lahtik_vccs -silent
     set up1 {
         {xif pfet_01v8 3 20 vdd fc vbp}

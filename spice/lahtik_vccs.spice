@@ -70,13 +70,15 @@ xin enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 * M13: native follower (W/L = 12/7.2 = 1.7, two strings of eight W=6 L=0.9 segments): weak inversion at Ic = 16-32 nA, so its
 * V_GS term in V_h is n*phi_t*ln 2 (about 24 mV); the level term cancels against Mf
 xm13 ic vc s vss lahtik_vccs_nat4
-* M16: one string of 18 groups of ten W=0.84 L=0.9 segments (W/L = 0.84/162 = 0.42/81), gate vg16,
-* from s to b: g16 about 235 nS at tt (27 C, 1.8 V), so I1/g16 is about 0.069 V and V_h about 0.105 V
-* with M13's term (f_split), V_DS 0.06-0.13 V against a pinch-off near 0.3 V. Shorter than the W = 0.42
-* strings' 0.42/99: the reference's lower inversion lowers M16's overdrive with it, and the length
-* sets V_h and so the untrimmed frequency, centred between ss's code 0 and ff's code 63 (trim_range).
-* 180 segments, 136 um^2 of gate: sigma of V_th about 0.9 mV (the kit's width factor 1.76 at W = 0.84
-* against 2.18 at 0.42); g16 moves about 0.5 % a mV of its gate (vh_mismatch)
+* M16: one string of 170 W=0.84 L=0.9 segments (17 groups of ten; W/L = 0.84/153), gate vg16, from
+* s to b: g16 about 250 nS at tt (27 C, 1.8 V), V_DS 0.06-0.13 V against a pinch-off near 0.3 V. The
+* length sets V_h and so the untrimmed frequency between ss's code 0 and ff's code 63 (trim_range,
+* 27 C, 1.8 V, nominal, every leaf drawn): 180 segments put ss's code 0 at 33.1 kHz (design
+* failures 51); 163 put it at 34.47 kHz but ff's code 63 at 30.76 kHz, which the ff mismatch (sigma
+* about 3 %) takes over 32.768 kHz. 170 keeps ff's code 63 about 2 % inside with its three sigma
+* and leaves ss's code 0 short of its three sigma (listed in signoff/pending). 143 um^2 of gate:
+* sigma of V_th about 0.9 mV (the kit's width factor 1.76 at W = 0.84 against 2.18 at 0.42); g16
+* moves about 0.5 % a mV of its gate (vh_mismatch)
 xm16a1 s vg16 m16a1 vss lahtik_vccs_nat10
 xm16a2 m16a1 vg16 m16a2 vss lahtik_vccs_nat10
 xm16a3 m16a2 vg16 m16a3 vss lahtik_vccs_nat10
@@ -93,8 +95,7 @@ xm16a13 m16a12 vg16 m16a13 vss lahtik_vccs_nat10
 xm16a14 m16a13 vg16 m16a14 vss lahtik_vccs_nat10
 xm16a15 m16a14 vg16 m16a15 vss lahtik_vccs_nat10
 xm16a16 m16a15 vg16 m16a16 vss lahtik_vccs_nat10
-xm16a17 m16a16 vg16 m16a17 vss lahtik_vccs_nat10
-xm16a18 m16a17 vg16 b vss lahtik_vccs_nat10
+xm16a17 m16a16 vg16 b vss lahtik_vccs_nat10
 * --- level of the swing: flipped follower at b
 * If: I_u/4 (3/20 copy of vbp), lvt cascode with its gate at vbp (no bias branch; V_SD of the copy
 * about 0.5 V), so I_f and with it b do not follow vdd. I_f = I2/4 sets the bottom of the swing at
