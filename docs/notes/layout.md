@@ -153,30 +153,41 @@ Picture: `docs/plots/lahtik_steer_layout.png`.
 ## lahtik_bias
 Drawn by the bands of lahtik_cap and lahtik_steer, with two additions to the script: a device may
 be a native series stack (one generator cell of NF fingers, `::dev_nf`), and a pfet may stand in a
-well of its own tied to its source (`::own_well`, `::ring_net`). Seven bands, 184.2 x 131.3 um,
-**24,185 um2** (`signoff run signoff/lahtik_bias_drawn.toml`, figure lahtik_bias.area_um2).
+well of its own tied to its source (`::own_well`, `::ring_net`). Seven bands, 196.5 x 114.7 um,
+**22,538 um2** (`signoff run signoff/lahtik_bias_drawn.toml -j 1`, figure lahtik_bias.area_um2,
+2026-12-25), for the netlist of the W = 0.84 natives (spice/lahtik_bias.spice: M1 140, M2 590 and
+Mc4 60 segments of W = 0.84 L = 0.9, M4 17.8/8; docs/notes/vccs_cap.md, section 9). The drawing of
+the W = 0.42 netlist (M1 90, M2 370, Mc4 30 segments, M4 26/8) was 184.2 x 131.3 um, 24,185 um2.
+What moved: the five native stacks are 142-150 fingers (170-180 um) instead of 92-95 (111-114 um),
+wider than band 2's upper row (167.5 um), so the leaf is 12.3 um wider; M4 is 8.2 um shorter, and
+so is band 1; and each native band (no upper row) now has its first track 0.4 um under the row
+above it and its stack 0.5 um under its last track (0.9 + 1.2 um and 0.9 um before: only rings
+and diffusions stand over those tracks, nothing on metal2 or metal3), 1.7 um less a band, 5.5 um
+in all. Mc4's stack (62 fingers, 75 um) stays in band 2's lower row.
 
 Matching scheme:
-- The native self-cascode: one band a stack, five stacks centred on one vertical line, M1 (90
-  segments, x to s) in the middle and M2 (370 segments, y to x) as four stacks of 92, 93, 93 and
-  92 segments, two above M1 and two below in that order, so the centroids of M1 and M2 coincide
-  in both directions and each sees the same gradient. Mc4 (M4's cascode, 30 segments) is a sixth
-  stack, in the lower row of band 2. A stack is the generator's nfet_03v3_nvt W=0.42 L=0.9 with
-  NF = N + 2 fingers on one diffusion, gate contacts on top, as the scratch cell of ten segments
-  below: its inner diffusion pads are left open, so Magic extracts N + 2 devices in series; the
-  active gates are joined by a metal1 strap over their contacts; the two end fingers are dummies,
-  each with its gate, its outer pad and the pad inside it on one node (metal1 from the end pad
-  over the end gate's contact, a metal2 stub to the inner pad, which is the stack's terminal), so
-  every active segment has a poly neighbour on both sides and the dummy carries nothing (netgen
-  drops a device whose terminals are all on one net). The chain between stacks runs on the
-  channels' tracks and a spine a node past the right end (the bands' own wiring).
+- The native self-cascode: one band a stack, five stacks centred on one vertical line, M1 (140
+  segments, x to s) in the middle and M2 (590 segments, y to x) as four stacks of 147, 148, 148
+  and 147 segments, two above M1 and two below in that order, so the centroids of M1 and M2
+  coincide in both directions and each sees the same gradient. Mc4 (M4's cascode, 60 segments)
+  is a sixth stack, in the lower row of band 2. A stack is the generator's nfet_03v3_nvt W=0.84
+  L=0.9 with NF = N + 2 fingers on one diffusion, gate contacts on top (the segment of
+  `lahtik_bias_nat10`, ten of which make a group in the netlist: the groups are not drawn as
+  such, the chain is the same): its inner diffusion pads are left open, so Magic extracts N + 2
+  devices in series; the active gates are joined by a metal1 strap over their contacts; the two
+  end fingers are dummies, each with its gate, its outer pad and the pad inside it on one node
+  (metal1 from the end pad over the end gate's contact, a metal2 stub to the inner pad, which is
+  the stack's terminal), so every active segment has a poly neighbour on both sides and the dummy
+  carries nothing (netgen drops a device whose terminals are all on one net). The chain between
+  stacks runs on the channels' tracks and a spine a node past the right end (the bands' own
+  wiring).
 - The J mirror: the strings' upper cells (source at vdd, 12/20) stand D 0a 3a 0c D in band 1's
   upper row, Mp3's cell at the centroid of Mp0's two, and the lower cells 0b 3b 0d right under
   them in band 2, each in a well of its own tied to its source (p0a, p3a, p0c: bulk at source as
   in the schematic), 2.4 um from any other well (nwell.2a), with a dummy 12/20 in a vdd well at
   each end. J = 1/2 then holds under a linear gradient across the row.
 - M3/M4: band 1's lower row stands D 3a 2a 4 2b 3b D (nfet_01v8 5/20 dummies at vss): M3's two
-  cells and M3's copy Mn2's two either side of M4 (26/8, one finger as in the schematic: the kit
+  cells and M3's copy Mn2's two either side of M4 (17.8/8, one finger as in the schematic: the kit
   bins on the finger's width), so M3's centroid and M4's coincide; Mnd (M3's copy into the flag)
   follows.
 - Dummies are tied off whole (gate, source and drain on one net) and are not in the schematic
@@ -186,16 +197,39 @@ Matching scheme:
   well's ring to its source net.
 - Ports vdd, vss, en, vz, vbp labelled on their metal3 tracks.
 
-Checked (`signoff run signoff/lahtik_bias_drawn.toml`, this session): SIGNOFF PASS. DRC clean in
-Magic and the kit's KLayout deck, LVS matched in netgen against spice/lahtik_bias.spice (all 490
-native segments as devices; the J-mirror's nets p0a and p0c are symmetric, so the extracted
-netlist keeps layout names for them), extracted with capacitance. Row (bench bias_drawn: the leaf
-alone, en rising at 5 us, I_u into a 12/20 copy at V_SD 0.5 V, mean over 500-600 us, tt): I_u
-16.108 nA extracted against 16.103 nA on the schematic (+0.03 %, row +-2 %), vz 0.49726 V
-against 0.49724 V (row +-5 mV). The planted fault (`tests/faults/bias_mirror_dummy_active.patch`,
-the J mirror's right dummy tied as a fifth cell of Mp0) fails LVS (xmp0c W=24 against 12).
-Extracted wiring: vz carries 368 fF (254 fF of it to vss: the poly between each of the 490
-native gates and its contact, and the strap), vbp 192 fF, g3 126 fF.
+Checked (`signoff run signoff/lahtik_bias_drawn.toml -j 1`, 2026-12-25, 34 s): SIGNOFF PASS. DRC
+clean in Magic and the kit's KLayout deck, LVS matched in netgen against spice/lahtik_bias.spice
+(826 devices: all 790 native segments and the 36 others; 5 ports), extracted with capacitance
+(1,898 fF of wiring). Row (bench bias_drawn: the leaf alone, en rising at 5 us, I_u into a 12/20
+copy at V_SD 0.5 V, mean over 500-600 us, tt): I_u 16.216 nA extracted against 16.210 nA on the
+schematic (+0.04 %, row +-2 %), vz 0.38837 V against 0.38834 V (row +-5 mV); the schematic's
+figures are `signoff sim signoff/lahtik_bias_drawn.toml bias_drawn --corner tt_27c_1v80
+--schematic` (22 s), and the rows are now centred on them (they were the W = 0.42 design's
+16.103 nA and 0.49724 V; the tolerances are unchanged). The planted fault
+(`tests/faults/bias_mirror_dummy_active.patch`, the J mirror's right dummy tied as a fifth cell
+of Mp0) fails LVS (xmp0a and xmp0c W=24 against 12). Extracted wiring: vz carries 542 fF (372 fF
+of it to vss: the poly between each of the 790 native gates and its contact, and the straps),
+vbp 193 fF, g3 119 fF (the W = 0.42 drawing: 368, 192, 126 fF).
+
+With signoff/lahtik.toml as it is (lahtik_bias keyed to this drawing), one run each, 2026-12-25:
+`signoff sim signoff/lahtik.toml bias_startup --corner tt_27c_1v80` (54 s): current_ratio 1.00012
+(row bias_reaches_operating_point 0.99-1.01, met), settle_us_a / _b 452 / 486 us (power-up /
+enable), kick_na 1.259e-5 nA (row bias_startup_disconnects, met); section 9's schematic run of the
+same netlist read 1.0001 and 472 / 464 us (205.5 s), the W = 0.42 drawing 1.00003 and 418 / 409.5 us.
+`signoff sim signoff/lahtik.toml bias_char --corner ss_0c_1v50` (41 s): vz 0.42451 / 0.42491 /
+0.42502 V and I_u 14.922 / 15.371 / 15.593 nA at 1.5 / 1.8 / 1.95 V (15.354 / 15.371 / 15.377 nA at
+fixed V_SD, 0.328 %/V), block current 49.72 / 49.82 / 49.85 nA, M4's V_DS 154.4 / 155.1 / 155.3 mV,
+V_DS - V_DSsat 60.0 / 61.8 / 66.1 mV at 0 / 27 / 70 C, power-down 0.040 nA (the W = 0.42 drawing at
+ss, 1.8 V: vz 0.55150 V, I_u 14.118 nA at V_SD 0.9 V, block 45.81 nA, V_DS 185.9 mV, margin 89.1 /
+94.4 / 104.3 mV, 0.467 %/V). M4's margin falls by about 30 mV with vz (d4 = vz - V_GS(Mc4)); V_DS
+stays over 0.15 V (6 phi_t), as section 9 sized it. The block current at ss is over the bias's
+45 nA budget, as the W = 0.42 design's was at tt (54.40 nA; signoff/pending, bias_budget). Not run
+on this drawing: the other corners, the --schematic twins, bias_loop, bias_mismatch and the
+oscillator's benches.
+
+The figures and the table below, down to the area paragraph, are the record of the W = 0.42
+drawing (its netlist, before section 9 of docs/notes/vccs_cap.md); they were not run again for
+this drawing except where the paragraph above says so.
 
 **Keyed (this session, 2026-12-25):** `layout = "build/layout/lahtik_bias.gds"` stands under
 lahtik_bias in signoff/lahtik.toml, so every bench of the oscillator simulates the extracted leaf.
@@ -276,14 +310,24 @@ lahtik_bias the channels and spines take most of it, and band 1's lower row is a
 (26 um wide, 27.4 um tall) while its other cells are 6.4 um tall: about 3,000 um2 beside M4 is
 empty. Not tried here: the native stacks two to a band (upper and lower row), M4 beside the
 native stacks.
-Picture: `docs/plots/lahtik_bias_layout.png`.
+In the W = 0.84 drawing (22,538 um2) M4 is 9.4 um wide and 19.4 um tall, so about 2,000 um2
+beside it is empty; the native stacks (180 um) overhang band 2's upper row by 6.2 um on each side,
+which leaves about 1,100 um2 empty beside bands 1 and 2. Estimated and not drawn: two stacks a band (about 900 um2 less, but M1
+alone in the middle band would stand about 2 um off M2's centroid, and a third stack split to
+correct it costs the saving in tracks).
+Picture: `docs/plots/lahtik_bias_layout.png` (the W = 0.84 drawing; `/opt/eda/bin/python3
+tools/layout_png.py build/layout/lahtik_bias.gds docs/plots/lahtik_bias_layout.png`, 2026-12-25).
 
 ## lahtik_vccs
-Drawn by the bands (six of them), with two additions to the script: a native stack may have no
+Drawn by the bands (four of them), with two additions to the script: a native stack may have no
 dummy end fingers (`::nat_plain`, its strap `nat_strap`: s and d are its end pads), and `finish`
-may name internal nets by a label that is not a port (`tag`). **13,399 um2** (99.1 x 135.3 um;
-`signoff run signoff/lahtik_vccs.toml`, figure lahtik_vccs.area_um2, 2026-12-25). Picture:
-`docs/plots/lahtik_vccs_layout.png`.
+may name internal nets by a label that is not a port (`tag`). This drawing is of the W = 0.84
+netlist (spice/lahtik_vccs.spice, attempt 3 of the process spread, docs/notes/vccs_cap.md section
+9): M16 one string of 180 W = 0.84 L = 0.9 segments, Mg's sink two nfet_01v8 1/10 in series.
+**10,369 um2** (96.3 x 107.7 um; `signoff run signoff/lahtik_vccs.toml -j 1`, figure
+lahtik_vccs.area_um2, 2026-12-25), against 13,399 um2 (99.1 x 135.3 um) for the W = 0.42
+drawing's eight stacks of two strings. Picture: `docs/plots/lahtik_vccs_layout.png`
+(tools/layout_png.py from the built GDS).
 
 Why the matching, from the circuit (spice/lahtik_vccs.spice, docs/notes/vccs_cap.md):
 - **Mf against Mg** sets vg16 - b: b = -V_GS,f(I_f) and vg16 = vgx - V_GS,g, so a threshold
@@ -297,12 +341,18 @@ Why the matching, from the circuit (spice/lahtik_vccs.spice, docs/notes/vccs_cap
   array, **f 13 g over g 13 f**, columns aligned: Mf's, Mg's and M13's centroids all sit at the
   array's centre, so a linear gradient in x or y cancels in both differences. A one-finger W=6
   native dummy (every terminal at vss) stands at each end of both rows, so every string has a
-  native string's ring on both sides.
-- **M16** (two strings of 220 W=0.42 segments in parallel) sets g16, thus V_h: each string is four
-  stacks of 55 segments (57 fingers: a dummy finger at each end, tied as in lahtik_bias), the eight
-  stacks on one vertical line in the rows a b | b a | a b | b a (upper | lower row of bands 3-6).
-  Both strings' centroids coincide, so they carry the same current under a gradient and g16 is the
-  value at the array's centre; every active segment has poly on both sides.
+  native string's ring on both sides. (Unchanged from the W = 0.42 drawing.)
+- **M16** (one string of 180 W=0.84 segments) sets g16, thus V_h. Its segment count is one number
+  at the top of `draw_vccs` (`m16_segs`), because the frequency is placed by it after the drawing
+  (160 to 180, a multiple of ten or not). The string is folded into the fewest stacks no wider than
+  band 1's upper row (85.1 um: at most 68 segments a stack), so three for any count from 160 to 180,
+  their counts differing by one at most (60 / 60 / 60 at 180; 55 / 55 / 55 at 165; 58 / 58 / 57 at
+  173), each with a dummy finger at either end (tied as in lahtik_bias), all centred on one
+  vertical line: band 3's upper and lower rows and band 4's lower row. The stacks are turned in
+  turn (s on the left of the first, its joint to the second on the right of both, the second's
+  joint to the third on the left of both), so each joint's lines stand at one end. One string has
+  no partner to match: a linear gradient moves its segments about their mean, and g16 is the value
+  at the stacks' centre; every active segment has poly on both sides.
 - **Load mirror xla/xlb** (4/16): side by side in band 1's upper row; their mismatch enters the
   pair's shift as n*phi_t*dI/I. **The pair xma (std 32/8) and xmb (lvt 8/8)**: different devices
   that cannot be interleaved, so side by side in band 1's lower row with the same orientation
@@ -310,55 +360,73 @@ Why the matching, from the circuit (spice/lahtik_vccs.spice, docs/notes/vccs_cap
   shift reaches both alike. **The copies of vbp xif and xpt** (I_f and the tail, 3/20 each) side by
   side in band 1's upper row; the tail mirror xtt/xtd side by side.
 
-Layout: band 1 holds the PMOS (xif xpt xla xlb xifc xip) over xma xmb xtt xtd xms xgs2 xgs; xma is
-one W=32 finger as in the schematic (the kit bins on the finger's width), 34 um tall, so that row is
-mostly empty beside the short devices. Band 2 is the replica array, with the switch, the inverter and
-the clamps after it in its lower row (the first drawing had them beside xma in band 1: 112.8 um
-wide, 15,712 um2). M13's two strings stand in one column, so their s, vc and ic lines share an x:
-the lower string's lines run on to the upper channel's tracks, and vc and ic have one short track
-each and no spine (ic 29 fF in the first drawing, 5.1 fF now). Bands 3-6 are M16. The benches'
-internal nets are labelled on their first track (b, d, vgx, td, s, p, da, gd, fc, enb, gsm), so the
-extracted netlist keeps those names (xosc.xvccs.b ... in osc_fixture.inc, osc_settle.ctl,
-osc_state.py; xv.b in vh_mismatch and vccs_drawn).
+Layout: band 1 holds the PMOS (xif xpt xla xlb xifc xip) over xma xmb xtt xtd xms xgs2 xgs (Mg's
+sink, 1/10 each); xma is one W=32 finger as in the schematic (the kit bins on the finger's width),
+34 um tall, so that row is mostly empty beside the short devices. Band 2 is the replica array, with
+the switch, the inverter and the clamps after it in its lower row (the first drawing had them beside
+xma in band 1: 112.8 um wide, 15,712 um2). M13's two strings stand in one column, so their s, vc and
+ic lines share an x: the lower string's lines run on to the upper channel's tracks, and vc and ic
+have one short track each and no spine. Bands 3-4 are M16 (the W = 0.42 drawing took four bands
+for its eight stacks: 27.6 um of height less). The benches' internal nets are labelled on their
+first track (b, d, vgx, td, s, p, da, gd, fc, enb, gsm), so the extracted netlist keeps those names
+(xosc.xvccs.b ... in osc_fixture.inc, osc_settle.ctl, osc_state.py; xv.b in vh_mismatch and
+vccs_drawn).
 
-Checked (`signoff run signoff/lahtik_vccs.toml`, 2026-12-25): **SIGNOFF PASS**. DRC clean in Magic
-and the kit's KLayout deck, LVS matched in netgen (the 440 + 48 native segments as series chains;
-the dummies, all terminals on one net, dropped), extracted with capacitance (909 fF of wiring in
-all: vg16 330 fF, 240 fF of it to vss, the poly between each of M16's 440 gates and its contact
-and the straps, as vz in lahtik_bias; b 73, vgx 78, td 56, d 56, s 47, vc 18.7, ic 5.1 fF). Row
-vccs_drawn (benches/vccs_drawn.sp, the leaf alone, vz and vbp ideal, vc on a 0.05 mV/us ramp, tt):
-V_h **110.479 mV** extracted against 110.51 mV on the schematic (row +-1 %), vg16 - b **433.558 mV**
-against 433.53 mV (row +-1 mV). The planted fault (`tests/faults/vccs_replica_string_slip.patch`,
-Mf's second string's drain on gd) fails LVS.
+Checked (`signoff run signoff/lahtik_vccs.toml -j 1`, 2026-12-25, m16_segs 180): **SIGNOFF PASS**.
+DRC clean in Magic and the kit's KLayout deck, LVS matched in netgen (257 devices a side: M16's 180
+and the replicas' 48 native segments as series chains; the dummies, all terminals on one net,
+dropped), extracted with capacitance (668 fF of wiring in all, 909 fF in the W = 0.42 drawing:
+vg16 170 fF (330), the poly between M16's 180 gates and their contact and the straps; b 64 (73),
+vgx 78, td 55, d 56, s 32 (47), gd 37, vc 18.7, ic 5.1 fF). Row vccs_drawn (benches/vccs_drawn.sp,
+the leaf alone, vz and vbp ideal at the W = 0.84 reference's tt values 0.38834 / 0.83491 V, vc on a
+0.05 mV/us ramp, tt): V_h **101.369 mV** extracted against 101.382 mV on the schematic (row +-1 %),
+vg16 - b **339.095 mV** against 339.084 mV (row +-1 mV). The planted fault
+(`tests/faults/vccs_replica_string_slip.patch`, Mf's second string's drain on gd; its hunk moved to
+today's lines) fails LVS. With m16_segs 165 and 173 (scratch draws, `make layout
+LEAVES=lahtik_vccs`, `signoff run signoff/lahtik_vccs.toml --only drc -j 1`, 2026-12-25) the
+leaf is DRC-clean in both decks and keeps its area (the stacks are narrower than band 1); LVS then
+finds the count it was given (221 native segments at 173 against the netlist's 228), as it should
+until spice/ is set to the same count.
 
-In the oscillator (`signoff sim signoff/lahtik.toml trim --corner tt_27c_1v80`, 2026-12-25, the
-leaf's layout key in signoff/lahtik.toml, lahtik_steer and lahtik_buf extracted as before):
-the search ends at **code 10, 0.131 %** from 32.768 kHz (32.811 kHz, period 30.478 us), against
-code 18 and 0.023 % with the schematic; the first drawing gave code 3 (0.041 %). So the drawn leaf
-takes 8 codes of the trim's range (about 4 % of frequency), on top of what the capacitor's drawing
-will take (its C +15 %, above). The benches run unchanged with the extracted leaf (its internal
-nets keep their names).
+In the loop (trim_range, nominal, 27 C, 1.8 V, `signoff sim build/scratch/vccsw_{drawn,sch}.toml
+trim_range --corner C --samples 0 --at vdd=1.8 --at temp=27`, copies of signoff/lahtik.toml without
+lahtik_bias's layout key (the W = 0.84 reference as schematic), the second without this leaf's too;
+2026-12-25): the drawn leaf makes the loop slower, code 0 / 63 at tt 36.547 / 26.516 kHz against
+38.117 / 27.251 (-4.12 / -2.70 %), at ss_0c_1v50 33.124 / 24.166 against 34.643 / 24.963 (-4.38 /
+-3.19 %): about what the W = 0.42 drawing took (below), though this one has 27 % less wiring
+capacitance and half of vg16's. ss's code 0 then falls under 34.9 kHz: the level (m16_segs, about
+15 segments fewer) is to be set against the drawn leaf (design failures 51). Not run with this
+drawing: trim, trim_range with mismatch, the other oscillator benches.
+
+The W = 0.42 drawing, in the oscillator (`signoff sim signoff/lahtik.toml trim --corner
+tt_27c_1v80`, 2026-12-25, the leaf's layout key in signoff/lahtik.toml, lahtik_steer and
+lahtik_buf extracted as before): the search ended at **code 10, 0.131 %** from 32.768 kHz (32.811
+kHz, period 30.478 us), against code 18 and 0.023 % with the schematic; the first drawing gave
+code 3 (0.041 %). So that drawn leaf took 8 codes of the trim's range (about 4 % of frequency), on
+top of what the capacitor's drawing will take (its C +15 %, above).
 The period at code 32, from the first step of the trim search (scratch runs of the same deck,
 tt, 27 C, 1.8 V, with the vccs subcircuit swapped): schematic 32.72 us; first drawing 34.72 us
-(+6.1 %); as now 34.03 us (+4.0 %). Of the first drawing's 6.1 %: the W=6 dummy end fingers of the
-replica strings 2 points (each a 25 fF MOS capacitor on its string's end node, two of them on ic;
-removed: the replicas now have no dummy fingers, their edges are the same for all six strings),
-wiring 1.9 points (ic's then 29 fF among it), and 1.6 points that the extracted leaf without any
-wiring or dummy still shows (33.24 us): the schematic's natives carry ad/as/pd/ps of unshared
-diffusions (0.12 um2 / 1.42 um a side at W = 0.42, 1.74 / 12.58 at W = 6) while the stacks share
-theirs (0.061 / 0.71, 0.87 / 6.29); the schematic with the drawn values (scratch) gives 33.25 us.
-That part is the schematic's to take up (its owner's file; spice/lahtik_vccs.spice is unchanged
-here).
+(+6.1 %); the W = 0.42 drawing 34.03 us (+4.0 %). Of the first drawing's 6.1 %: the W=6 dummy end
+fingers of the replica strings 2 points (each a 25 fF MOS capacitor on its string's end node, two
+of them on ic; removed: the replicas now have no dummy fingers, their edges are the same for all
+six strings), wiring 1.9 points (ic's then 29 fF among it), and 1.6 points that the extracted leaf
+without any wiring or dummy still shows (33.24 us): the schematic's natives carry ad/as/pd/ps of
+unshared diffusions (0.12 um2 / 1.42 um a side at W = 0.42, 1.74 / 12.58 at W = 6) while the stacks
+share theirs (0.061 / 0.71, 0.87 / 6.29); the schematic with the drawn values (scratch) gave 33.25
+us. That part is the schematic's to take up (its owner's file; spice/lahtik_vccs.spice is unchanged
+here; its W = 0.84 segments still carry unshared values, 0.24 um2 / 2.26 um a side).
 
-The leaf alone on a faster ramp (vh_mismatch's 2 mV/us, the same deck as vccs_drawn otherwise)
-shows why the row is taken on a slow one: M16's gate capacitance, driven by the ramp of s,
-outruns Mg's 0.65 nA sink and lifts vg16 by about 6 mV on the schematic (V_h 105.25 mV against
-110.63 mV at DC), and the first drawing's wiring moved that by another 1 mV (104.31 mV).
+The W = 0.42 leaf alone on a faster ramp (vh_mismatch's 2 mV/us, the same deck as vccs_drawn
+otherwise) showed why the row is taken on a slow one: M16's gate capacitance, driven by the ramp of
+s, outran Mg's 0.65 nA sink and lifted vg16 by about 6 mV on the schematic (V_h 105.25 mV against
+110.63 mV at DC), and the first drawing's wiring moved that by another 1 mV (104.31 mV). Not rerun
+with the W = 0.84 leaf.
 
-Area: the five drawn leaves take 62,367 um2 (cap 18,211, bias 24,185, vccs 13,399, steer 5,858,
-buf 714). In this leaf the channels and spines take about half; band 1's lower row beside xma
-(about 2,000 um2) is empty. Not tried: xma drawn turned (the script places devices upright only),
-M16 in fewer, longer stacks (2 x 110 would make the leaf 135 um wide).
+Area: this leaf 10,369 um2 (the leaves' sum and the whole's in the lahtik_osc section below are
+those with the W = 0.42 drawing, 13,399 um2: lahtik_osc not drawn again here). In this leaf the channels and spines take about half;
+band 1's lower row beside xma (about 2,000 um2) is empty. Not tried: xma drawn turned (the script
+places devices upright only), M16's stacks in that empty corner beside xma (they would need lines
+of their own past band 1's short devices: not the bands' scheme).
 
 ## lahtik_cmst
 Drawn by the bands of the other leaves (`draw_cmst` in the script, a block of its own), revision 2
@@ -464,8 +532,8 @@ costs area, not wiring.
   one metal1 strap over the ten gate pads, ports on the two end pads, ring tied on metal1) passed
   DRC (Magic and KLayout) and matched `lahtik_bias_nat10` in netgen (a scratch configuration of
   kind analog, an earlier session): 13.2 x 2.8 um, 37.5 um2 for ten segments, a finger pitch of
-  1.19 um. In lahtik_bias the same cell runs to 95 fingers (113 um) with a dummy finger at
-  each end. With diffcov 0 (no inner contacts) the chain is the same but the ends lose their
+  1.19 um. In lahtik_bias the same cell, at W 0.84, runs to 150 fingers (180 um) with a dummy
+  finger at each end (95 fingers, 113 um, in the W = 0.42 drawing). With diffcov 0 (no inner contacts) the chain is the same but the ends lose their
   contacts too.
 - Not drawn yet: none of the leaves; lahtik_osc, the whole, is assembled from them (its section below).
 
