@@ -1118,7 +1118,7 @@ proc draw_bias {} {
 # g16 is the value at the stacks' centre.
 proc draw_vccs {} {
     global devbox
-    # M16's segments (spice/lahtik_vccs.spice: 18 groups of ten): the one number that places the
+    # M16's segments (spice/lahtik_vccs.spice: 17 groups of ten, 170): the one number that places the
     # frequency; any count from 160 to 180, a multiple of ten or not
     set m16_segs 170
     load lahtik_vccs -silent

@@ -411,7 +411,8 @@ Fix: the reference at 0.8 of its W/L (K0 17.8) and M16 one string of 180 segment
 copy of the deck): the same load time an iteration, more iterations: the windows are fixed in time and
 the oscillator at ss now runs 17 % faster, so each holds 17 % more edges; a settle repeated from the
 settled state still took 25 % more, so the guessed state is not the cause. Open: it follows from
-raising ss's frequency, which the rows need.
+raising ss's frequency, which the rows need. Since then each measuring run's window ends where its own
+periods do (benches/osc_window.ctl), so a faster oscillator simulates a shorter window.
 
 ## V16. The std/lvt pair's tail out of saturation at ff, 0 C, 1.5 V with the W = 0.84 reference (scratch operating point) - open
 The tail node p sits at 27 mV (main 83 mV): vz is 0.354 V there and the std input device takes about
@@ -426,6 +427,10 @@ Not one outlier (2.98 % without the highest sample). Cause not found: candidates
 tail with little headroom at ff (V16), and the reference's lower V_x (68 mV against 80: each mV of
 M3/M4 offset moves I_u more). Main's netlists were not run in the same 40-sample bench (run D, extracted
 VCCS: about 2.4 % at ff). Open: vh_mismatch and bias_mismatch at ff on this netlist, to split it.
+With every leaf drawn and M16 at 170 segments (`signoff sim signoff/lahtik.toml trim_range --corner
+ff_70c_1v95 --samples 40 -j 3`, 2026-12-25) the same bench read sigma 0.496 kHz on 29.47 kHz at code
+63 (1.7 %), mean + 3 sigma 30.96 kHz: trim_covers_low met. Why the schematic leaves read twice the
+sigma was not traced.
 
 # Issue 7: benches, CI and layout
 
@@ -823,7 +828,7 @@ applied strictly. Cause: the fault's context names a line of the drawing that th
 Fix: the patch remade for the same slip from the new script and netlist (its statement unchanged),
 and it now applies with no offset or fuzz. The leaf's own fault (bias_mirror_dummy_active) touches
 band 1's upper row, which did not change, and applies as it was (offset only).
-## 51. The drawn W = 0.84 lahtik_vccs makes the loop 4.1-4.4 % slower at code 0 (trim_range, nominal, 27 C, 1.8 V, tt and ss, scratch configurations) - open
+## 51. The drawn W = 0.84 lahtik_vccs makes the loop 4.1-4.4 % slower at code 0 (trim_range, nominal, 27 C, 1.8 V, tt and ss, scratch configurations) - level set
 With M16 one string of 180 W = 0.84 segments drawn in three stacks (the leaf's own rows met: V_h
 101.369 mV extracted against 101.382 mV, vg16 - b 339.095 against 339.084 mV), the loop with the
 extracted leaf against the schematic one, everything else the same (`signoff sim
@@ -837,6 +842,11 @@ schematic's unshared ad/as/pd/ps), and this drawing has less wiring (668 fF agai
 fF against 330). Fix (open): the level is set by M16's count after the drawing, as planned in the
 vccs_cap note (section 9): one group of ten moves f about 3.5 %, so about 15 segments fewer
 (`m16_segs` at the top of draw_vccs and spice/lahtik_vccs.spice together; 165 draws DRC-clean).
+Set, with every leaf drawn (the same bench on signoff/lahtik.toml, nominal): 163 segments gave ss's
+code 0 34.47 kHz and ff's code 63 30.76 kHz, which ff's three sigma would take over 32.768 kHz;
+170 give 33.64 (ss, code 0) and, with 40 samples at ff, code 63's mean + 3 sigma 30.96 kHz
+(trim_covers_low met, sigma 1.7 %). ss's code 0 stays short of its three sigma (trim_covers_high,
+signoff/pending).
 
 # lahtik_cmst tracking decision, first attempt (docs/notes/cmst_buf.md)
 

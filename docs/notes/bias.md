@@ -104,11 +104,11 @@ extreme corners as run (ff, 70 C, 1.95 V against ss, 0 C, 1.5 V): 18.65/15.17 = 
 20.14/13.69 = 1.47).
 
 
-## Native segment W = 0.84 um at 0.8 of the W/L (third attempt at the spread): recorded, not merged
+## Native segment W = 0.84 um at 0.8 of the W/L (third attempt at the spread): in the product
 
-Built and measured on a branch; the netlist is kept as `docs/notes/lahtik_bias_w084_attempt3.spice`
-and `spice/lahtik_bias.spice` keeps the W = 0.42 natives (the drawn leaf's). Figures, cost and why it
-was not merged: lahtik_vccs and lahtik_cap sizing note, section 9. For this block: M1, M2 and Mc4 on a
+Built and measured on a branch, then drawn again and merged (2026-12-25): spice/lahtik_bias.spice is
+this netlist. Figures and cost: lahtik_vccs and lahtik_cap sizing note, section 9; the drawing:
+docs/notes/layout.md, lahtik_bias. For this block: M1, M2 and Mc4 on a
 W = 0.84 L = 0.9 segment (the kit's wide native bin: V_th 35 / 69 / 0.4 mV at tt / ss / ff, 27 C, the
 W >= 1 um values; beta 1.08 from ss to ff on one segment against 1.41 at W = 0.42), M1 140 and M2 590
 segments (0.8 of the second cut's W/L at twice the width; N1/N2 14/59), Mc4 60 (the same W/L), and K0

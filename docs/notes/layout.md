@@ -323,7 +323,8 @@ Drawn by the bands (four of them), with two additions to the script: a native st
 dummy end fingers (`::nat_plain`, its strap `nat_strap`: s and d are its end pads), and `finish`
 may name internal nets by a label that is not a port (`tag`). This drawing is of the W = 0.84
 netlist (spice/lahtik_vccs.spice, attempt 3 of the process spread, docs/notes/vccs_cap.md section
-9): M16 one string of 180 W = 0.84 L = 0.9 segments, Mg's sink two nfet_01v8 1/10 in series.
+9): M16 one string of 170 W = 0.84 L = 0.9 segments (drawn first at 180, then placed: design
+failures 51), Mg's sink two nfet_01v8 1/10 in series. The area is the same at 170 and 180.
 **10,369 um2** (96.3 x 107.7 um; `signoff run signoff/lahtik_vccs.toml -j 1`, figure
 lahtik_vccs.area_um2, 2026-12-25), against 13,399 um2 (99.1 x 135.3 um) for the W = 0.42
 drawing's eight stacks of two strings. Picture: `docs/plots/lahtik_vccs_layout.png`
@@ -372,7 +373,8 @@ first track (b, d, vgx, td, s, p, da, gd, fc, enb, gsm), so the extracted netlis
 (xosc.xvccs.b ... in osc_fixture.inc, osc_settle.ctl, osc_state.py; xv.b in vh_mismatch and
 vccs_drawn).
 
-Checked (`signoff run signoff/lahtik_vccs.toml -j 1`, 2026-12-25, m16_segs 180): **SIGNOFF PASS**.
+Checked (`signoff run signoff/lahtik_vccs.toml -j 1`, 2026-12-25, m16_segs 180; again at 170, the
+product's, after the rows moved to its schematic figures: SIGNOFF PASS, V_h 94.59 mV schematic): **SIGNOFF PASS**.
 DRC clean in Magic and the kit's KLayout deck, LVS matched in netgen (257 devices a side: M16's 180
 and the replicas' 48 native segments as series chains; the dummies, all terminals on one net,
 dropped), extracted with capacitance (668 fF of wiring in all, 909 fF in the W = 0.42 drawing:

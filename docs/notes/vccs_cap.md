@@ -402,21 +402,20 @@ code 33 (f taken as A/(142 + code + 9.3) through the two figures). The loop is s
 a nominal trim_range run on one thread (about 2 min with the W = 0.42 natives, run A's estimate).
 Not run: trim_range with 40 samples, trim_step, temp_drift, supply, startup with this netlist.
 
-## 9. Process spread, third attempt (natives on a W = 0.84 segment, recorded: not in this cut's netlists)
+## 9. Process spread, third attempt (natives on a W = 0.84 segment: in the product since 2026-12-25)
 
-**Status.** Built and measured on a branch of this issue (schematic lahtik_bias and lahtik_vccs); its
-netlists are kept as `docs/notes/lahtik_bias_w084_attempt3.spice` and
-`docs/notes/lahtik_vccs_w084_attempt3.spice`, and `spice/` still holds the W = 0.42 natives. At 27 C,
-1.8 V it takes the loop's code-0 ratio ff/ss from 1.408 to 1.199 (trim_range, nominal) and puts ss's
-code 0 at 35.56 kHz and ff's code 63 at 30.36 kHz, both inside the rows' bounds at sigma_f 2 % (with 40
-samples ss meets trim_covers_high, 33.61 kHz; ff's sigma is 3.4 % and trim_covers_low is missed); the ramps'
-temperature law is better at every corner; the oscillator's native segments go from 979 to 1,019.
-Not merged here: the drawn lahtik_bias and lahtik_vccs are W = 0.42 stacks, and until both are drawn
-again the oscillator benches would pair this reference with the drawn W = 0.42 VCCS (the threshold
-offset of B1 below); trim_range at ss and bias_startup grow by more than the 15 % aimed at
-(bias_startup at tt 3.5 times: cost below); and with 40 samples the ff corner's spread (3.4 %) misses trim_covers_low
-(ss's meets trim_covers_high). Attempt 3 of 3 at freq_after_trim and
-trim_covers_high (signoff/pending).
+**Status.** Built and measured on a branch of this issue with schematic lahtik_bias and lahtik_vccs
+(the tables below; M16 at 180 segments, the first cut's comparator), then merged: both leaves drawn
+again (docs/notes/layout.md: lahtik_bias 22,538 um2, lahtik_vccs 10,369 um2), and M16's length set
+with every leaf drawn and lahtik_cmst's revision 2 in the loop, to 170 segments (design failures 51:
+180 put ss's code 0 at 33.1 kHz, 163 put ff's code 63 at 30.76 kHz nominal). spice/ holds these
+netlists. With every leaf drawn (`signoff sim signoff/lahtik.toml BENCH --corner C`, 2026-12-25):
+trim 0.071 / 0.294 / 0.153 % at tt / ss / ff (codes 24 at tt), trim_range nominal ss code 0 / 63
+33.64 / 24.75 kHz, ff with 40 samples code 63 mean + 3 sigma 30.96 kHz (sigma 1.7 %): freq_after_trim
+and trim_covers_low are met, trim_covers_high at ss is not (signoff/pending). The CI run that signs
+these rows is named in the README. The schematic runs below found ff's sigma at 3.4 % (V17); the drawn
+leaves' 40 samples read half of it, not traced. Attempt 3 of 3 at freq_after_trim and
+trim_covers_high.
 
 **Target.** The trim is chosen at 27 C, 1.8 V at each process; nominal (27 C, 1.8 V) the loop must give
 f(code 0) >= 32.768/(1 - 3 sigma_f) at ss and f(code 63) <= 32.768/(1 + 3 sigma_f) at ff: 34.9 and
