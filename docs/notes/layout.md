@@ -594,6 +594,13 @@ kHz: still 7.9 % slow at code 17. The row's code is the schematic's trim result;
 drawn needs a lower code (the trim bench with only the comparator, capacitor, vccs, steering leaf
 and buffer extracted ends at code 8, above).
 
+With every leaf keyed in signoff/lahtik.toml (W = 0.42 natives) the trim bench ends at code 8 and
+the whole there reads **31.75 kHz**; with the W = 0.84 natives drawn again (lahtik_bias 22,538 um2,
+lahtik_vccs 10,369 um2, M16 at 170 segments) the trim ends at code 24 (0.071 %) and the whole there
+reads **31.75 kHz** again (`signoff run signoff/lahtik_osc.toml -j 1`, 2026-12-25: DRC, LVS,
+extraction and the planted fault pass; area **133,540 um2**, the leaves 63,671 um2): the top's wiring
+takes 3.2 % off, against the row's 2 % (signoff/pending).
+
 The first assembly (leaves upright in the order vccs cmst steer buf, every port run to a side gap;
 `signoff run signoff/lahtik_osc.toml -j 2`, 2026-12-25, the comparator's first cut): DRC clean in Magic and the kit's
 KLayout deck, LVS of the flattened whole matched in netgen against spice/lahtik_osc.spice with the
