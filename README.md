@@ -10,9 +10,9 @@ reference current cancels from the period; the frequency goes as mu_n*phi_t of t
 6-bit capacitor trim and an enable are pins; power-down opens every native branch. This is the
 second cut (issue 7, Revision 2 of the architecture): every block on transistors, every leaf drawn
 (lahtik_bias, lahtik_steer, lahtik_cap, lahtik_vccs, lahtik_cmst, lahtik_buf) and the whole lahtik_osc
-assembled from them; the oscillator's benches simulate the extracted buf, steer, cap, vccs and bias
-(cmst schematic: signoff/pending, `layout`); no period model, clock-qualify logic or datasheet
-yet.
+assembled from them; the oscillator's benches simulate every leaf extracted (the capacitor in the
+schematic's form with the extraction's capacitance); no period model, clock-qualify logic or
+datasheet yet.
 
 ```
              en ──┬──────────────┬──────────────┬───────────────┐
@@ -32,46 +32,55 @@ yet.
 
 ## Results
 
-Figures of the second cut: the oscillator's benches on the extracted lahtik_buf, lahtik_steer,
-lahtik_cap (C0 = 122 cells; the benches take it in the schematic's form with the extraction's
-capacitance, tools/cap_extracted.py: cap_c at tt 4.0247 / 5.9495 pF against Magic's flat netlist's
-4.0252 / 5.9451) and lahtik_vccs, with lahtik_bias and lahtik_cmst schematic. Every row figure comes
-from "run D": `.ci/run` on a fresh clone of commit 984afb1 (2026-12-25, PATH of the system
-directories, no HOME), which ran `signoff run` on every configuration. Corners: tt 27 C 1.8 V, ss 0 C
-1.5 V, ff 70 C 1.95 V and ff 0 C 1.5 V (ff0); rows with `at` run at those temperatures or supplies at
-the corner's process. Run B (commit 5d03ca2, the schematic capacitor and vccs) is the earlier column.
+Figures of the second cut with every leaf drawn and extracted in the oscillator's benches
+(lahtik_cap in the schematic's form with the extraction's capacitance, tools/cap_extracted.py):
+lahtik_cmst's revision 2 (stages sized for their wiring), the natives on a W = 0.84 segment (the
+third attempt at the process spread: lahtik_vccs and lahtik_cap sizing note, section 9), M16 at 170
+segments. Every row figure comes from "run H": `.ci/run` on a fresh clone of commit f5b8a06
+(2026-12-25, PATH of the system directories, no HOME), which ran `signoff run` on every
+configuration in 2019 s (33.7 minutes); its only failures were two rows not yet listed in
+signoff/pending (startup_periods, and bias_loop_stable, whose cut copy was stale), now listed. The
+README names the final CI run below. Corners: tt 27 C 1.8 V, ss 0 C 1.5 V, ff 70 C 1.95 V and ff 0 C
+1.5 V (ff0); rows with `at` run at those temperatures or supplies at the corner's process. Run D
+(commit 984afb1: W = 0.42 natives, the first cut's comparator and lahtik_bias schematic) is the
+earlier column.
 
-| row | limit | tt | ss | ff | ff0 | status | run B (tt / ss / ff / ff0) |
+| row | limit | tt | ss | ff | ff0 | status | run D (tt / ss / ff / ff0) |
 |---|---|---|---|---|---|---|---|
-| freq_after_trim (%) | <= 0.5 | 0.052 (code 10) | 11.42 (code 0) | 0.094 (code 42) | - | unmet at ss (pending) | 0.023 / 7.51 / 0.187 |
-| typical_frequency (%, own row) | <= 0.5 | 0.052 | - | - | - | met | 0.023 |
-| trim_covers_low (kHz, slowest code, mean + 3 sigma) | <= 32.768 | 26.84 | 22.54 | 32.56 | - | met | 28.36 / 23.92 / 33.95 (unmet at ff) |
-| trim_covers_high (kHz, fastest code, mean - 3 sigma) | >= 32.768 | 32.84 | 27.38 | 37.55 | - | unmet at ss (pending) | 34.45 / 29.13 / 39.36 |
-| trim_step (%) | <= 0.8 | 0.701 | 0.726 | 0.673 | - | met | 0.589 / 0.632 / 0.610 |
-| temp_drift (%) | <= 2 | 4.46 | 6.06 | 5.41 | - | unmet (pending) | 4.89 / 6.74 / 5.61 |
-| supply_sensitivity (%/V) | <= 1 | 18.41 | 24.10 | 15.02 | 12.84 | unmet (pending) | 19.13 / 24.02 / 13.85 / 13.62 |
-| supply_current (nA) | <= 330 | 310.6 | - | - | - | met | 314.3 |
-| power_down_current (nA) | <= 20 | - | - | 0.557 | - | met | 0.54 |
-| startup_periods | <= 16 | 12 | 12 | 12 | 13 | met | 12 / 12 / 9 / 14 |
-| startup_time (us) | <= 1000 | 344.8 | 409.3 | 302.8 | 304.6 | met | 339.4 / 384.0 / 236.8 / 316.3 |
-| bias_reaches_operating_point | 0.99-1.01 | 1.00031 | 1.00026 | 1.00001 | 1.00001 | met | same |
+| freq_after_trim (%) | <= 0.5 | 0.071 (code 24) | 0.294 | 0.153 | - | met | 0.052 / 11.42 / 0.094 |
+| typical_frequency (%, own row) | <= 0.5 | 0.071 | - | - | - | met | 0.052 |
+| trim_covers_low (kHz, slowest code, mean + 3 sigma) | <= 32.768 | 28.54 | 25.91 | 31.20 | - | met | 26.84 / 22.54 / 32.56 |
+| trim_covers_high (kHz, fastest code, mean - 3 sigma) | >= 32.768 | 35.79 | 31.73 | 39.21 | - | unmet at ss (pending) | 32.84 / 27.38 / 37.55 |
+| trim_step (%) | <= 0.8 | 0.611 | 0.583 | 0.621 | - | met | 0.701 / 0.726 / 0.673 |
+| temp_drift (%) | <= 2 | 2.67 | 3.19 | 2.57 | - | unmet (pending) | 4.46 / 6.06 / 5.41 |
+| supply_sensitivity (%/V) | <= 1 | 5.49 | 11.98 | 7.37 | 3.98 | unmet (pending) | 18.41 / 24.10 / 15.02 / 12.84 |
+| supply_current (nA) | <= 330 | 264.1 | - | - | - | met | 310.6 |
+| power_down_current (nA) | <= 20 | - | - | 0.550 | - | met | 0.557 |
+| startup_periods | <= 16 | 18 | 16 | 20 | 17 | unmet at tt, ff, ff0 (pending) | 12 / 12 / 12 / 13 |
+| startup_time (us) | <= 1000 | 448.0 | 437.5 | 435.1 | 386.7 | met | 344.8 / 409.3 / 302.8 / 304.6 |
+| bias_reaches_operating_point | 0.99-1.01 | 1.00012 | 1.00023 | 1.00005 | 1.00004 | met | 1.00031 / 1.00026 / 1.00001 / 1.00001 |
 | bias_startup_disconnects (nA) | <= 1 | 1.3e-5 | 1.0e-6 | 2.3e-4 | 3.2e-6 | met | same |
-| bias_loop_stable (dB) | >= 3 | 5.83 | 5.79 | 5.96 | 5.76 | met | same |
+| bias_loop_stable (dB) | >= 3 | 4.95 (scratch run, below) | no value | no value | no value | pending | 5.83 / 5.79 / 5.96 / 5.76 |
 | model_agreement, cycle_jitter | | not built | | | | pending (next issue) | |
 | logic_bench, logic_reset, logic_routed, logic_setup_slack, logic_hold_slack, logic_derate | | not built | | | | pending (next issue) | |
 
-Sigma of frequency over 40 samples (run D): 2.0-2.1 % tt, 2.1-2.2 % ss, 2.8-3.4 % ff (target 1.2 %;
-run B 1.6-2.9 %). The untrimmed frequency spreads from 29.0 kHz (ss) to 41.3 kHz (ff) at code 0 (27 C,
-1.8 V, nominal, scratch runs of trim_range), wider than the trim's span (about 1.39 in f): the f_split
-bench traces the ramps' share to the beta of the W = 0.42 native segment. Attempts: W = 1.26 natives
-(recorded, not merged: lahtik_vccs and lahtik_cap sizing note, section 8); C0 cut to 122 cells (the
-span as drawn 1.477 in C: trim_covers_low met at ff).
+bias_loop_stable: run H ran a cut copy written for the W = 0.42 reference; regenerated (`make cut`),
+tt reads 4.95 dB (`signoff sim signoff/lahtik.toml bias_loop --corner tt_27c_1v80`, 2026-12-25) and
+ss, ff and ff0 give no value, the schematic cut settling 2.5-3.7 % off the running extracted
+reference (signoff/pending).
 
-Supply current by block (current, run D, tt): bias 54.5, steer 127.5 (extracted), cmst 79.4, vccs
-21.5 (extracted), buffer 27.6 (extracted), cap 0.1 nA; 310.6 nA in all (the architecture's shares
-45/60/70/60/30/0, target 260).
+Sigma of frequency over 40 samples (run H): 1.4 % tt, 1.75 % ss, 1.4-1.5 % ff (target 1.2 %; run D
+2.0-3.4 %). The untrimmed frequency at code 0 spreads 1.22 from ss to ff with every leaf drawn
+(means of run H's 40 samples at 27 C, 1.8 V: 33.48 / 40.96 kHz), against a trim that spans about 1.36 in f: the W = 0.84
+natives took the ramps' share from 1.357 to 1.133 (f_split); ss's code 0 still misses its three
+sigma by 3.2 % (three attempts recorded in signoff/pending).
 
-Drawn, each judged whole by its own configuration of kind analog (run D; DRC clean in Magic and the
+Supply current by block (current, run H, tt): bias 55.1, steer 88.9, cmst 84.7, vccs 21.6, buffer
+13.6, cap 0.1 nA; 264.1 nA in all (the architecture's shares 45/60/70/60/30/0, target 260). The
+comparator's faster out edges took about 40 nA off the steering leaf and 14 nA off the buffer (run D:
+127.5 and 27.6 nA), whose switches and inverters had conducted through the first cut's slow edges.
+
+Drawn, each judged whole by its own configuration of kind analog (run H; DRC clean in Magic and the
 kit's KLayout deck, LVS matched in netgen, extracted with capacitance, a planted layout fault caught;
 docs/notes/layout.md, pictures in docs/plots):
 
@@ -80,15 +89,14 @@ docs/notes/layout.md, pictures in docs/plots):
 | lahtik_buf | 713.8 | buf_clk_edge | SIGNOFF PASS |
 | lahtik_cap | 16,838 | C at code 0 / 63: 4.025 / 5.945 pF extracted | SIGNOFF PASS |
 | lahtik_steer | 5,857.9 | I_dis/I_ch 1.4270, I_ch 30.90 nA | SIGNOFF PASS |
-| lahtik_bias | 24,185 | I_u, vz | SIGNOFF PASS |
-| lahtik_vccs | 10,369 | V_h 101.37 mV, vg16 - b 339.10 mV (W = 0.84 netlist) | SIGNOFF PASS |
-| lahtik_cmst | 8,296 | thresholds 30.85 / 15.22 nA | SIGNOFF PASS |
-| lahtik_osc (the whole) | 155,970 (bounding box; the leaves 69,290) | frequency at code 17: 23.38 kHz against 32.768 +-2 % | SIGNOFF OPEN (row pending) |
+| lahtik_bias | 22,538 | I_u 16.216 nA, vz 0.38837 V extracted | SIGNOFF PASS |
+| lahtik_vccs | 10,369 | V_h, vg16 - b at the schematic's 94.59 / 339.08 mV | SIGNOFF PASS |
+| lahtik_cmst | 7,354 | thresholds 30.79 / 15.27 nA | SIGNOFF PASS |
+| lahtik_osc (the whole) | 133,540 (bounding box; the leaves 63,671) | frequency at the tt trim code (24): 31.75 kHz against 32.768 +-2 % | SIGNOFF OPEN (row pending) |
 
-The drawn comparator puts the loop 11.6 % slow at tt (its starved stages slow with their wiring:
-design failures 40), so its layout key is not in signoff/lahtik.toml, and the drawn whole runs at
-23.38 kHz at code 17 (the comparator's wiring and the top's on ic and out); the drawn vccs makes the
-loop 4 % slower (34). Area: the whole's bounding box against the 0.04 mm2 target: missed.
+The top's wiring takes 3.2 % off the frequency at the trim code (out's 56 fF, vg16's 358 fF and the
+comparator's own nets: design failures 48). Area: the whole's bounding box against the 0.04 mm2
+target: missed, and the leaves alone exceed it.
 
 Block benches of this issue (`signoff sim signoff/lahtik.toml BENCH --corner C`, schematic; the
 block notes hold every figure):
@@ -98,13 +106,13 @@ block notes hold every figure):
 | T8, fourth corner | bias_startup, bias_char | the second stable state at ff, 0 C, 1.5 V removed at its cause (M4's cascode a native stack on vz: M4 keeps 148-181 mV above V_DSsat at every corner, 0-70 C); reference within 1 % 350-450 us after enable |
 | T5 | bias_char | I_u at fixed V_SD 0.32 / 0.44 / 0.23 / 0.37 %/V at tt / ss / ff / ff0 (limit 0.4; first cut 8.8 at ff) |
 | T4 | bias_mismatch, vh_mismatch (40 samples, tt) | sigma(V_x)/V_x 0.47 % (first cut 1.33 %); sigma(V_h) of the VCCS 1.1 % |
-| T3 | g16_temp | ramps alone -0.76 / -1.85 % tt, -0.09 / -2.42 % ss, -3.60 / +1.28 % ff at 0 / 70 C from 27 C (first cut +4.9 / -7.1 % at tt) |
+| T3 | g16_temp | ramps alone, largest change over 0-70 C from 27 C: 1.08 / 0.99 / 1.53 / 2.04 % at tt / ss / ff / ff0 with the W = 0.84 natives (vccs_cap note section 9, schematic; W = 0.42: 2.53 / 2.27 / 2.60 / 2.09 %; first cut +4.9 / -7.1 % at tt) |
 | T6 | steer_step | step of vc at a turnaround 0.04-0.59 mV at 1.5 and 1.95 V (first cut 5-7 mV); the sink's feed from vdd removed |
 | R6 | mirrors | I_ch, I_dis against a cascoded unit: at most 0.053 %/V, their ratio at most 0.060 %/V (first cut 9.1 %/V) |
 | case 4, T7 | g16_temp, cap_cv | vc 0.083-0.219 V at every corner and 0-70 C (level no longer follows the native's threshold); C-V slope 6-11 %/V at 1.5 V (target 1 %/V, open) |
 | T1 | jitter sum on paper, noise, cmst_trnoise | 0.456 % estimate with the first cut's comparator; 0.114 % on paper with every lever of T1, 0.090 % with a 10 us decision; the seeded transient-noise run of the comparator reads 1.24 (top) and 1.68 (bottom) times the estimate's jitter, so the estimate is low (cmst_buf note) |
-| T2 | cmst_delay, cmst_track, trim/supply/temp_drift at tt | this cut's comparator: weighted delay 3.90 us, 14.9 % of the ramp at tt (cmst_track). First attempt (recorded, not merged): supply 1.55 %/V and temp_drift 1.59 % at tt, but trim at code 1 and 127 nA. Second attempt (recorded, not merged): 2.56 us and 66.4 nA at tt, supply 2.14 %/V at tt in the loop, but its share of the ramp moves 1.6 %/V, 2.4 points over 0-70 C and 5.9-11.6 % over process (cmst_track). Third attempt (recorded, not merged): V_trip/V_h held over process, share 0.61 %/V and 1.71 points, supply 2.73 %/V and temp_drift 4.06 % at tt in the loop, but share 14.8 / 12.8 / 8.2 % at ss / tt / ff, trim 8.18 % off at ss and 5.93 % at ff, 82 nA |
-| case 2 | f_split (27 C, 1.8 V, each process) | the ramps' process spread 1.357 from ss to ff, carried by the beta of the W = 0.42 native (width 11 % by corner); first attempt (W = 1.26 natives: 1.071, ramps within 1.9 % over 0-70 C at every corner) recorded, not merged: about 2,090 native segments double the loop's computing time |
+| T2 | cmst_delay, cmst_track, trim/supply/temp_drift at tt | revision 2 of lahtik_cmst (stages sized for their wiring; not a tracking decision): cmst_delay with the whole's 72 / 74 fF on ic / out t_up 1.749 / t_down 1.355 us schematic, 2.659 / 2.407 us extracted at tt (the first cut 3.35 / 3.54 us on the same bench); supply_sensitivity in the loop 5.49 %/V at tt (run H). The first cut: weighted delay 3.90 us, 14.9 % of the ramp at tt (cmst_track). First attempt (recorded, not merged): supply 1.55 %/V and temp_drift 1.59 % at tt, but trim at code 1 and 127 nA. Second attempt (recorded, not merged): 2.56 us and 66.4 nA at tt, supply 2.14 %/V at tt in the loop, but its share of the ramp moves 1.6 %/V, 2.4 points over 0-70 C and 5.9-11.6 % over process (cmst_track). Third attempt (recorded, not merged): V_trip/V_h held over process, share 0.61 %/V and 1.71 points, supply 2.73 %/V and temp_drift 4.06 % at tt in the loop, but share 14.8 / 12.8 / 8.2 % at ss / tt / ff, trim 8.18 % off at ss and 5.93 % at ff, 82 nA |
+| case 2 | f_split (27 C, 1.8 V, each process), trim_range | the ramps' process spread 1.357 from ss to ff at W = 0.42 (the native's beta through its width), 1.133 with every native on W = 0.84 (in the product); the loop's code-0 ratio with every leaf drawn 1.22 (run H). W = 1.26 (1.071) recorded, not merged: about 2,090 native segments |
 
 ## Tools
 
