@@ -29,7 +29,7 @@ docs/notes/).
 | T1 jitter levers do not reach 0.1 % | jitter sum on paper (docs/notes/cmst_buf.md), noise bench, block bench `cmst_trnoise` (one seeded transient-noise run of the comparator) | analysed: 0.114 % with every named lever, 0.090 % with a 10 us decision as well; not built (the decision is T2's); attempts: README. The transient-noise check (tt, 2026-12-25): the first cut's comparator turns a white input noise into 1.24 times the estimate's jitter at the top crossing and 1.68 times at the bottom (60 cycles each, about +-18 %), so the noise bench's 0.456 % is low; its band must come from this bench (the model's, next issue) |
 | T2 tracking comparator | `cmst_delay` (delays from the nominal thresholds, weighted delay), `cmst_track` (the decision's weighted delay over the ramp time, in a loop with ideal steering, any corner, supply, temperature) | not in this cut. Attempt 1 (first session): supply 1.55 %/V at tt but trim at code 1 and 127 nA. Attempt 2 (this session, `docs/notes/lahtik_cmst_tracking_attempt2.spice`): weighted delay 2.56 us and 66.4 nA at tt, supply 2.14 %/V at tt in the loop, but its share of the ramp moves 1.6 %/V, 2.4 points over 0-70 C and 5.9-11.6 % over process (cmst_track), which widens the trim's process spread (trim at ff code 63, 9.43 % off): recorded, not merged (lahtik_cmst note). Attempt 3 (session of 2026-12-25, `docs/notes/lahtik_cmst_tracking_attempt3.spice`: the replica's source at a replica of b, a cascoded compare): V_trip/V_h holds over process (0.30-0.31), the share moves 0.61 %/V and 1.71 points over 0-70 C, in the loop at tt supply 2.73 %/V and temp_drift 4.06 %, but the share is 14.8 / 12.8 / 8.2 % at ss / tt / ff (the compare, 0.26-0.64 us, does not track), the trim misses by 8.18 % at ss and 5.93 % at ff, startup at tt gives no value and it draws 82 nA: recorded, not merged. Three attempts made; the rows it serves stand unmet with their analysis |
 | T3 temperature mechanism | `g16_temp` (ramps alone at 0/27/70 C, each corner), `temp_drift` | built: vg16 = vz - (V_GS,std - V_GS,lvt) + b (docs/notes/vccs_cap.md); with the W = 0.84 natives the ramps alone move 1.08 / 0.99 / 1.53 / 2.04 % at tt / ss / ff / ff0 (g16_temp, section 9); the whole oscillator (run H) temp_drift 2.67 / 3.19 / 2.57 % at tt / ss / ff (run D 4.46 / 6.06 / 5.41): the rest is the comparator's delay, not made to track (T2) |
-| T4 sigma of V_x and the split of sigma_f | `bias_mismatch` (40 samples, tt), `vh_mismatch` (40 samples, tt), `trim_range` (40 samples a corner) | sigma(V_x)/V_x 0.47 % (target 0.5 %; first cut 1.33 %). sigma_f of the whole oscillator (run D): 2.0-2.1 % tt, 2.1-2.2 % ss, 2.8-3.4 % ff against the 1.2 % target: unmet. Split at tt, read from the block benches' figures (not a bench of its own): f goes as I_u once V_h cancels the shared beta (lahtik_vccs and lahtik_cap sizing note, section 8), so sigma(I_u)/I_u 1.85 % (bias_mismatch, the probe copy's own mismatch in it) and sigma(V_h)/V_h 1.1 % (vh_mismatch) give about 2.15 % in quadrature, the 2.0-2.1 % measured; which of I_u's devices carry its 1.85 % is not split, nor is ff's larger sigma |
+| T4 sigma of V_x and the split of sigma_f | `bias_mismatch` (40 samples, tt), `vh_mismatch` (40 samples, tt), `trim_range` (40 samples a corner) | sigma(V_x)/V_x 0.47 % (target 0.5 %; first cut 1.33 %). sigma_f of the whole oscillator: 1.4 % tt, 1.75 % ss, 1.4-1.5 % ff in run H (every leaf drawn, W = 0.84 natives; run D 2.0-2.1 / 2.1-2.2 / 2.8-3.4 %) against the 1.2 % target: unmet. The split below is run D's design's: Split at tt, read from the block benches' figures (not a bench of its own): f goes as I_u once V_h cancels the shared beta (lahtik_vccs and lahtik_cap sizing note, section 8), so sigma(I_u)/I_u 1.85 % (bias_mismatch, the probe copy's own mismatch in it) and sigma(V_h)/V_h 1.1 % (vh_mismatch) give about 2.15 % in quadrature, the 2.0-2.1 % measured; which of I_u's devices carry its 1.85 % is not split, nor is ff's larger sigma |
 | T5 supply of the reference | `bias_char` (I_u at fixed V_SD, each corner) | 0.32 / 0.44 / 0.23 / 0.37 %/V at tt / ss / ff / ff 0 C (limit 0.4 %/V: missed at ss; first cut 8.8 %/V at ff) |
 | T6 charge sharing at the steering switches | block bench `steer_step` (step of vc at each turnaround, 1.5 and 1.95 V) | 0.06-0.59 mV (target 0.5 mV: missed at ss 1.5 V, 0.59, and ff 70 C 1.95 V, 0.59); first cut about 7 and 5 mV; the sink's 40 nA feed from vdd is gone, but the never-stopping sink is fed from a native replica of vc (about 37 nA) |
 | T7 swing level follows the native's threshold | `g16_temp` (bottom and top per corner), `mirrors` (the sink at 0.08 V) | level fixed by a replica follower (b); bottom 0.083 V at ff against the sink's 0.08 V: the sink carries 5-6 % less at 0.08 V than at 0.2 V (weak-inversion knee) |
