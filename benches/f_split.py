@@ -4,7 +4,7 @@ vc at Ic = I_u and 2 I_u (the thresholds I2 and I1 + I2, K_I = 1) gives V_h, the
 swing; g16 = I_u / (V_DS16 at 2 I_u - at I_u); M13's term = V_h - I_u/g16; C = mean i/(dv/dt) over the
 swing (code 0); f_r = 6 I_u / (5 C V_h). Overdrives are V_GS - vth of one native segment (the model's
 own vth, body effect included): M16's segment at b (source b) and at s, the reference's M1 segment at
-x (its drain end, where M2's source sits: names that every stack has, xm16a22 ending at b and
+x (its drain end, where M2's source sits: names that every stack has, xm16a22, a18 or a17 ending at b and
 xm1_1 starting at x). Exits non-zero if the bias has not settled before the ramp (0.5 mV on vz).
 """
 import numpy as np
@@ -53,8 +53,10 @@ vg16 = at_b("v(vg16)")
 vgx = at_b("v(xv.vgx)")
 # M16's segment at b: the last segment of its last group (22 groups in two strings, or 18 in one); the
 # instance that the netlist lacks reads 0
-vth16b = [on_ramp(dev(f"xv.xm16a{g}.xs10.msky130_fd_pr__nfet_03v3_nvt", "vth"), mid) for g in (22, 18)]
-vth16b = vth16b[0] if vth16b[0] != 0 else vth16b[1]
+vth16b = [on_ramp(dev(f"xv.xm16a{g}.xs10.msky130_fd_pr__nfet_03v3_nvt", "vth"), mid) for g in (22, 18, 17)]
+vth16b = next((v for v in vth16b if v != 0), 0.0)
+if vth16b == 0:
+    fail("no segment of M16 at b among xm16a22, xm16a18, xm16a17: the string's length changed")
 vth16s = on_ramp(dev("xv.xm16a1.xs1.msky130_fd_pr__nfet_03v3_nvt", "vth"), mid)
 vth16m = on_ramp(dev("xv.xm16a12.xs1.msky130_fd_pr__nfet_03v3_nvt", "vth"), mid)
 vthref = at_b(dev("xbias.xm1_1.xs1.msky130_fd_pr__nfet_03v3_nvt", "vth"))

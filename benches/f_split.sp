@@ -11,8 +11,8 @@ Lahtik f_split: the process spread of the ramps' frequency f_r = 6 I_u/(5 C V_h)
 * V_SD = 0.5 V gives I_u. benches/f_split.py prints, per process: f_r, I_u, g16, V_h and its two
 * parts (I_u/g16 and M13's term), C at code 0, the reference's and M16's overdrives (V_GS - V_th of
 * one segment, from the model's own vth: the reference's at M1's segment at x, M16's at b, the last
-* group's last segment, xm16a22 in two strings of 22 groups or xm16a18 in one string of 18: ngspice reads
-* an instance that the netlist lacks as 0, and the post takes xm16a22 where it exists), M16's body term
+* group's last segment, xm16a22 in two strings of 22 groups, xm16a18 or xm16a17 in one string of 18 or
+* 17: ngspice reads an instance that the netlist lacks as 0, and the post takes the one that exists), M16's body term
 * at b, the std/lvt shift vz - vgx, Mg/Mf's offset, and the capacitor's |V_t|.
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
@@ -31,6 +31,7 @@ set num_threads=1
 set filetype=binary
 save v(vz) v(vbp) v(vg16) v(vc) i(vprobe) i(vc) i(vic) v(xv.s) v(xv.b) v(xv.vgx) v(xbias.x) v(xbias.s)
 + @m.xv.xm16a22.xs10.msky130_fd_pr__nfet_03v3_nvt[vth] @m.xv.xm16a18.xs10.msky130_fd_pr__nfet_03v3_nvt[vth]
++ @m.xv.xm16a17.xs10.msky130_fd_pr__nfet_03v3_nvt[vth]
 + @m.xv.xm16a1.xs1.msky130_fd_pr__nfet_03v3_nvt[vth]
 + @m.xv.xm16a12.xs1.msky130_fd_pr__nfet_03v3_nvt[vth]
 + @m.xbias.xm1_1.xs1.msky130_fd_pr__nfet_03v3_nvt[vth]
