@@ -39,7 +39,7 @@ third attempt at the process spread: lahtik_vccs and lahtik_cap sizing note, sec
 segments. Every row figure comes from "run H": `.ci/run` on a fresh clone of commit f5b8a06
 (2026-12-25, PATH of the system directories, no HOME), which ran `signoff run` on every
 configuration in 2019 s (33.7 minutes); its only failures were two rows not yet listed in
-signoff/pending (startup_periods, and bias_loop_stable, whose cut copy was stale), now listed. The
+signoff/pending (startup_periods, now listed, and bias_loop_stable, whose cut copy was stale: mended). The
 README names the final CI run below. Corners: tt 27 C 1.8 V, ss 0 C 1.5 V, ff 70 C 1.95 V and ff 0 C
 1.5 V (ff0); rows with `at` run at those temperatures or supplies at the corner's process. Run D
 (commit 984afb1: W = 0.42 natives, the first cut's comparator and lahtik_bias schematic) is the
@@ -60,14 +60,13 @@ earlier column.
 | startup_time (us) | <= 1000 | 448.0 | 437.5 | 435.1 | 386.7 | met | 344.8 / 409.3 / 302.8 / 304.6 |
 | bias_reaches_operating_point | 0.99-1.01 | 1.00012 | 1.00023 | 1.00005 | 1.00004 | met | 1.00031 / 1.00026 / 1.00001 / 1.00001 |
 | bias_startup_disconnects (nA) | <= 1 | 1.3e-5 | 1.0e-6 | 2.3e-4 | 3.2e-6 | met | same |
-| bias_loop_stable (dB) | >= 3 | 4.95 (scratch run, below) | no value | no value | no value | pending | 5.83 / 5.79 / 5.96 / 5.76 |
+| bias_loop_stable (dB) | >= 3 | 4.96 | 4.92 | 5.08 | 4.86 | met (run I, below) | 5.83 / 5.79 / 5.96 / 5.76 |
 | model_agreement, cycle_jitter | | not built | | | | pending (next issue) | |
 | logic_bench, logic_reset, logic_routed, logic_setup_slack, logic_hold_slack, logic_derate | | not built | | | | pending (next issue) | |
 
-bias_loop_stable: run H ran a cut copy written for the W = 0.42 reference; regenerated (`make cut`),
-tt reads 4.95 dB (`signoff sim signoff/lahtik.toml bias_loop --corner tt_27c_1v80`, 2026-12-25) and
-ss, ff and ff0 give no value, the schematic cut settling 2.5-3.7 % off the running extracted
-reference (signoff/pending).
+bias_loop_stable: run H ran a cut copy written for the W = 0.42 reference and gave no value; with
+the cut regenerated (`make cut`), "run I" (`.ci/run` on a fresh clone of 9d97b59, 2026-12-25: 2372 s)
+reads 4.96 / 4.92 / 5.08 / 4.86 dB, met, and every other figure of run H again.
 
 Sigma of frequency over 40 samples (run H): 1.4 % tt, 1.75 % ss, 1.4-1.5 % ff (target 1.2 %; run D
 2.0-3.4 %). The untrimmed frequency at code 0 spreads 1.22 from ss to ff with every leaf drawn
