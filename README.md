@@ -32,8 +32,9 @@ datasheet yet.
 
 ## Results
 
-Figures of the second cut with every leaf drawn and extracted in the oscillator's benches
-(lahtik_cap in the schematic's form with the extraction's capacitance, tools/cap_extracted.py):
+Figures of the second cut, measured on the six extracted leaves wired by the schematic top
+(spice/lahtik_osc.spice), without the top's wiring that the drawn whole adds (lahtik_cap in the
+schematic's form with the extraction's capacitance, tools/cap_extracted.py):
 lahtik_cmst's revision 2 (stages sized for their wiring), the natives on a W = 0.84 segment (the
 third attempt at the process spread: lahtik_vccs and lahtik_cap sizing note, section 9), M16 at 170
 segments. Every row figure comes from "run H": `.ci/run` on a fresh clone of commit f5b8a06
@@ -47,7 +48,7 @@ earlier column.
 
 | row | limit | tt | ss | ff | ff0 | status | run D (tt / ss / ff / ff0) |
 |---|---|---|---|---|---|---|---|
-| freq_after_trim (%) | <= 0.5 | 0.071 (code 24) | 0.294 | 0.153 | - | met | 0.052 / 11.42 / 0.094 |
+| freq_after_trim (%) | <= 0.5 | 0.071 (code 24) | 0.294 | 0.153 | - | met on the leaves; fails at ss on the drawn whole, where even the fastest code is more than 0.5 % slow | 0.052 / 11.42 / 0.094 |
 | typical_frequency (%, own row) | <= 0.5 | 0.071 | - | - | - | met | 0.052 |
 | trim_covers_low (kHz, slowest code, mean + 3 sigma) | <= 32.768 | 28.54 | 25.91 | 31.20 | - | met | 26.84 / 22.54 / 32.56 |
 | trim_covers_high (kHz, fastest code, mean - 3 sigma) | >= 32.768 | 35.79 | 31.73 | 39.21 | - | unmet at ss (pending) | 32.84 / 27.38 / 37.55 |
@@ -56,7 +57,7 @@ earlier column.
 | supply_sensitivity (%/V) | <= 1 | 5.49 | 11.98 | 7.37 | 3.98 | unmet (pending) | 18.41 / 24.10 / 15.02 / 12.84 |
 | supply_current (nA) | <= 330 | 264.1 | - | - | - | met | 310.6 |
 | power_down_current (nA) | <= 20 | - | - | 0.550 | - | met | 0.557 |
-| startup_periods | <= 16 | 18 | 16 | 20 | 17 | unmet at tt, ff, ff0 (pending) | 12 / 12 / 12 / 13 |
+| startup_periods (code 32, on the leaves) | <= 16 | 18 | 16 | 20 | 17 | unmet at every corner (pending): at tt, ff, ff0 at code 32; at ss it fails at its trim code (the fastest) on the drawn whole | 12 / 12 / 12 / 13 |
 | startup_time (us) | <= 1000 | 448.0 | 437.5 | 435.1 | 386.7 | met | 344.8 / 409.3 / 302.8 / 304.6 |
 | bias_reaches_operating_point | 0.99-1.01 | 1.00012 | 1.00023 | 1.00005 | 1.00004 | met | 1.00031 / 1.00026 / 1.00001 / 1.00001 |
 | bias_startup_disconnects (nA) | <= 1 | 1.3e-5 | 1.0e-6 | 2.3e-4 | 3.2e-6 | met | same |

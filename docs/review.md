@@ -23,7 +23,7 @@ docs/notes/).
 | R9 clock-qualify counter | not built (next issue) | not built |
 | R10 CI time; off-switch leakage | CI's time in the README; cap_cv's leakage at code 0 and 63 | leakage met: 0.0001-0.044 nA at every corner (cap_cv, gmin 1e-15). CI time unmet: run D 39.9 minutes against 30 (run B 43.5; README, pending `ci_time`) |
 | case 1 clk_ok at power-up with en high | the logic's bench (next issue) | not built |
-| case 2 trim reach against the spread | `trim_range`, the 31.5 / 34.1 kHz design targets; `f_split` (the ramps' process spread at 27 C, 1.8 V, term by term) | in part: every native on a W = 0.84 segment (attempt 3, merged with both leaves drawn again) took the ramps' spread from 1.357 to 1.133 and the loop's to 1.22; freq_after_trim met at every corner (run H: 0.071 / 0.294 / 0.153 %), trim_covers_low met (ff 31.20 kHz), trim_covers_high missed at ss (31.73 kHz against 32.768): a linear 6-bit trim whose first step stays under 0.8 % spans at most 1.50 in C |
+| case 2 trim reach against the spread | `trim_range`, the 31.5 / 34.1 kHz design targets; `f_split` (the ramps' process spread at 27 C, 1.8 V, term by term) | in part: every native on a W = 0.84 segment (attempt 3, merged with both leaves drawn again) took the ramps' spread from 1.357 to 1.133 and the loop's to 1.22; freq_after_trim met at every corner on the extracted leaves under the schematic top (run H: 0.071 / 0.294 / 0.153 %), not at ss on the drawn whole (the top's wiring leaves no code within 0.5 %), trim_covers_low met (ff 31.20 kHz), trim_covers_high missed at ss (31.73 kHz against 32.768): a linear 6-bit trim whose first step stays under 0.8 % spans at most 1.50 in C |
 | case 3 the jitter sum's crossing weights | the noise bench's estimate uses them; the model (next issue) | estimate only |
 | case 4 swing against the capacitor's window | `g16_temp` (window), `cap_cv` | level fixed (0.083-0.101 V bottom, 0.187-0.219 V top at every corner and 0-70 C); flatness open (R1) |
 | T1 jitter levers do not reach 0.1 % | jitter sum on paper (docs/notes/cmst_buf.md), noise bench, block bench `cmst_trnoise` (one seeded transient-noise run of the comparator) | analysed: 0.114 % with every named lever, 0.090 % with a 10 us decision as well; not built (the decision is T2's); attempts: README. The transient-noise check (tt, 2026-12-25): the first cut's comparator turns a white input noise into 1.24 times the estimate's jitter at the top crossing and 1.68 times at the bottom (60 cycles each, about +-18 %), so the noise bench's 0.456 % is low; its band must come from this bench (the model's, next issue) |

@@ -412,7 +412,8 @@ with every leaf drawn and lahtik_cmst's revision 2 in the loop, to 170 segments 
 netlists. With every leaf drawn (`signoff sim signoff/lahtik.toml BENCH --corner C`, 2026-12-25):
 trim 0.071 / 0.294 / 0.153 % at tt / ss / ff (codes 24 at tt), trim_range nominal ss code 0 / 63
 33.64 / 24.75 kHz, ff with 40 samples code 63 mean + 3 sigma 30.96 kHz (sigma 1.7 %): freq_after_trim
-and trim_covers_low are met, trim_covers_high at ss is not (signoff/pending). The CI run that signs
+and trim_covers_low are met on the leaves under the schematic top (the drawn whole's wiring leaves ss
+with no code within 0.5 %), trim_covers_high at ss is not (signoff/pending). The CI run that signs
 these rows is named in the README. The schematic runs below found ff's sigma at 3.4 % (V17); the drawn
 leaves' 40 samples read half of it, not traced. Attempt 3 of 3 at freq_after_trim and
 trim_covers_high.
