@@ -26,7 +26,7 @@
 # --- lahtik_cap's counts and sizes -----------------------------------------------------
 # They follow spice/lahtik_cap.spice: change C0 here (one number) and the array, its plan and its
 # dummies follow.
-set cap_c0   122       ;# C0 cells (switch gate at vdd, no tie)
+set cap_c0   115       ;# C0 cells (switch gate at vdd, no tie)
 set cap_bits 6         ;# trim bits: groups of 1, 2, 4 ... 2^(bits-1) unit cells
 set cap_rows 9         ;# rows of the active array (odd: the bit-0 cell sits at the centre)
 set cap_wl   {3 1}     ;# pfet_01v8_lvt gate capacitor W L

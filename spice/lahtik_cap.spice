@@ -51,8 +51,8 @@ xsn vc t g vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.4
 xsp g t vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
 .ends lahtik_cap_unit
 .subckt lahtik_cap vdd vss vc trim0 trim1 trim2 trim3 trim4 trim5
-* C0: 122 cells, switches always on, no ties (never off)
-xc0 vdd vss vc lahtik_cap_c0 m=122
+* C0: 115 cells, switches always on, no ties (never off)
+xc0 vdd vss vc lahtik_cap_c0 m=115
 * trim bit k: 2^k unit cells
 xu0 vdd vss vc trim0 lahtik_cap_unit m=1
 xu1 vdd vss vc trim1 lahtik_cap_unit m=2

@@ -1,7 +1,7 @@
 """Writes the drawn lahtik_cap's extracted netlist in the schematic's form, for the oscillator's benches.
 
 Magic's extraction of the drawn capacitor (build/extracted/lahtik_cap.spice, `signoff extract
-signoff/lahtik_cap.toml lahtik_cap`) holds each of its 185 cells as separate devices, with the
+signoff/lahtik_cap.toml lahtik_cap`) holds each of its 178 cells as separate devices, with the
 ring of dummies (326 devices whose terminals all sit on one rail) and 1,432 wiring capacitors: in
 the oscillator that is some 750 devices where the schematic has 20, and every oscillator bench ran
 about 1.7 times slower (trim_range at ff, 2026-12-25). This script keeps the schematic's devices
@@ -29,7 +29,8 @@ from pathlib import Path
 
 STATIC = {"vdd", "vss", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5"}
 TOP = STATIC | {"vc"}
-GROUPS = {"c0": 122, "trim0": 1, "trim1": 2, "trim2": 4, "trim3": 8, "trim4": 16, "trim5": 32}
+GROUPS = {"c0": 115, "trim0": 1, "trim1": 2, "trim2": 4, "trim3": 8, "trim4": 16, "trim5": 32}   # spice/lahtik_cap.spice
+N_C0 = GROUPS["c0"]
 
 
 def value(text: str) -> float:
@@ -97,12 +98,12 @@ def main() -> int:
 
     body = schematic
     # each cell kind's subcircuit takes its gate node's capacitance, as numbers (signoff reads every
-    # capacitor's value): C0's mean over its 122 cells, and the units' mean over all 63 (the bits'
+    # capacitor's value): C0's mean over its N_C0 cells, and the units' mean over all 63 (the bits'
     # own means differ by at most 0.09 fF in 30.5: a code's C moves by under 0.03 %)
     units = [g for g in GROUPS if g != "c0"]
     unit_vc = sum(to_vc[g] for g in units) / 63
     unit_static = sum(to_static[g] for g in units) / 63
-    for name, ports, cv, cs in (("lahtik_cap_c0", "vdd vss vc", to_vc["c0"] / 122, to_static["c0"] / 122),
+    for name, ports, cv, cs in (("lahtik_cap_c0", "vdd vss vc", to_vc["c0"] / N_C0, to_static["c0"] / N_C0),
                                 ("lahtik_cap_unit", "vdd vss vc t", unit_vc, unit_static)):
         head_line = f".subckt {name} {ports}\n"
         if head_line not in body:
@@ -118,8 +119,8 @@ def main() -> int:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(head + body)
     spread = [to_static[g] / GROUPS[g] * 1e15 for g in units]
-    print(f"cap_extracted: {out}: C0 cells g to vc {to_vc['c0'] / 122 * 1e15:.3f} fF, to static nets "
-          f"{to_static['c0'] / 122 * 1e15:.3f} fF a cell; units {unit_vc * 1e15:.3f} / {unit_static * 1e15:.3f} fF "
+    print(f"cap_extracted: {out}: C0 cells g to vc {to_vc['c0'] / N_C0 * 1e15:.3f} fF, to static nets "
+          f"{to_static['c0'] / N_C0 * 1e15:.3f} fF a cell; units {unit_vc * 1e15:.3f} / {unit_static * 1e15:.3f} fF "
           f"(bits {min(spread):.3f}-{max(spread):.3f}); vc to static nets {vc_static * 1e15:.1f} fF; "
           f"{kept * 1e15:.1f} of {total * 1e15:.1f} fF kept")
     return 0
