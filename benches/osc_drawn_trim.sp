@@ -10,7 +10,8 @@ Lahtik osc_drawn_trim: the trim search on the drawn whole oscillator, 27 C, 1.8 
 *   2. that code; its period and code 32's fit T = a + b*code (the comparator's delays are the
 *      constant a), which gives the code x where T = 1/32.768 kHz;
 *   3. the two codes about x, floor(x) and floor(x) + 1 (held in 0-63);
-*   4. if both are on one side of 32.768 kHz, the next code beyond them on that side.
+*   4. the pair's own slope places 32.768 kHz again; the code nearest it runs too unless it is
+*      one of the pair.
 * A code switched in mid-period moves charge onto vc (a unit's gate waits at vdd while off), so each
 * window holds the period that holds the switch, one guard period and two whole periods:
 *   window = 4.4 * T_expected + 2 us.
@@ -67,6 +68,9 @@ let slope = t32/(c0u + 32)
 if c1 ne 32
   let slope = (t1 - t32)/(c1 - 32)
 end
+if slope le 0
+  let slope = t32/(c0u + 32)
+end
 let x = c1 + (tt - t1)/slope
 let clo = floor(x)
 let clo = clo - (clo - 62)*(clo gt 62) - clo*(clo lt 0)
@@ -82,21 +86,19 @@ let cnow = chi
 let texp = tlo + slope
 .include osc_drawn_code.ctl
 let thi = tper
-* --- step 4: both slow (T above 1/32.768 kHz): one code faster; both fast: one code slower
-let cnext = -1
-if tlo gt tt
-  if clo gt 0
-    let cnext = clo - 1
-  end
+* --- step 4: the pair's own slope (thi - tlo: both settled, one code apart) places 32.768 kHz again;
+* if the nearest code to that point is not one of the pair, it runs too (code 32's period, taken
+* while the reference still settles from its start-up overshoot, can leave the fit a code or two
+* off)
+let s2 = thi - tlo
+if s2 le 0
+  let s2 = slope
 end
-if thi lt tt
-  if chi lt 63
-    let cnext = chi + 1
-  end
-end
-if cnext ge 0
+let cnext = floor(clo + (tt - tlo)/s2 + 0.5)
+let cnext = cnext - (cnext - 63)*(cnext gt 63) - cnext*(cnext lt 0)
+if (cnext lt clo) or (cnext gt chi)
   let cnow = cnext
-  let texp = tlo + slope*(cnext - clo)
+  let texp = tlo + s2*(cnext - clo)
   let texp = texp + (tlo - texp)*(tlo gt texp)
   .include osc_drawn_code.ctl
 end
