@@ -28,17 +28,20 @@ test: pytest pending layout extracted signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn leaves' and the whole's configurations run on one core each beside the oscillator's
-# (lahtik.toml, on every core), whose mismatch and corner runs keep the machine busy: their DRC, LVS
-# and extraction are single-threaded and would otherwise add their whole time to CI's. Each log is
-# printed whole, in order, after its run; any verdict that is not 0 fails the target.
+# The drawn leaves' configurations run on one core each beside the oscillator's (lahtik.toml, on
+# every core), whose mismatch and corner runs keep the machine busy: their DRC, LVS and extraction
+# are single-threaded and would otherwise add their whole time to CI's. The whole's (lahtik_osc)
+# gets four: its four runs of the flat extracted whole (osc_drawn at tt, osc_drawn_trim at tt, ss,
+# ff) take 10-12 minutes each. Each log is printed whole, in order, after its run; any verdict that
+# is not 0 fails the target.
 LEAF_CONFIGS = $(filter-out signoff/lahtik.toml signoff/%.limits.toml,$(wildcard signoff/*.toml))
+JOBS_lahtik_osc = 4
 
 signoff:
 	@set -e; mkdir -p build/ci; rm -f build/ci/*.status; pids=""; \
 	for config in $(LEAF_CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  ( status=0; signoff run $$config -j 1 > build/ci/$$name.log 2>&1 || status=$$?; \
+	  name=$$(basename $$config .toml); jobs=1; if [ "$$name" = lahtik_osc ]; then jobs=$(JOBS_lahtik_osc); fi; \
+	  ( status=0; signoff run $$config -j $$jobs > build/ci/$$name.log 2>&1 || status=$$?; \
 	    $(PYTHON) tools/bench_times.py build/signoff/$$name >> build/ci/$$name.log 2>&1 || status=1; \
 	    echo $$status > build/ci/$$name.status ) & pids="$$pids $$!"; \
 	done; \

@@ -15,8 +15,8 @@ data = load("osc_drawn_trim.raw")
 plan = load("osc_drawn_trim_codes.raw")
 codes = [int(round(float(c))) for c in np.ravel(np.real(vector(plan, "codes")))]
 starts = [float(t) for t in np.ravel(np.real(vector(plan, "starts")))]
-if len(codes) != len(starts) or len(codes) < 4:
-    fail(f"the search wrote {len(codes)} codes and {len(starts)} switch times: at least four windows expected")
+if len(codes) != len(starts) or len(codes) < 3:
+    fail(f"the search wrote {len(codes)} codes and {len(starts)} switch times: code 32 and at least two more expected")
 t_end = float(vector(data, "time")[-1])
 found = []
 for k in range(1, len(codes)):

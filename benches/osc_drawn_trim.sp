@@ -6,12 +6,14 @@ Lahtik osc_drawn_trim: the trim search on the drawn whole oscillator, 27 C, 1.8 
 * code's window (stop, alter the trim pins, resume), so every code runs on from the state the last
 * one left and no DC operating point is used (R7):
 *   1. code 32 until 450 us (the reference within 1 % of its end: startup_time); its last two whole
-*      periods predict the first code as if T went as C = (c0u + code) unit cells;
-*   2. that code; its period and code 32's fit T = a + b*code (the comparator's delays are the
-*      constant a), which gives the code x where T = 1/32.768 kHz;
-*   3. the two codes about x, floor(x) and floor(x) + 1 (held in 0-63);
-*   4. the pair's own slope places 32.768 kHz again; the code nearest it runs too unless it is
-*      one of the pair.
+*      periods guess a code c1 as if T went as C = (c0u + code) unit cells;
+*   2. c1, whose period guesses c2 the same way (c1's neighbour towards the target if it gives c1);
+*   3. the fit T = a + b*code through c1 and c2 (the comparator's delays are the constant a) places
+*      1/32.768 kHz at x; cb, the code nearest x, runs unless it ran already;
+*   4. cb's neighbour on the target's side runs unless it ran already: the codes run then hold the
+*      target between two neighbours wherever the range holds it.
+* Code 32's period only starts the search: the reference is still coming down from its start-up
+* overshoot there, and a fit through it put tt's target 1.6-4 codes off.
 * A code switched in mid-period moves charge onto vc (a unit's gate waits at vdd while off), so each
 * window holds the period that holds the switch, one guard period and two whole periods:
 *   window = 4.4 * T_expected + 2 us.
@@ -36,8 +38,8 @@ vprobe pr 0 0.9
 .control
 set num_threads=1
 set filetype=binary
-* C(code) in unit cells of the drawn capacitor with its wiring (osc_guess.ctl's c0_units): only
-* step 1 uses it, for a first guess; the fit of step 2 does not
+* C(code) in unit cells of the drawn capacitor with its wiring (osc_guess.ctl's c0_units), for the
+* proportional guesses of steps 1 and 2; the fit of step 3 does not use it
 let c0u = 125
 let tt = 30.517578125e-6
 * code 32 until the first pause (trim_code.inc's default)
@@ -45,7 +47,7 @@ stop when time = 450u
 tran 0.2u 2500u
 let half = v(vdd)[0]/2
 let vs = v(vdd)[0]
-* --- step 1: the last two whole periods of code 32 before the pause
+* --- step 1: the last two whole periods of code 32 before the pause guess c1
 meas tran e2 when v(clk)=$&half rise=last
 let q = e2 - 1u
 meas tran e1 when v(clk)=$&half rise=last to=$&q
@@ -63,43 +65,53 @@ let texp = t32*(c0u + c1)/(c0u + 32)
 let texp = texp + (t32 - texp)*(t32 gt texp)
 .include osc_drawn_code.ctl
 let t1 = tper
-* --- step 2: fit T = a + b*code through code 32 and the first guess
-let slope = t32/(c0u + 32)
-if c1 ne 32
-  let slope = (t1 - t32)/(c1 - 32)
+* --- step 2: c1's period guesses c2 the same way; if it gives c1 again, c2 is c1's neighbour
+* towards 32.768 kHz (a higher code is slower), so that the fit has two codes
+let c2 = floor((c0u + c1)*tt/t1 - c0u + 0.5)
+let c2 = c2 - (c2 - 63)*(c2 gt 63) - c2*(c2 lt 0)
+if c2 eq c1
+  let c2 = c1 + 1 - 2*(t1 gt tt)
+  if c2 lt 0
+    let c2 = 1
+  end
+  if c2 gt 63
+    let c2 = 62
+  end
 end
-if slope le 0
-  let slope = t32/(c0u + 32)
-end
-let x = c1 + (tt - t1)/slope
-let clo = floor(x)
-let clo = clo - (clo - 62)*(clo gt 62) - clo*(clo lt 0)
-let chi = clo + 1
-echo "drawn trim: fit slope $&slope s a code; 32.768 kHz at code $&x"
-* --- step 3: floor(x), then floor(x) + 1
-let cnow = clo
-let texp = t1 + slope*(clo - c1)
+let cnow = c2
+let texp = t1*(c0u + c2)/(c0u + c1)
 let texp = texp + (t1 - texp)*(t1 gt texp)
 .include osc_drawn_code.ctl
-let tlo = tper
-let cnow = chi
-let texp = tlo + slope
-.include osc_drawn_code.ctl
-let thi = tper
-* --- step 4: the pair's own slope (thi - tlo: both settled, one code apart) places 32.768 kHz again;
-* if the nearest code to that point is not one of the pair, it runs too (code 32's period, taken
-* while the reference still settles from its start-up overshoot, can leave the fit a code or two
-* off)
-let s2 = thi - tlo
-if s2 le 0
-  let s2 = slope
+let t2 = tper
+* --- step 3: the fit T = a + b*code through c1 and c2 (both after 450 us; the comparator's delays are
+* a) places 32.768 kHz at x; cb, the code nearest x, runs unless it ran already
+let slope = (t2 - t1)/(c2 - c1)
+if slope le 0
+  let slope = t2/(c0u + c2)
 end
-let cnext = floor(clo + (tt - tlo)/s2 + 0.5)
-let cnext = cnext - (cnext - 63)*(cnext gt 63) - cnext*(cnext lt 0)
-if (cnext lt clo) or (cnext gt chi)
-  let cnow = cnext
-  let texp = tlo + s2*(cnext - clo)
-  let texp = texp + (tlo - texp)*(tlo gt texp)
+let x = c2 + (tt - t2)/slope
+let cb = floor(x + 0.5)
+let cb = cb - (cb - 63)*(cb gt 63) - cb*(cb lt 0)
+echo "drawn trim: fit slope $&slope s a code; 32.768 kHz at code $&x"
+let tb = t1
+if cb eq c2
+  let tb = t2
+end
+if (cb ne c1) and (cb ne c2)
+  let cnow = cb
+  let texp = t2 + slope*(cb - c2)
+  let texp = texp + (t2 - texp)*(t2 gt texp)
+  .include osc_drawn_code.ctl
+  let tb = tper
+end
+* --- step 4: cb's neighbour on 32.768 kHz's side (one code faster if cb is slow, else one slower)
+* runs unless it ran already or lies outside 0-63, so that the codes run hold the target between two
+* neighbours wherever the range holds it
+let cn = cb + 1 - 2*(tb gt tt)
+if (cn ge 0) and (cn le 63) and (cn ne c1) and (cn ne c2)
+  let cnow = cn
+  let texp = tb + slope*(cn - cb)
+  let texp = texp + (tb - texp)*(tb gt texp)
   .include osc_drawn_code.ctl
 end
 write osc_drawn_trim.raw v(clk) v(vdd) i(vprobe)

@@ -72,12 +72,12 @@ xin enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 xm13 ic vc s vss lahtik_vccs_nat4
 * M16: one string of 170 W=0.84 L=0.9 segments (17 groups of ten; W/L = 0.84/153), gate vg16, from
 * s to b: g16 258 nS at tt (27 C, 1.8 V; f_split, schematic), V_DS 0.06-0.13 V against a pinch-off
-* near 0.3 V. The length sets V_h and so the untrimmed frequency between ss's code 0 and ff's code
-* 63 (trim_range, 27 C, 1.8 V, every leaf drawn): 180 segments put ss's code 0 at 33.1 kHz nominal
-* (design failures 51); 163 put it at 34.47 kHz and ff's code 63 at 30.76 kHz, set aside while ff's
-* sigma was taken at 3 % (V17). 170 leave ff's code 63 with its three sigma 4.8 % inside (31.20 kHz,
-* run H, sigma 1.5 %) and ss's code 0 3.2 % short (31.73 kHz, signoff/pending); at run H's sigmas
-* 163 would have met ff and missed ss by about 0.3 %. 143 um^2 of gate:
+* near 0.3 V. The length sets V_h and, with lahtik_cap's C0, the untrimmed frequency between ss's
+* code 0 and ff's code 63 (trim_range, 27 C, 1.8 V, every leaf drawn; design failures 51, 52): with
+* C0 = 115 cells, 170 segments leave ff's code 63 at mean + 3 sigma 32.17 kHz and ss's code 0 at
+* mean - 3 sigma 33.08 kHz (40 samples each, `signoff sim signoff/lahtik.toml trim_range --corner C
+* --samples 40`, 2026-12-25), and the drawn whole, with the top's wiring, trims within 0.24 % at
+* tt, ss and ff (drawn_freq_after_trim). 143 um^2 of gate:
 * sigma of V_th about 0.9 mV (the kit's width factor 1.76 at W = 0.84 against 2.18 at 0.42); g16
 * moves about 0.5 % a mV of its gate (vh_mismatch)
 xm16a1 s vg16 m16a1 vss lahtik_vccs_nat10

@@ -2,7 +2,7 @@
 
 Magic's extraction of the drawn capacitor (build/extracted/lahtik_cap.spice, `signoff extract
 signoff/lahtik_cap.toml lahtik_cap`) holds each of its 178 cells as separate devices, with the
-ring of dummies (326 devices whose terminals all sit on one rail) and 1,432 wiring capacitors: in
+ring of dummies and spare places (340 devices whose terminals all sit on one rail) and 1,374 wiring capacitors: in
 the oscillator that is some 750 devices where the schematic has 20, and every oscillator bench ran
 about 1.7 times slower (trim_range at ff, 2026-12-25). This script keeps the schematic's devices
 (spice/lahtik_cap.spice: one subcircuit a cell kind, instanced with m=) and adds the extraction's

@@ -848,6 +848,23 @@ code 0 34.47 kHz and ff's code 63 30.76 kHz, which ff's three sigma would take o
 (trim_covers_low met, sigma 1.7 %). ss's code 0 stays short of its three sigma (trim_covers_high,
 signoff/pending).
 
+## 52. The drawn whole could not be trimmed at ss: its fastest code 1.95 % slow (osc_drawn_trim, ss_0c_1v50, 27 C, 1.8 V)
+The trim search on the extracted whole lahtik_osc (benches/osc_drawn_trim.sp, `signoff sim
+signoff/lahtik_osc.toml osc_drawn_trim --corner C --at vdd=1.8 --at temp=27`, 2026-12-25) ended at
+code 0, 32.13 kHz, at ss: no code within 0.5 % of 32.768 kHz; tt 0.204 % (code 17), ff 0.0016 %
+(code 36). freq_after_trim had read 0.294 % at ss, but its bench, like every row of
+signoff/lahtik.toml, simulates the extracted leaves under the schematic top, which leave out the
+top's wiring; the one bench on the drawn whole (osc_drawn) ran at tt, at a fixed code, against
+2 %. Cause: the trim range was centred on the leaves, and the top's wiring (out, ic, vg16 and the
+comparator's nets) makes the drawn whole 3-4.5 % slower, for which ss's fast end had no room.
+Fix: the row drawn_freq_after_trim (signoff/lahtik_osc.toml) runs the trim search on the drawn
+whole at tt, ss and ff; C0 cut from 122 to 115 cells (the array keeps its 9 x 21 footprint, first
+step 0.80 % of C, span 1.504 as drawn), which moves the whole range up about 4 % at code 0 and 3 %
+at code 63, so ss's fast end has room for the top's wiring while ff's slowest code keeps its three
+sigma inside (trim_covers_low). The same bench after the cut: tt 0.155 % (code 24), ss 0.238 %
+(code 4), ff 0.182 % (code 43). The top's wiring itself is left as drawn (osc_drawn_frequency,
+signoff/pending).
+
 # lahtik_cmst tracking decision, first attempt (docs/notes/cmst_buf.md)
 
 ## D1. Tracking decision: cmst_delay found no threshold, the bias had not started (cmst_delay, tt, first run on the real lahtik_bias)

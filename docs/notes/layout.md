@@ -49,8 +49,8 @@ gate's centre, and the gate's via1 0.05 um further from the diffusion (met1.2; d
 entry 18).
 
 ## lahtik_cap
-Matching scheme: one array of self-contained cells, 9 rows x 23 columns (207 places: C0's 142
-cells, the 63 units, two spare places as dummies) inside a ring of dummy cells, 11 x 25 cells in
+Matching scheme: one array of self-contained cells, 9 rows x 21 columns (189 places: C0's 115
+cells, the 63 units, eleven spare places as dummies) inside a ring of dummy cells, 11 x 23 cells in
 all. The bit-0 cell sits at the centre; every other cell is paired with its mirror through the
 centre, so each group's centroid (C0's and each bit's) is the array's centre exactly. The pairs,
 taken in row order over the upper half, are dealt to C0, the bits 1-5 and the spares by largest
@@ -104,19 +104,17 @@ keys, `signoff sim ... trim --corner tt_27c_1v80`, this session) the trim search
 goes in. That choice is the capacitor's owner's; the array follows by one number (`cap_c0` at the top of
 the script), and the rows' windows, in pF, follow the schematic's new values.
 
-**C0 = 122 cells (2026-12-25).** Done: `cap_c0` is 122 and spice/lahtik_cap.spice holds m=122, so
-the array is 9 x 21 (185 active places and 4 spares) in its dummy ring, 16,838 um2
-(`signoff run signoff/lahtik_cap.toml -j 2`: SIGNOFF PASS, DRC clean in Magic and KLayout, LVS
-matched, the planted fault caught). cap_c at tt: 3.474 / 5.244 pF on the schematic, 4.025 / 5.945
-pF extracted (+15.9 / +13.4 %; the rows' windows moved with them), so the drawn first step is
-0.757 % of C and the span 1.477 (1.444 at C0 = 142 on the schematic). The leaf's layout key is in
-signoff/lahtik.toml: every oscillator bench simulates the extracted capacitor. Trim at tt with the
-extracted capacitor and steering leaf (`signoff sim signoff/lahtik.toml trim --corner tt_27c_1v80`,
-same day): code 17, 0.0031 % off 32.768 kHz (the schematic capacitor at C0 = 142: code 18,
-0.023 %, run B). Earlier drawings of this session: a track a group (entry 21: +21 %, span 1.492), the tie
+**C0 = 115 cells.** `cap_c0` is 115 and spice/lahtik_cap.spice holds m=115, so the array is
+9 x 21 (178 active places and 11 spares) in its dummy ring, the footprint of the 122-cell array
+(`signoff run signoff/lahtik_cap.toml -j 1`, 2026-12-25: SIGNOFF PASS, 16,838 um2, DRC clean in Magic and KLayout, LVS matched, the planted fault caught). cap_c at tt (same day): 3.276 /
+5.046 pF on the schematic, 3.808 / 5.728 pF extracted (+16.3 / +13.5 %; the rows' windows are
+those rises +-2.5 points), so the drawn first step is 0.80 % of C and the span 1.504. C0 sets where
+the trim range sits; 115 centre it on the drawn whole, whose top wiring slows it 3-4.5 % against
+the extracted leaves under the schematic top (drawn_freq_after_trim, signoff/lahtik_osc.toml;
+design failures 52). Earlier drawings: a track a group (entry 21: +21 %, span 1.492), the tie
 beside the capacitor (6.1 um a column, 26,963 um2, +19.7 %), tracks the leaf's whole width
-(18,418 um2, +16.8 %). The planted fault
-(`tests/faults/cap_trim_bit_slip.patch`, bit 3's trim net typed as trim2) fails LVS.
+(18,418 um2, +16.8 %). The planted fault (`tests/faults/cap_trim_bit_slip.patch`, bit 3's trim
+net typed as trim2) fails LVS.
 Picture: `docs/plots/lahtik_cap_layout.png`.
 
 ## lahtik_steer

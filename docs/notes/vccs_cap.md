@@ -164,9 +164,10 @@ figure; the C-V target is not met (failures.md, C2).
 
 ## 5. Capacitor and trim
 
-(Since the array was drawn, C0 is 122 cells: the drawn wiring adds about 0.35 pF on vc and 2.7 fF a
-cell, so the drawn C at code 0 is 4.025 pF, the second cut's 4.04, with a first step of 0.757 % and a
-span of 1.477: docs/notes/layout.md, lahtik_cap. The figures below are the schematic's at C0 = 142.)
+(Since the array was drawn, C0 is 115 cells: the drawn wiring adds about 0.35 pF on vc and 2.7 fF a
+cell, so the drawn C at code 0 is 3.808 pF with a first step of 0.80 % and a span of 1.504, and the
+range sits on the drawn whole with the top's wiring: docs/notes/layout.md, lahtik_cap. The figures
+below are the schematic's at C0 = 142.)
 
 C(code) = (C0 + code*Cu), every unit with its switch: N0 = 142 cells, first step 1/143 = 0.70 %,
 span 205/142 = 1.444. Unit: pfet_01v8_lvt W = 3 L = 1 (S/D/B at vdd) plus an nfet_01v8 switch
@@ -266,7 +267,7 @@ the reference settles 100-250 us more slowly, and the drawn lahtik_bias (W = 0.4
 have to be drawn again. The next attempt keeps the lever (the native's beta spread through its
 width) at fewer segments: W = 0.84 gave 1.142 in a scratch run below; or M16 and the reference on a
 wider segment only where the width matters. Attempt 1 of 3 at freq_after_trim, trim_covers_low and
-trim_covers_high (signoff/pending).
+trim_covers_high.
 
 
 The problem: the second cut's untrimmed frequency spread over process far wider than the trim
@@ -409,14 +410,17 @@ Not run: trim_range with 40 samples, trim_step, temp_drift, supply, startup with
 again (docs/notes/layout.md: lahtik_bias 22,538 um2, lahtik_vccs 10,369 um2), and M16's length set
 with every leaf drawn and lahtik_cmst's revision 2 in the loop, to 170 segments (design failures 51:
 180 put ss's code 0 at 33.1 kHz, 163 put ff's code 63 at 30.76 kHz nominal). spice/ holds these
-netlists. With every leaf drawn (`signoff sim signoff/lahtik.toml BENCH --corner C`, 2026-12-25):
-trim 0.071 / 0.294 / 0.153 % at tt / ss / ff (codes 24 at tt), trim_range nominal ss code 0 / 63
-33.64 / 24.75 kHz, ff with 40 samples code 63 mean + 3 sigma 30.96 kHz (sigma 1.7 %): freq_after_trim
-and trim_covers_low are met on the leaves under the schematic top (the drawn whole's wiring leaves ss
-with no code within 0.5 %), trim_covers_high at ss is not (signoff/pending). The CI run that signs
-these rows is named in the README. The schematic runs below found ff's sigma at 3.4 % (V17); the drawn
-leaves' 40 samples read half of it, not traced. Attempt 3 of 3 at freq_after_trim and
-trim_covers_high.
+netlists. The trim range's level is then set with lahtik_cap's C0 (115 cells: design failures 52),
+so that the drawn whole, whose top wiring slows it 3-4.5 % against the leaves, trims at every
+process. With every leaf drawn and C0 = 115 (`signoff sim signoff/lahtik.toml BENCH --corner C`,
+2026-12-25): trim 0.170 / 0.146 / 0.224 % at tt / ss / ff (codes 31 / 12 / 50), trim_range nominal
+ss code 0 35.08 kHz and ff code 63 30.80 kHz, with 40 samples ss code 0 mean - 3 sigma 33.08 kHz
+and ff code 63 mean + 3 sigma 32.17 kHz (sigma 1.8 / 1.5 %): freq_after_trim, trim_covers_low and
+trim_covers_high are met on the leaves; on the drawn whole the trim search ends within 0.155 /
+0.238 / 0.182 % (drawn_freq_after_trim, signoff/lahtik_osc.toml). The CI run that signs these rows
+is named in the README. The schematic runs below found ff's sigma at 3.4 % (V17); the drawn leaves'
+40 samples read half of it, not traced. Attempt 3 of 3 at freq_after_trim and trim_covers_high,
+with C0's cut after it (design failures 52).
 
 **Target.** The trim is chosen at 27 C, 1.8 V at each process; nominal (27 C, 1.8 V) the loop must give
 f(code 0) >= 32.768/(1 - 3 sigma_f) at ss and f(code 63) <= 32.768/(1 + 3 sigma_f) at ff: 34.9 and
