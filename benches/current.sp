@@ -5,8 +5,8 @@ Lahtik current: mean supply current of the running oscillator, and each block's 
 * whole periods after 400 us of the supply's current, once the reference has settled: R7) and
 * idd_BLOCK_na for each block (R4). Nets as in lahtik_osc.
 .include trim_code.inc
-* reltol 1e-4 as in osc_fixture.inc (the period and its edges need it)
-.option reltol=1e-4
+* reltol 1e-4 and KLU as in osc_fixture.inc (the period and its edges need it)
+.option reltol=1e-4 klu
 .param ten=2u
 vsup vdd 0 {vdd}
 ven en 0 pwl(0 0 {ten} 0 {ten+0.1u} {vdd})

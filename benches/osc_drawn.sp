@@ -14,8 +14,9 @@ vsup vdd 0 {vdd}
 ven en 0 pwl(0 0 2u 0 2.1u {vdd})
 xosc vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 clk lahtik_osc
 cload clk 0 100f
-* reltol 1e-4 as in osc_fixture.inc (the period needs it)
-.option reltol=1e-4
+* reltol 1e-4 as in osc_fixture.inc (the period needs it); KLU: 120 us of the flat whole took 153 s
+* of one core against 214 s with the sparse solver, its clk edges within 0.02 us (2026-12-25)
+.option reltol=1e-4 klu
 .save v(clk)
 .control
 set num_threads=1

@@ -32,8 +32,9 @@ cload clk 0 100f
 evbp vbpc 0 xosc.vbp 0 1
 xprobe pr vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 vprobe pr 0 0.9
-* reltol 1e-4 as in osc_fixture.inc (the period needs it)
-.option reltol=1e-4
+* reltol 1e-4 and KLU as in osc_drawn.sp (the period needs the first; the second takes the flat
+* whole's time down by about a third)
+.option reltol=1e-4 klu
 .save v(clk) v(vdd) i(vprobe)
 .control
 set num_threads=1

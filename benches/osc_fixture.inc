@@ -5,8 +5,11 @@
 * (the self-biased source has a zero-current state).
 .include ../spice/lahtik_osc.spice
 * reltol 1e-4: at the default 1e-3 the period came out 0.8 % short and varied 0.6 % from cycle
-* to cycle (scratch runs at tt: 29.13 us against 29.36 us at 1e-4, where tmax 0.02-0.1 us agree)
-.option reltol=1e-4
+* to cycle (scratch runs at tt: 29.13 us against 29.36 us at 1e-4, where tmax 0.02-0.1 us agree).
+* KLU as the linear solver: trim_range nominal at tt took 99 s of one core against 135 s with the
+* default sparse solver, and read 39.078 / 28.204 kHz against 39.080 / 28.209 (2026-12-25); every
+* oscillator bench is a transient (KLU breaks .noise: the noise bench has its own deck)
+.option reltol=1e-4 klu
 .param ten=2u tren=0.1u toff=1 sup0=1 tramp=10u
 * the process of the models the run loads (the kit's corner shift of nfet_01v8's vth0, +-15 mV):
 * 1 ss, 0 tt, -1 ff; osc_guess.ctl reads it (@vproc[dc]) to pick its guessed state
