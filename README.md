@@ -37,66 +37,63 @@ Figures of the second cut, measured on the six extracted leaves wired by the sch
 schematic's form with the extraction's capacitance, tools/cap_extracted.py):
 lahtik_cmst's revision 2 (stages sized for their wiring), the natives on a W = 0.84 segment (the
 third attempt at the process spread: lahtik_vccs and lahtik_cap sizing note, section 9), M16 at 170
-segments. Every row figure comes from "run H": `.ci/run` on a fresh clone of commit f5b8a06
-(2026-12-25, PATH of the system directories, no HOME), which ran `signoff run` on every
-configuration in 2019 s (33.7 minutes); its only failures were two rows not yet listed in
-signoff/pending (startup_periods, now listed, and bias_loop_stable, whose cut copy was stale: mended). The
-README names the final CI run below. Corners: tt 27 C 1.8 V, ss 0 C 1.5 V, ff 70 C 1.95 V and ff 0 C
-1.5 V (ff0); rows with `at` run at those temperatures or supplies at the corner's process. Run D
-(commit 984afb1: W = 0.42 natives, the first cut's comparator and lahtik_bias schematic) is the
+segments, C0 at 115 cells (the trim range centred on the drawn whole: design failures 52). The
+drawn whole, with the top's wiring, is judged by its own configuration (signoff/lahtik_osc.toml,
+the second table). Every row figure comes from "run L": `.ci/run` on a fresh clone of commit
+eeec05e (2026-12-25, PATH of the system directories, no HOME), which ran `signoff run` on every
+configuration in 2814 s (46.9 minutes) and ended rc 0. Corners: tt 27 C 1.8 V, ss 0 C 1.5 V,
+ff 70 C 1.95 V and ff 0 C 1.5 V (ff0); rows with `at` run at those temperatures or supplies at the
+corner's process. Run H (commit f5b8a06: C0 at 122 cells, the range centred on the leaves) is the
 earlier column.
 
-| row | limit | tt | ss | ff | ff0 | status | run D (tt / ss / ff / ff0) |
+| row | limit | tt | ss | ff | ff0 | status | run H (tt / ss / ff / ff0) |
 |---|---|---|---|---|---|---|---|
-| freq_after_trim (%) | <= 0.5 | 0.071 (code 24) | 0.294 | 0.153 | - | met on the leaves; fails at ss on the drawn whole, where even the fastest code is more than 0.5 % slow | 0.052 / 11.42 / 0.094 |
-| typical_frequency (%, own row) | <= 0.5 | 0.071 | - | - | - | met | 0.052 |
-| trim_covers_low (kHz, slowest code, mean + 3 sigma) | <= 32.768 | 28.54 | 25.91 | 31.20 | - | met | 26.84 / 22.54 / 32.56 |
-| trim_covers_high (kHz, fastest code, mean - 3 sigma) | >= 32.768 | 35.79 | 31.73 | 39.21 | - | unmet at ss (pending) | 32.84 / 27.38 / 37.55 |
-| trim_step (%) | <= 0.8 | 0.611 | 0.583 | 0.621 | - | met | 0.701 / 0.726 / 0.673 |
-| temp_drift (%) | <= 2 | 2.67 | 3.19 | 2.57 | - | unmet (pending) | 4.46 / 6.06 / 5.41 |
-| supply_sensitivity (%/V) | <= 1 | 5.49 | 11.98 | 7.37 | 3.98 | unmet (pending) | 18.41 / 24.10 / 15.02 / 12.84 |
-| supply_current (nA) | <= 330 | 264.1 | - | - | - | met | 310.6 |
-| power_down_current (nA) | <= 20 | - | - | 0.550 | - | met | 0.557 |
-| startup_periods (code 32, on the leaves) | <= 16 | 18 | 16 | 20 | 17 | unmet at every corner (pending): at tt, ff, ff0 at code 32; at ss it fails at its trim code (the fastest) on the drawn whole | 12 / 12 / 12 / 13 |
-| startup_time (us) | <= 1000 | 448.0 | 437.5 | 435.1 | 386.7 | met | 344.8 / 409.3 / 302.8 / 304.6 |
-| bias_reaches_operating_point | 0.99-1.01 | 1.00012 | 1.00023 | 1.00005 | 1.00004 | met | 1.00031 / 1.00026 / 1.00001 / 1.00001 |
-| bias_startup_disconnects (nA) | <= 1 | 1.3e-5 | 1.0e-6 | 2.3e-4 | 3.2e-6 | met | same |
-| bias_loop_stable (dB) | >= 3 | 4.96 | 4.92 | 5.08 | 4.86 | met (run I, below) | 5.83 / 5.79 / 5.96 / 5.76 |
+| freq_after_trim (%, on the leaves) | <= 0.5 | 0.149 (code 31) | 0.180 (code 12) | 0.243 (code 49) | - | met | 0.071 / 0.294 / 0.153 |
+| drawn_freq_after_trim (%, the drawn whole, own row) | <= 0.5 | 0.153 (code 25) | 0.233 (code 4) | 0.182 (code 43) | - | met | not in run H; the bench's first runs on that design (`signoff sim`, 2026-12-25): 0.204 / 1.95 / 0.0016 %, ss's code 0 at 32.13 kHz |
+| typical_frequency (%, own row) | <= 0.5 | 0.149 | - | - | - | met | 0.071 |
+| trim_covers_low (kHz, slowest code, mean + 3 sigma) | <= 32.768 | 29.42 | 26.70 | 32.17 | - | met | 28.54 / 25.91 / 31.20 |
+| trim_covers_high (kHz, fastest code, mean - 3 sigma) | >= 32.768 | 37.38 | 33.08 | 40.97 | - | met | 35.79 / 31.73 / 39.21 |
+| trim_step (%) | <= 0.8 | 0.617 | 0.625 | 0.633 | - | met | 0.611 / 0.583 / 0.621 |
+| temp_drift (%) | <= 2 | 2.72 | 3.17 | 2.58 | - | unmet (pending) | 2.67 / 3.19 / 2.57 |
+| supply_sensitivity (%/V) | <= 1 | 5.54 | 11.65 | 7.23 | 3.93 | unmet (pending) | 5.49 / 11.98 / 7.37 / 3.98 |
+| supply_current (nA) | <= 330 | 264.8 | - | - | - | met | 264.1 |
+| power_down_current (nA) | <= 20 | - | - | 0.551 | - | met | 0.550 |
+| startup_periods (code 32, on the leaves) | <= 16 | 18 | 16 | 20 | 17 | unmet at tt, ff, ff0 (pending); ss at code 32 only: the drawn whole's start at each corner's trim code is not run | 18 / 16 / 20 / 17 |
+| startup_time (us) | <= 1000 | 426.1 | 417.3 | 414.1 | 368.0 | met | 448.0 / 437.5 / 435.1 / 386.7 |
+| bias_reaches_operating_point | 0.99-1.01 | 1.00012 | 1.00023 | 1.00005 | 1.00004 | met | 1.00012 / 1.00023 / 1.00005 / 1.00004 |
+| bias_startup_disconnects (nA) | <= 1 | 1.3e-05 | 1.0e-06 | 2.3e-04 | 3.2e-06 | met | 1.3e-5 / 1.0e-6 / 2.3e-4 / 3.2e-6 |
+| bias_loop_stable (dB) | >= 3 | 4.96 | 4.92 | 5.08 | 4.86 | met | 4.96 / 4.92 / 5.08 / 4.86 (run I) |
 | model_agreement, cycle_jitter | | not built | | | | pending (next issue) | |
 | logic_bench, logic_reset, logic_routed, logic_setup_slack, logic_hold_slack, logic_derate | | not built | | | | pending (next issue) | |
 
-bias_loop_stable: run H ran a cut copy written for the W = 0.42 reference and gave no value; with
-the cut regenerated (`make cut`), "run I" (`.ci/run` on a fresh clone of 9d97b59, 2026-12-25: 2372 s)
-reads 4.96 / 4.92 / 5.08 / 4.86 dB, met, and every other figure of run H again.
+Sigma of frequency over 40 samples (run L, fastest / slowest code): 1.40 / 1.48 % tt, 1.76 / 1.70 % ss, 1.41 / 1.52 % ff (target 1.2 %). Cutting C0
+from 122 to 115 cells moved the whole range up, about 4 % at code 0 and 3 % at code 63: ss's code
+0 now clears its three sigma (trim_covers_high met at every corner) and ff's code 63 keeps its own
+inside (trim_covers_low met, 1.8 % of margin at ff).
 
-Sigma of frequency over 40 samples (run H): 1.4 % tt, 1.75 % ss, 1.4-1.5 % ff (target 1.2 %; run D
-2.0-3.4 %). The untrimmed frequency at code 0 spreads 1.22 from ss to ff with every leaf drawn
-(means of run H's 40 samples at 27 C, 1.8 V: 33.48 / 40.96 kHz), against a trim that spans about 1.36 in f: the W = 0.84
-natives took the ramps' share from 1.357 to 1.133 (f_split); ss's code 0 still misses its three
-sigma by 3.2 % (three attempts recorded in signoff/pending).
+Supply current by block (current, run L, tt): bias 55.1, steer 89.0, cmst 84.9, vccs 21.6, buffer 14.1, cap 0.1 nA; 264.8 nA in all (the architecture's shares
+45/60/70/60/30/0, target 260). The comparator's faster out edges took about 40 nA off the steering
+leaf and 14 nA off the buffer against run D (127.5 and 27.6 nA), whose switches and inverters had
+conducted through the first cut's slow edges.
 
-Supply current by block (current, run H, tt): bias 55.1, steer 88.9, cmst 84.7, vccs 21.6, buffer
-13.6, cap 0.1 nA; 264.1 nA in all (the architecture's shares 45/60/70/60/30/0, target 260). The
-comparator's faster out edges took about 40 nA off the steering leaf and 14 nA off the buffer (run D:
-127.5 and 27.6 nA), whose switches and inverters had conducted through the first cut's slow edges.
-
-Drawn, each judged whole by its own configuration of kind analog (run H; DRC clean in Magic and the
+Drawn, each judged whole by its own configuration of kind analog (run L; DRC clean in Magic and the
 kit's KLayout deck, LVS matched in netgen, extracted with capacitance, a planted layout fault caught;
 docs/notes/layout.md, pictures in docs/plots):
 
-| cell | area (um2) | row on it alone (tt) | verdict |
+| cell | area (um2) | rows on it alone (tt unless named) | verdict |
 |---|---|---|---|
 | lahtik_buf | 713.8 | buf_clk_edge | SIGNOFF PASS |
-| lahtik_cap | 16,838 | C at code 0 / 63: 4.025 / 5.945 pF extracted | SIGNOFF PASS |
+| lahtik_cap | 16,838 | C at code 0 / 63: 3.808 / 5.728 pF extracted | SIGNOFF PASS |
 | lahtik_steer | 5,857.9 | I_dis/I_ch 1.4270, I_ch 30.90 nA | SIGNOFF PASS |
 | lahtik_bias | 22,538 | I_u 16.216 nA, vz 0.38837 V extracted | SIGNOFF PASS |
 | lahtik_vccs | 10,369 | V_h, vg16 - b at the schematic's 94.59 / 339.08 mV | SIGNOFF PASS |
 | lahtik_cmst | 7,354 | thresholds 30.79 / 15.27 nA | SIGNOFF PASS |
-| lahtik_osc (the whole) | 133,540 (bounding box; the leaves 63,671) | frequency at the tt trim code (24): 31.75 kHz against 32.768 +-2 % | SIGNOFF OPEN (row pending) |
+| lahtik_osc (the whole) | 133,540 (bounding box; the leaves 63,671) | drawn_freq_after_trim, the trim search on the whole at tt / ss / ff: 0.153 / 0.233 / 0.182 % (codes 25 / 4 / 43), met; osc_drawn_frequency, at the leaves' tt code (31): 31.79 kHz against 32.768 +-2 % (pending) | SIGNOFF OPEN (one row pending) |
 
-The top's wiring takes 3.2 % off the frequency at the trim code (out's 56 fF, vg16's 358 fF and the
-comparator's own nets: design failures 48). Area: the whole's bounding box against the 0.04 mm2
-target: missed, and the leaves alone exceed it.
+The top's wiring takes 3.1 % off the frequency at a given code (run L, tt, code 31: 31.79 against 32.82 kHz; out's 56 fF, vg16's 358 fF and the
+comparator's own nets: design failures 48); the trim range is centred on the drawn whole, so the
+whole trims to 32.768 kHz at every process with it. Area: the whole's bounding box against the
+0.04 mm2 target: missed, and the leaves alone exceed it.
 
 Block benches of this issue (`signoff sim signoff/lahtik.toml BENCH --corner C`, schematic; the
 block notes hold every figure):
@@ -138,19 +135,19 @@ change to a block's slow nodes.
 
 CI: `.ci/run` makes a virtual environment in build/venv (apt python3-venv), installs numpy, scipy,
 matplotlib and pytest there, puts it first on PATH and runs `make test`; it is run with a PATH of
-the system directories only and a HOME that does not exist. The drawn leaves' configurations and
-the whole's run on one core each beside signoff/lahtik.toml; the CI log prints each bench's time
-(tools/bench_times.py). Run D (`.ci/run` on a fresh clone of commit 984afb1 under /work, PATH of the
-system directories, no HOME) took 2393 s (39.9 minutes; the spec check 2124 s, the planted circuit
-fault 234 s) and ended rc 0: SIGNOFF OPEN for lahtik (lock passed, 10 of 22 rows met, every miss on
-the pending list, the planted fault caught), SIGNOFF PASS for lahtik_buf, lahtik_cap, lahtik_steer,
-lahtik_bias_drawn, lahtik_vccs and lahtik_cmst, SIGNOFF OPEN for lahtik_osc (its row pending).
-Over the 30-minute budget (run B 43.5 minutes, the first session's 49): trim_range's 120 runs are
-9,016 core-seconds (60-106 s a sample against 1 minute), startup 426-552 s a corner, trim_step
-364-371 s, supply 228-253 s, trim 198-235 s, temp_drift 203-234 s against 3 minutes; about 15,200
-core-seconds of simulation in all. The benches simulate the least that gives whole periods, and
-cheaper settings moved the period (design failures 33); the rest is the loop's device count (about
-980 native segments). Not met; listed as `ci_time` in the pending list.
+the system directories only and a HOME that does not exist. The drawn leaves' configurations run
+on one core each and the whole's (lahtik_osc, four runs of the flat extracted whole) on four,
+beside signoff/lahtik.toml; the CI log prints each bench's time (tools/bench_times.py). run L
+(`.ci/run` on a fresh clone of commit eeec05e under /work, PATH of the system directories, no
+HOME, nothing else running) took 2814 s (46.9 minutes; the spec check 2696 s) and
+ended rc 0: SIGNOFF OPEN for lahtik (lock passed, 11 of 22 rows met, every miss on the pending
+list, the planted fault caught), SIGNOFF PASS for lahtik_buf, lahtik_cap, lahtik_steer,
+lahtik_bias_drawn, lahtik_vccs and lahtik_cmst, SIGNOFF OPEN for lahtik_osc (osc_drawn_frequency
+pending; drawn_freq_after_trim met). Over the 30-minute budget: the oscillator benches run on KLU
+(about 1.35 times faster than the sparse solver, figures within 0.02 %), and the benches simulate
+the least that gives whole periods (cheaper settings moved the period: design failures 33); the
+rest is the loop's device count (about 1,010 native segments) and the flat whole's extraction.
+Not met; listed as `ci_time` in the pending list, with each bench's time.
 
 ## Layout of the repository
 
@@ -159,7 +156,9 @@ cheaper settings moved the period (design failures 33); the rest is the loop's d
 - `benches/`: plain ngspice decks with Python post scripts (`oscpost.py` and `biaspost.py` are
   their shared reading of raw files); the oscillator benches share `osc_fixture.inc` (fixture and
   .save card), `osc_guess.ctl` (generated by `tools/osc_guess.py`), `osc_settle.ctl` and
-  `trim_predict.ctl`.
+  `trim_predict.ctl`; the drawn whole's benches (`osc_drawn.sp`, and `osc_drawn_trim.sp` with
+  `osc_drawn_code.ctl`, its trim search in one paused and resumed transient) run the flat extracted
+  lahtik_osc from power-down.
 - `measure/`: the period extractor (ngspice raw files, binary and ASCII; threshold crossings with
   interpolation); `tests/test_measure.py` is its pytest suite.
 - `signoff/`: `lahtik.toml` (the configuration), `lahtik.limits.toml` (a byte-for-byte copy of the

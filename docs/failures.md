@@ -865,6 +865,18 @@ sigma inside (trim_covers_low). The same bench after the cut: tt 0.155 % (code 2
 (code 4), ff 0.182 % (code 43). The top's wiring itself is left as drawn (osc_drawn_frequency,
 signoff/pending).
 
+## 53. The first trim search on the drawn whole ended one to two codes off at tt (osc_drawn_trim, tt_27c_1v80, 27 C, 1.8 V)
+Its fit T = a + b*code went through code 32's period, taken before 450 us, and the first guessed
+code's: before the cut of C0 it predicted 15.7 where the target lay near 17.3 (slope 0.109 against
+about 0.17 us a code), and after it 20.4 where the target lay near 24.7; one extra code beyond the
+pair did not reach it (code 23, 0.91 % off; `signoff sim signoff/lahtik_osc.toml osc_drawn_trim
+--corner tt_27c_1v80 --at vdd=1.8 --at temp=27`, 2026-12-25). Cause: at 400-450 us the reference
+is still coming down from its start-up overshoot (16.9-17.1 nA against 16.79 settled), so code 32's
+period is short by about 1.5 %, which the fit reads as slope. Fix: code 32 only starts the search;
+the fit goes through two later codes (each guessed from the last one's period), and the code
+nearest its point runs with its neighbour on the target's side: tt 0.155 % at code 24, with the
+codes run (28, 26, 25, 24) holding the target between 25 and 24.
+
 # lahtik_cmst tracking decision, first attempt (docs/notes/cmst_buf.md)
 
 ## D1. Tracking decision: cmst_delay found no threshold, the bias had not started (cmst_delay, tt, first run on the real lahtik_bias)

@@ -597,7 +597,11 @@ the whole there reads **31.75 kHz**; with the W = 0.84 natives drawn again (laht
 lahtik_vccs 10,369 um2, M16 at 170 segments) the trim ends at code 24 (0.071 %) and the whole there
 reads **31.75 kHz** again (`signoff run signoff/lahtik_osc.toml -j 1`, 2026-12-25: DRC, LVS,
 extraction and the planted fault pass; area **133,540 um2**, the leaves 63,671 um2): the top's wiring
-takes 3.2 % off, against the row's 2 % (signoff/pending).
+takes 3.2 % off, against the row's 2 % (signoff/pending). The trim range is centred on the drawn
+whole, not on the leaves: lahtik_cap's C0 is 115 cells (design failures 52), the leaves' tt trim
+code is 31 and the whole there reads **31.78 kHz** (`signoff sim signoff/lahtik_osc.toml osc_drawn
+--corner tt_27c_1v80`, 2026-12-25), and the trim search on the whole (osc_drawn_trim, row
+drawn_freq_after_trim) ends within 0.5 % at tt, ss and ff (figures in the README).
 
 The first assembly (leaves upright in the order vccs cmst steer buf, every port run to a side gap;
 `signoff run signoff/lahtik_osc.toml -j 2`, 2026-12-25, the comparator's first cut): DRC clean in Magic and the kit's
