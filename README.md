@@ -52,13 +52,13 @@ earlier column.
 | drawn_freq_after_trim (%, the drawn whole, own row) | <= 0.5 | 0.153 (code 25) | 0.233 (code 4) | 0.182 (code 43) | - | met | not in run H; the bench's first runs on that design (`signoff sim`, 2026-12-25): 0.204 / 1.95 / 0.0016 %, ss's code 0 at 32.13 kHz |
 | typical_frequency (%, own row) | <= 0.5 | 0.149 | - | - | - | met | 0.071 |
 | trim_covers_low (kHz, slowest code, mean + 3 sigma) | <= 32.768 | 29.42 | 26.70 | 32.17 | - | met | 28.54 / 25.91 / 31.20 |
-| trim_covers_high (kHz, fastest code, mean - 3 sigma) | >= 32.768 | 37.38 | 33.08 | 40.97 | - | met | 35.79 / 31.73 / 39.21 |
+| trim_covers_high (kHz, fastest code, mean - 3 sigma) | >= 32.768 | 37.38 | 33.08 | 40.97 | - | met on the leaves; fails at ss on the drawn whole (pending) | 35.79 / 31.73 / 39.21 |
 | trim_step (%) | <= 0.8 | 0.617 | 0.625 | 0.633 | - | met | 0.611 / 0.583 / 0.621 |
 | temp_drift (%) | <= 2 | 2.72 | 3.17 | 2.58 | - | unmet (pending) | 2.67 / 3.19 / 2.57 |
 | supply_sensitivity (%/V) | <= 1 | 5.54 | 11.65 | 7.23 | 3.93 | unmet (pending) | 5.49 / 11.98 / 7.37 / 3.98 |
 | supply_current (nA) | <= 330 | 264.8 | - | - | - | met | 264.1 |
 | power_down_current (nA) | <= 20 | - | - | 0.551 | - | met | 0.550 |
-| startup_periods (code 32, on the leaves) | <= 16 | 18 | 16 | 20 | 17 | unmet at tt, ff, ff0 (pending); ss at code 32 only: the drawn whole's start at each corner's trim code is not run | 18 / 16 / 20 / 17 |
+| startup_periods (code 32, on the leaves) | <= 16 | 18 | 16 | 20 | 17 | unmet at tt, ff, ff0 (pending); ss at code 32 only: at each corner's trim code the drawn whole fails the row at every corner, ss included | 18 / 16 / 20 / 17 |
 | startup_time (us) | <= 1000 | 426.1 | 417.3 | 414.1 | 368.0 | met | 448.0 / 437.5 / 435.1 / 386.7 |
 | bias_reaches_operating_point | 0.99-1.01 | 1.00012 | 1.00023 | 1.00005 | 1.00004 | met | 1.00012 / 1.00023 / 1.00005 / 1.00004 |
 | bias_startup_disconnects (nA) | <= 1 | 1.3e-05 | 1.0e-06 | 2.3e-04 | 3.2e-06 | met | 1.3e-5 / 1.0e-6 / 2.3e-4 / 3.2e-6 |
@@ -68,8 +68,10 @@ earlier column.
 
 Sigma of frequency over 40 samples (run L, fastest / slowest code): 1.40 / 1.48 % tt, 1.76 / 1.70 % ss, 1.41 / 1.52 % ff (target 1.2 %). Cutting C0
 from 122 to 115 cells moved the whole range up, about 4 % at code 0 and 3 % at code 63: ss's code
-0 now clears its three sigma (trim_covers_high met at every corner) and ff's code 63 keeps its own
-inside (trim_covers_low met, 1.8 % of margin at ff).
+0 now clears its three sigma on the leaves (trim_covers_high met there at every corner) and ff's
+code 63 keeps its own inside (trim_covers_low met, 1.8 % of margin at ff). These samples run the
+leaves without the top's wiring: on the drawn whole, which runs slower at a given code, ss's fastest
+code fails its three sigma (pending).
 
 Supply current by block (current, run L, tt): bias 55.1, steer 89.0, cmst 84.9, vccs 21.6, buffer 14.1, cap 0.1 nA; 264.8 nA in all (the architecture's shares
 45/60/70/60/30/0, target 260). The comparator's faster out edges took about 40 nA off the steering
