@@ -1,4 +1,4 @@
-"""Post script of osc_drawn: the drawn whole oscillator's frequency at the leaves' tt trim code (31), tt (benches/osc_drawn.sp).
+"""Post script of osc_drawn: the drawn whole oscillator's frequency at the leaves' tt trim code (34), tt (benches/osc_drawn.sp).
 
 Prints osc_drawn.f_khz (mean over the whole periods after 480 us) and osc_drawn.last_ratio (the last
 whole period over that mean: how settled the window is). Exits unless at least three whole periods

@@ -1,6 +1,6 @@
 * osc_drawn_code.ctl: one window of the drawn whole's trim search (benches/osc_drawn_trim.sp),
 * included in its .control block while the transient is paused. Sets the trim pins to code $&cnow
-* (alter of trim_code.inc's sources, at the supply $&vs), adds the code and its switch time $&tsw to
+* (alter of trim_pins.inc's sources, at the supply $&vs), adds the code and its switch time $&tsw to
 * the lists clist and tlist, resumes for 4.4 * texp + 2 us (the period that holds the switch, one
 * guard period, two whole periods, at the expected period texp), then leaves in tper the mean of the
 * two whole periods (the second to the fourth rising clk edge after the switch) and in tsw the time

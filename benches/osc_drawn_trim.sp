@@ -7,7 +7,8 @@ Lahtik osc_drawn_trim: the trim search on the drawn whole oscillator, 27 C, 1.8 
 * one left and no DC operating point is used (R7):
 *   1. code 32 until 450 us (the reference within 1 % of its end: startup_time); its last two whole
 *      periods guess a code c1 as if T went as C = (c0u + code) unit cells;
-*   2. c1, whose period guesses c2 the same way (c1's neighbour towards the target if it gives c1);
+*   2. c1, whose period guesses c2 the same way (the code four from c1 towards the target if the
+*      guess lies within three codes of c1);
 *   3. the fit T = a + b*code through c1 and c2 (the comparator's delays are the constant a) places
 *      1/32.768 kHz at x; cb, the code nearest x, runs unless it ran already;
 *   4. cb's neighbour on the target's side runs unless it ran already: the codes run then hold the
@@ -41,7 +42,7 @@ set num_threads=1
 set filetype=binary
 * C(code) in unit cells of the drawn capacitor with its wiring (osc_guess.ctl's c0_units), for the
 * proportional guesses of steps 1 and 2; the fit of step 3 does not use it
-let c0u = 125
+let c0u = 122
 let tt = 30.517578125e-6
 * code 32 until the first pause (trim_code.inc's default)
 stop when time = 450u
@@ -66,17 +67,20 @@ let texp = t32*(c0u + c1)/(c0u + 32)
 let texp = texp + (t32 - texp)*(t32 gt texp)
 .include osc_drawn_code.ctl
 let t1 = tper
-* --- step 2: c1's period guesses c2 the same way; if it gives c1 again, c2 is c1's neighbour
-* towards 32.768 kHz (a higher code is slower), so that the fit has two codes
+* --- step 2: c1's period guesses c2 the same way; if that lies within three codes of c1, c2 is the
+* code four from c1 towards 32.768 kHz (a higher code is slower; away from the range's end if that
+* one is outside it), so that the fit has two codes at least four apart: at 450-600 us the reference
+* still comes down by about 0.4 % from one window to the next (16.88 -> 16.81 nA at tt), more than
+* half a code's step, which two neighbouring codes read as slope (design failures 55)
 let c2 = floor((c0u + c1)*tt/t1 - c0u + 0.5)
 let c2 = c2 - (c2 - 63)*(c2 gt 63) - c2*(c2 lt 0)
-if c2 eq c1
-  let c2 = c1 + 1 - 2*(t1 gt tt)
+if abs(c2 - c1) lt 4
+  let c2 = c1 + 4 - 8*(t1 gt tt)
   if c2 lt 0
-    let c2 = 1
+    let c2 = c1 + 4
   end
   if c2 gt 63
-    let c2 = 62
+    let c2 = c1 - 4
   end
 end
 let cnow = c2

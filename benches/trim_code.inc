@@ -1,8 +1,4 @@
-* Trim pins of the oscillator benches: the bits of the parameter code (0-63), at the supply's level.
+* Trim pins of the oscillator benches at the parameter code, 32 unless the deck sets it again
+* (.param after this include, or alterparam): the sources are trim_pins.inc's.
 .param code=32
-vt0 trim0 0 {vdd*(code-2*floor(code/2))}
-vt1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vt4 trim4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vt5 trim5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+.include trim_pins.inc

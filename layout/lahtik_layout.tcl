@@ -26,7 +26,7 @@
 # --- lahtik_cap's counts and sizes -----------------------------------------------------
 # They follow spice/lahtik_cap.spice: change C0 here (one number) and the array, its plan and its
 # dummies follow.
-set cap_c0   115       ;# C0 cells (switch gate at vdd, no tie)
+set cap_c0   112       ;# C0 cells (switch gate at vdd, no tie)
 set cap_bits 6         ;# trim bits: groups of 1, 2, 4 ... 2^(bits-1) unit cells
 set cap_rows 9         ;# rows of the active array (odd: the bit-0 cell sits at the centre)
 set cap_wl   {3 1}     ;# pfet_01v8_lvt gate capacitor W L
@@ -1244,20 +1244,34 @@ proc draw_vccs {} {
 # (vdd vss en trim0..trim5 clk) are labelled on their channel lines at the left end.
 # ===========================================================================================
 # Leaves' ports stand near their tops, so a lower-row leaf (top at the channel) has short metal4
-# lines and an upper-row leaf lines its own height long: the comparator's input ic and its output
-# out (every fF on them is decision time: design failures 40, 48) are in the lower row; the
-# capacitor (vc's wiring adds to the timing capacitance) and the reference (static nets) above.
-# The lower row is vccs (mirrored), cmst, buf, steer (mirrored): vccs's ic port stands at its far
-# side (its M13 array) and steer's out at its far end, so drawn upright they put a leaf's width
-# of channel line on ic and on out (72 and 74 fF in the whole); mirrored, each faces the comparator
-# or the buffer across a gap.
+# lines and an upper-row leaf upright would have lines its own height long: the upper row's
+# capacitor is drawn **upside down** (`osc_invert`), so that vc's port faces the channel (upright,
+# vc's metal4 line ran 176 um beside the capacitor's vdd, vss and trim lines: 84 fF of the top's on
+# vc, 1.7 % of the period at ss; design failures 54). The comparator's input ic and its output
+# out (every fF on ic is decision time: 0.18 % of the frequency a fF at ss, code 0; design failures
+# 40, 48, 54) are in the lower row; the reference (static nets) above. The lower row is vccs
+# (mirrored), cmst (upside down), buf, steer (mirrored): vccs's ic port stands at its far side
+# (its M13 array, 71 um below its top) and steer's out at its far end; mirrored, each faces the
+# comparator or the buffer across a gap. **ic is a bridge** (`osc_bridge`): one metal4 line from
+# vccs's ic port (a via3 on its track at the label) across the gap to cmst's, at one height, with no
+# channel line (on metal3, in the ports' own track slots, it carried 5.7 fF of the top's):
+# cmst, upside down, has its ic port 61 um below its top, and is dropped 9 um so that
+# the two ports stand level. Before, ic went up 82 um from vccs and 26 um from cmst to a channel line: 15 fF of the
+# top's on ic, 2.7 % of the frequency at ss, code 0.
 set osc_rows {{lahtik_cap lahtik_bias} {lahtik_vccs lahtik_cmst lahtik_buf lahtik_steer}}
+# leaves mirrored left to right (Magic's sideways) and upside down (upsidedown), each about its
+# bounding box
 set osc_flip {lahtik_vccs lahtik_steer}
+set osc_invert {lahtik_cap lahtik_cmst}
 # nets whose ports in the lower row go straight up to the channel on metal4 from their label (a
 # via3 on the port's own track), with no metal3 run to the leaf's side
-set osc_direct {ic out}
-# ("-": an empty slot, beside ic and out: lines at the 0.7 um pitch coupled some 60 fF into each)
-set osc_lines {trim5 trim4 trim3 trim2 trim1 trim0 en vz vbp vg16 vc vdd - - ic - - vss - - out - - clk}
+set osc_direct {out}
+# nets of two neighbouring lower-row leaves joined by one metal4 line at their ports' height; the
+# later leaf is dropped by the difference of the two ports' heights
+set osc_bridge {ic}
+# ("-": an empty slot, beside vc and out: lines at the 0.7 um pitch coupled some 60 fF into each
+# of ic and out)
+set osc_lines {trim5 trim4 trim3 trim2 trim1 trim0 en vz vbp vg16 - vc - vdd - - vss - - out - - clk}
 array set osc_rename {lahtik_buf,in out}
 # via3 (0.32 contact area) with a metal4 pad of 0.36 and a metal3 pad 0.44 along the track (metal3
 # beyond the contact area by 0.06 in one direction: via3.5)
@@ -1284,18 +1298,21 @@ proc leaf_ports {leaf} {
     return [list $bb $ports]
 }
 proc draw_osc {} {
-    global osc_rows osc_lines osc_rename osc_flip osc_direct
+    global osc_rows osc_lines osc_rename osc_flip osc_invert osc_direct osc_bridge
     foreach row $osc_rows {
         foreach leaf $row {
             set info($leaf) [leaf_ports $leaf]
-            # a mirrored leaf (flipped about its bounding box's centre): its ports at llx + urx - x
-            if {$leaf in $osc_flip} {
-                lassign $info($leaf) bb ports
-                lassign $bb llx - urx
-                set pm {}
-                foreach {p px py} $ports { lappend pm $p [expr {$llx + $urx - $px}] $py }
-                set info($leaf) [list $bb $pm]
+            # a mirrored leaf (flipped about its bounding box's centre): its ports at llx + urx - x;
+            # one upside down: at lly + ury - y
+            lassign $info($leaf) bb ports
+            lassign $bb llx lly urx ury
+            set pm {}
+            foreach {p px py} $ports {
+                if {$leaf in $osc_flip} { set px [expr {$llx + $urx - $px}] }
+                if {$leaf in $osc_invert} { set py [expr {$lly + $ury - $py}] }
+                lappend pm $p $px $py
             }
+            set info($leaf) [list $bb $pm]
         }
     }
     load lahtik_osc
@@ -1320,15 +1337,35 @@ proc draw_osc {} {
             set gr [expr {3.0 + 0.7*($nr+3)}]
             set X [expr {$x + $gl}]
             set Y [expr {$up ? $ch_top + 3.0 : $ch_bot - 3.0 - ($ury - $lly)}]
+            # a bridge's later leaf: dropped so that its port stands level with the earlier one's
+            foreach {p px py} $ports {
+                if {!$up && $p in $osc_bridge && [info exists bridge($p)]} {
+                    set drop [expr {$Y - $lly + $py - [lindex $bridge($p) 1]}]
+                    if {$drop < 0} { error "lahtik_osc: $leaf port $p stands below its bridge's other end" }
+                    set Y [expr {$Y - $drop}]
+                }
+            }
             box [um $X] [um $Y] [um $X] [um $Y]
             getcell $leaf
             if {$leaf in $osc_flip} { sideways }
+            if {$leaf in $osc_invert} { upsidedown }
             set ox [expr {$X - $llx}]; set oy [expr {$Y - $lly}]
             set kl 0; set kr 0
             foreach {p px py} $ports {
                 set net [expr {[info exists osc_rename($leaf,$p)] ? $osc_rename($leaf,$p) : $p}]
-                if {![info exists line($net)]} { error "lahtik_osc: $leaf port $p has no channel line" }
                 set ax [expr {$ox + $px}]; set ay [expr {$oy + $py}]
+                if {!$up && $net in $osc_bridge} {
+                    # the bridge: the earlier end is kept; the later draws the one metal3 line
+                    if {![info exists bridge($net)]} { set bridge($net) [list $ax $ay]; continue }
+                    lassign $bridge($net) bx by
+                    if {abs($by - $ay) > 0.001} { error "lahtik_osc: the bridge $net is not level ($by, $ay)" }
+                    via3 $bx $by
+                    via3 $ax $ay
+                    rect metal4 [expr {min($bx,$ax)}] [expr {$ay-0.15}] [expr {max($bx,$ax)}] [expr {$ay+0.15}]
+                    set bridged($net) [list [expr {min($bx,$ax)}] [expr {max($bx,$ax)}] $ay]
+                    continue
+                }
+                if {![info exists line($net)]} { error "lahtik_osc: $leaf port $p has no channel line" }
                 set yl $line($net)
                 if {!$up && $net in $osc_direct} {
                     # straight up from the label
@@ -1356,6 +1393,19 @@ proc draw_osc {} {
             }
             set x [expr {$X + ($urx - $llx) + $gr}]
         }
+    }
+    # a bridge's metal4 line: no metal4 line of another net within 0.7 um of it
+    foreach net $osc_bridge {
+        if {![info exists bridged($net)]} { error "lahtik_osc: the bridge $net has no second end" }
+        lassign $bridged($net) xa xb yb
+        foreach v $verts {
+            lassign $v ux uya uyb
+            if {$ux > $xa - 0.7 && $ux < $xb + 0.7 && $uya < $yb + 0.7 && $yb < $uyb + 0.7} {
+                error "lahtik_osc: a metal4 line at x = $ux meets the bridge $net"
+            }
+        }
+        lassign $bridge($net) bx by
+        tag $net $bx $by
     }
     # the channel's lines, each from its first via3 to its last (the top's ports from x = -2)
     foreach net $osc_lines {

@@ -2,16 +2,16 @@
 * One unit cell everywhere: a pfet_01v8_lvt gate (W=3 L=1, about 23 fF at V_SG 1.3-1.9 V) whose
 * gate is joined to the timing node vc by its own NMOS switch (W=0.42 L=1) and tied to vdd by its
 * own PMOS (pfet_01v8_hvt W=0.42 L=1) when off. An on switch adds its channel (about 4.8 fF, gate at vdd) to vc, so every unit
-* carries its switch: C(code) = (115 + code)*C_cell exactly (a group with one switch gave steps that
+* carries its switch: C(code) = (112 + code)*C_cell exactly (a group with one switch gave steps that
 * were not binary: docs/failures.md).
-* C0 = 115 cells with their switches on (gate at vdd). Drawn, vc's own wiring adds about 0.35 pF at
-* every code and each cell about 2.7 fF (lahtik_cap's configuration, cap_c: 3.808 pF at code 0 and
-* 5.728 pF at code 63 extracted, against 3.276 and 5.046 pF here), so the first step is 0.80 % of C
-* and the span 1.504 as drawn (on this schematic alone 1/116 = 0.86 % and 1.540); the comparator's
+* C0 = 112 cells with their switches on (gate at vdd). Drawn, vc's own wiring adds about 0.35 pF at
+* every code and each cell about 2.7 fF (lahtik_cap's configuration, cap_c: 3.716 pF at code 0 and
+* 5.635 pF at code 63 extracted, against 3.191 and 4.961 pF here), so the first step is 0.82 % of C
+* and the span 1.516 as drawn (on this schematic alone 1/113 = 0.88 % and 1.555); the comparator's
 * delays, a fixed part of T, take the first step in frequency to about 0.6 % (limit 0.8 %: trim_step).
-* C0 sets where the range sits: 115 cells let the drawn whole, with the top's wiring, reach
-* 32.768 kHz at ss's fastest codes while ff's slowest code still covers its three sigma (design
-* failures 52).
+* C0 sets where the range sits: 112 cells let the drawn whole, with the top's wiring, cover ss's
+* fastest code at minus three mismatch sigma while ff's slowest code still covers its plus three
+* sigma (design failures 52, 54).
 * Code 0 is the fastest.
 * Window (design review, round 2, case 4): vc swings about 0.07-0.20 V (lahtik_vccs holds the
 * bottom near 0.07-0.09 V at every corner and temperature; V_h about 0.1 V); source, drain and bulk
@@ -54,8 +54,8 @@ xsn vc t g vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.4
 xsp g t vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
 .ends lahtik_cap_unit
 .subckt lahtik_cap vdd vss vc trim0 trim1 trim2 trim3 trim4 trim5
-* C0: 115 cells, switches always on, no ties (never off)
-xc0 vdd vss vc lahtik_cap_c0 m=115
+* C0: 112 cells, switches always on, no ties (never off)
+xc0 vdd vss vc lahtik_cap_c0 m=112
 * trim bit k: 2^k unit cells
 xu0 vdd vss vc trim0 lahtik_cap_unit m=1
 xu1 vdd vss vc trim1 lahtik_cap_unit m=2

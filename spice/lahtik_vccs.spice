@@ -74,10 +74,11 @@ xm13 ic vc s vss lahtik_vccs_nat4
 * s to b: g16 258 nS at tt (27 C, 1.8 V; f_split, schematic), V_DS 0.06-0.13 V against a pinch-off
 * near 0.3 V. The length sets V_h and, with lahtik_cap's C0, the untrimmed frequency between ss's
 * code 0 and ff's code 63 (trim_range, 27 C, 1.8 V, every leaf drawn; design failures 51, 52): with
-* C0 = 115 cells, 170 segments leave ff's code 63 at mean + 3 sigma 32.17 kHz and ss's code 0 at
-* mean - 3 sigma 33.08 kHz (40 samples each, `signoff sim signoff/lahtik.toml trim_range --corner C
-* --samples 40`, 2026-12-25), and the drawn whole, with the top's wiring, trims within 0.24 % at
-* tt, ss and ff (drawn_freq_after_trim). 143 um^2 of gate:
+* C0 = 112 cells, 170 segments leave ff's code 63 at mean + 3 sigma 32.61 kHz on the leaves (40
+* samples, `signoff sim signoff/lahtik.toml trim_range --corner ff_70c_1v95 --samples 40`,
+* 2026-12-26) and, on the drawn whole with the top's wiring, ss's code 0 at mean - 3 sigma 33.27 kHz
+* and ff's code 63 at mean + 3 sigma 32.32 kHz (16 samples each, osc_drawn_range, same day); the
+* drawn whole trims within 0.5 % at tt, ss and ff (drawn_freq_after_trim). 143 um^2 of gate:
 * sigma of V_th about 0.9 mV (the kit's width factor 1.76 at W = 0.84 against 2.18 at 0.42); g16
 * moves about 0.5 % a mV of its gate (vh_mismatch)
 xm16a1 s vg16 m16a1 vss lahtik_vccs_nat10

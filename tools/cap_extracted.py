@@ -1,7 +1,7 @@
 """Writes the drawn lahtik_cap's extracted netlist in the schematic's form, for the oscillator's benches.
 
 Magic's extraction of the drawn capacitor (build/extracted/lahtik_cap.spice, `signoff extract
-signoff/lahtik_cap.toml lahtik_cap`) holds each of its 178 cells as separate devices, with the
+signoff/lahtik_cap.toml lahtik_cap`) holds each of its cells (C0's and the 63 units) as separate devices, with the
 ring of dummies and spare places (340 devices whose terminals all sit on one rail) and 1,374 wiring capacitors: in
 the oscillator that is some 750 devices where the schematic has 20, and every oscillator bench ran
 about 1.7 times slower (trim_range at ff, 2026-12-25). This script keeps the schematic's devices
@@ -29,8 +29,25 @@ from pathlib import Path
 
 STATIC = {"vdd", "vss", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5"}
 TOP = STATIC | {"vc"}
-GROUPS = {"c0": 115, "trim0": 1, "trim1": 2, "trim2": 4, "trim3": 8, "trim4": 16, "trim5": 32}   # spice/lahtik_cap.spice
-N_C0 = GROUPS["c0"]
+BITS = [f"trim{k}" for k in range(6)]
+
+
+def groups_of(schematic: str) -> dict[str, int]:
+    """Cells of each group as the schematic instances them: C0's (xc0 ... lahtik_cap_c0 m=N) and each
+    trim bit's (xuK vdd vss vc trimK lahtik_cap_unit m=N), which must be 2^K."""
+    found: dict[str, int] = {}
+    for line in schematic.splitlines():
+        w = line.split()
+        if len(w) >= 6 and w[0] == "xc0" and w[4] == "lahtik_cap_c0" and re.fullmatch(r"m=\d+", w[5]):
+            found["c0"] = int(w[5][2:])
+        elif len(w) >= 7 and re.fullmatch(r"xu[0-5]", w[0]) and w[5] == "lahtik_cap_unit" and re.fullmatch(r"m=\d+", w[6]):
+            found[w[4]] = int(w[6][2:])
+    if set(found) != {"c0", *BITS}:
+        raise SystemExit(f"cap_extracted.py: the schematic instances {sorted(found)}, expected c0 and {BITS}")
+    for k, bit in enumerate(BITS):
+        if found[bit] != 2 ** k:
+            raise SystemExit(f"cap_extracted.py: {bit} has {found[bit]} cells in the schematic, expected {2 ** k}")
+    return found
 
 
 def value(text: str) -> float:
@@ -45,6 +62,8 @@ def main() -> int:
     src = Path(sys.argv[1] if len(sys.argv) > 1 else "build/extracted/lahtik_cap.spice")
     out = Path(sys.argv[2] if len(sys.argv) > 2 else "build/extracted/lahtik_cap_lumped.spice")
     schematic = Path("spice/lahtik_cap.spice").read_text()
+    GROUPS = groups_of(schematic)
+    N_C0 = GROUPS["c0"]
     if not src.is_file():
         raise SystemExit(f"cap_extracted.py: {src} is missing (run `signoff extract signoff/lahtik_cap.toml lahtik_cap`)")
     group_of: dict[str, str] = {}

@@ -76,9 +76,9 @@ def write(states: dict[str, dict[int, dict[str, float]]], c0: int) -> None:
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--passes", type=int, default=2)
-    # C at code 0 in unit cells as drawn: 115 C0 cells plus vc's wiring (lahtik_cap extracted at tt: 3.808 pF
-    # at code 0, 30.47 fF a unit: 125 units)
-    parser.add_argument("--c0", type=int, default=125, help="C at code 0 of the drawn lahtik_cap, in unit cells")
+    # C at code 0 in unit cells as drawn: 112 C0 cells plus vc's wiring (lahtik_cap extracted at tt: 3.716 pF
+    # at code 0, 30.46 fF a unit: 122 units)
+    parser.add_argument("--c0", type=int, default=122, help="C at code 0 of the drawn lahtik_cap, in unit cells")
     parser.add_argument("--reuse", action="store_true", help="first read the runs already in build/")
     args = parser.parse_args()
     for n in range(1, args.passes + 1):

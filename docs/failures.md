@@ -877,6 +877,42 @@ the fit goes through two later codes (each guessed from the last one's period), 
 nearest its point runs with its neighbour on the target's side: tt 0.155 % at code 24, with the
 codes run (28, 26, 25, 24) holding the target between 25 and 24.
 
+## 54. The drawn whole's fastest code did not cover ss at minus three sigma (osc_drawn_range, ss_0c_1v50, code 0, 27 C, 1.8 V, 16 samples)
+trim_covers_high was met on the leaves (ss code 0, mean - 3 sigma 33.08 kHz, run L), but the
+trim_range bench runs the extracted leaves under the schematic top, without the top's wiring. On
+the flat extracted whole (benches/osc_drawn_range.sp, `signoff sim signoff/lahtik_osc.toml
+osc_drawn_range --corner ss_0c_1v50 --at vdd=1.8 --at temp=27 --at code=0`, 2026-12-26) code 0
+read 33.48 kHz nominal against the leaves' 35.08. Cause, split on the leaves (trim_range nominal at
+ss with the top's added capacitance to vss on one net at a time, scratch copies of the schematic
+top): ic's 15 fF took 2.7 %, vc's 84 fF 1.7 %, out's 17 fF 0.3 %, all of the top's nets together
+4.8 % (33.39 kHz, the whole's figure). The upright capacitor in the upper row ran vc's metal4 line
+176 um beside its vdd, vss and trim lines; ic went up 82 um from vccs's port and 26 um from cmst's
+to a channel line. Fix, in the top's drawing (layout/lahtik_layout.tcl, draw_osc): the capacitor
+upside down (vc's port faces the channel), ic a metal4 bridge from vccs's port to cmst's (cmst
+upside down and dropped 9 um so that the ports stand level; no channel line), empty slots beside
+vc's channel line: the top's share on ic 15.0 -> 4.8 fF, on vc 84 -> 42 fF (out 16.9 -> 22.7 fF:
+cmst's out now stands low in its leaf). Code 0 then read 34.24 kHz (ic's bridge on metal3 in the
+ports' track slots, 5.7 fF) and 34.36 kHz (on metal4); with 16 samples on the first of these mean
+- 3 sigma was 32.19 kHz (sigma 2.10 %), still short. The leaves' own margin at the other end
+(ff's code 63, mean + 3 sigma 32.17 kHz, 1.9 %) bounds how far the whole range may move up, so C0
+went from 115 to 112 cells: the whole's code 0 at ss mean - 3 sigma 33.27 kHz (mean 35.22, sigma
+1.85 %) and its code 63 at ff mean + 3 sigma 32.32 kHz (16 samples each); the leaves' code 63 at ff
+32.61 kHz (40 samples, `signoff sim signoff/lahtik.toml trim_range --corner ff_70c_1v95 --at
+vdd=1.8 --at temp=27 --samples 40`). The rows drawn_trim_covers_high and drawn_trim_covers_low
+(signoff/lahtik_osc.toml) judge the whole at both ends.
+
+## 55. The trim search on the drawn whole ended 0.74 % off at tt after C0's cut (osc_drawn_trim, tt_27c_1v80, 27 C, 1.8 V)
+With C0 at 112 cells the search ran codes 34 and 33 first (code 32's period guessed 34, and 34's
+guessed 33), so its fit went through two neighbouring codes: 30.796 and 30.746 us, a slope of 0.05
+us a code against about 0.19, because the reference still came down from 16.88 to 16.81 nA between
+the two windows (450-720 us). The fit put 32.768 kHz at code 28.4; codes 28 and 29 ran (33.31 and
+33.18 kHz), and the nearest of the four codes run was 33, 0.744 % off (`signoff sim
+signoff/lahtik_osc.toml osc_drawn_trim --corner tt_27c_1v80 --at vdd=1.8 --at temp=27`,
+2026-12-26). The design was not the cause: at code 34 the whole reads 32.40 kHz after 480 us
+(osc_drawn). Fix, in the bench: the fit's second code stands at least four codes from the first
+(towards the target), so the drift is a fraction of the span: tt 0.194 % at code 31 (codes 34, 30,
+32, 31 run), ss 0.128 % (code 11), ff 0.146 % (code 50), same command, same day.
+
 # lahtik_cmst tracking decision, first attempt (docs/notes/cmst_buf.md)
 
 ## D1. Tracking decision: cmst_delay found no threshold, the bias had not started (cmst_delay, tt, first run on the real lahtik_bias)

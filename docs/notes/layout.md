@@ -104,14 +104,15 @@ keys, `signoff sim ... trim --corner tt_27c_1v80`, this session) the trim search
 goes in. That choice is the capacitor's owner's; the array follows by one number (`cap_c0` at the top of
 the script), and the rows' windows, in pF, follow the schematic's new values.
 
-**C0 = 115 cells.** `cap_c0` is 115 and spice/lahtik_cap.spice holds m=115, so the array is
-9 x 21 (178 active places and 11 spares) in its dummy ring, the footprint of the 122-cell array
-(`signoff run signoff/lahtik_cap.toml -j 1`, 2026-12-25: SIGNOFF PASS, 16,838 um2, DRC clean in Magic and KLayout, LVS matched, the planted fault caught). cap_c at tt (same day): 3.276 /
-5.046 pF on the schematic, 3.808 / 5.728 pF extracted (+16.3 / +13.5 %; the rows' windows are
-those rises +-2.5 points), so the drawn first step is 0.80 % of C and the span 1.504. C0 sets where
-the trim range sits; 115 centre it on the drawn whole, whose top wiring slows it 3-4.5 % against
-the extracted leaves under the schematic top (drawn_freq_after_trim, signoff/lahtik_osc.toml;
-design failures 52). Earlier drawings: a track a group (entry 21: +21 %, span 1.492), the tie
+**C0 = 112 cells.** `cap_c0` is 112 and spice/lahtik_cap.spice holds m=112, so the array is
+9 x 21 (175 active places and 14 spares) in its dummy ring, the footprint of the 122-cell array
+(`signoff run signoff/lahtik_cap.toml -j 1`, 2026-12-26: SIGNOFF PASS, 16,838 um2, DRC clean in Magic and KLayout, LVS matched, the planted fault caught). cap_c at tt (same day): 3.191 /
+4.961 pF on the schematic, 3.716 / 5.635 pF extracted (+16.5 / +13.6 %; the rows' windows are
+those rises +-2.5 points), so the drawn first step is 0.82 % of C and the span 1.516. C0 sets where
+the trim range sits; 112 set it on the drawn whole, whose top wiring slows it against the
+extracted leaves under the schematic top, so that its fastest code at ss and its slowest at ff
+cover three mismatch sigma (drawn_trim_covers_high / _low, signoff/lahtik_osc.toml; design
+failures 52, 54), while the leaves' slowest code at ff still does (trim_covers_low). Earlier drawings: a track a group (entry 21: +21 %, span 1.492), the tie
 beside the capacitor (6.1 um a column, 26,963 um2, +19.7 %), tracks the leaf's whole width
 (18,418 um2, +16.8 %). The planted fault (`tests/faults/cap_trim_bit_slip.patch`, bit 3's trim
 net typed as trim2) fails LVS.
@@ -551,20 +552,24 @@ cells are written with each leaf (`writeall`), so that its .mag loads whole. No 
 wiring is this one fixed pattern.
 
 Placement, and why: the leaves' ports stand near their tops, so a leaf in the lower row (its top at
-the channel) has metal4 lines a few um long and a leaf in the upper row lines as long as its own
-height. The comparator's input ic and its output out slow the decision and the logic with every fF
-(design failures 40, 45, 48), so the lower row holds lahtik_vccs, lahtik_cmst, lahtik_buf and
-lahtik_steer in that order, with **lahtik_vccs and lahtik_steer mirrored** (`osc_flip`: Magic's
-`sideways`, about the leaf's bounding box; their ports read at llx + urx - x): vccs's ic port
-stands at its M13 array, 25 um from its left edge, and steer's out at its right end, so upright
-each put a leaf's width of channel line on its net; mirrored, vccs's ic faces the comparator's ic
-and steer's out faces the buffer's input, both across one gap. **ic and out go straight up**
-(`osc_direct`): in the lower row their ports take a via3 on the port's own track at its label and
-a metal4 line to the channel, with no metal3 run to the leaf's side. The upper row holds the
-capacitor (vc's wiring adds to the timing capacitance, 4 pF) and the reference (static nets). In
-the channel, out and clk stand apart from vc and ic with the rails between them, and ic and out
-have two empty slots either side; every channel line reaches only from its first via3 to its
-last.
+the channel) has metal4 lines a few um long, and a leaf in the upper row drawn upright would have
+lines as long as its own height. The comparator's input ic and its output out slow the decision
+and the logic with every fF (design failures 40, 45, 48; at ss, code 0, each fF on ic takes 0.18 %
+off the frequency, vc's 0.02 % and out's 0.018 %: design failures 54), so the lower row holds
+lahtik_vccs, lahtik_cmst, lahtik_buf and lahtik_steer in that order, with **lahtik_vccs and
+lahtik_steer mirrored** (`osc_flip`: Magic's `sideways`, about the leaf's bounding box; their
+ports read at llx + urx - x): vccs's ic port stands at its M13 array, 25 um from its left edge and
+71 um below its top, and steer's out at its right end; mirrored, each faces the comparator or the
+buffer across one gap. **lahtik_cmst and lahtik_cap are upside down** (`osc_invert`: `upsidedown`,
+ports at lly + ury - y). **ic is a bridge** (`osc_bridge`): one metal4 line from a via3 on vccs's ic
+port to one on cmst's, across the gap at one height, with no channel line; cmst, upside down, has
+its ic port 61 um below its top and is dropped 9 um, so the two ports stand level (the lower row's
+depth stays vccs's). out goes straight up (`osc_direct`): a via3 on the port's own track at its
+label and a metal4 line to the channel, with no metal3 run to the leaf's side. The upper row holds
+the capacitor, upside down so that vc's port faces the channel (upright, vc's metal4 line ran 176
+um beside the capacitor's vdd, vss and trim lines), and the reference (static nets). In the
+channel, out and clk stand apart from vc with the rails between them, vc has an empty slot either
+side and out two; every channel line reaches only from its first via3 to its last.
 
 Wiring of the whole on the period's nets (fF, the whole's extracted netlist, `signoff run
 signoff/lahtik_osc.toml -j 1 --only pex`, 2026-12-25; each net's capacitance, its leaves' part
@@ -574,7 +579,9 @@ included):
 |---|---|---|---|---|---|
 | previous leaf, leaves upright in the order vccs cmst steer buf | 71.8 | 74.0 | 472.9 | 339.5 | 57.4 |
 | this leaf, the same draw_osc | 44.5 | 72.6 | 467.4 | - | - |
-| this leaf, vccs and steer mirrored, vccs cmst buf steer, ic and out straight up | **29.7** | **56.1** | 436.5 | 358.1 | 40.9 |
+| this leaf, vccs and steer mirrored, vccs cmst buf steer, ic and out straight up | 29.7 | 56.1 | 436.5 | 358.1 | 40.9 |
+| the same, C0 115 (the sum of the extracted netlist's capacitors on each net, `signoff extract signoff/lahtik_osc.toml lahtik_osc`, 2026-12-26; in brackets the top's own part: the whole's sum less the six leaves' own extractions) | 29.7 (15.0) | 56.1 (16.9) | 428.3 (84.0) | 193.6 (27.7) | 40.6 (23.3) |
+| cap and cmst upside down, ic a metal4 bridge, slots beside vc, C0 112 (the same sum, 2026-12-26) | **19.5 (4.8)** | 61.9 (22.7) | **383.4 (42.0)** | 194.9 (29.0) | 40.5 (23.2) |
 
 Of out's 56.1 fF about 29 fF are inside the leaves (the comparator's 6.7, the steering leaf's
 14.6, the buffer's input 7.9 to its n1); vg16 (M16's gate, a DC node held by its replica) gains
