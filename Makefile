@@ -32,8 +32,8 @@ pytest:
 # every core), whose mismatch and corner runs keep the machine busy: their DRC, LVS and extraction
 # are single-threaded and would otherwise add their whole time to CI's. The whole's (lahtik_osc)
 # gets four: its four runs of the flat extracted whole (osc_drawn at tt, osc_drawn_trim at tt, ss,
-# ff) took 606-1260 s each in run L (the CI of eeec05e; README), and its 32 mismatch samples
-# (osc_drawn_range at ss and ff) take about 150 s each. Each log is printed whole, in order, after its run; any verdict that
+# ff) took 685-1088 s each in run N (the CI of dccf873; README), and its 32 mismatch samples
+# (osc_drawn_range at ss and ff) 5,829 core-seconds. Each log is printed whole, in order, after its run; any verdict that
 # is not 0 fails the target.
 LEAF_CONFIGS = $(filter-out signoff/lahtik.toml signoff/%.limits.toml,$(wildcard signoff/*.toml))
 JOBS_lahtik_osc = 4

@@ -37,65 +37,68 @@ Figures of the second cut, measured on the six extracted leaves wired by the sch
 schematic's form with the extraction's capacitance, tools/cap_extracted.py):
 lahtik_cmst's revision 2 (stages sized for their wiring), the natives on a W = 0.84 segment (the
 third attempt at the process spread: lahtik_vccs and lahtik_cap sizing note, section 9), M16 at 170
-segments, C0 at 115 cells (the trim range centred on the drawn whole: design failures 52). The
+segments, C0 at 112 cells (the trim range set on the drawn whole: design failures 52, 54). The
 drawn whole, with the top's wiring, is judged by its own configuration (signoff/lahtik_osc.toml,
-the second table). Every row figure comes from "run L": `.ci/run` on a fresh clone of commit
-eeec05e (2026-12-25, PATH of the system directories, no HOME), which ran `signoff run` on every
-configuration in 2814 s (46.9 minutes) and ended rc 0. Corners: tt 27 C 1.8 V, ss 0 C 1.5 V,
-ff 70 C 1.95 V and ff 0 C 1.5 V (ff0); rows with `at` run at those temperatures or supplies at the
-corner's process. Run H (commit f5b8a06: C0 at 122 cells, the range centred on the leaves) is the
-earlier column.
+the second table); its rows on the trim (drawn_*) stand in this table too. Every row figure comes
+from "run N": `.ci/run` on a fresh clone of commit dccf873 (2026-12-26, PATH of the system
+directories, no HOME), which ran `signoff run` on every configuration in 3693 s (61.6 minutes)
+and ended rc 0. Corners: tt 27 C 1.8 V, ss 0 C 1.5 V, ff 70 C 1.95 V and ff 0 C 1.5 V (ff0); rows
+with `at` run at those temperatures or supplies at the corner's process. Run L (commit eeec05e: C0
+at 115 cells, the top's wiring as first drawn) is the earlier column.
 
-| row | limit | tt | ss | ff | ff0 | status | run H (tt / ss / ff / ff0) |
+| row | limit | tt | ss | ff | ff0 | status | run L (tt / ss / ff / ff0) |
 |---|---|---|---|---|---|---|---|
-| freq_after_trim (%, on the leaves) | <= 0.5 | 0.149 (code 31) | 0.180 (code 12) | 0.243 (code 49) | - | met | 0.071 / 0.294 / 0.153 |
-| drawn_freq_after_trim (%, the drawn whole, own row) | <= 0.5 | 0.153 (code 25) | 0.233 (code 4) | 0.182 (code 43) | - | met | not in run H; the bench's first runs on that design (`signoff sim`, 2026-12-25): 0.204 / 1.95 / 0.0016 %, ss's code 0 at 32.13 kHz |
-| typical_frequency (%, own row) | <= 0.5 | 0.149 | - | - | - | met | 0.071 |
-| trim_covers_low (kHz, slowest code, mean + 3 sigma) | <= 32.768 | 29.42 | 26.70 | 32.17 | - | met | 28.54 / 25.91 / 31.20 |
-| trim_covers_high (kHz, fastest code, mean - 3 sigma) | >= 32.768 | 37.38 | 33.08 | 40.97 | - | met on the leaves; fails at ss on the drawn whole (pending) | 35.79 / 31.73 / 39.21 |
-| trim_step (%) | <= 0.8 | 0.617 | 0.625 | 0.633 | - | met | 0.611 / 0.583 / 0.621 |
-| temp_drift (%) | <= 2 | 2.72 | 3.17 | 2.58 | - | unmet (pending) | 2.67 / 3.19 / 2.57 |
-| supply_sensitivity (%/V) | <= 1 | 5.54 | 11.65 | 7.23 | 3.93 | unmet (pending) | 5.49 / 11.98 / 7.37 / 3.98 |
-| supply_current (nA) | <= 330 | 264.8 | - | - | - | met | 264.1 |
-| power_down_current (nA) | <= 20 | - | - | 0.551 | - | met | 0.550 |
-| startup_periods (code 32, on the leaves) | <= 16 | 18 | 16 | 20 | 17 | unmet at tt, ff, ff0 (pending); ss at code 32 only: at each corner's trim code the drawn whole fails the row at every corner, ss included | 18 / 16 / 20 / 17 |
-| startup_time (us) | <= 1000 | 426.1 | 417.3 | 414.1 | 368.0 | met | 448.0 / 437.5 / 435.1 / 386.7 |
+| freq_after_trim (%, on the leaves) | <= 0.5 | 0.193 (code 34) | 0.166 (code 15) | 0.208 (code 53) | - | met | 0.149 / 0.180 / 0.243 |
+| drawn_freq_after_trim (%, the drawn whole, own row) | <= 0.5 | 0.194 (code 31) | 0.128 (code 11) | 0.146 (code 50) | - | met | 0.153 / 0.233 / 0.182 |
+| typical_frequency (%, own row) | <= 0.5 | 0.193 | - | - | - | met | 0.149 |
+| trim_covers_low (kHz, slowest code, mean + 3 sigma, on the leaves) | <= 32.768 | 29.86 | 27.05 | 32.60 | - | met | 29.42 / 26.70 / 32.17 |
+| trim_covers_high (kHz, fastest code, mean - 3 sigma, on the leaves) | >= 32.768 | 38.06 | 33.70 | 41.80 | - | met | 37.38 / 33.08 / 40.97 |
+| drawn_trim_covers_high (kHz, the drawn whole's code 0, mean - 3 sigma of 16 samples, own row) | >= 32.768 | - | 33.30 | - | - | met | not in run L; on that design the bench read 33.48 kHz at ss without mismatch (`signoff sim`, 2026-12-26) |
+| drawn_trim_covers_low (kHz, the drawn whole's code 63, mean + 3 sigma of 16 samples, own row) | <= 32.768 | - | - | 32.31 | - | met | not in run L |
+| trim_step (%) | <= 0.8 | 0.631 | 0.632 | 0.649 | - | met | 0.617 / 0.625 / 0.633 |
+| temp_drift (%) | <= 2 | 2.75 | 3.17 | 2.61 | - | unmet (pending) | 2.72 / 3.17 / 2.58 |
+| supply_sensitivity (%/V) | <= 1 | 5.51 | 11.58 | 7.23 | 3.98 | unmet (pending) | 5.54 / 11.65 / 7.23 / 3.93 |
+| supply_current (nA) | <= 330 | 265.4 | - | - | - | met | 264.8 |
+| power_down_current (nA) | <= 20 | - | - | 0.550 | - | met | 0.551 |
+| startup_periods (code 32, on the leaves) | <= 16 | 19 | 16 | 21 | 18 | unmet at tt, ff, ff0 (pending); ss at code 32 only: at each corner's trim code the drawn whole fails the row at every corner, ss included (the review's runs on the drawn whole before design failures 54's repair; not run since) | 18 / 16 / 20 / 17 |
+| startup_time (us) | <= 1000 | 446.4 | 408.7 | 433.4 | 387.0 | met | 426.1 / 417.3 / 414.1 / 368.0 |
 | bias_reaches_operating_point | 0.99-1.01 | 1.00012 | 1.00023 | 1.00005 | 1.00004 | met | 1.00012 / 1.00023 / 1.00005 / 1.00004 |
 | bias_startup_disconnects (nA) | <= 1 | 1.3e-05 | 1.0e-06 | 2.3e-04 | 3.2e-06 | met | 1.3e-5 / 1.0e-6 / 2.3e-4 / 3.2e-6 |
-| bias_loop_stable (dB) | >= 3 | 4.96 | 4.92 | 5.08 | 4.86 | met | 4.96 / 4.92 / 5.08 / 4.86 (run I) |
+| bias_loop_stable (dB) | >= 3 | 4.96 | 4.92 | 5.08 | 4.86 | met | 4.96 / 4.92 / 5.08 / 4.86 |
 | model_agreement, cycle_jitter | | not built | | | | pending (next issue) | |
 | logic_bench, logic_reset, logic_routed, logic_setup_slack, logic_hold_slack, logic_derate | | not built | | | | pending (next issue) | |
 
-Sigma of frequency over 40 samples (run L, fastest / slowest code): 1.40 / 1.48 % tt, 1.76 / 1.70 % ss, 1.41 / 1.52 % ff (target 1.2 %). Cutting C0
-from 122 to 115 cells moved the whole range up, about 4 % at code 0 and 3 % at code 63: ss's code
-0 now clears its three sigma on the leaves (trim_covers_high met there at every corner) and ff's
-code 63 keeps its own inside (trim_covers_low met, 1.8 % of margin at ff). These samples run the
-leaves without the top's wiring: on the drawn whole, which runs slower at a given code, ss's fastest
-code fails its three sigma (pending).
+Sigma of frequency over 40 samples on the leaves (run N, fastest / slowest code): 1.43 / 1.52 % tt,
+1.75 / 1.69 % ss, 1.38 / 1.51 % ff (target 1.2 %); over 16 samples on the drawn whole 1.82 % (ss,
+code 0) and 1.50 % (ff, code 63). The leaves run faster at a given code than the drawn whole, so
+the range must cover three sigma on both: the top's wiring on ic and vc (design failures 54) now
+takes 1.3 % off at tt (code 34: 32.40 kHz on the whole, osc_drawn, against 32.83 on the leaves,
+trim), and C0 at 112 cells leaves 1.6 % of margin at ss's code 0 on the whole (33.30 kHz) and 0.5 %
+at ff's code 63 on the leaves (32.60 kHz), the two ends that bind.
 
-Supply current by block (current, run L, tt): bias 55.1, steer 89.0, cmst 84.9, vccs 21.6, buffer 14.1, cap 0.1 nA; 264.8 nA in all (the architecture's shares
+Supply current by block (current, run N, tt): bias 55.1, steer 89.0, cmst 85.1, vccs 21.6, buffer 14.3, cap 0.1 nA; 265.4 nA in all (the architecture's shares
 45/60/70/60/30/0, target 260). The comparator's faster out edges took about 40 nA off the steering
 leaf and 14 nA off the buffer against run D (127.5 and 27.6 nA), whose switches and inverters had
 conducted through the first cut's slow edges.
 
-Drawn, each judged whole by its own configuration of kind analog (run L; DRC clean in Magic and the
+Drawn, each judged whole by its own configuration of kind analog (run N; DRC clean in Magic and the
 kit's KLayout deck, LVS matched in netgen, extracted with capacitance, a planted layout fault caught;
 docs/notes/layout.md, pictures in docs/plots):
 
 | cell | area (um2) | rows on it alone (tt unless named) | verdict |
 |---|---|---|---|
 | lahtik_buf | 713.8 | buf_clk_edge | SIGNOFF PASS |
-| lahtik_cap | 16,838 | C at code 0 / 63: 3.808 / 5.728 pF extracted | SIGNOFF PASS |
+| lahtik_cap | 16,838 | C at code 0 / 63: 3.716 / 5.635 pF extracted | SIGNOFF PASS |
 | lahtik_steer | 5,857.9 | I_dis/I_ch 1.4270, I_ch 30.90 nA | SIGNOFF PASS |
 | lahtik_bias | 22,538 | I_u 16.216 nA, vz 0.38837 V extracted | SIGNOFF PASS |
 | lahtik_vccs | 10,369 | V_h, vg16 - b at the schematic's 94.59 / 339.08 mV | SIGNOFF PASS |
 | lahtik_cmst | 7,354 | thresholds 30.79 / 15.27 nA | SIGNOFF PASS |
-| lahtik_osc (the whole) | 133,540 (bounding box; the leaves 63,671) | drawn_freq_after_trim, the trim search on the whole at tt / ss / ff: 0.153 / 0.233 / 0.182 % (codes 25 / 4 / 43), met; osc_drawn_frequency, at the leaves' tt code (31): 31.79 kHz against 32.768 +-2 % (pending) | SIGNOFF OPEN (one row pending) |
+| lahtik_osc (the whole) | 133,220 (bounding box; the leaves 63,671) | drawn_freq_after_trim, the trim search on the whole at tt / ss / ff: 0.194 / 0.128 / 0.146 % (codes 31 / 11 / 50); drawn_trim_covers_high (ss, code 0) 33.30 kHz and drawn_trim_covers_low (ff, code 63) 32.31 kHz, 16 samples each; osc_drawn_frequency, at the leaves' tt code (34): 32.40 kHz against 32.768 +-2 %; all met | SIGNOFF PASS |
 
-The top's wiring takes 3.1 % off the frequency at a given code (run L, tt, code 31: 31.79 against 32.82 kHz; out's 56 fF, vg16's 358 fF and the
-comparator's own nets: design failures 48); the trim range is centred on the drawn whole, so the
-whole trims to 32.768 kHz at every process with it. Area: the whole's bounding box against the
-0.04 mm2 target: missed, and the leaves alone exceed it.
+The top's wiring takes 1.3 % off the frequency at a given code (run N, tt, code 34: 32.40 against
+32.83 kHz), 3.1 % before the capacitor and the comparator were turned upside down and ic became a
+metal4 bridge (run L, code 31: 31.79 against 32.82 kHz; design failures 54, docs/notes/layout.md).
+Area: the whole's bounding box against the 0.04 mm2 target: missed, and the leaves alone exceed it.
 
 Block benches of this issue (`signoff sim signoff/lahtik.toml BENCH --corner C`, schematic; the
 block notes hold every figure):
@@ -138,18 +141,19 @@ change to a block's slow nodes.
 CI: `.ci/run` makes a virtual environment in build/venv (apt python3-venv), installs numpy, scipy,
 matplotlib and pytest there, puts it first on PATH and runs `make test`; it is run with a PATH of
 the system directories only and a HOME that does not exist. The drawn leaves' configurations run
-on one core each and the whole's (lahtik_osc, four runs of the flat extracted whole) on four,
-beside signoff/lahtik.toml; the CI log prints each bench's time (tools/bench_times.py). run L
-(`.ci/run` on a fresh clone of commit eeec05e under /work, PATH of the system directories, no
-HOME, nothing else running) took 2814 s (46.9 minutes; the spec check 2696 s) and
-ended rc 0: SIGNOFF OPEN for lahtik (lock passed, 11 of 22 rows met, every miss on the pending
-list, the planted fault caught), SIGNOFF PASS for lahtik_buf, lahtik_cap, lahtik_steer,
-lahtik_bias_drawn, lahtik_vccs and lahtik_cmst, SIGNOFF OPEN for lahtik_osc (osc_drawn_frequency
-pending; drawn_freq_after_trim met). Over the 30-minute budget: the oscillator benches run on KLU
-(about 1.35 times faster than the sparse solver, figures within 0.02 %), and the benches simulate
-the least that gives whole periods (cheaper settings moved the period: design failures 33); the
-rest is the loop's device count (about 1,010 native segments) and the flat whole's extraction.
-Not met; listed as `ci_time` in the pending list, with each bench's time.
+on one core each and the whole's (lahtik_osc: four runs of the flat extracted whole and its 32
+mismatch samples) on four, beside signoff/lahtik.toml; the CI log prints each bench's time
+(tools/bench_times.py). run N (`.ci/run` on a fresh clone of commit dccf873 under /work, PATH of
+the system directories, no HOME, nothing else running) took 3693 s (61.6 minutes; the spec check
+of lahtik 3545 s) and ended rc 0: SIGNOFF OPEN for lahtik (lock passed, 11 of 22 rows met, every
+miss on the pending list, the planted fault caught), SIGNOFF PASS for lahtik_buf, lahtik_cap,
+lahtik_steer, lahtik_bias_drawn, lahtik_vccs, lahtik_cmst and lahtik_osc. Over the 30-minute
+budget: the oscillator benches run on KLU (about 1.35 times faster than the sparse solver, figures
+within 0.02 %), and the benches simulate the least that gives whole periods (cheaper settings
+moved the period: design failures 33); the rest is the loop's device count (about 1,010 native
+segments) and the flat whole's extraction, whose 32 mismatch samples (drawn_trim_covers_high /
+_low, 5,829 core-seconds in run N) took CI from 46.9 minutes (run L) to 61.6. Not met; listed as
+`ci_time` in the pending list, with each bench's time.
 
 ## Layout of the repository
 

@@ -4,9 +4,10 @@ Findings of both rounds of *Lahtik design review of the plan* (R1-R10; Round 2, 
 of the second review's reading (*Design review, second round: cases that held for the plan*, cases
 1-4), each with the test or run that covers it and its status after issue 7's second cut (every leaf
 drawn and extracted in the oscillator's benches; lahtik_cmst's revision 2; the natives on W = 0.84;
-C0 at 115 cells).
-Figures name the run that made them; "run L" is the CI run of commit eeec05e (2026-12-25, the
-README's table), "run H" that of commit f5b8a06 (C0 at 122 cells, the range centred on the leaves), "run D" the CI run of commit 984afb1 (the W = 0.42 natives and the first cut's
+C0 at 112 cells).
+Figures name the run that made them; "run N" is the CI run of commit dccf873 (2026-12-26, the
+README's table), "run L" that of commit eeec05e (C0 at 115 cells, the top's first wiring), "run H"
+that of commit f5b8a06 (C0 at 122 cells, the range centred on the leaves), "run D" the CI run of commit 984afb1 (the W = 0.42 natives and the first cut's
 comparator), "run A" and "run B" earlier ones. Block-bench figures are `signoff sim
 signoff/lahtik.toml BENCH --corner C` runs made while the blocks were redesigned (block notes in
 docs/notes/).
@@ -17,14 +18,14 @@ docs/notes/).
 | R2 temperature compensation needs a knob with authority | `g16_temp` (ramp frequency at 0/27/70 C, each corner), `temp_drift` | superseded by T3's law (below); the first cut's knob variant (M16 of L=0.6 segments) is removed |
 | R3 delay term of the period; comparator delays | block bench `cmst_delay` (t_up, t_down against vdd and temperature; since this issue with the whole's 72 / 74 fF on ic / out) | in part: lahtik_cmst's revision 2 sizes its stages for their wiring (t_up / t_down 1.749 / 1.355 us schematic at tt, 2.659 / 2.407 us drawn and extracted, design failures 45-48) and is keyed in signoff/lahtik.toml: the loop trims in range at every corner (run H), supply_sensitivity fell to 3.98-11.98 %/V (run D 12.84-24.10); the drawn decision is still about 15 % of the period slower than its schematic (48) |
 | R4 crowbar current of slow edges | `current` prints each block's share | see the README's supply_current row (run A) |
-| R5 trim reach against the mismatch spread | `trim_range` at 40 samples a corner (rows trim_covers_low/high) | met on the leaves; trim_covers_high fails at ss on the drawn whole (run L, C0 = 115 cells, leaves): ss's fastest code mean - 3 sigma 33.08 kHz, ff's slowest mean + 3 sigma 32.17 kHz; sigma_f 1.4-1.8 %; the process spread dominates (case 2) |
+| R5 trim reach against the mismatch spread | `trim_range` at 40 samples a corner on the leaves (rows trim_covers_low/high); `osc_drawn_range` at 16 samples on the drawn whole (rows drawn_trim_covers_high at ss, code 0, and drawn_trim_covers_low at ff, code 63) | met on the leaves and on the drawn whole (run N, C0 = 112 cells): the drawn whole's code 0 at ss mean - 3 sigma 33.30 kHz, the leaves' code 63 at ff mean + 3 sigma 32.60 kHz (the two ends that bind); sigma_f 1.4-1.8 %; the process spread dominates (case 2). The drawn whole had failed at ss with its first top wiring (design failures 54) |
 | R6 supply in the current ratios | block bench `mirrors` (I_ch, I_dis, their ratio against vdd, against a cascoded unit probe) | met for the steering block's own part: I_ch 0.006-0.007 %/V, I_dis 0.007-0.053 %/V, I_dis/I_ch at most 0.060 %/V at the four corners (mirrors, docs/notes/steer_figures.md); the absolute currents follow the reference (1.0-5.8 %/V with the first cut's bias) |
 | R7 benches that start from a DC operating point pass a dead bias | every operating point is the end of a settling transient (benches/osc_settle.ctl); post scripts exit non-zero unless the reference is alive and settled; planted fault `cut_startup` | in place; the fault now opens the start-up kick's switch (Mks) and fails bias_reaches_operating_point (current_ratio 1.25e-4 at tt, scratch copy; run B runs it at every corner and catches it). Restarts of the benches now start from guessed states by process and temperature (tools/osc_guess.py) at a consistent phase, with the comparator's decision node held (design failures, "Settles from the typical state ..." to "trim_step read 1.03 % at ss") |
 | R8 jitter budget's largest term | block bench `noise` | 0.456 % with the new steering block (charge term 0.076 %), first cut's comparator; the sum on paper reaches 0.114 % with every lever of T1 and 0.090 % only with a 10 us decision too (docs/notes/cmst_buf.md, jitter_sum.py). cycle_jitter is the model's row (next issue) |
 | R9 clock-qualify counter | not built (next issue) | not built |
 | R10 CI time; off-switch leakage | CI's time in the README; cap_cv's leakage at code 0 and 63 | leakage met: 0.0001-0.044 nA at every corner (cap_cv, gmin 1e-15). CI time unmet: run D 39.9 minutes against 30 (run B 43.5; README, pending `ci_time`) |
 | case 1 clk_ok at power-up with en high | the logic's bench (next issue) | not built |
-| case 2 trim reach against the spread | `trim_range`, the 31.5 / 34.1 kHz design targets; `f_split` (the ramps' process spread at 27 C, 1.8 V, term by term); `osc_drawn_trim` on the drawn whole | met: every native on a W = 0.84 segment (attempt 3) took the ramps' spread from 1.357 to 1.133 and the loop's to 1.22; C0 at 115 cells centres the range on the drawn whole (design failures 52). run L: freq_after_trim 0.149 / 0.180 / 0.243 % on the leaves, drawn_freq_after_trim 0.153 / 0.233 / 0.182 % on the drawn whole, trim_covers_low / high met on the leaves; trim_covers_high fails at ss on the drawn whole |
+| case 2 trim reach against the spread | `trim_range`, the 31.5 / 34.1 kHz design targets; `f_split` (the ramps' process spread at 27 C, 1.8 V, term by term); `osc_drawn_trim` and `osc_drawn_range` on the drawn whole | met: every native on a W = 0.84 segment (attempt 3) took the ramps' spread from 1.357 to 1.133 and the loop's to 1.22; the top's wiring lightened on ic and vc and C0 at 112 cells set the range on the drawn whole (design failures 52, 54). run N: freq_after_trim 0.193 / 0.166 / 0.208 % on the leaves, drawn_freq_after_trim 0.194 / 0.128 / 0.146 % on the drawn whole, trim_covers_low / high and drawn_trim_covers_high / low met |
 | case 3 the jitter sum's crossing weights | the noise bench's estimate uses them; the model (next issue) | estimate only |
 | case 4 swing against the capacitor's window | `g16_temp` (window), `cap_cv` | level fixed (0.083-0.101 V bottom, 0.187-0.219 V top at every corner and 0-70 C); flatness open (R1) |
 | T1 jitter levers do not reach 0.1 % | jitter sum on paper (docs/notes/cmst_buf.md), noise bench, block bench `cmst_trnoise` (one seeded transient-noise run of the comparator) | analysed: 0.114 % with every named lever, 0.090 % with a 10 us decision as well; not built (the decision is T2's); attempts: README. The transient-noise check (tt, 2026-12-25): the first cut's comparator turns a white input noise into 1.24 times the estimate's jitter at the top crossing and 1.68 times at the bottom (60 cycles each, about +-18 %), so the noise bench's 0.456 % is low; its band must come from this bench (the model's, next issue) |

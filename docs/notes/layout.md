@@ -49,8 +49,8 @@ gate's centre, and the gate's via1 0.05 um further from the diffusion (met1.2; d
 entry 18).
 
 ## lahtik_cap
-Matching scheme: one array of self-contained cells, 9 rows x 21 columns (189 places: C0's 115
-cells, the 63 units, eleven spare places as dummies) inside a ring of dummy cells, 11 x 23 cells in
+Matching scheme: one array of self-contained cells, 9 rows x 21 columns (189 places: C0's 112
+cells, the 63 units, fourteen spare places as dummies) inside a ring of dummy cells, 11 x 23 cells in
 all. The bit-0 cell sits at the centre; every other cell is paired with its mirror through the
 centre, so each group's centroid (C0's and each bit's) is the array's centre exactly. The pairs,
 taken in row order over the upper half, are dealt to C0, the bits 1-5 and the spares by largest
@@ -604,11 +604,16 @@ the whole there reads **31.75 kHz**; with the W = 0.84 natives drawn again (laht
 lahtik_vccs 10,369 um2, M16 at 170 segments) the trim ends at code 24 (0.071 %) and the whole there
 reads **31.75 kHz** again (`signoff run signoff/lahtik_osc.toml -j 1`, 2026-12-25: DRC, LVS,
 extraction and the planted fault pass; area **133,540 um2**, the leaves 63,671 um2): the top's wiring
-takes 3.2 % off, against the row's 2 % (signoff/pending). The trim range is centred on the drawn
-whole, not on the leaves: lahtik_cap's C0 is 115 cells (design failures 52), the leaves' tt trim
-code is 31 and the whole there reads **31.78 kHz** (`signoff sim signoff/lahtik_osc.toml osc_drawn
---corner tt_27c_1v80`, 2026-12-25), and the trim search on the whole (osc_drawn_trim, row
-drawn_freq_after_trim) ends within 0.5 % at tt, ss and ff (figures in the README).
+takes 3.2 % off, against the row's 2 %. With C0 at 115 cells (design failures 52) the leaves' tt
+trim code was 31 and the whole there read 31.78 kHz (`signoff sim signoff/lahtik_osc.toml osc_drawn
+--corner tt_27c_1v80`, 2026-12-25), and the whole's fastest code at ss fell short of its three
+mismatch sigma (design failures 54). This drawing (the capacitor and the comparator upside down, ic
+a metal4 bridge, slots beside vc; C0 at 112 cells): DRC clean in Magic and KLayout, LVS matched,
+extracted, the planted fault caught (`signoff run signoff/lahtik_osc.toml --only drc,lvs,pex,faults
+-j 1`, 2026-12-26; area **133,220 um2**); the leaves' tt trim code is 34 and the whole there reads
+**32.40 kHz** (run N, the README's): the top's wiring takes 1.3 % off, inside the row's 2 %. The
+trim search on the whole (drawn_freq_after_trim) and its range against 16 mismatch samples at ss's
+code 0 and ff's code 63 (drawn_trim_covers_high / _low) are met (figures in the README).
 
 The first assembly (leaves upright in the order vccs cmst steer buf, every port run to a side gap;
 `signoff run signoff/lahtik_osc.toml -j 2`, 2026-12-25, the comparator's first cut): DRC clean in Magic and the kit's

@@ -164,8 +164,8 @@ figure; the C-V target is not met (failures.md, C2).
 
 ## 5. Capacitor and trim
 
-(Since the array was drawn, C0 is 115 cells: the drawn wiring adds about 0.35 pF on vc and 2.7 fF a
-cell, so the drawn C at code 0 is 3.808 pF with a first step of 0.80 % and a span of 1.504, and the
+(Since the array was drawn, C0 is 112 cells: the drawn wiring adds about 0.35 pF on vc and 2.7 fF a
+cell, so the drawn C at code 0 is 3.716 pF with a first step of 0.82 % and a span of 1.516, and the
 range sits on the drawn whole with the top's wiring: docs/notes/layout.md, lahtik_cap. The figures
 below are the schematic's at C0 = 142.)
 
@@ -417,8 +417,10 @@ process. With every leaf drawn and C0 = 115 (`signoff sim signoff/lahtik.toml BE
 ss code 0 35.08 kHz and ff code 63 30.80 kHz, with 40 samples ss code 0 mean - 3 sigma 33.08 kHz
 and ff code 63 mean + 3 sigma 32.17 kHz (sigma 1.8 / 1.5 %): freq_after_trim, trim_covers_low and
 trim_covers_high are met on the leaves; on the drawn whole the trim search ends within 0.155 /
-0.238 / 0.182 % (drawn_freq_after_trim, signoff/lahtik_osc.toml). The CI run that signs these rows
-is named in the README. The schematic runs below found ff's sigma at 3.4 % (V17); the drawn leaves'
+0.238 / 0.182 % (drawn_freq_after_trim, signoff/lahtik_osc.toml). C0 has since gone to 112 cells,
+with the top's wiring on ic and vc lightened, so that the drawn whole's range covers three mismatch
+sigma at ss's code 0 and ff's code 63 (design failures 54; the README's run N). The CI run that
+signs these rows is named in the README. The schematic runs below found ff's sigma at 3.4 % (V17); the drawn leaves'
 40 samples read half of it, not traced. Attempt 3 of 3 at freq_after_trim and trim_covers_high,
 with C0's cut after it (design failures 52).
 
