@@ -41,7 +41,7 @@ xprobe pr vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.5
 vprobe pr 0 0.9
 * reltol 1e-4 and KLU as in osc_drawn.sp
 .option reltol=1e-4 klu
-.save v(clk) i(vprobe) v(xosc.vz)
+.save v(clk) i(vprobe)
 .control
 set num_threads=1
 set filetype=binary

@@ -1254,9 +1254,9 @@ proc draw_vccs {} {
 # (its M13 array, 71 um below its top) and steer's out at its far end; mirrored, each faces the
 # comparator or the buffer across a gap. **ic is a bridge** (`osc_bridge`): one metal4 line from
 # vccs's ic port (a via3 on its track at the label) across the gap to cmst's, at one height, with no
-# channel line (on metal3, in the ports' own track slots, it carried 5.7 fF of the top's):
-# cmst, upside down, has its ic port 61 um below its top, and is dropped 9 um so that
-# the two ports stand level. Before, ic went up 82 um from vccs and 26 um from cmst to a channel line: 15 fF of the
+# channel line (on metal3, in the ports' own track slots, it carried 5.7 fF of the top's): cmst,
+# upside down, has its ic port 61 um below its top, and is dropped 9 um so that the two ports stand
+# level. Before, ic went up 82 um from vccs and 26 um from cmst to a channel line: 15 fF of the
 # top's on ic, 2.7 % of the frequency at ss, code 0.
 set osc_rows {{lahtik_cap lahtik_bias} {lahtik_vccs lahtik_cmst lahtik_buf lahtik_steer}}
 # leaves mirrored left to right (Magic's sideways) and upside down (upsidedown), each about its
@@ -1355,7 +1355,8 @@ proc draw_osc {} {
                 set net [expr {[info exists osc_rename($leaf,$p)] ? $osc_rename($leaf,$p) : $p}]
                 set ax [expr {$ox + $px}]; set ay [expr {$oy + $py}]
                 if {!$up && $net in $osc_bridge} {
-                    # the bridge: the earlier end is kept; the later draws the one metal3 line
+                    # the bridge: the earlier end is kept; the later draws the one metal4 line
+                    # between via3s on the two ports' tracks
                     if {![info exists bridge($net)]} { set bridge($net) [list $ax $ay]; continue }
                     lassign $bridge($net) bx by
                     if {abs($by - $ay) > 0.001} { error "lahtik_osc: the bridge $net is not level ($by, $ay)" }

@@ -1,10 +1,11 @@
 """Writes the drawn lahtik_cap's extracted netlist in the schematic's form, for the oscillator's benches.
 
 Magic's extraction of the drawn capacitor (build/extracted/lahtik_cap.spice, `signoff extract
-signoff/lahtik_cap.toml lahtik_cap`) holds each of its cells (C0's and the 63 units) as separate devices, with the
-ring of dummies and spare places (340 devices whose terminals all sit on one rail) and 1,374 wiring capacitors: in
-the oscillator that is some 750 devices where the schematic has 20, and every oscillator bench ran
-about 1.7 times slower (trim_range at ff, 2026-12-25). This script keeps the schematic's devices
+signoff/lahtik_cap.toml lahtik_cap`) holds each of its cells (C0's and the 63 units) as separate
+devices, with the ring of dummies and spare places (346 devices whose terminals all sit on one rail,
+C0 at 112 cells) and 1,354 wiring capacitors: in the oscillator that is some 760 devices where the
+schematic has 20, and every oscillator bench ran about 1.7 times slower (trim_range at ff,
+2026-12-25, C0 at 122 cells). This script keeps the schematic's devices
 (spice/lahtik_cap.spice: one subcircuit a cell kind, instanced with m=) and adds the extraction's
 capacitance, summed so that nothing the oscillator sees is lost:
   - each cell's own gate node g: its capacitance to vc, and to every static net (vdd, vss, the trim
