@@ -1338,9 +1338,11 @@ proc draw_osc {} {
             set X [expr {$x + $gl}]
             set Y [expr {$up ? $ch_top + 3.0 : $ch_bot - 3.0 - ($ury - $lly)}]
             # a bridge's later leaf: dropped so that its port stands level with the earlier one's
+            # (bridges are kept by net, as the ports' loop below keeps them, so a renamed port counts)
             foreach {p px py} $ports {
-                if {!$up && $p in $osc_bridge && [info exists bridge($p)]} {
-                    set drop [expr {$Y - $lly + $py - [lindex $bridge($p) 1]}]
+                set net [expr {[info exists osc_rename($leaf,$p)] ? $osc_rename($leaf,$p) : $p}]
+                if {!$up && $net in $osc_bridge && [info exists bridge($net)]} {
+                    set drop [expr {$Y - $lly + $py - [lindex $bridge($net) 1]}]
                     if {$drop < 0} { error "lahtik_osc: $leaf port $p stands below its bridge's other end" }
                     set Y [expr {$Y - $drop}]
                 }
